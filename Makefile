@@ -1,0 +1,55 @@
+# SABLE build
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/sable.toml
+CELLS = sable_tap sable_inv_x2
+
+# Run a recipe and report its time, so that CI prints the time of each step.
+timed = @start=$$(date +%s); $(1) && echo "make: $@ took $$(( $$(date +%s) - start )) s"
+
+.PHONY: all install layouts verilog xor extract sizing views test pytest signoff clean
+
+all: extract verilog sizing
+
+# install the package and its test tools once
+install: build/.installed
+build/.installed: pyproject.toml
+	$(PYTHON) -m pip install -q -e '.[test]'
+	mkdir -p build && touch $@
+
+# draw every leaf into build/gds, build/mag and build/lef
+layouts: install
+	$(call timed,$(PYTHON) -m sable.cli build --out build --lef build/lef $(CELLS))
+
+# write the Verilog models into build/verilog
+verilog: install
+	$(call timed,$(PYTHON) -m sable.characterize.verilog build/verilog)
+
+# compare each .mag streamed by Magic with the package's own GDS
+xor: layouts
+	$(call timed,$(PYTHON) -m sable.xor --mag build/mag --gds build/gds $(CELLS))
+
+# write the extracted netlists that characterisation reads
+extract: xor
+	$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS))
+
+# rerun the sizing study into build/sizing; python3 -m sable.sizing alone renews the committed figures
+sizing: install
+	$(call timed,$(PYTHON) -m sable.sizing build/sizing/sizing.json)
+
+# copy rebuilt abstracts and models over the committed ones
+views: layouts verilog
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v cells/
+
+pytest: all
+	$(call timed,$(PYTHON) -m pytest -q)
+
+signoff: pytest
+	$(call timed,$(SIGNOFF) run $(CONFIG))
+
+test: signoff
+
+clean:
+	rm -rf build

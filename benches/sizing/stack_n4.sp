@@ -1,0 +1,78 @@
+* SABLE stack factor of four series nfets
+
+* sable.sizing copies this deck to build/sizing/ and writes sky130_tt.spice
+* (the tt section of the kit's combined library) and chosen_pn.spice there.
+.include sky130_tt.spice
+.include chosen_pn.spice
+.include cells.sp
+.param wn=0.42 fs=1
+.include options.spice
+.temp 25
+
+Vdd vdd 0 1.8
+
+* drive a rising input through two driver stages
+Vsrc src 0 PULSE(0 1.8 50p 40p 40p 1n 2n)
+
+* time the X1 inverter for the reference fall
+Xref_drive src ref_in vdd sizing_drive
+Xref ref_in ref_out vdd sizing_inv
+Xref_load ref_out vdd sizing_load
+
+* Every gate input is an ideal copy of the reference input, so the stacks see
+* exactly the FO4 edge of the inverter however large their gates grow.
+
+* switch input 1 next to the output, the others on
+Ecopy1 in1 0 ref_in 0 1
+Xgate1 in1 vdd vdd vdd out1 vdd sizing_nand4
+Xload1 out1 vdd sizing_load
+
+* switch input 2, the others on
+Ecopy2 in2 0 ref_in 0 1
+Xgate2 vdd in2 vdd vdd out2 vdd sizing_nand4
+Xload2 out2 vdd sizing_load
+
+* switch input 3, the others on
+Ecopy3 in3 0 ref_in 0 1
+Xgate3 vdd vdd in3 vdd out3 vdd sizing_nand4
+Xload3 out3 vdd sizing_load
+
+* switch input 4 next to the rail, the others on
+Ecopy4 in4 0 ref_in 0 1
+Xgate4 vdd vdd vdd in4 out4 vdd sizing_nand4
+Xload4 out4 vdd sizing_load
+
+.control
+set num_threads=1
+
+* widen the stack until its worst input beats the reference
+setplot const
+let factor = 1
+while factor < 10.0001
+  alterparam fs = $&factor
+  reset
+  tran 2p 600p
+  meas tran ref TRIG v(ref_in) VAL=0.9 RISE=1 TARG v(ref_out) VAL=0.9 FALL=1
+  meas tran pos1 TRIG v(in1) VAL=0.9 RISE=1 TARG v(out1) VAL=0.9 FALL=1
+  meas tran pos2 TRIG v(in2) VAL=0.9 RISE=1 TARG v(out2) VAL=0.9 FALL=1
+  meas tran pos3 TRIG v(in3) VAL=0.9 RISE=1 TARG v(out3) VAL=0.9 FALL=1
+  meas tran pos4 TRIG v(in4) VAL=0.9 RISE=1 TARG v(out4) VAL=0.9 FALL=1
+  echo "sizing fs $&factor ref $&ref pos1 $&pos1 pos2 $&pos2 pos3 $&pos3 pos4 $&pos4"
+  let worst = pos1
+  if pos2 > worst
+    let worst = pos2
+  end
+  if pos3 > worst
+    let worst = pos3
+  end
+  if pos4 > worst
+    let worst = pos4
+  end
+  if worst < ref
+    break
+  end
+  setplot const
+  let factor = factor * 1.1
+end
+.endc
+.end

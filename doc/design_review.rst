@@ -1,0 +1,103 @@
+Design review table
+===================
+
+This table follows every finding of the SABLE design review and every case of the second review of the plan. Each row gives the failing case in a line, its severity, the fix that the design takes, and the test or run that covers it. A row whose part is not built yet names that part, and stands in ``signoff/pending`` as a row of the project's own until the part and its test exist.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A tap removed from an inner row leaves the macro clean, because mirrored rows share their wells, so a fault of that kind cannot fail.
+     - high
+     - The outer rows set the tap spacing. The fault replaces a bottom-row tap with sable_fill1 by a patch to the macro generator. The first and last taps lie within half the spacing of the row ends.
+     - Not built yet: the macro, its ``[[fault]]`` entry, and the test of rows one column shorter and longer than the spacing (pending rows ``project:fault:tap_removed`` and ``project:tap_spacing``).
+   * - 2
+     - A fill or tap slice drawn as bare rails and wells equals the kit's fill or tap in diffusion, poly and met1.
+     - high
+     - sable_tap has its own tap strips, 0.19 um wide and spanning the implant bands differently from tapvpwrvgnd_1. Fill slices will carry dummy poly.
+     - ``signoff run``, check ``original``, for cells with devices. The sign-off leaves out cells with no device, so ``tests/test_kitcompare.py`` compares sable_tap with every kit cell in diffusion, tap, poly and met1, in every orientation. Fills are not built yet (pending row ``project:cell:sable_fill*``).
+   * - 3
+     - The diode leaf extracts with no device, and a CDL with DIODE as the anode swaps the forward and reverse tests.
+     - high
+     - A diode object with ``ndiode`` and 81/23, and a CDL that reads ``VNB DIODE``.
+     - Not built yet: sable_antdiode and its bench (pending rows ``project:cell:sable_antdiode`` and ``project:bench:antdiode``).
+   * - 4
+     - The stock sky130hd grid reaches a macro only where a met5 stripe crosses a met4 strap, so a short macro can get no supply.
+     - medium
+     - met4 straps at least 1.6 um wide, a default macro of at least 11 rows, and a note in the README for shorter macros.
+     - Not built yet: the macro and the via4 count on the routed block (pending rows ``project:macro`` and ``sable:routed``).
+   * - 5
+     - At 8 pitches NAND3_X1 cannot be plain, INV_X2's pfet stops fitting two fingers above a P/N ratio of 2.38, and the sizing study came after the cells that need it.
+     - high
+     - The sizing study comes first. The P/N ratio minimises the mean FO4 delay, stack factors match worst-case delay, the rule file holds finger limits for each height, and the strategy rule decides every gate.
+     - ``doc/sizing.rst`` from ``python3 -m sable.sizing``; ``tests/test_sizing.py``; ``tests/test_strategy.py`` at each finger limit and just past it; sable_inv_x2 is drawn from the strategy rule's fingers.
+   * - 6
+     - ngspice's default gmin of 1e-12 S passes 1.8 pA through every junction, a hundred times the leakage of a stacked NAND3.
+     - high
+     - gmin of 1e-15 S in the ``[spice]`` options of the sign-off configuration, which the characteriser and benches read. The leakage estimate counts each off path once.
+     - ``signoff/sable.toml`` sets ``gmin=1e-15``. The test in which the diode's reverse figure fails with the default gmin comes with the diode bench (pending row ``project:bench:antdiode``).
+   * - 7
+     - C·V² from the extracted netlist misses the device capacitance, and the falling edge draws almost nothing from VPWR.
+     - high
+     - C from an AC run on the extracted netlist plus the load; the rising edge and the rise and fall pair are checked against C·V².
+     - Not built yet: the switching bench (pending row ``project:bench:switching``).
+   * - 8
+     - A decap charged from 0 V reads 22 to 38% below its capacitance at VDD.
+     - high
+     - The decap transient uses a small step about VDD.
+     - Not built yet: the decap bench (pending row ``project:bench:decap``).
+   * - 9
+     - A gate can change topology with the height, study extractions overwrite the library's, and some devices fit no fingering at 6 pitches.
+     - high
+     - A CDL for each strategy a gate can take, study cells with names and a configuration of their own, a "does not fit" outcome, and fingers of at least 0.42 um.
+     - The strategy rule's "does not fit" outcome and finger floor are tested in ``tests/test_strategy.py``. The study and its recount are not built yet (pending row ``project:study:height``).
+   * - 10
+     - A fault that patches a generator leaves the built layout unchanged unless it is rebuilt.
+     - medium
+     - Each ``[[fault]]`` has a ``build`` line that regenerates what its patch touches.
+     - Not built yet: the three faults (pending rows ``project:fault:*``).
+   * - 11
+     - An ngspice start for each table point spends most of the characterisation time loading models.
+     - medium
+     - One ngspice start covers a whole cell at one corner.
+     - Not built yet: the characteriser (pending rows ``sable:liberty`` and ``sable:arcs``).
+   * - note
+     - Gate contacts at a 0.46 um pitch leave 0.19 um of poly space against the 0.21 um rule.
+     - unstated
+     - Contacts of neighbouring gates are staggered. sable_inv_x2 joins both gates in the row gap and has one gate contact.
+     - ``signoff run``, check ``drc``, on every leaf. Gates with several inputs are not built yet.
+
+Cases of the second review
+--------------------------
+
+Each case below was read against the plan. None of the parts it concerns is built yet, so the rule that the part must follow is written here, and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 28 38
+
+   * - #
+     - Case
+     - Held for the plan
+     - Rule for the part
+   * - 6.1
+     - Spare-gate inputs are tied inside the macro and have no pins, so a metal-only fix cannot drive a spare gate.
+     - Yes, by reading the plan: only outputs and some tie outputs get met2 pins, and the LEF blocks li1, met1 and met2 elsewhere.
+     - Every spare-gate input gets its own met2 pin that the router can reach. Each input is tied by default through a removable met2 link outside the macro, from a tie output pin, so that one input can be freed without touching the others. The macro's Verilog and Liberty model each gate's real function. Pending row ``project:macro:spare_inputs``.
+   * - 6.2
+     - The decap's tie pair can power up with both control devices off, leaving the capacitors' gates at their own rails, and no bench ramps the supply.
+     - See ``benches/powerup/README.md`` for the schematic-level run of the planned tie circuits under a supply ramp from 0 V.
+     - The tie cells and the decap's tie pair must settle from an all-zero start under a supply ramp at both corners, and a power-up bench that ramps VPWR from 0 V holds them to a settling limit. Pending rows ``project:cell:sable_tiehi``, ``project:cell:sable_tielo``, ``project:cell:sable_decap_x4`` and ``project:bench:powerup``.
+   * - 6.3
+     - The leakage estimate sums the rail-end device currents of the same operating point, which by Kirchhoff's current law is the measured supply current, so it can never disagree.
+     - Yes, by reasoning about the planned estimate.
+     - The estimate is built from separate single-device current sweeps at the widths of the hand-written CDL, with the stack nodes solved outside the leaf's simulation, plus junction currents from drawn area and perimeter. Pending row ``project:bench:leakage``.

@@ -1,0 +1,1 @@
+# SABLE slice generator

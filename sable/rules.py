@@ -1,0 +1,361 @@
+# Slice rule file
+
+import tomllib
+from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+from types import MappingProxyType
+from typing import Mapping
+
+PROJECT_ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_PATH = PROJECT_ROOT / "rules" / "sky130_slice.toml"
+
+KIT_GRID_NM = 5
+LOWEST_HEIGHT = 6
+HIGHEST_HEIGHT = 10
+STACK_DEPTHS = (2, 3, 4)
+
+LENGTH_KEYS = (
+    "pitch_um",
+    "column_um",
+    "met2_offset_um",
+    "rail_um",
+    "grid_um",
+    "min_width_um",
+    "gate_length_um",
+    "latchup_um",
+    "tap_contact_um",
+)
+COUNT_KEYS = ("default_height_pitches", "max_fingers")
+TOP_KEYS = LENGTH_KEYS + COUNT_KEYS + ("heights_pitches", "tap_spacing_um", "sizing", "height")
+SIZING_KEYS = ("pn_ratio", "stack_n", "stack_p")
+EDGE_KEYS = (
+    "ndiff_bottom",
+    "ndiff_top",
+    "pdiff_bottom",
+    "pdiff_top",
+    "nwell_bottom",
+    "nsdm_top",
+    "psdm_bottom",
+    "hvtp_bottom",
+    "npc_bottom",
+    "npc_top",
+)
+
+# Keep the 8-pitch offsets of the kit's unithd site, in nm.
+RAIL_MARGIN_NM = 235
+ROW_GAP_NM = 595
+NFET_SHARE_NM = 655
+PFET_SHARE_NM = 1000
+NSDM_ABOVE_NDIFF_NM = 125
+NPC_BOTTOM_ABOVE_NDIFF_NM = 85
+NPC_TOP_ABOVE_NDIFF_NM = 455
+PSDM_BELOW_PDIFF_NM = 130
+NWELL_BELOW_PDIFF_NM = 180
+HVTP_BELOW_PDIFF_NM = 235
+OUTSIDE_EDGE_NM = 190
+
+
+class RuleError(Exception):
+    """A rule file that cannot be used."""
+
+
+@dataclass(frozen=True)
+class Sizing:
+    pn_ratio: float
+    stack_n: Mapping[int, float | None]
+    stack_p: Mapping[int, float | None]
+
+
+@dataclass(frozen=True)
+class Template:
+    height_pitches: int
+    height_nm: int
+    ndiff_bottom: int
+    ndiff_top: int
+    pdiff_bottom: int
+    pdiff_top: int
+    nwell_bottom: int
+    nwell_top: int
+    nsdm_bottom: int
+    nsdm_top: int
+    psdm_bottom: int
+    psdm_top: int
+    hvtp_bottom: int
+    hvtp_top: int
+    npc_bottom: int
+    npc_top: int
+    nfet_finger_max: int
+    pfet_finger_max: int
+    pn_ratio: float
+    stack_n: Mapping[int, float | None]
+    stack_p: Mapping[int, float | None]
+
+
+@dataclass(frozen=True)
+class Rules:
+    path: Path
+    pitch_nm: int
+    column_nm: int
+    met2_offset_nm: int
+    rail_nm: int
+    grid_nm: int
+    min_width_nm: int
+    gate_length_nm: int
+    latchup_nm: int
+    tap_contact_nm: int
+    tap_spacing_nm: int
+    default_height_pitches: int
+    heights_pitches: tuple[int, ...]
+    max_fingers: int
+    sizing: Sizing
+    edges: Mapping[int, Mapping[str, int]]
+
+    def template(self, height_pitches: int) -> Template:
+        if height_pitches not in self.edges:
+            raise RuleError(
+                f"{self.path}: no slice template at {height_pitches} pitches "
+                f"(heights are {LOWEST_HEIGHT} to {HIGHEST_HEIGHT})"
+            )
+        edges = self.edges[height_pitches]
+        height_nm = height_pitches * self.pitch_nm
+        return Template(
+            height_pitches=height_pitches,
+            height_nm=height_nm,
+            nwell_top=height_nm + OUTSIDE_EDGE_NM,
+            nsdm_bottom=-OUTSIDE_EDGE_NM,
+            psdm_top=height_nm + OUTSIDE_EDGE_NM,
+            hvtp_top=height_nm,
+            nfet_finger_max=edges["ndiff_top"] - edges["ndiff_bottom"],
+            pfet_finger_max=edges["pdiff_top"] - edges["pdiff_bottom"],
+            pn_ratio=self.sizing.pn_ratio,
+            stack_n=self.sizing.stack_n,
+            stack_p=self.sizing.stack_p,
+            **edges,
+        )
+
+
+def height_edges(height_pitches: int, pitch_nm: int, min_width_nm: int) -> dict[str, int]:
+    """Edges of the vertical template in nm, by the rule written in the rule file."""
+    height_nm = height_pitches * pitch_nm
+    rows_nm = height_nm - 2 * RAIL_MARGIN_NM - ROW_GAP_NM
+
+    # split the rows in the 8-pitch proportion
+    nfet_nm = rows_nm * NFET_SHARE_NM // (NFET_SHARE_NM + PFET_SHARE_NM)
+    nfet_nm -= nfet_nm % KIT_GRID_NM
+    nfet_nm = max(nfet_nm, min_width_nm)
+    nfet_nm = min(nfet_nm, rows_nm - min_width_nm)
+
+    # place rows and the edges that follow them
+    ndiff_top = RAIL_MARGIN_NM + nfet_nm
+    pdiff_bottom = ndiff_top + ROW_GAP_NM
+    return {
+        "ndiff_bottom": RAIL_MARGIN_NM,
+        "ndiff_top": ndiff_top,
+        "pdiff_bottom": pdiff_bottom,
+        "pdiff_top": height_nm - RAIL_MARGIN_NM,
+        "nwell_bottom": pdiff_bottom - NWELL_BELOW_PDIFF_NM,
+        "nsdm_top": ndiff_top + NSDM_ABOVE_NDIFF_NM,
+        "psdm_bottom": pdiff_bottom - PSDM_BELOW_PDIFF_NM,
+        "hvtp_bottom": pdiff_bottom - HVTP_BELOW_PDIFF_NM,
+        "npc_bottom": ndiff_top + NPC_BOTTOM_ABOVE_NDIFF_NM,
+        "npc_top": ndiff_top + NPC_TOP_ABOVE_NDIFF_NM,
+    }
+
+
+def height_tables_toml(pitch_nm: int = 340, min_width_nm: int = 420) -> str:
+    """Height tables of the rule file, as TOML text."""
+    blocks = []
+    for height in range(LOWEST_HEIGHT, HIGHEST_HEIGHT + 1):
+        edges = height_edges(height, pitch_nm, min_width_nm)
+        lines = [f"[height.{height}]"]
+        lines += [f"{key} = {format_um(edges[key])}" for key in EDGE_KEYS]
+        blocks.append("\n".join(lines))
+    return "\n\n".join(blocks) + "\n"
+
+
+def format_um(value_nm: int) -> str:
+    text = f"{Decimal(value_nm) / 1000:f}"
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    return text if "." in text else text + ".0"
+
+
+def derive_tap_spacing(column_nm: int, latchup_nm: int, tap_contact_nm: int) -> int:
+    """Largest centre-to-centre tap spacing, a whole number of columns."""
+    # Magic's LU.2 and LU.3 grow the tap contact by 14.915 um, which is 15 um from the centre of a
+    # 0.17 um cut, so the reach from the contact edge is latchup_um less half the contact.
+    reach_nm = Decimal(latchup_nm) - Decimal(tap_contact_nm) / 2
+
+    # find the widest spacing whose midpoint the reach covers
+    columns = 1
+    while farthest_from_contact(columns + 1, column_nm, tap_contact_nm) <= reach_nm:
+        columns += 1
+    if farthest_from_contact(columns, column_nm, tap_contact_nm) > reach_nm:
+        raise RuleError(f"no tap spacing covers the latch-up distance of {latchup_nm} nm")
+    return columns * column_nm
+
+
+def farthest_from_contact(columns: int, column_nm: int, tap_contact_nm: int) -> Decimal:
+    """Distance from a tap contact edge to the diffusion halfway to the next tap."""
+    return Decimal(columns * column_nm) / 2 - Decimal(tap_contact_nm) / 2
+
+
+def load(path: str | Path | None = None) -> Rules:
+    path = Path(path) if path is not None else DEFAULT_PATH
+
+    # read the file
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except FileNotFoundError:
+        raise RuleError(f"{path}: rule file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"{path}: not valid TOML ({error})") from None
+
+    # check keys
+    check_keys(path, "", data, TOP_KEYS)
+    grid_nm = to_nm(path, "grid_um", data["grid_um"], 1)
+    if grid_nm != KIT_GRID_NM:
+        raise RuleError(f"{path}: grid_um must be the kit's {KIT_GRID_NM / 1000} um grid")
+
+    # convert lengths
+    lengths = {key: to_nm(path, key, data[key], grid_nm) for key in LENGTH_KEYS}
+    counts = {key: to_count(path, key, data[key]) for key in COUNT_KEYS}
+    if data["tap_spacing_um"] != "derived":
+        raise RuleError(f"{path}: tap_spacing_um must be \"derived\", because rules.py computes it")
+    if counts["max_fingers"] < 1:
+        raise RuleError(f"{path}: max_fingers must be at least 1")
+
+    # check heights
+    heights = data["heights_pitches"]
+    if not isinstance(heights, list) or not heights:
+        raise RuleError(f"{path}: heights_pitches must be a list of whole pitches")
+    heights = tuple(to_count(path, "heights_pitches", height) for height in heights)
+    for height in heights + (counts["default_height_pitches"],):
+        check_height(path, height)
+    if len(set(heights)) != len(heights):
+        raise RuleError(f"{path}: heights_pitches lists a height twice")
+    if counts["default_height_pitches"] not in heights:
+        raise RuleError(f"{path}: default_height_pitches is not one of heights_pitches")
+
+    # read height tables
+    tables = data["height"]
+    if not isinstance(tables, dict):
+        raise RuleError(f"{path}: height must hold one table per height")
+    edges = {}
+    for name, table in tables.items():
+        if not name.isdigit():
+            raise RuleError(f"{path}: [height.{name}] is not a whole number of pitches")
+        check_height(path, int(name))
+        if int(name) not in heights:
+            raise RuleError(f"{path}: [height.{name}] is not listed in heights_pitches")
+    for height in heights:
+        key = f"height.{height}"
+        if str(height) not in tables:
+            raise RuleError(f"{path}: missing key [{key}]")
+        table = tables[str(height)]
+        if not isinstance(table, dict):
+            raise RuleError(f"{path}: [{key}] must be a table")
+        check_keys(path, key + ".", table, EDGE_KEYS)
+        edges[height] = MappingProxyType(
+            {edge: to_nm(path, f"{key}.{edge}", table[edge], grid_nm) for edge in EDGE_KEYS}
+        )
+
+    # check each table against the template rule
+    for height, table in edges.items():
+        expected = height_edges(height, lengths["pitch_um"], lengths["min_width_um"])
+        for edge in EDGE_KEYS:
+            if table[edge] != expected[edge]:
+                raise RuleError(
+                    f"{path}: height.{height}.{edge} is {format_um(table[edge])} um, "
+                    f"but the template rule gives {format_um(expected[edge])} um"
+                )
+
+    # read sizing
+    sizing = data["sizing"]
+    if not isinstance(sizing, dict):
+        raise RuleError(f"{path}: sizing must be a table")
+    check_keys(path, "sizing.", sizing, SIZING_KEYS)
+    pn_ratio = to_factor(path, "sizing.pn_ratio", sizing["pn_ratio"])
+    stacks = {}
+    for name in ("stack_n", "stack_p"):
+        table = sizing[name]
+        if not isinstance(table, dict):
+            raise RuleError(f"{path}: sizing.{name} must be a table with keys 2, 3 and 4")
+        check_keys(path, f"sizing.{name}.", table, tuple(str(depth) for depth in STACK_DEPTHS))
+        stacks[name] = MappingProxyType({
+            depth: to_stack_factor(path, f"sizing.{name}.{depth}", table[str(depth)])
+            for depth in STACK_DEPTHS
+        })
+
+    return Rules(
+        path=path,
+        pitch_nm=lengths["pitch_um"],
+        column_nm=lengths["column_um"],
+        met2_offset_nm=lengths["met2_offset_um"],
+        rail_nm=lengths["rail_um"],
+        grid_nm=grid_nm,
+        min_width_nm=lengths["min_width_um"],
+        gate_length_nm=lengths["gate_length_um"],
+        latchup_nm=lengths["latchup_um"],
+        tap_contact_nm=lengths["tap_contact_um"],
+        tap_spacing_nm=derive_tap_spacing(
+            lengths["column_um"], lengths["latchup_um"], lengths["tap_contact_um"]
+        ),
+        default_height_pitches=counts["default_height_pitches"],
+        heights_pitches=heights,
+        max_fingers=counts["max_fingers"],
+        sizing=Sizing(pn_ratio=pn_ratio, stack_n=stacks["stack_n"], stack_p=stacks["stack_p"]),
+        edges=MappingProxyType(edges),
+    )
+
+
+def check_keys(path: Path, prefix: str, table: dict, keys: tuple[str, ...]) -> None:
+    for key in keys:
+        if key not in table:
+            raise RuleError(f"{path}: missing key {prefix}{key}")
+    for key in table:
+        if key not in keys:
+            raise RuleError(f"{path}: unknown key {prefix}{key}")
+
+
+def check_height(path: Path, height: int) -> None:
+    if not LOWEST_HEIGHT <= height <= HIGHEST_HEIGHT:
+        raise RuleError(
+            f"{path}: height of {height} pitches is outside {LOWEST_HEIGHT} to {HIGHEST_HEIGHT}"
+        )
+
+
+def to_nm(path: Path, key: str, value, grid_nm: int) -> int:
+    """Length in um from the file, as whole nm on the grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RuleError(f"{path}: {key} must be a length in um, not {value!r}")
+    try:
+        nm = Decimal(repr(value)) * 1000
+    except InvalidOperation:
+        raise RuleError(f"{path}: {key} must be a length in um, not {value!r}") from None
+    if not nm.is_finite() or nm <= 0:
+        raise RuleError(f"{path}: {key} must be a positive length in um, not {value!r}")
+    if nm != nm.to_integral_value() or int(nm) % grid_nm:
+        raise RuleError(f"{path}: {key} = {value} um is off the {grid_nm} nm grid")
+    return int(nm)
+
+
+def to_count(path: Path, key: str, value) -> int:
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise RuleError(f"{path}: {key} must be a whole number, not {value!r}")
+    return value
+
+
+def to_stack_factor(path: Path, key: str, value) -> float | None:
+    """Stack factor, or None where the sizing study found no width that matches."""
+    if value == "none":
+        return None
+    return to_factor(path, key, value)
+
+
+def to_factor(path: Path, key: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise RuleError(f"{path}: {key} must be a positive number, not {value!r}")
+    return float(value)

@@ -1,0 +1,101 @@
+# Slice template
+
+from sable.geometry import Box, Cell, Rect, contact
+
+# li1 rail half width and the mcon that ties it to met1, as the kit's unithd cells
+LI_RAIL_HALF = 85
+CUT = 170
+MCON_INSET = 145
+WELL_OVERHANG = 190
+
+
+def slice_cell(name, columns, template, rules, lef_class='CORE'):
+    """A slice of whole columns: rails, wells, implants, outline and supply ports."""
+    column = rules.column_nm
+    width = columns * column
+    height = template.height_nm
+    cell = Cell(name, width, height, lef_class=lef_class)
+    half_rail = rules.rail_nm // 2
+
+    # draw met1 and li1 rails
+    cell.rect('met1', 0, -half_rail, width, half_rail, net='VGND')
+    cell.rect('met1', 0, height - half_rail, width, height + half_rail, net='VPWR')
+    cell.rect('li1', 0, -LI_RAIL_HALF, width, LI_RAIL_HALF, net='VGND')
+    cell.rect('li1', 0, height - LI_RAIL_HALF, width, height + LI_RAIL_HALF, net='VPWR')
+
+    # tie rails with one mcon a column
+    for index in range(columns):
+        x = index * column + MCON_INSET
+        cell.add(contact('mcon', Box(x, -LI_RAIL_HALF, x + CUT, LI_RAIL_HALF), net='VGND'))
+        cell.add(contact('mcon', Box(x, height - LI_RAIL_HALF, x + CUT, height + LI_RAIL_HALF), net='VPWR'))
+
+    # draw wells
+    cell.rect('nwell', -WELL_OVERHANG, template.nwell_bottom, width + WELL_OVERHANG, height + WELL_OVERHANG,
+              net='VPB')
+    cell.rect('hvtp', 0, template.hvtp_bottom, width, height)
+
+    # label supplies at the first column, as the kit does
+    x = MCON_INSET
+    cell.port('met1', 'VPWR', Box(x, height - LI_RAIL_HALF, x + CUT, height + LI_RAIL_HALF), 'power', 'inout')
+    cell.port('met1', 'VGND', Box(x, -LI_RAIL_HALF, x + CUT, LI_RAIL_HALF), 'ground', 'inout')
+    cell.pins.update({'VPWR': ['met1'], 'VGND': ['met1']})
+    return cell
+
+
+def body_ports(cell, template):
+    """VPB on the n-well and VNB on the substrate, for every leaf but the tap."""
+    x = MCON_INSET
+    height = template.height_nm
+    cell.rect('pwell', 0, -LI_RAIL_HALF, cell.width, template.nsdm_top, net='VNB')
+    cell.port('nwell', 'VPB', Box(x, height - LI_RAIL_HALF, x + CUT, height + LI_RAIL_HALF), 'power', 'inout')
+    cell.port('pwell', 'VNB', Box(x, -LI_RAIL_HALF, x + CUT, LI_RAIL_HALF), 'ground', 'inout')
+    cell.pins.update({'VPB': ['nwell'], 'VNB': ['pwell']})
+
+
+def logic_implants(cell, template):
+    """N+ implant over the pull-down row and P+ over the pull-up row."""
+    width = cell.width
+    cell.rect('nsdm', 0, -WELL_OVERHANG, width, template.nsdm_top)
+    cell.rect('psdm', 0, template.psdm_bottom, width, cell.height + WELL_OVERHANG)
+
+
+def gate_npc(cell, template):
+    cell.rect('npc', 0, template.npc_bottom, cell.width, template.npc_top)
+
+
+def rect(layer_name, x1, y1, x2, y2, net=None):
+    return Rect(layer_name, Box(x1, y1, x2, y2), net)
+
+
+LICON_PITCH = 340
+CONTACT_END = 60
+POLY_ENDCAP = 130
+
+
+def contact_span(y1, y2):
+    """Exact-fit cut column centred in a diffusion of y1..y2, with the 0.06 um end enclosure."""
+    room = (y2 - y1) - 2 * CONTACT_END
+    count = (room + CUT) // LICON_PITCH
+    if count < 1:
+        raise ValueError(f'diffusion of {y2 - y1} nm holds no contact')
+    height = count * LICON_PITCH - CUT
+    bottom = y1 + ((y2 - y1 - height) // 10) * 5
+    return bottom, bottom + height
+
+
+def device_row(cell, polarity, x1, x2, y1, y2, gates, contacts):
+    """One diffusion row: gates are (x1, x2) poly lines, contacts are (x1, x2, net) columns."""
+    from sable.geometry import Transistor
+    diffusion = 'ndiff' if polarity == 'n' else 'pdiff'
+    fet = 'nmos' if polarity == 'n' else 'pmoshvt'
+    cut = 'ndiffc' if polarity == 'n' else 'pdiffc'
+    cell.rect(diffusion, x1, y1, x2, y2)
+    for gx1, gx2 in gates:
+        cell.add(Transistor(fet, Box(gx1, y1, gx2, y2)))
+    bottom, top = contact_span(y1, y2)
+    boxes = []
+    for cx1, cx2, net in contacts:
+        box = Box(cx1, bottom, cx2, top)
+        cell.add(contact(cut, box, net=net))
+        boxes.append(box)
+    return boxes

@@ -1,0 +1,74 @@
+# Leaves against their schematics and the strategy rule
+
+import re
+from pathlib import Path
+
+import pytest
+
+from sable import lef, mag, rules as rule_file
+from sable.leaves import sable_inv_x2, sable_tap
+from sable.strategy import strategy_for
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope='module')
+def rules():
+    return rule_file.load()
+
+
+def cdl_devices(name):
+    """(model, width in nm) of every device line of a hand-written CDL."""
+    devices = []
+    for line in (ROOT / 'cells' / f'{name}.cdl').read_text().splitlines():
+        if line.upper().startswith(('X', 'M')):
+            words = line.split()
+            width = re.search(r'\bw=([0-9.]+)', line)
+            devices.append((words[5], round(float(width.group(1)) * 1000)))
+    return devices
+
+
+def test_inv_x2_schematic_has_the_strategy_fingers(rules):
+    decision = strategy_for('INV_X2', rules.template(8), rules)
+    expected = []
+    for device in decision.devices:
+        model = 'sky130_fd_pr__nfet_01v8' if device.kind == 'nfet' else 'sky130_fd_pr__pfet_01v8_hvt'
+        expected += [(model, device.finger_width_nm)] * device.fingers
+    assert sorted(cdl_devices('sable_inv_x2')) == sorted(expected)
+
+
+def test_inv_x2_layout_has_the_strategy_fingers(rules):
+    template = rules.template(8)
+    cell = sable_inv_x2.draw(rules, template)
+    gates = {'nmos': [], 'pmoshvt': []}
+    for rect in cell.rects:
+        if rect.layer in gates:
+            gates[rect.layer].append(rect.box.height)
+    decision = strategy_for('INV_X2', template, rules)
+    nfet = next(d for d in decision.devices if d.kind == 'nfet')
+    pfet = next(d for d in decision.devices if d.kind == 'pfet')
+    assert gates['nmos'] == [nfet.finger_width_nm] * nfet.fingers
+    assert gates['pmoshvt'] == [pfet.finger_width_nm] * pfet.fingers
+
+
+def test_inv_x2_refuses_other_fingering(rules):
+    # at 6 pitches the pfet needs four fingers, which this three-column leaf does not draw
+    with pytest.raises(ValueError, match='two fingers'):
+        sable_inv_x2.draw(rules, rules.template(6))
+
+
+@pytest.mark.parametrize('height', [6, 7, 8, 9, 10])
+def test_tap_draws_at_every_height(rules, height):
+    template = rules.template(height)
+    cell = sable_tap.draw(rules, template)
+    assert cell.height == template.height_nm
+    text = mag.render(cell)
+    assert 'psubdiffcont' in text and 'nsubdiffcont' in text
+    assert 'CLASS CORE WELLTAP' in lef.render(cell)
+
+
+def test_tap_schematic_has_only_rails():
+    text = (ROOT / 'cells' / 'sable_tap.cdl').read_text()
+    assert '.SUBCKT sable_tap VGND VPWR' in text
+    assert cdl_devices('sable_tap') == []
+

@@ -1,0 +1,171 @@
+# Rule file tests
+
+import dataclasses
+import json
+from pathlib import Path
+
+import pytest
+
+from sable import rules
+from sable.rules import RuleError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "rules"
+SIZING_JSON = ROOT / "benches" / "sizing" / "sizing.json"
+
+UNITHD_EDGES_NM = {
+    "ndiff_bottom": 235,
+    "ndiff_top": 890,
+    "pdiff_bottom": 1485,
+    "pdiff_top": 2485,
+    "nwell_bottom": 1305,
+    "nwell_top": 2910,
+    "nsdm_bottom": -190,
+    "nsdm_top": 1015,
+    "psdm_bottom": 1355,
+    "psdm_top": 2910,
+    "hvtp_bottom": 1250,
+    "hvtp_top": 2720,
+    "npc_bottom": 975,
+    "npc_top": 1345,
+}
+
+
+@pytest.fixture(scope="module")
+def loaded():
+    return rules.load()
+
+
+def test_default_file_loads(loaded):
+    print(f"loaded {loaded.path}")
+    assert loaded.path == ROOT / "rules" / "sky130_slice.toml"
+    assert (loaded.pitch_nm, loaded.column_nm, loaded.met2_offset_nm) == (340, 460, 230)
+    assert (loaded.rail_nm, loaded.grid_nm, loaded.min_width_nm) == (480, 5, 420)
+    assert (loaded.gate_length_nm, loaded.latchup_nm) == (150, 15000)
+    assert loaded.default_height_pitches == 8
+    assert loaded.heights_pitches == (6, 7, 8, 9, 10)
+
+
+def test_default_height_is_unithd(loaded):
+    template = loaded.template(8)
+    print(f"8 pitches: {template}")
+    assert template.height_nm == 2720
+    for edge, value in UNITHD_EDGES_NM.items():
+        assert getattr(template, edge) == value, edge
+    assert (template.nfet_finger_max, template.pfet_finger_max) == (655, 1000)
+
+
+def test_rows_at_other_heights(loaded):
+    rows = {
+        height: (loaded.template(height).nfet_finger_max, loaded.template(height).pfet_finger_max)
+        for height in loaded.heights_pitches
+    }
+    print(f"finger limits: {rows}")
+    assert rows == {6: (420, 555), 7: (520, 795), 8: (655, 1000), 9: (785, 1210), 10: (920, 1415)}
+
+
+def test_template_keeps_gap_and_margins(loaded):
+    for height in loaded.heights_pitches:
+        template = loaded.template(height)
+        assert template.ndiff_bottom == 235
+        assert template.height_nm - template.pdiff_top == 235
+        assert template.pdiff_bottom - template.ndiff_top == 595
+        assert template.nwell_top == template.psdm_top == template.height_nm + 190
+
+
+def test_row_floor_takes_remainder():
+    # The nfet share at 6 pitches is 385 nm, so the nfet row is raised to 420 nm.
+    edges = rules.height_edges(6, 340, 420)
+    assert edges["ndiff_top"] - edges["ndiff_bottom"] == 420
+    assert edges["pdiff_top"] - edges["pdiff_bottom"] == 555
+
+    # A floor above the pfet share lowers the nfet row instead.
+    edges = rules.height_edges(6, 340, 500)
+    assert edges["ndiff_top"] - edges["ndiff_bottom"] == 475
+    assert edges["pdiff_top"] - edges["pdiff_bottom"] == 500
+
+
+def test_file_holds_generated_tables():
+    text = (ROOT / "rules" / "sky130_slice.toml").read_text()
+    assert rules.height_tables_toml() in text
+
+
+@pytest.mark.parametrize("height", [5, 11])
+def test_template_outside_heights(loaded, height):
+    with pytest.raises(RuleError, match=f"no slice template at {height} pitches"):
+        loaded.template(height)
+
+
+def test_tap_spacing(loaded):
+    print(f"tap spacing {loaded.tap_spacing_nm} nm")
+    assert loaded.tap_spacing_nm == 65 * 460
+
+
+def test_tap_spacing_at_and_past_limit():
+    # 65 columns put the farthest diffusion exactly at the reach of 14.95 um less half the contact.
+    assert rules.derive_tap_spacing(460, 14950, 170) == 65 * 460
+    assert rules.derive_tap_spacing(460, 14945, 170) == 64 * 460
+
+
+def test_tap_spacing_with_no_column():
+    with pytest.raises(RuleError, match="no tap spacing"):
+        rules.derive_tap_spacing(460, 225, 170)
+
+
+def test_sizing_equals_study(loaded):
+    if not SIZING_JSON.exists():
+        pytest.fail(f"{SIZING_JSON} is missing, so the sizing cannot be compared")
+    study = json.loads(SIZING_JSON.read_text())
+    print(f"sizing study: {study}")
+    assert loaded.sizing.pn_ratio == study["pn_ratio"]
+    for name in ("stack_n", "stack_p"):
+        assert dict(getattr(loaded.sizing, name)) == {int(depth): value for depth, value in study[name].items()}
+
+
+def test_template_carries_sizing(loaded):
+    template = loaded.template(7)
+    assert template.pn_ratio == loaded.sizing.pn_ratio
+    assert template.stack_n == loaded.sizing.stack_n
+    assert template.stack_p == loaded.sizing.stack_p
+
+
+def test_rules_are_frozen(loaded):
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        loaded.max_fingers = 9
+    with pytest.raises(TypeError):
+        loaded.sizing.stack_n[2] = 1.0
+
+
+BAD_FILES = [
+    ("garbled.toml", "not valid TOML"),
+    ("missing_key.toml", "missing key rail_um"),
+    ("missing_height_table.toml", r"missing key \[height.9\]"),
+    ("missing_edge.toml", "missing key height.7.npc_top"),
+    ("missing_stack.toml", "missing key sizing.stack_p.4"),
+    ("unknown_key.toml", "unknown key row_um"),
+    ("unknown_edge.toml", "unknown key height.8.diff_top"),
+    ("height_5.toml", "height of 5 pitches is outside 6 to 10"),
+    ("height_11.toml", "height of 11 pitches is outside 6 to 10"),
+    ("default_height_11.toml", "height of 11 pitches is outside 6 to 10"),
+    ("unlisted_height.toml", r"\[height.10\] is not listed"),
+    ("off_grid.toml", "column_um = 0.462 um is off the 5 nm grid"),
+    ("off_grid_edge.toml", "height.6.pdiff_top = 1.807 um is off the 5 nm grid"),
+    ("fine_grid.toml", "grid_um must be the kit's"),
+    ("broken_height.toml", "height.9.npc_top is 1.48 um, but the template rule gives 1.475 um"),
+    ("moved_row.toml", "height.10.ndiff_top is 1.16 um, but the template rule gives 1.155 um"),
+    ("number_spacing.toml", "tap_spacing_um must be \"derived\""),
+    ("text_length.toml", "rail_um must be a length in um"),
+    ("negative_ratio.toml", "sizing.pn_ratio must be a positive number"),
+]
+
+
+@pytest.mark.parametrize("name, message", BAD_FILES)
+def test_bad_file_fails(name, message):
+    print(f"loading {name}")
+    with pytest.raises(RuleError, match=message):
+        rules.load(CASES / name)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(RuleError, match="rule file not found"):
+        rules.load(tmp_path / "nothing.toml")
