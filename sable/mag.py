@@ -83,10 +83,10 @@ def render(cell, timestamp=0):
         a, b, c, d = instance.transform.matrix
         sub = instance.cell
         lines.append(f'use {sub.name}  {instance.name}')
-        lines.append('timestamp 0')
         if isinstance(instance, Array):
             lines.append(f'array 0 {instance.columns - 1} {units(instance.pitch_x)} '
                          f'0 {instance.rows - 1} {units(instance.pitch_y)}')
+        lines.append('timestamp 0')
         lines.append(f'transform {a} {b} {units(instance.transform.dx)} {c} {d} {units(instance.transform.dy)}')
         lines.append(f'box 0 0 {units(sub.width)} {units(sub.height)}')
 

@@ -198,3 +198,21 @@ def test_lef_pin_without_shape_fails():
     cell.pins['Y'] = ['met2']
     with pytest.raises(GeometryError, match='pin Y has no shape on met2'):
         lef.render(cell)
+
+
+def test_hierarchy_through_magic(tmp_path):
+    # Magic reads the package's .mag of an instance and an array and streams out the package's own GDS
+    from sable import rules as rule_file, xor
+    from sable.leaves import sable_tap
+    rules = rule_file.load()
+    tap = sable_tap.draw(rules, rules.template(8))
+    parent = Cell('unit_tiles', 4 * 460, 3 * 2720, site=None)
+    parent.add(Instance(tap, 'flipped', Transform(0, 2 * 2720, 'MX')))
+    parent.add(Array(tap, 'row', 4, 1, 460, 2720, Transform(0, 2 * 2720)))
+    parent.add(Instance(tap, 'turned', Transform(460, 2720, 'R180')))
+    for folder in ('mag', 'gds'):
+        (tmp_path / folder).mkdir()
+    for cell in (tap, parent):
+        mag.write(cell, tmp_path / 'mag' / f'{cell.name}.mag')
+    gds.write(parent, tmp_path / 'gds' / 'unit_tiles.gds')
+    assert xor.xor_cell('unit_tiles', tmp_path / 'mag', tmp_path / 'gds', tmp_path / 'work') == []
