@@ -33,18 +33,20 @@ Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilo
 | schematic | cells/NAME.cdl | hand | yes |
 | layout | build/gds/NAME.gds, build/mag/NAME.mag | `sable build` | no |
 | abstract | lef/NAME.lef | `sable build` into build/lef, copied by `make views` | yes |
-| Verilog model | cells/NAME.v | `python3 -m sable.characterize.verilog` | yes |
+| Verilog model | cells/NAME.v | `python3 -m sable.characterize.verilog` into build/verilog, copied by `make views` | yes |
 | extracted netlist | build/extracted/NAME.spice | `signoff extract` | no |
 
-The committed views are compared with the rebuilt ones by the sign-off's `rebuilt` check. After you change a generator, run `make views` and commit the new LEF files.
+The committed views are compared with the rebuilt ones by the sign-off's `rebuilt` check. After you change a generator, run `make views` and commit the new LEF and Verilog files.
 
 ## Checks of the project's own
 
-The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, logic and the benches. The project adds three checks of its own, which `make` and pytest run:
+The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, logic, the benches and the committed views. The project adds checks of its own:
 
-- The XOR test (`python3 -m sable.xor`) loads each `.mag` in Magic with the sky130A technology, streams it out, and compares every layer and label with the package's own GDS. Any difference fails.
-- The kit comparison (`python3 -m sable.kitcompare`) compares cells with no devices, which the sign-off's `original` check leaves out, with every kit cell in diffusion, tap, poly and met1.
-- The sizing study (`python3 -m sable.sizing`) finds the P/N ratio and stack factors in ngspice. `doc/sizing.rst` gives the results.
+| Check | Command | Run by |
+|---|---|---|
+| Each `.mag`, loaded in Magic with the sky130A technology and streamed out, equals the package's own GDS in every layer and label. | `python3 -m sable.xor --mag build/mag --gds build/gds` | `make`, and pytest on its own cases |
+| Cells with no device, which the sign-off's `original` check leaves out, differ from every kit cell in diffusion, tap, poly and met1. | `python3 -m sable.kitcompare build/gds sable_tap` | pytest |
+| The sizing study finds the P/N ratio and the stack factors in ngspice (`doc/sizing.rst`). | `python3 -m sable.sizing` | `make` into build/sizing, and pytest compares that run with the committed figures |
 
 ## Open items
 
