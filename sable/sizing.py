@@ -22,9 +22,7 @@ COMMAND = "python3 -m sable.sizing"
 
 CORNER = "tt"
 LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
-SPINIT = Path("sky130A") / "libs.tech" / "combined" / "spinit"
 MODEL_FILE = "sky130_tt.spice"
-OPTIONS_FILE = "options.spice"
 CELL_FILE = "cells.sp"
 PN_DECK = "pn_ratio.sp"
 CHECK_DECK = "stack_check.sp"
@@ -148,34 +146,12 @@ def kit_root():
 
 
 def write_models(folder):
-    """Copy the includes of the tt section of the combined library into the run folder."""
-    root = kit_root()
-    library = root / LIBRARY
-    lines = library.read_text().splitlines()
-
-    # cut out the tt section
+    """Fill the run folder with the tt models, the sign-off's options and the kit's spinit."""
+    kit_root()
     try:
-        start = next(k for k, line in enumerate(lines) if line.split()[:2] == [".lib", CORNER])
-        end = next(k for k, line in enumerate(lines) if line.split()[:2] == [".endl", CORNER])
-    except StopIteration:
-        raise SizingError(f"{library}: no section {CORNER}") from None
-
-    # make include paths absolute
-    section = [f"* {CORNER} section of {library}"]
-    for line in lines[start + 1:end]:
-        words = line.split(maxsplit=1)
-        if words and words[0].lower() == ".include":
-            section.append(f".include {library.parent / words[1].strip().strip(chr(34))}")
-        else:
-            section.append(line)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / MODEL_FILE).write_text("\n".join(section) + "\n")
-
-    # take gmin and the other options from the sign-off configuration
-    (folder / OPTIONS_FILE).write_text(f".options {spice.options()}\n")
-
-    # The kit's spinit must be .spiceinit in the folder that ngspice runs in.
-    shutil.copyfile(root / SPINIT, folder / ".spiceinit")
+        spice.prepare(folder, CORNER, MODEL_FILE)
+    except spice.SpiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def prepare(folder, decks):

@@ -1,6 +1,8 @@
 # Simulator options from the sign-off configuration
 
+import os
 import re
+import sys
 import tomllib
 from pathlib import Path
 
@@ -32,3 +34,71 @@ def gmin(config=CONFIG):
     if not match:
         raise SpiceError(f'{config}: the [spice] options set no gmin')
     return float(match.group(1))
+
+
+LIBRARY = Path('sky130A') / 'libs.tech' / 'combined' / 'sky130.lib.spice'
+SPINIT = Path('sky130A') / 'libs.tech' / 'combined' / 'spinit'
+
+
+def kit_library():
+    root = os.environ.get('PDK_ROOT')
+    if not root:
+        raise SpiceError('PDK_ROOT is not set')
+    library = Path(root) / LIBRARY
+    if not library.is_file():
+        raise SpiceError(f'kit library {library} not found')
+    return library
+
+
+def prepare(folder, corner, model_file='models.spice', config=CONFIG):
+    """Fill a run folder with one corner's models, the sign-off's options and the kit's spinit.
+
+    A .lib of the whole combined library reads every corner and costs seconds a start,
+    so only the includes of the corner's section are copied, with absolute paths.
+    """
+    library = kit_library()
+    lines = library.read_text().splitlines()
+
+    # cut out the corner's section
+    try:
+        start = next(k for k, line in enumerate(lines) if line.split()[:2] == ['.lib', corner])
+        end = next(k for k, line in enumerate(lines) if line.split()[:2] == ['.endl', corner])
+    except StopIteration:
+        raise SpiceError(f'{library}: no section {corner}') from None
+
+    # make include paths absolute
+    section = [f'* {corner} section of {library}']
+    for line in lines[start + 1:end]:
+        words = line.split(maxsplit=1)
+        if words and words[0].lower() == '.include':
+            section.append(f'.include {library.parent / words[1].strip().strip(chr(34))}')
+        else:
+            section.append(line)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / model_file).write_text('\n'.join(section) + '\n')
+
+    # take gmin and the other options from the sign-off configuration
+    (folder / 'options.spice').write_text(f'.options {options(config)}\n')
+
+    # The kit's spinit must be .spiceinit in the folder that ngspice runs in; one thread a run.
+    spinit = (library.parent / 'spinit').read_text()
+    (folder / '.spiceinit').write_text(spinit.rstrip('\n') + '\nset num_threads=1\n')
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 2:
+        print('usage: python3 -m sable.spice FOLDER CORNER', file=sys.stderr)
+        return 2
+    try:
+        prepare(args[0], args[1])
+    except SpiceError as error:
+        print(f'spice: {error}', file=sys.stderr)
+        return 1
+    print(f'spice: {args[1]} models and options in {args[0]}')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

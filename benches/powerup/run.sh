@@ -17,18 +17,10 @@ prepare() {
     mkdir -p "$folder"
     cp "$bench/tie_circuits.sp" "${decks[@]/#/$bench/}" "$folder/"
 
-    # Copy the includes of the corner's section, because a .lib of the whole
-    # combined file reads every corner and costs seconds a start.
-    awk -v corner="$corner" -v root="$(dirname "$library")" '
-        $1 == ".lib" && $2 == corner { inside = 1; next }
-        $1 == ".endl" && $2 == corner { inside = 0 }
-        inside && tolower($1) == ".include" { print ".include " root "/" $2; next }
-        inside { print }
-    ' "$library" > "$folder/models.spice"
-    grep -q "models_fet" "$folder/models.spice" || { echo "powerup: no section $corner in $library" >&2; exit 1; }
+    # copy the corner's models, the sign-off's options and the kit's spinit
+    (cd "$project" && python3 -m sable.spice "$folder" "$corner") >/dev/null
 
     printf '.param vdd=%s\n.temp %s\n' "$vdd" "$temperature" > "$folder/corner.spice"
-    { cat "$(dirname "$library")/spinit"; echo "set num_threads=1"; } > "$folder/.spiceinit"
 }
 
 # run one deck at one corner and check its log

@@ -1,12 +1,14 @@
 * SABLE tie and decap power-up
 
 * run.sh copies this deck and tie_circuits.sp to build/powerup/CORNER/ and
-* writes models.spice and corner.spice there. corner.spice sets vdd and the
+* writes models.spice, options.spice and corner.spice there. corner.spice sets vdd and the
 * temperature.
 .include models.spice
 .include corner.spice
 .include tie_circuits.sp
-.options gmin=1e-15 reltol=1e-4 method=gear
+.include options.spice
+* Gear integration keeps the long holds after the ramp stable.
+.options method=gear
 
 * set the ramp and the times of the two capacitance steps
 .param t_ramp=10u t_early=11u t_late=150u dv=10m t_hold=2u t_edge=10n

@@ -5,7 +5,9 @@
 .include models.spice
 .include corner.spice
 .include tie_circuits.sp
-.options gmin=1e-15 reltol=1e-4 method=gear
+.include options.spice
+* Gear integration keeps the long holds after the ramp stable.
+.options method=gear
 
 * ramp the supply from 0 V
 .param t_ramp=10u

@@ -1,0 +1,56 @@
+# Simulator options and run folders
+
+import pytest
+
+from sable import spice
+
+
+def test_options_come_from_the_configuration():
+    assert 'gmin=1e-15' in spice.options()
+    assert spice.gmin() == 1e-15
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match='missing'):
+        spice.options(tmp_path / 'none.toml')
+
+
+def test_garbled_configuration_fails(tmp_path):
+    path = tmp_path / 'bad.toml'
+    path.write_text('[spice\noptions = ')
+    with pytest.raises(spice.SpiceError, match='cannot be read'):
+        spice.options(path)
+
+
+def test_configuration_without_options_fails(tmp_path):
+    path = tmp_path / 'empty.toml'
+    path.write_text('[spice]\ninclude = []\n')
+    with pytest.raises(spice.SpiceError, match='no \\[spice\\] options'):
+        spice.options(path)
+
+
+def test_options_without_gmin_fail(tmp_path):
+    path = tmp_path / 'nogmin.toml'
+    path.write_text('[spice]\noptions = "reltol=1e-4"\n')
+    with pytest.raises(spice.SpiceError, match='no gmin'):
+        spice.gmin(path)
+
+
+def test_prepare_writes_one_corner(tmp_path):
+    spice.prepare(tmp_path, 'ss')
+    models = (tmp_path / 'models.spice').read_text()
+    assert models.startswith('* ss section of ')
+    assert '.include /' in models and 'models_fet' not in models.splitlines()[0]
+    assert (tmp_path / 'options.spice').read_text() == f'.options {spice.options()}\n'
+    assert (tmp_path / '.spiceinit').read_text().endswith('set num_threads=1\n')
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match='no section nocorner'):
+        spice.prepare(tmp_path, 'nocorner')
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv('PDK_ROOT', str(tmp_path / 'nokit'))
+    with pytest.raises(spice.SpiceError, match='not found'):
+        spice.prepare(tmp_path / 'run', 'tt')
