@@ -23,6 +23,11 @@ The leaves use the general sky130 rules, not the relaxed rules that the kit's ce
      - 3.7536
      - inv_2
      - 3.7536
+   * - sable_nand3_x1
+     - 7
+     - 8.7584
+     - nand3_1
+     - 5.0048
 
 sable_tap
 ---------
@@ -50,6 +55,40 @@ The device widths come from the sizing study and the fingers from the strategy r
    * - Y
      - output
      - li1, the drain strap
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+   * - VPB, VNB
+     - body
+     - n-well, substrate
+
+sable_nand3_x1
+--------------
+
+The sizing study gives each series nfet 0.99 um (0.42 um times the three-device stack factor of 2.35), which is more than the 0.655 um that the pull-down row holds at 8 pitches, so the strategy rule folds the gate. Each nfet becomes two fingers of 0.495 um, and each 0.865 um pfet becomes two fingers of 0.435 um so that both rows hold six fingers on the same six poly lines.
+
+The poly lines carry the inputs in the order C B A A B C. The pull-down row is two mirrored series stacks, VGND-A-B-C-Y, that share VGND in the middle and end in Y at both ends, so only those three nodes are contacted and the inner nodes of each stack are uncontacted diffusion. In the pull-up row every node is contacted, alternating Y and VPWR. The two A lines are bridged in poly over the VGND node, where one gate contact in the row gap carries A. The two B lines each have a gate contact in the row gap, joined by an li1 track that runs over the pull-down row above the VGND contact. The two outer C lines run up past the pull-up row and are joined by a poly loop under the top rail, with one gate contact at the left end. The Y drains are joined by an li1 bar between the row gap and the pull-up row. To make room for the track, the bar and the loop, the nfet contacts sit at the bottom of their row and the pull-up row starts 0.11 um above the template's edge, which the narrower pfet fingers allow.
+
+The gate takes 7 columns against the 4 of nand3_1, because its devices are folded. Its area is 8.7584 um² against 5.0048 um² (``signoff run signoff/sable.toml``, 2026-12-20). The generator draws at 8, 9 and 10 pitches. It refuses 6 pitches, where the strategy rule gives three nfet fingers, and 7 pitches, where the C loop does not fit under the top rail.
+
+.. list-table:: Ports of sable_nand3_x1
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+   * - A
+     - input
+     - li1, over the bridge contact, on the fourth column centre
+   * - B
+     - input
+     - li1, over the left B contact, on the third column centre
+   * - C
+     - input
+     - li1, over the loop contact, on the first column centre
+   * - Y
+     - output
+     - li1, the drain bar, on the fourth column centre
    * - VPWR, VGND
      - supply
      - met1 rails

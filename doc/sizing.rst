@@ -162,9 +162,9 @@ The reference paper (Evaluation of Standard Cell Libraries with Different Templa
 Choice of max_fingers
 ---------------------
 
-At 8 pitches a finger is at most 0.655 um in the nfet row and 1.00 um in the pfet row, so the widths above give the finger counts in the table. NAND3_X2 folds only if max_fingers is at least 4, and NAND3_X4 takes the output buffer only if max_fingers is below the 7 fingers of its single stage and covers the 4 pfet fingers of its X4 output inverter. max_fingers is therefore 4, the smallest value that gives both, and the same value is used at every other height. You can print the counts at every height with ``python3 -m sable.strategy``.
+At 8 pitches a finger is at most 0.655 um in the nfet row and 1.00 um in the pfet row, so the widths above give the finger counts in the table. NAND3_X2 folds only if max_fingers is at least 4, and NAND3_X4 takes the output buffer only if max_fingers is below the 7 fingers of its single stage and covers the 4 pfet fingers of its X4 output inverter. max_fingers is therefore 4, the smallest value that gives both, and the same value is used at every other height. Within a stage, a device with fewer fingers than the stage's most is split into that many fingers wherever each finger stays at least 0.42 um, so both rows of a folded gate usually hold the same number of fingers. This changes no strategy, because the stage's finger count is unchanged. You can print the counts at every height with ``python3 -m sable.strategy``.
 
-.. list-table:: Finger counts at 8 pitches (``python3 -m sable.strategy``, 2026-12-20)
+.. list-table:: Finger counts at 8 pitches (``python3 -m sable.strategy``, 2026-12-20, after equalising)
    :header-rows: 1
 
    * - Gate
@@ -174,20 +174,20 @@ At 8 pitches a finger is at most 0.655 um in the nfet row and 1.00 um in the pfe
    * - NAND3_X2
      - single stage
      - 4 of 0.495 um
-     - 2 of 0.865 um
+     - 4 of 0.435 um
    * - NAND3_X4
      - single stage
      - 7 of 0.565 um
-     - 4 of 0.865 um
+     - 7 of 0.495 um
    * - NAND3_X4
      - NAND3 X1 stage of the output buffer
      - 2 of 0.495 um
-     - 1 of 0.865 um
+     - 2 of 0.435 um
    * - NAND3_X4
      - inner X1 inverter
      - 1 of 0.42 um
      - 1 of 0.865 um
    * - NAND3_X4
      - X4 output inverter
-     - 3 of 0.56 um
+     - 4 of 0.42 um
      - 4 of 0.865 um

@@ -148,7 +148,19 @@ def size_stage(name: str, function: str, drive: int, template: Template, rules: 
                 widened=width != sized,
             )
         )
-    return Stage(name=name, function=function, drive=drive, devices=tuple(devices))
+    return Stage(name=name, function=function, drive=drive, devices=equalise(devices, rules.min_width_nm))
+
+
+def equalise(devices: list[Device], min_width_nm: int) -> tuple[Device, ...]:
+    """Give every device the stage's most fingers where each finger stays at least the minimum width."""
+    most = max(device.fingers for device in devices)
+    equalised = []
+    for device in devices:
+        width_of_finger = finger_width(device.width_nm, most)
+        if device.fingers < most and width_of_finger >= min_width_nm:
+            device = dataclasses.replace(device, fingers=most, finger_width_nm=width_of_finger)
+        equalised.append(device)
+    return tuple(equalised)
 
 
 def strategy_for(gate: str, template: Template, rules: Rules) -> Decision:

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from sable import lef, mag, rules as rule_file
-from sable.leaves import sable_inv_x2, sable_tap
+from sable.leaves import sable_inv_x2, sable_nand3_x1, sable_tap
 from sable.strategy import strategy_for
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,3 +72,60 @@ def test_tap_schematic_has_only_rails():
     assert '.SUBCKT sable_tap VGND VPWR' in text
     assert cdl_devices('sable_tap') == []
 
+
+
+def drawn_gates(cell):
+    """Heights of the drawn nmos and pmoshvt gates, which are the finger widths."""
+    gates = {'nmos': [], 'pmoshvt': []}
+    for rect in cell.rects:
+        if rect.layer in gates:
+            assert rect.box.width == 150
+            gates[rect.layer].append(rect.box.height)
+    return gates
+
+
+def strategy_fingers(gate, template, rules, kind):
+    decision = strategy_for(gate, template, rules)
+    return sorted(d.finger_width_nm for d in decision.devices if d.kind == kind for _ in range(d.fingers))
+
+
+def test_nand3_x1_schematic_has_the_strategy_fingers(rules):
+    template = rules.template(8)
+    expected = [('sky130_fd_pr__nfet_01v8', w) for w in strategy_fingers('NAND3_X1', template, rules, 'nfet')]
+    expected += [('sky130_fd_pr__pfet_01v8_hvt', w) for w in strategy_fingers('NAND3_X1', template, rules, 'pfet')]
+    print(f'sable_nand3_x1 schematic: {len(expected)} devices')
+    assert sorted(cdl_devices('sable_nand3_x1')) == sorted(expected)
+
+
+@pytest.mark.parametrize('height', [8, 9, 10])
+def test_nand3_x1_layout_has_the_strategy_fingers(rules, height):
+    template = rules.template(height)
+    gates = drawn_gates(sable_nand3_x1.draw(rules, template))
+    print(f'sable_nand3_x1 at {height} pitches: nmos {gates["nmos"]}, pmoshvt {gates["pmoshvt"]}')
+    assert sorted(gates['nmos']) == strategy_fingers('NAND3_X1', template, rules, 'nfet')
+    assert sorted(gates['pmoshvt']) == strategy_fingers('NAND3_X1', template, rules, 'pfet')
+
+
+def test_nand3_x1_refuses_other_fingering(rules):
+    # at 6 pitches the nfets need three fingers
+    with pytest.raises(ValueError, match='two fingers'):
+        sable_nand3_x1.draw(rules, rules.template(6))
+
+
+def test_nand3_x1_refuses_a_short_pfet_row(rules):
+    # at 7 pitches the C loop over the pfet row does not fit under the top rail
+    with pytest.raises(ValueError, match='no room for the C loop'):
+        sable_nand3_x1.draw(rules, rules.template(7))
+
+
+@pytest.mark.parametrize('leaf, pins', [(sable_inv_x2, 'A Y'), (sable_nand3_x1, 'A B C Y')])
+def test_pins_on_column_centres(rules, leaf, pins):
+    cell = leaf.draw(rules, rules.template(8))
+    centres = {}
+    for label in cell.labels:
+        if label.text in pins.split():
+            centres[label.text] = (label.box.x1 + label.box.x2) // 2
+    print(f'{leaf.NAME} pin centres {centres}')
+    assert sorted(centres) == pins.split()
+    for x in centres.values():
+        assert (x - rules.column_nm // 2) % rules.column_nm == 0

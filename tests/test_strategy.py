@@ -98,7 +98,7 @@ def test_nand3_x2_folds_at_default_height(loaded):
     assert decision.strategy == Strategy.FOLDED
     assert [stage.name for stage in decision.stages] == ["logic"]
     for device in decision.devices:
-        expected = (4, 495) if device.kind == "nfet" else (2, 865)
+        expected = (4, 495) if device.kind == "nfet" else (4, 435)
         assert (device.fingers, device.finger_width_nm) == expected, device.name
 
 
@@ -107,8 +107,43 @@ def test_nand3_x4_buffered_at_default_height(loaded):
     assert decision.strategy == Strategy.OUTPUT_BUFFER
     stages = [(stage.name, stage.function, stage.drive, stage.fingers) for stage in decision.stages]
     assert stages == [("logic", "NAND3", 1, 2), ("inner", "INV", 1, 1), ("output", "INV", 4, 4)]
-    output = {device.kind: device.fingers for device in decision.stages[2].devices}
-    assert output == {"nfet": 3, "pfet": 4}
+    output = {device.kind: (device.fingers, device.finger_width_nm) for device in decision.stages[2].devices}
+    assert output == {"nfet": (4, 420), "pfet": (4, 865)}
+
+
+def test_nand3_x1_rows_equalised(loaded):
+    # The pfets need one finger of 0.865 um, but two of 0.435 um match the two nfet fingers.
+    decision = decide(loaded, "NAND3_X1", 8)
+    assert decision.strategy == Strategy.FOLDED
+    for device in decision.devices:
+        expected = (2, 495) if device.kind == "nfet" else (2, 435)
+        assert (device.fingers, device.finger_width_nm) == expected, device.name
+        assert device.width_nm == (990 if device.kind == "nfet" else 865)
+
+
+def test_equalise_stops_at_minimum_width(loaded):
+    # NOR2_X1 keeps one nfet finger of 0.42 um against three pfet fingers.
+    fingers = {device.name: device.fingers for device in decide(loaded, "NOR2_X1", 8).devices}
+    assert fingers == {"nfet_A": 1, "nfet_B": 1, "pfet_A": 3, "pfet_B": 3}
+
+
+def test_equalise_just_past_minimum():
+    def device(width, fingers):
+        return strategy.Device("d", "pfet", "logic", width, width, fingers, width // fingers, False)
+
+    # 835 nm rounds up to two fingers of 420 nm, 830 nm would give two of 415 nm
+    at_limit = strategy.equalise([device(835, 1), device(990, 2)], 420)
+    past_limit = strategy.equalise([device(830, 1), device(990, 2)], 420)
+    assert (at_limit[0].fingers, at_limit[0].finger_width_nm) == (2, 420)
+    assert (past_limit[0].fingers, past_limit[0].finger_width_nm) == (1, 830)
+
+
+def test_equalise_takes_most_in_either_order():
+    def device(width, fingers):
+        return strategy.Device("d", "nfet", "logic", width, width, fingers, width // fingers, False)
+
+    for order in ([device(1320, 3), device(900, 1)], [device(900, 1), device(1320, 3)]):
+        assert sorted(d.fingers for d in strategy.equalise(order, 300)) == [3, 3]
 
 
 def test_plain_inverter(loaded):

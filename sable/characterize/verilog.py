@@ -8,6 +8,7 @@ SUPPLIES = ['VPWR', 'VGND', 'VPB', 'VNB']
 CELLS = {
     'sable_tap': ([], {}, ['VPWR', 'VGND']),
     'sable_inv_x2': (['A'], {'Y': '~A'}, SUPPLIES),
+    'sable_nand3_x1': (['A', 'B', 'C'], {'Y': '~(A & B & C)'}, SUPPLIES),
 }
 
 

@@ -64,7 +64,8 @@ def draw(rules, template):
     gate_npc(cell, template)
 
     # label ports
-    cell.port('li1', 'A', Box(a_pad.x1, cut.y1, a_pad.x2, cut.y2), 'signal', 'input')
+    centre = rules.column_nm // 2
+    cell.port('li1', 'A', Box(centre - CUT // 2, cut.y1, centre + CUT // 2, cut.y2), 'signal', 'input')
     cell.port('li1', 'Y', Box(x1, cut.y1, x2, cut.y2), 'signal', 'output')
     body_ports(cell, template)
     logic_implants(cell, template)
