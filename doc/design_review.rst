@@ -39,7 +39,7 @@ Findings of the design review
      - At 8 pitches NAND3_X1 cannot be plain, INV_X2's pfet stops fitting two fingers above a P/N ratio of 2.38, and the sizing study came after the cells that need it.
      - high
      - The sizing study comes first. The P/N ratio minimises the mean FO4 delay, stack factors match worst-case delay, the rule file holds finger limits for each height, and the strategy rule decides every gate.
-     - ``doc/sizing.rst`` from ``python3 -m sable.sizing``; ``tests/test_sizing.py``; ``tests/test_strategy.py`` at each finger limit and just past it; sable_inv_x2 is drawn from the strategy rule's fingers.
+     - ``doc/sizing.rst`` from ``python3 -m sable.sizing``; ``tests/test_sizing.py``; ``tests/test_strategy.py`` at each finger limit and just past it; sable_inv_x2 and sable_nand3_x1 are drawn from the strategy rule's fingers, and ``tests/test_leaves.py`` compares their drawn and schematic fingers with it.
    * - 6
      - ngspice's default gmin of 1e-12 S passes 1.8 pA through every junction, a hundred times the leakage of a stacked NAND3.
      - high
@@ -73,8 +73,23 @@ Findings of the design review
    * - note
      - Gate contacts at a 0.46 um pitch leave 0.19 um of poly space against the 0.21 um rule.
      - unstated
-     - Contacts of neighbouring gates are staggered. sable_inv_x2 joins both gates in the row gap and has one gate contact.
-     - ``signoff run``, check ``drc``, on every leaf. Gates with several inputs are not built yet.
+     - Contacts of neighbouring gates are staggered. sable_inv_x2 joins both gates in the row gap and has one gate contact. sable_nand3_x1 bridges its two neighbouring A lines, contacts B on two lines that have no contacted neighbour, and contacts C on a poly loop above the pull-up row.
+     - ``signoff run``, check ``drc``, on every leaf.
+   * - 12
+     - A placer with one list of poly gates for both rows gives NOR2_X1 too many nfet fingers, and a folded NAND3 in the order A B C C B A cannot contact every line in the row gap.
+     - high
+     - Each row of the column plan holds its own gates, a poly line may end in the gap, the strategy rule equalises finger counts where every finger stays at least 0.42 um, and neighbouring lines are never contacted side by side.
+     - The equalisation is tested in ``tests/test_strategy.py``. sable_nand3_x1 uses the order C B A A B C with the contacts above and passes ``drc`` and ``lvs``. The placer and the test that draws every logic gate at every height are not built yet (pending row ``project:placer``).
+   * - 13
+     - ``TAP_CELL_NAME = sable_tap`` in the block's config.mk is overwritten by the platform's, so the block holds no sable_tap.
+     - high
+     - The Makefile passes ``TAP_CELL_NAME=sable_tap`` on the flow's command line.
+     - Not built yet: the demonstration block (pending rows ``project:block`` and ``sable:routed``).
+   * - 14
+     - In the tie, decap, tap and fill leaves no channel has a voltage across it, so their supply current is rounding noise, and the default abstol of 1 pA is far above a stacked NAND3's leakage.
+     - high
+     - The bench and the estimate both include the n-well to substrate junction, and the ``[spice]`` options set abstol well below the smallest leakage, with a run at ten times smaller abstol.
+     - Not built yet: the leakage bench (pending row ``project:bench:leakage``).
 
 Cases of the second review
 --------------------------
