@@ -19,7 +19,7 @@ Findings of the design review
      - A tap removed from an inner row leaves the macro clean, because mirrored rows share their wells, so a fault of that kind cannot fail.
      - high
      - The outer rows set the tap spacing. The fault replaces a bottom-row tap with sable_fill1 by a patch to the macro generator. The first and last taps lie within half the spacing of the row ends.
-     - Not built yet: the macro, its ``[[fault]]`` entry, and the test of rows one column shorter and longer than the spacing (pending rows ``project:fault:tap_removed`` and ``project:tap_spacing``).
+     - ``doc/tap_spacing.rst`` from ``python3 -m sable.cli tap-spacing``; ``tests/test_tap_spacing.py`` places rows one column shorter and longer than the spacing, and its Magic run shows no error for a removed inner-row tap and LU.2 for a removed bottom-row tap. Not built yet: the macro and its ``[[fault]]`` entry (pending rows ``project:macro`` and ``project:fault:tap_removed``).
    * - 2
      - A fill or tap slice drawn as bare rails and wells equals the kit's fill or tap in diffusion, poly and met1.
      - high

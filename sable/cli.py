@@ -23,17 +23,13 @@ def build_leaf(name, rules, template, build, lef_dir):
     return cell
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog='sable')
-    commands = parser.add_subparsers(dest='command', required=True)
-    build = commands.add_parser('build', help='draw the leaves and write GDS, .mag and LEF')
-    build.add_argument('cells', nargs='*', default=LEAVES)
-    build.add_argument('--rules', default=None)
-    build.add_argument('--height', type=int, default=None, help='slice height in pitches')
-    build.add_argument('--out', default='build')
-    build.add_argument('--lef', default='lef')
-    args = parser.parse_args(argv)
+def row_length(text):
+    if not text.isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f'a row must be a whole number of columns of at least 1, not {text!r}')
+    return int(text)
 
+
+def build_command(args):
     rules = rule_file.load(args.rules)
     height = args.height or rules.default_height_pitches
     template = rules.template(height)
@@ -44,6 +40,60 @@ def main(argv=None):
         cell = build_leaf(name, rules, template, Path(args.out), Path(args.lef))
         print(f'built {name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um')
     return 0
+
+
+def tap_spacing_command(args):
+    rules = rule_file.load(args.rules)
+    um = rule_file.format_um
+    grow = rule_file.latchup_grow_nm(rules.latchup_nm, rules.tap_contact_nm)
+    print(f'rule file {rules.path}')
+    print(f'LU.2 and LU.3 grow each tap contact by {grow / 1000} um '
+          f'({um(rules.latchup_nm)} um from the centre of a {um(rules.tap_contact_nm)} um cut)')
+
+    # print each contact and the diffusion it must reach
+    print('height  tap    rule  contact x (um)  contact y (um)  diffusion y (um)  farthest y (um)  '
+          'mirrored row (um)  columns')
+    for height in rules.heights_pitches:
+        for contact in rule_file.tap_contacts(rules.template(height), rules.column_nm, rules.tap_contact_nm):
+            columns = rule_file.contact_spacing_columns(contact, grow, rules.column_nm)
+            print(f'{height:<7} {contact.name:<6} {contact.rule:<5} '
+                  f'{um(contact.x1) + " to " + um(contact.x2):<15} '
+                  f'{um(contact.y1) + " to " + um(contact.y2):<15} '
+                  f'{um(contact.diffusion_bottom) + " to " + um(contact.diffusion_top):<17} '
+                  f'{um(contact.farthest_y_nm()):<16} {um(contact.farthest_y_nm(mirrored=True)):<18} {columns}')
+
+    # print the spacing and the taps of some rows
+    spacing = rules.tap_spacing_columns
+    print(f'tap spacing {spacing} columns ({um(rules.tap_spacing_nm)} um)')
+    print(f'first and last tap centres within {rules.tap_spacing_nm / 2000:g} um of the row ends '
+          f'(first tap in columns 0 to {(spacing - 1) // 2})')
+    for row in args.row or [spacing - 1, spacing, spacing + 1, 2 * spacing, 2 * spacing + 1]:
+        taps = rule_file.tap_columns(row, spacing)
+        print(f'row of {row} columns: taps in columns {", ".join(str(tap) for tap in taps)}')
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog='sable')
+    commands = parser.add_subparsers(dest='command', required=True)
+    build = commands.add_parser('build', help='draw the leaves and write GDS, .mag and LEF')
+    build.add_argument('cells', nargs='*', default=LEAVES)
+    build.add_argument('--rules', default=None)
+    build.add_argument('--height', type=int, default=None, help='slice height in pitches')
+    build.add_argument('--out', default='build')
+    build.add_argument('--lef', default='lef')
+    spacing = commands.add_parser('tap-spacing', help='derive the tap spacing and place the taps of some rows')
+    spacing.add_argument('--rules', default=None)
+    spacing.add_argument('--row', type=row_length, action='append', help='row length in columns, taps included')
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == 'tap-spacing':
+            return tap_spacing_command(args)
+        return build_command(args)
+    except rule_file.RuleError as error:
+        print(f'sable: {error}', file=sys.stderr)
+        return 2
 
 
 if __name__ == '__main__':

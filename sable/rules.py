@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 from types import MappingProxyType
-from typing import Mapping
+from typing import Iterable, Mapping
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_PATH = PROJECT_ROOT / "rules" / "sky130_slice.toml"
@@ -54,6 +54,12 @@ PSDM_BELOW_PDIFF_NM = 130
 NWELL_BELOW_PDIFF_NM = 180
 HVTP_BELOW_PDIFF_NM = 235
 OUTSIDE_EDGE_NM = 190
+
+# Place the tap contacts as the tap slice draws them. A test compares both with the drawn slice.
+TAP_IMPLANT_BAND_NM = 380
+TAP_IMPLANT_ENCLOSURE_NM = 125
+TAP_CONTACT_END_NM = 60
+TAP_CUT_SPACE_NM = 170
 
 
 class RuleError(Exception):
@@ -104,6 +110,7 @@ class Rules:
     gate_length_nm: int
     latchup_nm: int
     tap_contact_nm: int
+    tap_spacing_columns: int
     tap_spacing_nm: int
     default_height_pitches: int
     heights_pitches: tuple[int, ...]
@@ -117,22 +124,46 @@ class Rules:
                 f"{self.path}: no slice template at {height_pitches} pitches "
                 f"(heights are {LOWEST_HEIGHT} to {HIGHEST_HEIGHT})"
             )
-        edges = self.edges[height_pitches]
-        height_nm = height_pitches * self.pitch_nm
-        return Template(
-            height_pitches=height_pitches,
-            height_nm=height_nm,
-            nwell_top=height_nm + OUTSIDE_EDGE_NM,
-            nsdm_bottom=-OUTSIDE_EDGE_NM,
-            psdm_top=height_nm + OUTSIDE_EDGE_NM,
-            hvtp_top=height_nm,
-            nfet_finger_max=edges["ndiff_top"] - edges["ndiff_bottom"],
-            pfet_finger_max=edges["pdiff_top"] - edges["pdiff_bottom"],
-            pn_ratio=self.sizing.pn_ratio,
-            stack_n=self.sizing.stack_n,
-            stack_p=self.sizing.stack_p,
-            **edges,
-        )
+        return make_template(height_pitches, self.pitch_nm, self.edges[height_pitches], self.sizing)
+
+
+@dataclass(frozen=True)
+class TapContact:
+    """Contact area of one tap in the tap slice, and the diffusion band that its latch-up rule checks."""
+    name: str
+    rule: str
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+    rail_y: int
+    diffusion_bottom: int
+    diffusion_top: int
+
+    def farthest_y_nm(self, mirrored: bool = False) -> int:
+        """y distance to the farthest diffusion of the slice's own row, or of the row mirrored about the rail."""
+        bottom, top = self.diffusion_bottom, self.diffusion_top
+        if mirrored:
+            bottom, top = 2 * self.rail_y - top, 2 * self.rail_y - bottom
+        return max(self.y1 - bottom, top - self.y2, 0)
+
+
+def make_template(height_pitches: int, pitch_nm: int, edges: Mapping[str, int], sizing: Sizing) -> Template:
+    height_nm = height_pitches * pitch_nm
+    return Template(
+        height_pitches=height_pitches,
+        height_nm=height_nm,
+        nwell_top=height_nm + OUTSIDE_EDGE_NM,
+        nsdm_bottom=-OUTSIDE_EDGE_NM,
+        psdm_top=height_nm + OUTSIDE_EDGE_NM,
+        hvtp_top=height_nm,
+        nfet_finger_max=edges["ndiff_top"] - edges["ndiff_bottom"],
+        pfet_finger_max=edges["pdiff_top"] - edges["pdiff_bottom"],
+        pn_ratio=sizing.pn_ratio,
+        stack_n=sizing.stack_n,
+        stack_p=sizing.stack_p,
+        **edges,
+    )
 
 
 def height_edges(height_pitches: int, pitch_nm: int, min_width_nm: int) -> dict[str, int]:
@@ -181,24 +212,98 @@ def format_um(value_nm: int) -> str:
     return text if "." in text else text + ".0"
 
 
-def derive_tap_spacing(column_nm: int, latchup_nm: int, tap_contact_nm: int) -> int:
-    """Largest centre-to-centre tap spacing, a whole number of columns."""
-    # Magic's LU.2 and LU.3 grow the tap contact by 14.915 um, which is 15 um from the centre of a
-    # 0.17 um cut, so the reach from the contact edge is latchup_um less half the contact.
-    reach_nm = Decimal(latchup_nm) - Decimal(tap_contact_nm) / 2
-
-    # find the widest spacing whose midpoint the reach covers
-    columns = 1
-    while farthest_from_contact(columns + 1, column_nm, tap_contact_nm) <= reach_nm:
-        columns += 1
-    if farthest_from_contact(columns, column_nm, tap_contact_nm) > reach_nm:
-        raise RuleError(f"no tap spacing covers the latch-up distance of {latchup_nm} nm")
-    return columns * column_nm
+def latchup_grow_nm(latchup_nm: int, tap_contact_nm: int) -> Decimal:
+    """How far Magic's LU.2 and LU.3 grow a tap's contact area, given latchup_nm from the centre of one cut."""
+    return Decimal(latchup_nm) - Decimal(tap_contact_nm) / 2
 
 
-def farthest_from_contact(columns: int, column_nm: int, tap_contact_nm: int) -> Decimal:
-    """Distance from a tap contact edge to the diffusion halfway to the next tap."""
-    return Decimal(columns * column_nm) / 2 - Decimal(tap_contact_nm) / 2
+def centred(low: int, high: int, size: int) -> int:
+    """Lower edge of size centred between low and high, rounded down to the kit grid."""
+    return low + (high - low - size) // (2 * KIT_GRID_NM) * KIT_GRID_NM
+
+
+def tap_contacts(template: Template, column_nm: int, tap_contact_nm: int) -> tuple[TapContact, TapContact]:
+    """The p-tap and n-tap contact areas where the tap slice draws them, in the slice's own nm."""
+    cut = tap_contact_nm
+    if cut >= column_nm or (column_nm - cut) % (2 * KIT_GRID_NM):
+        raise RuleError(
+            f"a tap contact of {format_um(cut)} um cannot be centred on the kit grid "
+            f"in a {format_um(column_nm)} um column"
+        )
+    x1 = (column_nm - cut) // 2
+
+    # centre one cut in the p-tap strip
+    bottom = TAP_IMPLANT_BAND_NM - OUTSIDE_EDGE_NM + TAP_IMPLANT_ENCLOSURE_NM
+    top = template.psdm_bottom - TAP_IMPLANT_BAND_NM - TAP_IMPLANT_ENCLOSURE_NM
+    if top - bottom < cut:
+        raise RuleError(f"the p-tap strip at {template.height_pitches} pitches holds no contact")
+    y1 = centred(bottom, top, cut)
+    ptap = TapContact("p-tap", "LU.2", x1, y1, x1 + cut, y1 + cut, 0,
+                      template.ndiff_bottom, template.ndiff_top)
+
+    # centre a column of cuts in the n-tap strip
+    bottom = template.nsdm_top + TAP_IMPLANT_BAND_NM + TAP_IMPLANT_ENCLOSURE_NM
+    top = template.height_nm + OUTSIDE_EDGE_NM - TAP_IMPLANT_BAND_NM - TAP_IMPLANT_ENCLOSURE_NM
+    pitch = cut + TAP_CUT_SPACE_NM
+    count = (top - bottom - 2 * TAP_CONTACT_END_NM + TAP_CUT_SPACE_NM) // pitch
+    if count < 1:
+        raise RuleError(f"the n-tap strip at {template.height_pitches} pitches holds no contact")
+    span = count * pitch - TAP_CUT_SPACE_NM
+    y1 = centred(bottom, top, span)
+    ntap = TapContact("n-tap", "LU.3", x1, y1, x1 + cut, y1 + span, template.height_nm,
+                      template.pdiff_bottom, template.pdiff_top)
+    return ptap, ntap
+
+
+def contact_spacing_columns(contact: TapContact, grow_nm: Decimal, column_nm: int) -> int:
+    """Most columns between two such taps that leave no diffusion of the row beyond Magic's reach."""
+    # Magic's grow is square, so a y distance within the grow does not shorten the reach in x.
+    farthest_y = contact.farthest_y_nm()
+    if farthest_y > grow_nm:
+        raise RuleError(
+            f"the {contact.name} contact cannot reach diffusion {format_um(farthest_y)} um from it in y, "
+            f"because {contact.rule} reaches only {grow_nm / 1000} um"
+        )
+
+    # The farthest diffusion lies halfway between the contact areas of two taps.
+    return int((2 * grow_nm + (contact.x2 - contact.x1)) // column_nm)
+
+
+def derive_tap_spacing(
+    column_nm: int, latchup_nm: int, tap_contact_nm: int, templates: Iterable[Template]
+) -> int:
+    """Largest centre-to-centre tap spacing in nm, a whole number of columns, for every template given."""
+    grow_nm = latchup_grow_nm(latchup_nm, tap_contact_nm)
+    columns = []
+    for template in templates:
+        for contact in tap_contacts(template, column_nm, tap_contact_nm):
+            columns.append(contact_spacing_columns(contact, grow_nm, column_nm) if grow_nm > 0 else 0)
+    if not columns:
+        raise RuleError("no slice template to derive the tap spacing from")
+    if min(columns) < 1:
+        raise RuleError(
+            f"no tap spacing of whole {format_um(column_nm)} um columns keeps every diffusion within "
+            f"the latch-up distance of {format_um(latchup_nm)} um"
+        )
+    return min(columns) * column_nm
+
+
+def tap_columns(row_columns: int, spacing_columns: int) -> list[int]:
+    """Columns of the tap slices in a row of row_columns columns, taps included."""
+    for name, value in (("row_columns", row_columns), ("spacing_columns", spacing_columns)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise ValueError(f"{name} must be a whole number of columns of at least 1, not {value!r}")
+
+    # Count the fewest taps whose first and last centres lie within half the spacing of the row ends.
+    last = row_columns - 1
+    end_reach = (spacing_columns - 1) // 2
+    if last <= 2 * end_reach:
+        count = 1
+    else:
+        count = 2 + (last - 2 * end_reach - 1) // spacing_columns
+
+    # centre each tap in an equal share of the row
+    return [(2 * index + 1) * row_columns // (2 * count) for index in range(count)]
 
 
 def load(path: str | Path | None = None) -> Rules:
@@ -289,6 +394,16 @@ def load(path: str | Path | None = None) -> Rules:
             for depth in STACK_DEPTHS
         })
 
+    # derive the tap spacing at every height
+    sizing = Sizing(pn_ratio=pn_ratio, stack_n=stacks["stack_n"], stack_p=stacks["stack_p"])
+    templates = [make_template(height, lengths["pitch_um"], edges[height], sizing) for height in heights]
+    try:
+        tap_spacing_nm = derive_tap_spacing(
+            lengths["column_um"], lengths["latchup_um"], lengths["tap_contact_um"], templates
+        )
+    except RuleError as error:
+        raise RuleError(f"{path}: {error}") from None
+
     return Rules(
         path=path,
         pitch_nm=lengths["pitch_um"],
@@ -300,13 +415,12 @@ def load(path: str | Path | None = None) -> Rules:
         gate_length_nm=lengths["gate_length_um"],
         latchup_nm=lengths["latchup_um"],
         tap_contact_nm=lengths["tap_contact_um"],
-        tap_spacing_nm=derive_tap_spacing(
-            lengths["column_um"], lengths["latchup_um"], lengths["tap_contact_um"]
-        ),
+        tap_spacing_columns=tap_spacing_nm // lengths["column_um"],
+        tap_spacing_nm=tap_spacing_nm,
         default_height_pitches=counts["default_height_pitches"],
         heights_pitches=heights,
         max_fingers=counts["max_fingers"],
-        sizing=Sizing(pn_ratio=pn_ratio, stack_n=stacks["stack_n"], stack_p=stacks["stack_p"]),
+        sizing=sizing,
         edges=MappingProxyType(edges),
     )
 

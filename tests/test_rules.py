@@ -98,18 +98,8 @@ def test_template_outside_heights(loaded, height):
 
 def test_tap_spacing(loaded):
     print(f"tap spacing {loaded.tap_spacing_nm} nm")
+    assert loaded.tap_spacing_columns == 65
     assert loaded.tap_spacing_nm == 65 * 460
-
-
-def test_tap_spacing_at_and_past_limit():
-    # 65 columns put the farthest diffusion exactly at the reach of 14.95 um less half the contact.
-    assert rules.derive_tap_spacing(460, 14950, 170) == 65 * 460
-    assert rules.derive_tap_spacing(460, 14945, 170) == 64 * 460
-
-
-def test_tap_spacing_with_no_column():
-    with pytest.raises(RuleError, match="no tap spacing"):
-        rules.derive_tap_spacing(460, 225, 170)
 
 
 def test_sizing_equals_study(loaded):
