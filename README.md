@@ -25,7 +25,7 @@ make test     # runs pytest, then signoff run signoff/sable.toml
 | sable_inv_x2 | Y = !A | 3 | inv_2 |
 | sable_nand3_x1 | Y = !(A & B & C), folded | 7 | nand3_1 |
 
-Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilog model (`cells/NAME.v`) and a generated LEF abstract (`lef/NAME.lef`). Every leaf has the kit's supply pins. VPWR and VGND are the met1 rails, and VPB and VNB are the n-well and the substrate. Only the tap slice ties the wells, so you must place sable_tap in every row, as the sign-off's tap rule and the rule file's tap spacing require.
+Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilog model (`cells/NAME.v`) and a generated LEF abstract (`lef/NAME.lef`). Every leaf has the kit's supply pins. VPWR and VGND are the met1 rails, and VPB and VNB are the n-well and the substrate. Only the tap slice ties the wells, so you must place sable_tap in every row, at most 65 columns (29.9 um) apart and with the first and last tap within 14.95 um of the row's ends. `doc/tap_spacing.rst` derives that spacing from the kit's latch-up rules, and `python3 -m sable.cli tap-spacing --row N` prints the tap columns of a row of N columns.
 
 ## Views
 
@@ -47,6 +47,7 @@ The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, 
 |---|---|---|
 | Each `.mag`, loaded in Magic with the sky130A technology and streamed out, equals the package's own GDS in every layer and label. | `python3 -m sable.xor --mag build/mag --gds build/gds` | `make`, and pytest on its own cases |
 | Cells with no device, which the sign-off's `original` check leaves out, differ from every kit cell in diffusion, tap, poly and met1. | `python3 -m sable.kitcompare build/gds sable_tap` | pytest |
+| The tap spacing follows from Magic's latch-up rules LU.2 and LU.3 and the drawn tap contacts (`doc/tap_spacing.rst`), and a Magic run of the full rule set on small arrays confirms it. | `python3 -m sable.cli tap-spacing` | pytest (`tests/test_tap_spacing.py`) |
 | The sizing study finds the P/N ratio and the stack factors in ngspice (`doc/sizing.rst`). | `python3 -m sable.sizing` | `make` into build/sizing, and pytest compares that run with the committed figures |
 
 ## Open items
