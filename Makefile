@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/sable.toml
-CELLS = sable_tap sable_inv_x2
+CELLS = sable_tap sable_inv_x2 sable_tiehi sable_tielo sable_decap_x4
 
 # Run a recipe and report its time, so that CI prints the time of each step.
 timed = @start=$$(date +%s); $(1) && echo "make: $@ took $$(( $$(date +%s) - start )) s"

@@ -23,6 +23,21 @@ The leaves use the general sky130 rules, not the relaxed rules that the kit's ce
      - 3.7536
      - inv_2
      - 3.7536
+   * - sable_tiehi
+     - 3
+     - 3.7536
+     - conb_1
+     - 3.7536
+   * - sable_tielo
+     - 3
+     - 3.7536
+     - conb_1
+     - 3.7536
+   * - sable_decap_x4
+     - 7
+     - 8.7584
+     - decap_4
+     - 5.0048
 
 sable_tap
 ---------
@@ -56,3 +71,166 @@ The device widths come from the sizing study and the fingers from the strategy r
    * - VPB, VNB
      - body
      - n-well, substrate
+
+sable_tiehi
+-----------
+
+The tie-high cell drives HI from VPWR through a pfet whose gate is an inner node, nh. A diode-connected nfet, with its gate on its own drain, pulls nh to VGND, so the pfet turns on as the supply rises whatever HI does, and the cell has no second state to be held in after a supply ramp. This is the ``tiehi_diode`` circuit that the power-up study recommends (Tie and decap power-up, section Outcome).
+
+Both devices are single fingers of W = 0.42 um and L = 0.15 um on one poly line that crosses both rows, with the sources strapped to the rails in li1. The nfet sits at the bottom of the pull-down row and the pfet at the top of the pull-up row. The gate contact sits low in the row gap and is joined in li1 to the nfet drain. The HI pad runs from the pfet drain down into the gap over the met2 track at x = 0.69 um, so the macro can drop its pin anywhere along it. One finger with its two contact columns needs 0.68 um of diffusion, which two columns (0.65 um between the 0.135 um edge margins) cannot hold, so the cell is three columns wide, as conb_1 is. The generator draws the cell at every height from 6 to 10 pitches.
+
+.. list-table:: Ports of sable_tiehi
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+   * - HI
+     - output
+     - li1, from the pfet drain into the row gap
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+   * - VPB, VNB
+     - body
+     - n-well, substrate
+
+sable_tielo
+-----------
+
+The tie-low cell is the mirror of sable_tiehi. An nfet drives LO to VGND, and its gate is an inner node, nl, which a diode-connected pfet pulls to VPWR. The devices, the columns and the heights are those of sable_tiehi. The gate contact sits high in the row gap, and the LO pad runs from the nfet drain up into the gap over the met2 track at x = 0.69 um.
+
+.. list-table:: Ports of sable_tielo
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+   * - LO
+     - output
+     - li1, from the nfet drain into the row gap
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+   * - VPB, VNB
+     - body
+     - n-well, substrate
+
+sable_decap_x4
+--------------
+
+The decap holds one nfet and one pfet gate capacitor. The gate of the nfet capacitor is HI of a whole tie-high circuit inside the cell, and the gate of the pfet capacitor is LO of a whole tie-low circuit, each as in sable_tiehi and sable_tielo. No capacitor gate is tied to a rail, and the two tie circuits are not cross-coupled, because a cross-coupled tie pair with a decap on its outputs stays off for microseconds after a supply ramp (second review of the plan, case 6.2).
+
+Each row is one diffusion, in which the tie devices share their rail contacts with the capacitor.
+
+.. list-table:: Diffusion rows of sable_decap_x4, left to right
+   :header-rows: 1
+
+   * - Row
+     - Contact
+     - Gate
+     - Contact
+     - Gate
+     - Contact
+     - Gate
+     - Contact
+   * - nfet
+     - LO
+     - nl
+     - VGND
+     - HI (plate)
+     - VGND
+     - nh
+     - nh
+   * - pfet
+     - nl
+     - nl
+     - VPWR
+     - LO (plate)
+     - VPWR
+     - nh
+     - HI
+
+The nl and nh poly lines cross both rows. Each plate reaches its tie output through a poly tab in the row gap, the HI tab rising from the nfet plate near its right end and the LO tab falling from the pfet plate near its left end. LO runs in li1 under the nl gate contact, and HI over the nh gate contact. Each tab passes the end of the other plate, so the gap must hold a plate end (0.13 um), a poly space (0.21 um), a tab end (0.05 um), a gate contact (0.17 um) and the contact's space to pdiff (0.235 um). The gap is therefore 0.795 um tall where the template's is 0.595 um, and the rows give up the difference in the template's ratio. The cell is seven columns wide. The capacitor plates fill the four columns between the centres of the shared rail contacts, and each tie circuit takes one and a half columns, which sets L of the capacitors to 1.56 um.
+
+.. list-table:: Devices of sable_decap_x4 at 8 pitches
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+   * - tie-high pull-up (HI, gate nh)
+     - pfet_01v8_hvt
+     - 0.88
+     - 0.15
+   * - tie-high control (diode on nh)
+     - nfet_01v8
+     - 0.575
+     - 0.15
+   * - tie-low pull-down (LO, gate nl)
+     - nfet_01v8
+     - 0.575
+     - 0.15
+   * - tie-low control (diode on nl)
+     - pfet_01v8_hvt
+     - 0.88
+     - 0.15
+   * - nfet capacitor (gate HI)
+     - nfet_01v8
+     - 0.575
+     - 1.56
+   * - pfet capacitor (gate LO)
+     - pfet_01v8_hvt
+     - 0.88
+     - 1.56
+
+The tie devices take the full width of their rows, so they are wider than those of sable_tiehi and sable_tielo. The capacitors have 2.2698 um² of gate (0.897 um² nfet and 1.3728 um² pfet) in 8.7584 um² of cell, or 0.259 um² of gate per um² of cell. The kit's decap_4, whose gates are tied straight to the rails, has 1.491 um² of gate in 5.0048 um², or 0.298 um² per um². ``sable_decap_x4.gate_area_um2`` measures the gate area from the drawn capacitor channels, for the decap bench.
+
+The generator draws the cell from 7 to 10 pitches. It refuses 6 pitches, where the rows and the taller gap need 1.645 um between the outer diffusion edges and the template has 1.57 um.
+
+.. list-table:: Rows and capacitor gate area of sable_decap_x4 by height (``pytest tests/test_tie_decap.py``)
+   :header-rows: 1
+
+   * - Height (pitches)
+     - nfet row (um)
+     - pfet row (um)
+     - Gate area (um²)
+   * - 7
+     - 0.44
+     - 0.675
+     - 1.7394
+   * - 8
+     - 0.575
+     - 0.88
+     - 2.2698
+   * - 9
+     - 0.705
+     - 1.09
+     - 2.8002
+   * - 10
+     - 0.84
+     - 1.295
+     - 3.3306
+
+The decap has no logic, so the sign-off judges it with the bench ``benches/decap_hold.sp`` in place of a logic check. The bench feeds VPWR from the supply through 1 Mohm and reports the inner HI net as a share of vdd, one less the inner LO net as a share of vdd, and the share of the supply left on VPWR. It shows the DC state only. Settling after a supply ramp is the task of the power-up bench, which is not built yet.
+
+.. list-table:: Bench decap_hold on the extracted netlist (``signoff run signoff/sable.toml``, 2026-12-20)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt, 1.8 V, 25 C
+     - ss, 1.6 V, 100 C
+   * - hi_ratio
+     - at least 0.9
+     - 1
+     - 1
+   * - lo_margin
+     - at least 0.9
+     - 1
+     - 1
+   * - rail_ratio
+     - at least 0.999
+     - 1
+     - 1

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from sable import gds, lef, mag, rules as rule_file
 
-LEAVES = ['sable_tap', 'sable_inv_x2']
+LEAVES = ['sable_tap', 'sable_inv_x2', 'sable_tiehi', 'sable_tielo', 'sable_decap_x4']
 
 
 def build_leaf(name, rules, template, build, lef_dir):

@@ -99,3 +99,30 @@ def device_row(cell, polarity, x1, x2, y1, y2, gates, contacts):
         cell.add(contact(cut, box, net=net))
         boxes.append(box)
     return boxes
+
+
+# poly contact rules of the general set, in nm
+POLY_CONTACT_TO_NDIFF = 190
+POLY_CONTACT_TO_PDIFF = 235
+POLY_CONTACT_TO_PSDM = 110
+PSDM_ENCLOSURE = 125
+NPC_ENCLOSURE = 100
+
+
+def gap_implants(cell, template, cuts, pdiff_bottom):
+    """Implant and npc bands for a leaf whose gate contacts sit anywhere in the row gap.
+
+    The npc band always covers the template's band, so that it merges with the
+    neighbours' bands, and grows to enclose every cut. P+ starts at the template's
+    edge or 0.11 um above the highest cut (licon.9), whichever is higher, and must
+    still enclose the pull-up row by 0.125 um.
+    """
+    width = cell.width
+    psdm_bottom = max(template.psdm_bottom, max(cut.y2 for cut in cuts) + POLY_CONTACT_TO_PSDM)
+    if psdm_bottom > pdiff_bottom - PSDM_ENCLOSURE:
+        raise ValueError(f'{cell.name}: P+ cannot clear the gate contacts and still enclose the pull-up row')
+    cell.rect('nsdm', 0, -WELL_OVERHANG, width, template.nsdm_top)
+    cell.rect('psdm', 0, psdm_bottom, width, cell.height + WELL_OVERHANG)
+    npc_bottom = min(template.npc_bottom, min(cut.y1 for cut in cuts) - NPC_ENCLOSURE)
+    npc_top = max(template.npc_top, max(cut.y2 for cut in cuts) + NPC_ENCLOSURE)
+    cell.rect('npc', 0, npc_bottom, width, npc_top)

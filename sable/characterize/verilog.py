@@ -8,6 +8,9 @@ SUPPLIES = ['VPWR', 'VGND', 'VPB', 'VNB']
 CELLS = {
     'sable_tap': ([], {}, ['VPWR', 'VGND']),
     'sable_inv_x2': (['A'], {'Y': '~A'}, SUPPLIES),
+    'sable_tiehi': ([], {'HI': "1'b1"}, SUPPLIES),
+    'sable_tielo': ([], {'LO': "1'b0"}, SUPPLIES),
+    'sable_decap_x4': ([], {}, SUPPLIES),
 }
 
 

@@ -23,6 +23,9 @@ make test     # runs pytest, then signoff run signoff/sable.toml
 |---|---|---|---|
 | sable_tap | ties the n-well to VPWR and the substrate to VGND | 1 | tapvpwrvgnd_1 |
 | sable_inv_x2 | Y = !A | 3 | inv_2 |
+| sable_tiehi | HI = 1 | 3 | conb_1 (HI) |
+| sable_tielo | LO = 0 | 3 | conb_1 (LO) |
+| sable_decap_x4 | gate capacitors held by a tie-high and a tie-low circuit of its own | 7 | decap_4 |
 
 Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilog model (`cells/NAME.v`) and a generated LEF abstract (`lef/NAME.lef`). Every leaf has the kit's supply pins. VPWR and VGND are the met1 rails, and VPB and VNB are the n-well and the substrate. Only the tap slice ties the wells, so you must place sable_tap in every row, as the sign-off's tap rule and the rule file's tap spacing require.
 
