@@ -9,6 +9,9 @@ CELLS = {
     'sable_tap': ([], {}, ['VPWR', 'VGND']),
     'sable_inv_x2': (['A'], {'Y': '~A'}, SUPPLIES),
     'sable_nand3_x1': (['A', 'B', 'C'], {'Y': '~(A & B & C)'}, SUPPLIES),
+    'sable_tiehi': ([], {'HI': "1'b1"}, SUPPLIES),
+    'sable_tielo': ([], {'LO': "1'b0"}, SUPPLIES),
+    'sable_decap_x4': ([], {}, SUPPLIES),
 }
 
 
