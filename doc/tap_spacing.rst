@@ -71,7 +71,7 @@ Magic's grow moves every edge of a shape outwards, so a grown rectangle stays a 
 Tap contacts and diffusion rows
 -------------------------------
 
-sable_tap draws one 0.17 um cut for the p-tap in the pull-down row and a column of 0.17 um cuts for the n-tap in the pull-up row. Both are centred on the slice's 0.46 um column, from x = 0.145 um to x = 0.315 um. Every leaf must keep its N-diffusion inside the template's pull-down row and its P-diffusion inside the pull-up row, so the farthest diffusion in y lies at an edge of those rows. A test compares the contact positions that the derivation uses with the drawn slice at every height from 6 to 10 pitches.
+sable_tap draws one 0.17 um cut for the p-tap in the pull-down row and a column of 0.17 um cuts for the n-tap in the pull-up row, placed by ``tap_strips`` in ``sable/rules.py``, which the slice's generator and the derivation both call. Both are centred on the slice's 0.46 um column, from x = 0.145 um to x = 0.315 um. Every leaf must keep its N-diffusion inside the template's pull-down row and its P-diffusion inside the pull-up row, so the farthest diffusion in y lies at an edge of those rows. A test compares the contact positions that the derivation uses with the drawn slice at every height from 6 to 10 pitches.
 
 .. list-table:: Tap contacts and the diffusion they must reach, in um from the slice's bottom edge (``python3 -m sable.cli tap-spacing``)
    :header-rows: 1
@@ -102,10 +102,10 @@ sable_tap draws one 0.17 um cut for the p-tap in the pull-down row and a column 
      - 1.185
    * - 7
      - n-tap
-     - 1.47 to 1.98
+     - 1.64 to 1.81
      - 1.35 to 2.145
-     - 0.165
-     - 1.43
+     - 0.335
+     - 1.6
    * - 8
      - p-tap
      - 0.495 to 0.665

@@ -37,7 +37,11 @@ def build_command(args):
         if name not in LEAVES:
             print(f'sable: unknown cell {name}', file=sys.stderr)
             return 2
-        cell = build_leaf(name, rules, template, Path(args.out), Path(args.lef))
+        try:
+            cell = build_leaf(name, rules, template, Path(args.out), Path(args.lef))
+        except ValueError as error:
+            print(f'sable: {error}', file=sys.stderr)
+            return 2
         print(f'built {name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um')
     return 0
 

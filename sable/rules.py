@@ -55,10 +55,10 @@ NWELL_BELOW_PDIFF_NM = 180
 HVTP_BELOW_PDIFF_NM = 235
 OUTSIDE_EDGE_NM = 190
 
-# Place the tap contacts as the tap slice draws them. A test compares both with the drawn slice.
+# Place the tap strips, which the tap slice draws and the tap spacing derives from
 TAP_IMPLANT_BAND_NM = 380
 TAP_IMPLANT_ENCLOSURE_NM = 125
-TAP_CONTACT_END_NM = 60
+TAP_CONTACT_OVERLAP_NM = 120
 TAP_CUT_SPACE_NM = 170
 
 
@@ -222,6 +222,47 @@ def centred(low: int, high: int, size: int) -> int:
     return low + (high - low - size) // (2 * KIT_GRID_NM) * KIT_GRID_NM
 
 
+@dataclass(frozen=True)
+class TapStrips:
+    """y extents in the tap slice: each tap strip, its implant band and its contact column."""
+    ptap: tuple[int, int]
+    psdm: tuple[int, int]
+    pcut: tuple[int, int]
+    ntap: tuple[int, int]
+    nsdm: tuple[int, int]
+    ncut: tuple[int, int]
+
+
+def tap_strips(template: Template, tap_contact_nm: int) -> TapStrips:
+    """Where the tap slice puts its p-tap and n-tap, with the implants swapped under them."""
+    cut = tap_contact_nm
+    least = cut + 2 * TAP_CONTACT_OVERLAP_NM
+
+    # Keep N+ bands at both slice edges, because the mirrored rows' N+ and the
+    # neighbours' N+ continue there, and end the n-tap's N+ 0.38 um (nsd.1) above theirs.
+    nsdm = (template.nsdm_top + TAP_IMPLANT_BAND_NM,
+            template.height_nm + OUTSIDE_EDGE_NM - TAP_IMPLANT_BAND_NM)
+    ntap = (nsdm[0] + TAP_IMPLANT_ENCLOSURE_NM, nsdm[1] - TAP_IMPLANT_ENCLOSURE_NM)
+    if ntap[1] - ntap[0] < least:
+        raise RuleError(f"the n-tap strip at {template.height_pitches} pitches holds no contact")
+
+    # End the p-tap's P+ 0.38 um (psd.1) below the neighbours' P+.
+    # Below 8 pitches this leaves the p-tap shorter than licon.7 asks, which is an open item.
+    psdm = (TAP_IMPLANT_BAND_NM - OUTSIDE_EDGE_NM, template.psdm_bottom - TAP_IMPLANT_BAND_NM)
+    ptap = (psdm[0] + TAP_IMPLANT_ENCLOSURE_NM, psdm[1] - TAP_IMPLANT_ENCLOSURE_NM)
+    if ptap[1] - ptap[0] < cut:
+        raise RuleError(f"the p-tap strip at {template.height_pitches} pitches holds no contact")
+
+    # centre one cut in the p-tap and a column of cuts in the n-tap
+    y1 = centred(*ptap, cut)
+    pcut = (y1, y1 + cut)
+    pitch = cut + TAP_CUT_SPACE_NM
+    count = (ntap[1] - ntap[0] - 2 * TAP_CONTACT_OVERLAP_NM + TAP_CUT_SPACE_NM) // pitch
+    span = count * pitch - TAP_CUT_SPACE_NM
+    y1 = centred(*ntap, span)
+    return TapStrips(ptap, psdm, pcut, ntap, nsdm, (y1, y1 + span))
+
+
 def tap_contacts(template: Template, column_nm: int, tap_contact_nm: int) -> tuple[TapContact, TapContact]:
     """The p-tap and n-tap contact areas where the tap slice draws them, in the slice's own nm."""
     cut = tap_contact_nm
@@ -231,25 +272,12 @@ def tap_contacts(template: Template, column_nm: int, tap_contact_nm: int) -> tup
             f"in a {format_um(column_nm)} um column"
         )
     x1 = (column_nm - cut) // 2
-
-    # centre one cut in the p-tap strip
-    bottom = TAP_IMPLANT_BAND_NM - OUTSIDE_EDGE_NM + TAP_IMPLANT_ENCLOSURE_NM
-    top = template.psdm_bottom - TAP_IMPLANT_BAND_NM - TAP_IMPLANT_ENCLOSURE_NM
-    if top - bottom < cut:
-        raise RuleError(f"the p-tap strip at {template.height_pitches} pitches holds no contact")
-    y1 = centred(bottom, top, cut)
-    ptap = TapContact("p-tap", "LU.2", x1, y1, x1 + cut, y1 + cut, 0,
+    strips = tap_strips(template, cut)
+    y1, y2 = strips.pcut
+    ptap = TapContact("p-tap", "LU.2", x1, y1, x1 + cut, y2, 0,
                       template.ndiff_bottom, template.ndiff_top)
-
-    # centre a column of cuts in the n-tap strip
-    bottom = template.nsdm_top + TAP_IMPLANT_BAND_NM + TAP_IMPLANT_ENCLOSURE_NM
-    top = template.height_nm + OUTSIDE_EDGE_NM - TAP_IMPLANT_BAND_NM - TAP_IMPLANT_ENCLOSURE_NM
-    pitch = cut + TAP_CUT_SPACE_NM
-    count = (top - bottom - 2 * TAP_CONTACT_END_NM + TAP_CUT_SPACE_NM) // pitch
-    if count < 1:
-        raise RuleError(f"the n-tap strip at {template.height_pitches} pitches holds no contact")
-    span = count * pitch - TAP_CUT_SPACE_NM
-    y1 = centred(bottom, top, span)
+    y1, y2 = strips.ncut
+    span = y2 - y1
     ntap = TapContact("n-tap", "LU.3", x1, y1, x1 + cut, y1 + span, template.height_nm,
                       template.pdiff_bottom, template.pdiff_top)
     return ptap, ntap

@@ -107,15 +107,18 @@ POLY_CONTACT_TO_PDIFF = 235
 POLY_CONTACT_TO_PSDM = 110
 PSDM_ENCLOSURE = 125
 NPC_ENCLOSURE = 100
+NPC_EDGE = 135
+NPC_SPACE = 270
 
 
 def gap_implants(cell, template, cuts, pdiff_bottom):
     """Implant and npc bands for a leaf whose gate contacts sit anywhere in the row gap.
 
-    The npc band always covers the template's band, so that it merges with the
-    neighbours' bands, and grows to enclose every cut. P+ starts at the template's
-    edge or 0.11 um above the highest cut (licon.9), whichever is higher, and must
-    still enclose the pull-up row by 0.125 um.
+    The npc band covers the template's band across the slice, so that it merges with
+    the neighbours' bands. A cut outside that band gets its own npc, kept half the npc
+    space (npc.2) from the slice edges, because a neighbour may have npc of its own
+    there. P+ starts at the template's edge or 0.11 um above the highest cut (licon.9),
+    whichever is higher, and must still enclose the pull-up row by 0.125 um.
     """
     width = cell.width
     psdm_bottom = max(template.psdm_bottom, max(cut.y2 for cut in cuts) + POLY_CONTACT_TO_PSDM)
@@ -123,6 +126,21 @@ def gap_implants(cell, template, cuts, pdiff_bottom):
         raise ValueError(f'{cell.name}: P+ cannot clear the gate contacts and still enclose the pull-up row')
     cell.rect('nsdm', 0, -WELL_OVERHANG, width, template.nsdm_top)
     cell.rect('psdm', 0, psdm_bottom, width, cell.height + WELL_OVERHANG)
-    npc_bottom = min(template.npc_bottom, min(cut.y1 for cut in cuts) - NPC_ENCLOSURE)
-    npc_top = max(template.npc_top, max(cut.y2 for cut in cuts) + NPC_ENCLOSURE)
-    cell.rect('npc', 0, npc_bottom, width, npc_top)
+    cell.rect('npc', 0, template.npc_bottom, width, template.npc_top)
+    local = []
+    for cut in sorted(cuts, key=lambda cut: cut.x1):
+        y1, y2 = cut.y1 - NPC_ENCLOSURE, cut.y2 + NPC_ENCLOSURE
+        if y1 >= template.npc_bottom and y2 <= template.npc_top:
+            continue
+        x1, x2 = cut.x1 - NPC_ENCLOSURE, cut.x2 + NPC_ENCLOSURE
+        if x1 < NPC_EDGE or x2 > width - NPC_EDGE:
+            raise ValueError(f'{cell.name}: the npc of a gate contact at x = {cut.x1} nm reaches the slice edge')
+        box = Box(x1, min(y1, template.npc_bottom), x2, max(y2, template.npc_top))
+
+        # merge with the previous npc where they would stand closer than npc.2 allows
+        if local and box.x1 - local[-1].x2 < NPC_SPACE:
+            last = local.pop()
+            box = Box(last.x1, min(last.y1, box.y1), max(last.x2, box.x2), max(last.y2, box.y2))
+        local.append(box)
+    for box in local:
+        cell.rect('npc', box.x1, box.y1, box.x2, box.y2)

@@ -129,3 +129,12 @@ def test_pins_on_column_centres(rules, leaf, pins):
     assert sorted(centres) == pins.split()
     for x in centres.values():
         assert (x - rules.column_nm // 2) % rules.column_nm == 0
+
+
+def test_build_refuses_a_height_clearly(tmp_path, capsys):
+    from sable import cli
+    code = cli.main(['build', '--height', '6', '--out', str(tmp_path), '--lef', str(tmp_path / 'lef'),
+                     'sable_inv_x2'])
+    error = capsys.readouterr().err
+    print(f'sable build at 6 pitches: exit {code}, {error.strip()}')
+    assert code == 2 and error.startswith('sable: sable_inv_x2 is drawn with two fingers')

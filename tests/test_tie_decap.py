@@ -181,12 +181,40 @@ def test_implants_clear_a_gate_contact_up_to_the_pull_up_row(rules):
     template = rules.template(8)
     cut = Box(390, 1300, 560, 1470)
     least = cut.y2 + 110 + 125
-    cell = slice_cell('implants', 1, template, rules)
+    cell = slice_cell('implants', 3, template, rules)
     gap_implants(cell, template, [cut], least)
     psdm = [rect.box for rect in cell.rects if rect.layer == 'psdm']
     npc = [rect.box for rect in cell.rects if rect.layer == 'npc']
     assert psdm[0].y1 == cut.y2 + 110
-    assert npc[0].y1 == template.npc_bottom and npc[0].y2 == cut.y2 + 100
+    assert (npc[0].y1, npc[0].y2) == (template.npc_bottom, template.npc_top)
+    assert (npc[1].x1, npc[1].y1, npc[1].x2, npc[1].y2) == (cut.x1 - 100, template.npc_bottom, cut.x2 + 100, cut.y2 + 100)
     with pytest.raises(ValueError, match='P\\+ cannot clear'):
-        gap_implants(slice_cell('implants', 1, template, rules), template, [cut], least - rules.grid_nm)
+        gap_implants(slice_cell('implants', 3, template, rules), template, [cut], least - rules.grid_nm)
     print(f'gap implants: P+ from {psdm[0].y1} nm clears the contact, a pull-up row 5 nm lower is refused')
+
+
+def test_npc_of_a_contact_near_the_edge_is_refused(rules):
+    template = rules.template(8)
+    inside = Box(235, 1300, 405, 1470)
+    past = Box(230, 1300, 400, 1470)
+    gap_implants(slice_cell('implants', 3, template, rules), template, [inside], 1900)
+    with pytest.raises(ValueError, match='reaches the slice edge'):
+        gap_implants(slice_cell('implants', 3, template, rules), template, [past], 1900)
+    print('gap implants: npc 0.135 um from the edge is drawn, 0.13 um is refused')
+
+
+def test_npc_of_near_contacts_is_merged(rules):
+    template = rules.template(8)
+
+    def npcs(second_x):
+        cell = slice_cell('implants', 4, template, rules)
+        cuts = [Box(second_x, 1500, second_x + 170, 1670), Box(300, 1500, 470, 1670)]
+        gap_implants(cell, template, cuts, 2000)
+        return [rect.box for rect in cell.rects if rect.layer == 'npc'][1:]
+
+    # npc of cuts 0.465 and 0.47 um apart stand 0.265 and 0.27 um apart
+    merged = npcs(300 + 170 + 465)
+    apart = npcs(300 + 170 + 470)
+    print(f'gap implants: {len(merged)} npc at 0.265 um, {len(apart)} at 0.27 um')
+    assert len(merged) == 1 and (merged[0].x1, merged[0].x2) == (200, 1205)
+    assert len(apart) == 2

@@ -58,10 +58,10 @@ def plan(template, nfet_width, pfet_width):
     levels['y_bar'] = (bar, bar + CUT)
 
     # pfet row above the Y bar
-    pcut = bar + CUT + LI_SPACE
-    levels['pcut'] = (pcut, pcut + CUT)
-    pdiff = max(pcut - CUT_END, template.pdiff_bottom, gap_cut + CUT + CUT_TO_PDIFF)
+    pdiff = max(bar + CUT + LI_SPACE - CUT_END, template.pdiff_bottom, gap_cut + CUT + CUT_TO_PDIFF)
     levels['pdiff'] = (pdiff, pdiff + pfet_width)
+    pcut = pdiff + CUT_END
+    levels['pcut'] = (pcut, pcut + CUT)
     if pdiff + pfet_width > template.pdiff_top:
         raise ValueError(f'{NAME}: the pfet row ends at {pdiff + pfet_width} nm, above the '
                          f'template\'s {template.pdiff_top} nm')
