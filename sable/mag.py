@@ -28,10 +28,11 @@ def magic_tiles(cell):
     # clip each type by the types that win over it in any of its planes
     tiles = {}
     for magic_type, boxes in by_type.items():
-        winners = set()
+        # Keep the winners in priority order, so that the tiles do not depend on string hashing.
+        winners = {}
         for plane, order in PLANE_PRIORITY.items():
             if magic_type in order:
-                winners.update(order[:order.index(magic_type)])
+                winners.update(dict.fromkeys(order[:order.index(magic_type)]))
         cutters = [box for winner in winners for box in by_type.get(winner, [])]
         tiles[magic_type] = subtract_all(boxes, cutters)
     return tiles

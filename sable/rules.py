@@ -277,8 +277,7 @@ def tap_contacts(template: Template, column_nm: int, tap_contact_nm: int) -> tup
     ptap = TapContact("p-tap", "LU.2", x1, y1, x1 + cut, y2, 0,
                       template.ndiff_bottom, template.ndiff_top)
     y1, y2 = strips.ncut
-    span = y2 - y1
-    ntap = TapContact("n-tap", "LU.3", x1, y1, x1 + cut, y1 + span, template.height_nm,
+    ntap = TapContact("n-tap", "LU.3", x1, y1, x1 + cut, y2, template.height_nm,
                       template.pdiff_bottom, template.pdiff_top)
     return ptap, ntap
 

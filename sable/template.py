@@ -70,6 +70,13 @@ def rect(layer_name, x1, y1, x2, y2, net=None):
 LICON_PITCH = 340
 CONTACT_END = 60
 POLY_ENDCAP = 130
+POLY_SPACE = 210
+LI_SPACE = 170
+# li1 encloses a licon by 0.08 um on two opposite sides (li.5), and poly a gate
+# contact by 0.05 um on two sides and 0.08 um on the other two (licon.8, licon.8a).
+LI_OVERLAP = 80
+POLY_SIDE = 50
+POLY_END = 80
 
 
 def contact_span(y1, y2):

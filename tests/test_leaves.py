@@ -138,3 +138,21 @@ def test_build_refuses_a_height_clearly(tmp_path, capsys):
     error = capsys.readouterr().err
     print(f'sable build at 6 pitches: exit {code}, {error.strip()}')
     assert code == 2 and error.startswith('sable: sable_inv_x2 is drawn with two fingers')
+
+
+def test_mag_does_not_depend_on_string_hashing():
+    # Seeds 0 and 5 gave two different tilings of sable_nand3_x1 before the winners were ordered.
+    import os
+    import subprocess
+    import sys
+    script = ('from sable import rules, mag\n'
+              'from sable.leaves import sable_nand3_x1\n'
+              'r = rules.load()\n'
+              'print(mag.render(sable_nand3_x1.draw(r, r.template(8))))\n')
+    texts = set()
+    for seed in ('0', '5', '6', '7'):
+        result = subprocess.run([sys.executable, '-c', script], capture_output=True, text=True, check=True,
+                                env=dict(os.environ, PYTHONHASHSEED=seed))
+        texts.add(result.stdout)
+    print(f'sable_nand3_x1 .mag under four hash seeds: {len(texts)} distinct')
+    assert len(texts) == 1

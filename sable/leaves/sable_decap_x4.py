@@ -1,8 +1,9 @@
 # DECAP_X4 leaf
 
 from sable.geometry import Box, Rect, Transistor, contact
-from sable.template import (CONTACT_END, CUT, LI_RAIL_HALF, POLY_CONTACT_TO_NDIFF, POLY_CONTACT_TO_PDIFF,
-                            POLY_ENDCAP, body_ports, contact_span, gap_implants, slice_cell)
+from sable.template import (CONTACT_END, CUT, LI_OVERLAP, LI_RAIL_HALF, LI_SPACE, POLY_CONTACT_TO_NDIFF,
+                            POLY_CONTACT_TO_PDIFF, POLY_END, POLY_ENDCAP, POLY_SIDE, POLY_SPACE, body_ports,
+                            contact_span, gap_implants, slice_cell)
 
 NAME = 'sable_decap_x4'
 # Four columns of gate capacitors between the centres of the shared rail
@@ -17,13 +18,7 @@ NL_GATE = (400, 550)
 RAIL_LEFT = (605, 775)
 PLATE_MARGIN = 830
 EDGE_DIFF = 135
-LI_OVERLAP = 80
 LI_WIDTH = 170
-LI_SPACE = 170
-POLY_SPACE = 210
-# Poly encloses a gate contact by 0.05 um on two sides and 0.08 um on the other two (licon.8, licon.8a).
-POLY_SIDE = 50
-POLY_END = 80
 
 # The HI tab rising from the nfet plate and the LO tab falling from the pfet
 # plate each pass under or over the other plate's end, so the gap must hold a

@@ -2,8 +2,8 @@
 
 from sable.geometry import Box, Rect, contact
 from sable.strategy import strategy_for
-from sable.template import (CUT, POLY_ENDCAP, body_ports, device_row, gate_npc, logic_implants,
-                            slice_cell, LI_RAIL_HALF)
+from sable.template import (CUT, LI_OVERLAP, LI_RAIL_HALF, POLY_ENDCAP, body_ports, device_row, gate_npc,
+                            logic_implants, slice_cell)
 
 NAME = 'sable_inv_x2'
 GATE = 'INV_X2'
@@ -14,7 +14,6 @@ GATE = 'INV_X2'
 CONTACTS = [(175, 345), (605, 775), (1035, 1205)]
 GATES = [(400, 550), (830, 980)]
 DIFF_X = (135, 1245)
-LI_OVERLAP = 80
 
 
 def draw(rules, template):

@@ -2,7 +2,9 @@
 
 from sable.geometry import Box, Transistor, contact
 from sable.strategy import Strategy, strategy_for
-from sable.template import CUT, LI_RAIL_HALF, POLY_ENDCAP, body_ports, logic_implants, slice_cell
+from sable.template import (CONTACT_END, CUT, LI_OVERLAP, LI_RAIL_HALF, LI_SPACE, NPC_ENCLOSURE,
+                            POLY_CONTACT_TO_NDIFF, POLY_CONTACT_TO_PDIFF, POLY_END, POLY_ENDCAP, POLY_SIDE,
+                            POLY_SPACE, body_ports, logic_implants, slice_cell)
 
 NAME = 'sable_nand3_x1'
 GATE = 'NAND3_X1'
@@ -20,17 +22,6 @@ GATE_OFFSET = 225
 LENGTH = 150
 FIRST_NODE = 225
 DIFF_ENCLOSURE = 40
-CUT_END = 60
-
-# Rule values that set the vertical plan
-LI_SPACE = 170
-LI_ENCLOSURE = 80
-POLY_SPACE = 210
-POLY_CUT_ENCLOSURE = 50
-POLY_CUT_END = 80
-NPC_ENCLOSURE = 100
-CUT_TO_NDIFF = 190
-CUT_TO_PDIFF = 235
 
 
 def node_x(index):
@@ -46,21 +37,21 @@ def plan(template, nfet_width, pfet_width):
     """y of every level from the bottom rail up, or ValueError where the height holds no such plan."""
     levels = {}
     levels['ndiff'] = (template.ndiff_bottom, template.ndiff_bottom + nfet_width)
-    ncut = template.ndiff_bottom + CUT_END
+    ncut = template.ndiff_bottom + CONTACT_END
     levels['ncut'] = (ncut, ncut + CUT)
 
     # B join track, then the gap contacts and the Y bar
     track = ncut + CUT + LI_SPACE
     levels['track'] = (track, track + CUT)
-    gap_cut = max(track + CUT + LI_SPACE, levels['ndiff'][1] + CUT_TO_NDIFF)
+    gap_cut = max(track + CUT + LI_SPACE, levels['ndiff'][1] + POLY_CONTACT_TO_NDIFF)
     levels['gap_cut'] = (gap_cut, gap_cut + CUT)
     bar = gap_cut + CUT + LI_SPACE
     levels['y_bar'] = (bar, bar + CUT)
 
     # pfet row above the Y bar
-    pdiff = max(bar + CUT + LI_SPACE - CUT_END, template.pdiff_bottom, gap_cut + CUT + CUT_TO_PDIFF)
+    pdiff = max(bar + CUT + LI_SPACE - CONTACT_END, template.pdiff_bottom, gap_cut + CUT + POLY_CONTACT_TO_PDIFF)
     levels['pdiff'] = (pdiff, pdiff + pfet_width)
-    pcut = pdiff + CUT_END
+    pcut = pdiff + CONTACT_END
     levels['pcut'] = (pcut, pcut + CUT)
     if pdiff + pfet_width > template.pdiff_top:
         raise ValueError(f'{NAME}: the pfet row ends at {pdiff + pfet_width} nm, above the '
@@ -70,7 +61,7 @@ def plan(template, nfet_width, pfet_width):
     line_top = pdiff + pfet_width + POLY_ENDCAP
     loop = line_top + POLY_SPACE
     levels['loop'] = (loop, loop + LENGTH)
-    top_cut = pdiff + pfet_width + CUT_TO_PDIFF
+    top_cut = pdiff + pfet_width + POLY_CONTACT_TO_PDIFF
     levels['top_cut'] = (top_cut, top_cut + CUT)
     levels['line_top'] = line_top
     rail_li = template.height_nm - LI_RAIL_HALF
@@ -109,21 +100,21 @@ def draw(rules, template):
             continue
         box = Box(node_x(index), levels['ncut'][0], node_x(index) + CUT, levels['ncut'][1])
         cell.add(contact('ndiffc', box, net=net))
-        cell.rect('li1', box.x1 - LI_ENCLOSURE, box.y1, box.x2 + LI_ENCLOSURE, box.y2, net=net)
+        cell.rect('li1', box.x1 - LI_OVERLAP, box.y1, box.x2 + LI_OVERLAP, box.y2, net=net)
     for index, net in enumerate(PFET_NODES):
         box = Box(node_x(index), levels['pcut'][0], node_x(index) + CUT, levels['pcut'][1])
         cell.add(contact('pdiffc', box, net=net))
         if net == 'VPWR':
-            cell.rect('li1', box.x1 - LI_ENCLOSURE, box.y1, box.x2 + LI_ENCLOSURE, box.y2, net=net)
+            cell.rect('li1', box.x1 - LI_OVERLAP, box.y1, box.x2 + LI_OVERLAP, box.y2, net=net)
             cell.rect('li1', box.x1, box.y1, box.x2, height + LI_RAIL_HALF, net=net)
         else:
-            cell.rect('li1', box.x1, levels['y_bar'][0], box.x2, box.y2 + LI_ENCLOSURE, net=net)
+            cell.rect('li1', box.x1, levels['y_bar'][0], box.x2, box.y2 + LI_OVERLAP, net=net)
 
     # strap VGND down, and both nfet Y nodes up to the Y bar
     for index, net in enumerate(NFET_NODES):
         x = node_x(index)
         if net == 'VGND':
-            cell.rect('li1', x - LI_ENCLOSURE, -LI_RAIL_HALF, x + CUT + LI_ENCLOSURE, levels['ncut'][1], net=net)
+            cell.rect('li1', x - LI_OVERLAP, -LI_RAIL_HALF, x + CUT + LI_OVERLAP, levels['ncut'][1], net=net)
         elif net == 'Y':
             cell.rect('li1', x, levels['ncut'][0], x + CUT, levels['y_bar'][1], net=net)
     cell.rect('li1', node_x(0), levels['y_bar'][0], node_x(len(GATES)) + CUT, levels['y_bar'][1], net='Y')
@@ -140,19 +131,20 @@ def draw(rules, template):
 
     # contact B on both lines and join them over the nfet row
     gap_y1, gap_y2 = levels['gap_cut']
-    pads = {}
+    b_cuts = []
     for index in (1, len(GATES) - 2):
         x1, x2 = gate_x(index)
         cut = Box((x1 + x2 - CUT) // 2, gap_y1, (x1 + x2 + CUT) // 2, gap_y2)
         gate_contact(cell, cut, 'B')
         cell.rect('li1', cut.x1, levels['track'][0], cut.x2, cut.y2, net='B')
-        cell.rect('li1', cut.x1 - LI_ENCLOSURE, cut.y1, cut.x2 + LI_ENCLOSURE, cut.y2, net='B')
-        pads.setdefault('B', cut)
-    cell.rect('li1', pads['B'].x1, levels['track'][0], cut.x2, levels['track'][1], net='B')
+        cell.rect('li1', cut.x1 - LI_OVERLAP, cut.y1, cut.x2 + LI_OVERLAP, cut.y2, net='B')
+        b_cuts.append(cut)
+    cell.rect('li1', b_cuts[0].x1, levels['track'][0], b_cuts[-1].x2, levels['track'][1], net='B')
+    pads = {'B': b_cuts[0]}
 
     # bridge the two A lines in the gap and contact the bridge over the VGND node
     middle = NFET_NODES.index('VGND')
-    bridge = Box(gate_x(middle - 1)[0], gap_y1 - POLY_CUT_END, gate_x(middle)[1], gap_y2 + POLY_CUT_END)
+    bridge = Box(gate_x(middle - 1)[0], gap_y1 - POLY_END, gate_x(middle)[1], gap_y2 + POLY_END)
     cell.rect('poly', bridge.x1, bridge.y1, bridge.x2, bridge.y2)
     cut = Box(node_x(middle), gap_y1, node_x(middle) + CUT, gap_y2)
     gate_contact(cell, cut, 'A', poly=False)
@@ -161,7 +153,7 @@ def draw(rules, template):
     # contact the C loop beside the left end
     top_y1, top_y2 = levels['top_cut']
     cut = Box(node_x(0) + 10, top_y1, node_x(0) + 10 + CUT, top_y2)
-    cell.rect('poly', cut.x1 - POLY_CUT_ENCLOSURE, top_y1 - POLY_CUT_END, gate_x(0)[1], top_y2 + POLY_CUT_END)
+    cell.rect('poly', cut.x1 - POLY_SIDE, top_y1 - POLY_END, gate_x(0)[1], top_y2 + POLY_END)
     gate_contact(cell, cut, 'C', poly=False)
     pads['C'] = cut
 
@@ -169,7 +161,7 @@ def draw(rules, template):
     column = rules.column_nm
     for name, cut in pads.items():
         pin = pin_box(cut, column)
-        cell.rect('li1', min(pin.x1, cut.x1 - LI_ENCLOSURE), cut.y1, max(pin.x2, cut.x2 + LI_ENCLOSURE),
+        cell.rect('li1', min(pin.x1, cut.x1 - LI_OVERLAP), cut.y1, max(pin.x2, cut.x2 + LI_OVERLAP),
                   cut.y2, net=name)
         cell.port('li1', name, pin, 'signal', 'input')
     bar = levels['y_bar']
@@ -185,8 +177,8 @@ def draw(rules, template):
 def gate_contact(cell, cut, net, poly=True):
     """Poly contact with its poly pad, npc and li1."""
     if poly:
-        cell.rect('poly', cut.x1 - POLY_CUT_ENCLOSURE, cut.y1 - POLY_CUT_END, cut.x2 + POLY_CUT_ENCLOSURE,
-                  cut.y2 + POLY_CUT_END)
+        cell.rect('poly', cut.x1 - POLY_SIDE, cut.y1 - POLY_END, cut.x2 + POLY_SIDE,
+                  cut.y2 + POLY_END)
     cell.add(contact('polycont', cut, net=net))
     cell.rect('npc', cut.x1 - NPC_ENCLOSURE, cut.y1 - NPC_ENCLOSURE, cut.x2 + NPC_ENCLOSURE,
               cut.y2 + NPC_ENCLOSURE)

@@ -2,14 +2,13 @@
 
 from sable.geometry import Box, contact
 from sable.rules import tap_strips
-from sable.template import CUT, LI_RAIL_HALF, MCON_INSET, WELL_OVERHANG, slice_cell
+from sable.template import CUT, LI_OVERLAP, LI_RAIL_HALF, MCON_INSET, WELL_OVERHANG, slice_cell
 
 NAME = 'sable_tap'
 COLUMNS = 1
 
 # Tap strips sit inside the implant bands that the kit's tap uses, so that the
 # slice abuts any row cell, but span them differently from the kit's own tap.
-LI_OVERLAP = 80
 # Taps are 0.19 um wide, 0.135 um from the slice edges (half of difftap.3).
 TAP_WIDEN = 10
 
