@@ -8,9 +8,9 @@ CELLS = sable_tap sable_inv_x2 sable_nand3_x1 sable_tiehi sable_tielo sable_deca
 # Run a recipe and report its time, so that CI prints the time of each step.
 timed = @start=$$(date +%s); $(1) && echo "make: $@ took $$(( $$(date +%s) - start )) s"
 
-.PHONY: all install layouts verilog xor extract sizing views test pytest signoff clean
+.PHONY: all install layouts verilog xor extract characterize sizing views test pytest signoff clean
 
-all: extract verilog sizing
+all: characterize verilog sizing
 
 # install the package and its test tools once
 install: build/.installed
@@ -22,9 +22,9 @@ build/.installed: pyproject.toml
 layouts: install
 	$(call timed,$(PYTHON) -m sable.cli build --out build --lef build/lef $(CELLS))
 
-# write the Verilog models into build/verilog
+# write the Verilog models into build/verilog, with delays from the committed typical Liberty
 verilog: install
-	$(call timed,$(PYTHON) -m sable.characterize.verilog build/verilog)
+	$(call timed,$(PYTHON) -m sable.characterize.verilog build/verilog --liberty lib/sable_tt_025C_1v80.lib)
 
 # compare each .mag streamed by Magic with the package's own GDS
 xor: layouts
@@ -34,13 +34,19 @@ xor: layouts
 extract: xor
 	$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS))
 
+# characterise the extracted netlists at both corners into build/lib
+characterize: extract
+	$(call timed,$(PYTHON) -m sable.characterize --out build/lib --extracted build/extracted --lef build/lef $(CELLS))
+
 # rerun the sizing study into build/sizing; python3 -m sable.sizing alone renews the committed figures
 sizing: install
 	$(call timed,$(PYTHON) -m sable.sizing build/sizing/sizing.json)
 
-# copy rebuilt abstracts and models over the committed ones
-views: layouts verilog
+# copy rebuilt abstracts, Liberty and models over the committed ones
+views: layouts characterize
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	$(PYTHON) -m sable.characterize.verilog build/verilog --liberty lib/sable_tt_025C_1v80.lib
 	cp build/verilog/*.v cells/
 
 pytest: all

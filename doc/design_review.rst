@@ -44,7 +44,7 @@ Findings of the design review
      - ngspice's default gmin of 1e-12 S passes 1.8 pA through every junction, a hundred times the leakage of a stacked NAND3.
      - high
      - gmin of 1e-15 S in the ``[spice]`` options of the sign-off configuration, which the characteriser and benches read. The leakage estimate counts each off path once.
-     - ``signoff/sable.toml`` sets ``gmin=1e-15``. The test in which the diode's reverse figure fails with the default gmin comes with the diode bench (pending row ``project:bench:antdiode``).
+     - ``signoff/sable.toml`` sets ``gmin=1e-15``, and the characteriser reads it with every other ``[spice]`` option (``tests/test_spice.py``). The sign-off's ``arcs`` check simulates each Liberty leakage state again at the configured gmin and at 1e-15, and passes for sable_inv_x2 and sable_nand3_x1 at both corners. The test in which the diode's reverse figure fails with the default gmin comes with the diode bench (pending row ``project:bench:antdiode``).
    * - 7
      - C·V² from the extracted netlist misses the device capacitance, and the falling edge draws almost nothing from VPWR.
      - high
@@ -69,7 +69,7 @@ Findings of the design review
      - An ngspice start for each table point spends most of the characterisation time loading models.
      - medium
      - One ngspice start covers a whole cell at one corner.
-     - Not built yet: the characteriser (pending rows ``sable:liberty`` and ``sable:arcs``).
+     - ``sable.characterize`` writes one deck for each cell and corner and steps every table point inside its control block. ``make characterize`` prints its time, which ``.ci/run`` shows (``doc/characterization.rst``).
    * - note
      - Gate contacts at a 0.46 um pitch leave 0.19 um of poly space against the 0.21 um rule.
      - unstated
@@ -89,7 +89,7 @@ Findings of the design review
      - In the tie, decap, tap and fill leaves no channel has a voltage across it, so their supply current is rounding noise, and the default abstol of 1 pA is far above a stacked NAND3's leakage.
      - high
      - The bench and the estimate both include the n-well to substrate junction, and the ``[spice]`` options set abstol well below the smallest leakage, with a run at ten times smaller abstol.
-     - Not built yet: the leakage bench (pending row ``project:bench:leakage``).
+     - The characteriser writes leakage below 1e-16 W as 0 and fails on a state that returns more than that to the supplies (``tests/test_characterize.py``). Operating points of sable_nand3_x1 and sable_tiehi at tt with abstol of 1e-18 A and 1e-20 A moved no supply current of sable_nand3_x1 by more than 0.05% (``doc/characterization.rst``). Not built yet: the leakage bench with the n-well junction, and abstol in the ``[spice]`` options (pending row ``project:bench:leakage``).
 
 Cases of the second review
 --------------------------

@@ -1,0 +1,157 @@
+Characterisation
+================
+
+The Liberty files ``lib/sable_tt_025C_1v80.lib`` and ``lib/sable_ss_100C_1v60.lib`` come from the project's own ngspice runs on the netlists that ``signoff extract`` writes into ``build/extracted``. The characteriser is the package ``sable.characterize``. You run it with::
+
+    make characterize        # python3 -m sable.characterize --out build/lib
+
+``make views`` copies the new Liberty files into ``lib/`` and writes the Verilog models again from the typical one. The sign-off's ``rebuilt`` check compares the committed files with the ones that CI builds, and its ``liberty`` and ``arcs`` checks read them and simulate them again.
+
+Runs
+----
+
+Each cell is simulated at each corner in one ngspice start. The characteriser copies the corner's section of the kit's ``libs.tech/combined/sky130.lib.spice`` into the run folder (``build/characterize/CORNER/CELL``), and takes gmin and every other simulator option from the ``[spice]`` table of ``signoff/sable.toml``, so its runs and the sign-off's agree. The corners, with their process, supply and temperature, are read from the locked ``signoff/sable.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VPWR and VPB
+     - Temperature
+   * - tt_025C_1v80
+     - tt
+     - 1.8 V
+     - 25 C
+   * - ss_100C_1v60
+     - ss
+     - 1.6 V
+     - 100 C
+
+The deck's control block first takes an operating point in every input state, then steps through every table point of every arc. For each point it alters the input ramp, the side inputs and the load capacitor, runs a transient and writes the waveforms with ``wrdata``. The characteriser reads every waveform back and measures it in Python. A missing or garbled waveform file, an ngspice error, a deck that stops before its last line, an edge that never crosses a threshold and an output that has not settled within 1% of its rail by the end of the window each stop the run with an error. Two workers run at once, each in its own run folder, and every ngspice run uses one thread.
+
+Definitions
+-----------
+
+The Liberty header states the thresholds and the driver. Delays are measured between the 50% points of the input and the output. Slews are the time between 20% and 80% of the swing, and ``slew_derate_from_library`` is 1. The driver is a straight ramp from rail to rail, so an input slew of ``s`` in the tables is a ramp of ``s / 0.6`` from 0% to 100%. The library gives no ``normalized_driver_waveform``, and both the sign-off and OpenSTA take such a library's driver as a straight ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - ``cell_rise``, ``cell_fall``
+     - 50% of the input to 50% of the output. An arc has no ``when`` condition, so each table point keeps the side state with the largest delay.
+   * - ``rise_transition``, ``fall_transition``
+     - 20% to 80% of the output, in the side state that gave the delay.
+   * - ``rise_power``, ``fall_power``
+     - Energy drawn from VPWR and VPB over the whole window, less the leakage of the states before and after the output's 50% point, and less the load's C·V² on a rising output. Units are pJ.
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - Charge that the input source gives during its own ramp, divided by the swing, at an input slew of 0.1 ns and a load of 10 fF, the larger over side states. ``capacitance`` is the mean of the two.
+   * - ``leakage_power``
+     - Power drawn from VPWR and VPB at the operating point of each input state. ``cell_leakage_power`` is the mean over states.
+   * - ``max_capacitance``
+     - The least load at which any arc, at any input slew of the tables, drives an output slew of 1.5 ns, found by linear interpolation between loads.
+
+Leakage below 1e-16 W (1e-7 nW) is written as 0. In sable_tap, sable_tiehi, sable_tielo and sable_decap_x4 no channel and no junction of the extracted netlist has a voltage across it, so their supply current is floating-point rounding of about 1e-17 A, of either sign. A state that returns more than 1e-16 W to the supplies stops the run. The smallest real leakage of the library, sable_nand3_x1 with every input low at tt, is 1.8e-14 W, about 180 times that resolution. The extracted netlists hold no n-well to substrate junction, so the Liberty leakage leaves it out. The leakage bench, which is not built yet, adds it.
+
+Tables
+------
+
+Every table is indexed by seven input slews and seven loads. The slews reach 1.5 ns, the platform's largest transition, and the loads reach well past each output's ``max_capacitance``, so a routed block that keeps within those limits never reads a table outside its indices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Values
+   * - Input slew (ns), every cell
+     - 0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5
+   * - Load (pF), sable_nand3_x1
+     - 0.0005, 0.002, 0.005, 0.01, 0.025, 0.06, 0.15
+   * - Load (pF), sable_inv_x2
+     - 0.0005, 0.002, 0.005, 0.01, 0.03, 0.1, 0.33
+
+.. list-table:: ``max_capacitance`` from the run of ``make views`` on 2026-12-20
+   :header-rows: 1
+
+   * - Output
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - sable_inv_x2 Y
+     - 0.238 pF
+     - 0.173 pF
+   * - sable_nand3_x1 Y
+     - 0.117 pF
+     - 0.075 pF
+
+The cells without inputs have no arcs. sable_tiehi and sable_tielo give their output function, and sable_tap and sable_decap_x4 only their supply pins, area and leakage.
+
+Verilog models
+--------------
+
+``python3 -m sable.characterize.verilog`` writes each cell's model in ``cells/NAME.v``. A cell with arcs has a ``specify`` block whose rise and fall delays are the typical Liberty's ``cell_rise`` and ``cell_fall`` at an input slew of 0.1 ns and a load of 10 fF, which are points of every table. The models read the committed ``lib/sable_tt_025C_1v80.lib``, so a model changes only when you commit a new Liberty file.
+
+Checks
+------
+
+``tests/test_characterize.py`` tests the measurements on waveforms whose answers are known: threshold crossings of rising and falling ramps, a table point measured from a synthetic waveform file, the charge and energy integrals, the slowest of two side states given in both orders, the load limit in both orders, a lookup just past each end of a table, and missing or garbled waveform files, leakage lines and Liberty text, which must fail.
+
+``tests/test_characterize_check.py`` compares the typical Liberty of sable_inv_x2 with a second simulation. That deck, ``tests/cases/characterize/inv_x2_meas.sp``, shares nothing with the characteriser's deck writer and measures with ngspice's own ``.meas`` statements, at an input slew of 0.1 ns and a load of 10 fF. The two must agree within 2%. Rise and fall differ by 30% in delay and by 8% in capacitance, so a swapped edge fails as well as a factor of 2.
+
+.. list-table:: pytest run of 2026-12-20
+   :header-rows: 1
+
+   * - Figure
+     - Liberty
+     - ``.meas`` deck
+   * - ``cell_rise``
+     - 100.68 ps
+     - 100.69 ps
+   * - ``cell_fall``
+     - 70.85 ps
+     - 70.97 ps
+   * - A ``rise_capacitance``
+     - 3.509 fF
+     - 3.513 fF
+   * - A ``fall_capacitance``
+     - 3.250 fF
+     - 3.254 fF
+
+The leakage figures were also taken with ngspice's ``abstol`` set to 1e-18 A and to 1e-20 A beside the default of 1e-12 A, in the operating points of sable_nand3_x1 and sable_tiehi at tt. No supply current of sable_nand3_x1 moved by more than 0.05%, so the ``[spice]`` options keep the default ``abstol`` for now.
+
+Beside the kit
+--------------
+
+The table compares the two logic leaves with the kit's nearest cells at tt, at an input slew of 0.1 ns and a load of 10 fF. SABLE's figures are from the run of ``make views`` on 2026-12-20. The kit's are interpolated in its own ``sky130_fd_sc_hd__tt_025C_1v80.lib`` with the same lookup, so they come from the kit's extraction and characterisation, not from this project's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sable_inv_x2
+     - inv_2
+     - sable_nand3_x1
+     - nand3_1
+   * - Input capacitance (fF)
+     - 3.38
+     - 4.46
+     - 2.70 to 3.06
+     - 2.30 to 2.40
+   * - Rise delay (ps)
+     - 100.7
+     - 87.0
+     - 166.5 to 199.0
+     - 134.8 to 151.0
+   * - Fall delay (ps)
+     - 70.9
+     - 54.9
+     - 106.4 to 114.4
+     - 126.8 to 135.3
+   * - Least leakage (pW)
+     - 0.116 (A low)
+     - 0.554 (A low)
+     - 0.0178 (all low)
+     - 0.0226 (all low)
+
+sable_inv_x2 has 0.42 um nfet fingers and 0.865 um pfet fingers where inv_2 has 0.65 um and 1.0 um, so it is slower and lighter. sable_nand3_x1's pfets are 0.435 um fingers, two for each input, where nand3_1 has one 1.0 um pfet for each input, so its rise is slower. Its nfet stack has two 0.495 um fingers for each input where nand3_1 has one 0.65 um device, so it falls faster. The full comparison of every spare gate with its kit counterpart comes with the kit comparison, which is not built yet.

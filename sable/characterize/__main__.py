@@ -1,0 +1,7 @@
+# Characterisation entry point
+
+import sys
+
+from .run import main
+
+sys.exit(main())

@@ -1,0 +1,143 @@
+# Characterised cells
+
+from dataclasses import dataclass, field
+from itertools import product
+
+SUPPLIES = ('VPWR', 'VGND', 'VPB', 'VNB')
+
+# Input slews in ns, as the 20 to 80% time of a straight ramp, up to the flow's largest transition.
+SLEWS = (0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5)
+
+# Output loads in pF for each drive; the last is the pin's max_capacitance.
+LOADS_X1 = (0.0005, 0.002, 0.005, 0.01, 0.025, 0.06, 0.15)
+LOADS_X2 = (0.0005, 0.002, 0.005, 0.01, 0.03, 0.1, 0.33)
+
+# The point of the tables that the Verilog delays and the pin capacitance are taken at.
+NOMINAL_SLEW = 0.1
+NOMINAL_LOAD = 0.01
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple = ()
+    outputs: dict = field(default_factory=dict)
+    supplies: tuple = SUPPLIES
+    loads: tuple = ()
+    # A generous pull resistance in kohm, used only to size the simulated window.
+    pull_kohm: float = 20.0
+
+    def vectors(self):
+        """Every input state, as dicts of pin to 0 or 1, in binary order."""
+        return [dict(zip(self.inputs, bits)) for bits in product((0, 1), repeat=len(self.inputs))]
+
+    def value(self, output, vector):
+        return evaluate(self.outputs[output], vector)
+
+    def arcs(self):
+        """Each (input, output, sense, side states) for which the output follows the input."""
+        arcs = []
+        for output in self.outputs:
+            for pin in self.inputs:
+                others = [other for other in self.inputs if other != pin]
+                states, senses = [], set()
+                for bits in product((0, 1), repeat=len(others)):
+                    side = dict(zip(others, bits))
+                    low = self.value(output, {**side, pin: 0})
+                    high = self.value(output, {**side, pin: 1})
+                    if low != high:
+                        states.append(side)
+                        senses.add('positive_unate' if high > low else 'negative_unate')
+                if states:
+                    sense = senses.pop() if len(senses) == 1 else 'non_unate'
+                    arcs.append((pin, output, sense, states))
+        return arcs
+
+
+def evaluate(function, vector):
+    """Value of a Liberty function (! & | ^, parentheses, 0 and 1) for a vector of pins."""
+    tokens = tokenize(function)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        if position >= len(tokens):
+            raise CellError(f'{function!r} ends too soon')
+        position += 1
+        return tokens[position - 1]
+
+    def primary():
+        token = take()
+        if token == '!':
+            return 1 - primary()
+        if token == '(':
+            value = either()
+            if take() != ')':
+                raise CellError(f'unbalanced parentheses in {function!r}')
+            return value
+        if token in ('0', '1'):
+            return int(token)
+        if token in vector:
+            return vector[token]
+        raise CellError(f'unknown term {token!r} in {function!r}')
+
+    def both():
+        value = primary()
+        while peek() == '&':
+            take()
+            value &= primary()
+        return value
+
+    def exclusive():
+        value = both()
+        while peek() == '^':
+            take()
+            value ^= both()
+        return value
+
+    def either():
+        value = exclusive()
+        while peek() == '|':
+            take()
+            value |= exclusive()
+        return value
+
+    value = either()
+    if peek() is not None:
+        raise CellError(f'unexpected {peek()!r} in {function!r}')
+    return value
+
+
+def tokenize(function):
+    tokens, name = [], ''
+    for character in function:
+        if character.isalnum() or character == '_':
+            name += character
+            continue
+        if name:
+            tokens.append(name)
+            name = ''
+        if character in '!&|^()':
+            tokens.append(character)
+        elif not character.isspace():
+            raise CellError(f'unknown character {character!r} in {function!r}')
+    if name:
+        tokens.append(name)
+    return tokens
+
+
+CELLS = {
+    'sable_tap': Cell('sable_tap', supplies=('VPWR', 'VGND')),
+    'sable_inv_x2': Cell('sable_inv_x2', ('A',), {'Y': '!A'}, loads=LOADS_X2, pull_kohm=10.0),
+    'sable_nand3_x1': Cell('sable_nand3_x1', ('A', 'B', 'C'), {'Y': '!(A&B&C)'}, loads=LOADS_X1),
+    'sable_tiehi': Cell('sable_tiehi', (), {'HI': '1'}),
+    'sable_tielo': Cell('sable_tielo', (), {'LO': '0'}),
+    'sable_decap_x4': Cell('sable_decap_x4'),
+}

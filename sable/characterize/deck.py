@@ -1,0 +1,133 @@
+# Characterisation decks
+
+import math
+import re
+from pathlib import Path
+
+from .cells import SLEWS, CellError
+
+# Start of every input edge in s, after the operating point at time 0.
+EDGE_START = 10e-12
+
+# Share of the full swing between the slew thresholds of the Liberty header (20% and 80%).
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+DELAY_LEVEL = 0.5
+
+
+def supply_level(supply, vdd):
+    return vdd if supply in ('VPWR', 'VPB') else 0.0
+
+
+def ports(netlist, name):
+    """The port order of the cell's subcircuit in the extracted netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CellError(f'{path} is missing')
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == '.subckt' and words[1] == name:
+            return words[2:]
+    raise CellError(f'{path} has no subcircuit {name}')
+
+
+def points(cell, vdd):
+    """Every table point of every arc and side state, in the order the deck runs them."""
+    result = []
+    for pin, output, sense, states in cell.arcs():
+        for output_edge in ('rise', 'fall'):
+            rising_output = output_edge == 'rise'
+            for side in states:
+                low_out = cell.value(output, {**side, pin: 0})
+                # the input edge that gives this output edge
+                rising_input = rising_output == (low_out == 0)
+                for i, slew in enumerate(SLEWS):
+                    for j, load in enumerate(cell.loads):
+                        ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+                        tau = cell.pull_kohm * 1e3 * (load * 1e-12 + 2e-15)
+                        stop = EDGE_START + ramp + 0.2e-9 + 10 * tau
+                        step = max(min(ramp / 20, tau / 10), 0.2e-12)
+                        result.append({
+                            'index': len(result), 'pin': pin, 'output': output, 'sense': sense,
+                            'side': side, 'output_edge': output_edge, 'rising_input': rising_input,
+                            'i': i, 'j': j, 'slew': slew, 'load': load, 'ramp': ramp,
+                            'stop': stop, 'step': step, 'vdd': vdd,
+                        })
+    return result
+
+
+def constant(value):
+    return f'[ 0 {value:.6g} 1 {value:.6g} ]'
+
+
+def write(cell, corner, netlist, folder):
+    """Write deck.sp for one cell at one corner into folder; return its table points."""
+    folder = Path(folder)
+    vdd = corner['vdd']
+    order = ports(netlist, cell.name)
+    expected = set(cell.inputs) | set(cell.outputs) | set(cell.supplies)
+    if set(order) != expected:
+        raise CellError(f'{netlist}: ports {order} are not the cell\'s {sorted(expected)}')
+    table = points(cell, vdd)
+
+    # circuit
+    lines = [f'* {cell.name} characterisation at {corner["name"]}',
+             '.include models.spice', '.include options.spice',
+             f'.temp {corner["temp"]}', f'.param vdd={vdd}',
+             f'.include {Path(netlist).resolve()}',
+             'xdut ' + ' '.join(port.lower() for port in order) + f' {cell.name}']
+    for supply in cell.supplies:
+        lines.append(f'v{supply.lower()} {supply.lower()} 0 {supply_level(supply, vdd)}')
+    for pin in cell.inputs:
+        lines.append(f'vin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)')
+    for output in cell.outputs:
+        lines.append(f'cload_{output.lower()} {output.lower()} 0 1f')
+
+    # leakage of every input state
+    currents = ' '.join(f'$&i(v{supply.lower()})' for supply in cell.supplies)
+    lines += ['.control', 'set wr_singlescale', 'set wr_vecnames']
+    for k, vector in enumerate(cell.vectors()):
+        for pin, bit in vector.items():
+            lines.append(f'alter @vin_{pin.lower()}[pwl] = {constant(bit * vdd)}')
+        lines += ['op', f'echo "sable leakage {k} {currents}"']
+
+    # table points
+    for point in table:
+        for pin, bit in point['side'].items():
+            lines.append(f'alter @vin_{pin.lower()}[pwl] = {constant(bit * vdd)}')
+        start, end = (0.0, vdd) if point['rising_input'] else (vdd, 0.0)
+        edge_end = EDGE_START + point['ramp']
+        lines.append(f'alter @vin_{point["pin"].lower()}[pwl] = '
+                     f'[ 0 {start:.6g} {EDGE_START:.6g} {start:.6g} {edge_end:.6g} {end:.6g} ]')
+        lines.append(f'alter cload_{point["output"].lower()} {point["load"] * 1e-12:.6g}')
+        lines.append(f'tran {point["step"]:.4g} {point["stop"]:.6g} 0 {point["step"]:.4g}')
+        vectors = [f'v({point["pin"].lower()})', f'v({point["output"].lower()})']
+        vectors += [f'i(v{supply.lower()})' for supply in cell.supplies]
+        vectors.append(f'i(vin_{point["pin"].lower()})')
+        lines.append(f'wrdata point{point["index"]}.txt ' + ' '.join(vectors))
+    lines += ['echo "sable done"', '.endc', '.end']
+    (folder / 'deck.sp').write_text('\n'.join(lines) + '\n')
+    return table
+
+
+def leakage(log, cell):
+    """Supply currents of every input state from the deck's log, keyed by state index."""
+    found = {}
+    pattern = re.compile(r'^sable leakage (\d+) (.*)$')
+    for line in log.splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        words = match.group(2).split()
+        if len(words) != len(cell.supplies):
+            raise CellError(f'{cell.name}: leakage line cannot be read: {line.strip()!r}')
+        try:
+            currents = [float(word) for word in words]
+        except ValueError:
+            raise CellError(f'{cell.name}: leakage line cannot be read: {line.strip()!r}') from None
+        if not all(math.isfinite(current) for current in currents):
+            raise CellError(f'{cell.name}: leakage line holds a value that is not finite: {line.strip()!r}')
+        found[int(match.group(1))] = currents
+    missing = [k for k in range(len(cell.vectors())) if k not in found]
+    if missing:
+        raise CellError(f'{cell.name}: no leakage for input states {missing}')
+    return found

@@ -11,7 +11,7 @@ You need the tools that the project runs, as this machine provides them: Magic 8
 Two commands do all the set-up on a fresh machine:
 
 ```sh
-make          # installs the package, draws every leaf, checks each .mag against its GDS, extracts
+make          # installs the package, draws every leaf, checks each .mag against its GDS, extracts, characterises
 make test     # runs pytest, then signoff run signoff/sable.toml
 ```
 
@@ -37,20 +37,24 @@ Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilo
 | schematic | cells/NAME.cdl | hand | yes |
 | layout | build/gds/NAME.gds, build/mag/NAME.mag | `sable build` | no |
 | abstract | lef/NAME.lef | `sable build` into build/lef, copied by `make views` | yes |
-| Verilog model | cells/NAME.v | `python3 -m sable.characterize.verilog` into build/verilog, copied by `make views` | yes |
 | extracted netlist | build/extracted/NAME.spice | `signoff extract` | no |
+| timing and power | lib/sable_tt_025C_1v80.lib, lib/sable_ss_100C_1v60.lib | `python3 -m sable.characterize` into build/lib, copied by `make views` | yes |
+| Verilog model | cells/NAME.v | `python3 -m sable.characterize.verilog` from the committed typical Liberty into build/verilog, copied by `make views` | yes |
 
-The committed views are compared with the rebuilt ones by the sign-off's `rebuilt` check. After you change a generator, run `make views` and commit the new LEF and Verilog files.
+The committed views are compared with the rebuilt ones by the sign-off's `rebuilt` check. After you change a generator, run `make views` and commit the new LEF, Liberty and Verilog files.
+
+The Liberty files come from ngspice runs of the extracted netlists at the two corners of the specification, tt (1.8 V, 25 C) and ss (1.6 V, 100 C), one ngspice start for each cell and corner. `doc/characterization.rst` gives the thresholds, the tables and how each figure is measured, and compares INV_X2 and NAND3_X1 with the kit's inv_2 and nand3_1.
 
 ## Checks of the project's own
 
-The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, logic, the benches and the committed views. The project adds checks of its own:
+The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, logic, Liberty, the Liberty tables against ngspice, the benches and the committed views. The project adds checks of its own:
 
 | Check | Command | Run by |
 |---|---|---|
 | Each `.mag`, loaded in Magic with the sky130A technology and streamed out, equals the package's own GDS in every layer and label. | `python3 -m sable.xor --mag build/mag --gds build/gds` | `make`, and pytest on its own cases |
 | Cells with no device, which the sign-off's `original` check leaves out, differ from every kit cell in diffusion, tap, poly and met1. | `python3 -m sable.kitcompare build/gds sable_tap` | pytest |
 | The tap spacing follows from Magic's latch-up rules LU.2 and LU.3 and the drawn tap contacts (`doc/tap_spacing.rst`), and a Magic run of the full rule set on small arrays confirms it. | `python3 -m sable.cli tap-spacing` | pytest (`tests/test_tap_spacing.py`) |
+| The characteriser's measurements give the known answers of synthetic waveforms, and a separate `.meas` deck (`tests/cases/characterize/inv_x2_meas.sp`) gives sable_inv_x2's delays and input capacitance within 2% of the typical Liberty. | `python3 -m pytest tests/test_characterize.py tests/test_characterize_check.py` | pytest |
 | The sizing study finds the P/N ratio and the stack factors in ngspice (`doc/sizing.rst`). | `python3 -m sable.sizing` | `make` into build/sizing, and pytest compares that run with the committed figures |
 
 ## Open items
