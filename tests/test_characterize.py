@@ -126,27 +126,20 @@ def test_garbled_leakage_fails():
         deck.leakage(nan, INV)
 
 
-def test_deck_that_stopped_early_fails(tmp_path, monkeypatch):
-    class Stopped:
+@pytest.mark.parametrize('log, message', [
+    ('sable leakage 0 0 0 0 0\n', 'did not run to its end'),
+    ('Error: no such vector v(x)\nsable done\n', 'ngspice says'),
+    ('doAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\nsable done\n', 'ngspice says'),
+])
+def test_deck_that_failed_fails(tmp_path, monkeypatch, log, message):
+    class Finished:
         returncode = 0
-        stdout = 'sable leakage 0 0 0 0 0\n'
+        stdout = log
         stderr = ''
-    monkeypatch.setattr(run.subprocess, 'run', lambda *args, **kwargs: Stopped())
+    monkeypatch.setattr(run.subprocess, 'run', lambda *args, **kwargs: Finished())
     netlist = tmp_path / 'sable_tiehi.spice'
     netlist.write_text('.subckt sable_tiehi HI VGND VNB VPB VPWR\n.ends\n')
-    with pytest.raises(run.CharacterizeError, match='did not run to its end'):
-        run.simulate(CELLS['sable_tiehi'], TT, netlist, tmp_path / 'run')
-
-
-def test_deck_with_an_error_fails(tmp_path, monkeypatch):
-    class Failed:
-        returncode = 0
-        stdout = 'Error: no such vector v(x)\nsable done\n'
-        stderr = ''
-    monkeypatch.setattr(run.subprocess, 'run', lambda *args, **kwargs: Failed())
-    netlist = tmp_path / 'sable_tiehi.spice'
-    netlist.write_text('.subckt sable_tiehi HI VGND VNB VPB VPWR\n.ends\n')
-    with pytest.raises(run.CharacterizeError, match='ngspice says'):
+    with pytest.raises(run.CharacterizeError, match=message):
         run.simulate(CELLS['sable_tiehi'], TT, netlist, tmp_path / 'run')
 
 
@@ -208,6 +201,14 @@ def test_rising_output_loses_the_load_charge(tmp_path):
     assert figures['energy'] == pytest.approx(1.8 * 1e-4 * point['ramp'] - load_energy, rel=1e-3)
     assert not point['rising_input']
     assert figures['capacitance'] == pytest.approx(1e-6 * point['ramp'] / 1.8, rel=1e-3)
+
+
+def test_waveform_that_ends_early_fails(tmp_path):
+    points = deck.points(INV, 1.8)
+    point = next(p for p in points if p['output_edge'] == 'fall' and p['i'] == 3 and p['j'] == 3)
+    synthetic_point(tmp_path, {**point, 'stop': point['stop'] * 0.99}, 40e-12, 50e-12 / 0.6, 1e-4)
+    with pytest.raises(run.CharacterizeError, match='ends at'):
+        run.measure_point(INV, point, tmp_path, {(0,): 0.0, (1,): 0.0})
 
 
 def test_output_that_has_not_settled_fails(tmp_path):

@@ -1,9 +1,9 @@
 # Characterisation decks
 
-import math
 import re
 from pathlib import Path
 
+from . import measure
 from .cells import SLEWS, CellError
 
 # Start of every input edge in s, after the operating point at time 0.
@@ -117,16 +117,11 @@ def leakage(log, cell):
         match = pattern.match(line.strip())
         if not match:
             continue
-        words = match.group(2).split()
-        if len(words) != len(cell.supplies):
-            raise CellError(f'{cell.name}: leakage line cannot be read: {line.strip()!r}')
         try:
-            currents = [float(word) for word in words]
-        except ValueError:
-            raise CellError(f'{cell.name}: leakage line cannot be read: {line.strip()!r}') from None
-        if not all(math.isfinite(current) for current in currents):
-            raise CellError(f'{cell.name}: leakage line holds a value that is not finite: {line.strip()!r}')
-        found[int(match.group(1))] = currents
+            found[int(match.group(1))] = measure.numbers(match.group(2), len(cell.supplies),
+                                                         f'{cell.name} leakage line {match.group(1)}')
+        except measure.MeasureError as error:
+            raise CellError(str(error)) from None
     missing = [k for k in range(len(cell.vectors())) if k not in found]
     if missing:
         raise CellError(f'{cell.name}: no leakage for input states {missing}')

@@ -24,15 +24,7 @@ def read_data(path, columns):
         raise MeasureError(f'{path}: columns {names} are not time and {columns}')
     data = {name: [] for name in names}
     for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise MeasureError(f'{path} line {number} has {len(words)} values, not {len(names)}')
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f'{path} line {number} cannot be read: {line.strip()!r}') from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f'{path} line {number} holds a value that is not finite')
+        values = numbers(line, len(names), f'{path} line {number}')
         for name, value in zip(names, values):
             data[name].append(value)
     if len(data['time']) < 3:
@@ -41,6 +33,20 @@ def read_data(path, columns):
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError(f'{path}: time runs backwards')
     return data
+
+
+def numbers(text, count, where):
+    """Exactly `count` finite numbers from a line of simulator output."""
+    words = text.split()
+    if len(words) != count:
+        raise MeasureError(f'{where} has {len(words)} values, not {count}')
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise MeasureError(f'{where} cannot be read: {text.strip()!r}') from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f'{where} holds a value that is not finite: {text.strip()!r}')
+    return values
 
 
 def crossing(times, values, level, rising, after=0.0):

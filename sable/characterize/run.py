@@ -64,7 +64,9 @@ def simulate(cell, corner, netlist, folder, config=spice.CONFIG):
     (folder / 'ngspice.log').write_text(log)
     if run.returncode != 0:
         raise CharacterizeError(f'{cell.name} at {corner["name"]}: ngspice exited with {run.returncode}')
-    errors = [line for line in log.splitlines() if line.lower().startswith(('error', 'fatal'))]
+    # An aborted transient leaves the previous plot current, so its wrdata would write stale waveforms.
+    errors = [line for line in log.splitlines()
+              if line.lower().startswith(('error', 'fatal')) or 'aborted' in line.lower()]
     if errors:
         raise CharacterizeError(f'{cell.name} at {corner["name"]}: ngspice says {errors[0]!r}')
     if 'sable done' not in log:
@@ -101,7 +103,10 @@ def measure_point(cell, point, folder, leakages):
     times = data['time']
     vin, vout = data[columns[0]], data[columns[1]]
     rising_output = point['output_edge'] == 'rise'
-    where = f'{cell.name} {point["pin"]} to {point["output"]} {point["output_edge"]} at slew {point["slew"]} ns, load {point["load"]} pF'
+    where = (f'{cell.name} {point["pin"]} to {point["output"]} {point["output_edge"]} '
+             f'at slew {point["slew"]} ns, load {point["load"]} pF')
+    if abs(times[-1] - point['stop']) > 1e-3 * point['stop']:
+        raise CharacterizeError(f'{where}: the waveform ends at {times[-1]:.4g} s, not at {point["stop"]:.4g} s')
 
     # delay and slew
     try:
@@ -156,17 +161,18 @@ def characterize(cell, corner, netlist, folder, lef, config=spice.CONFIG):
         (folder / f'point{point["index"]}.txt').unlink()
 
     # keep the slowest side state of each point
-    for pin, output, sense, states in cell.arcs():
+    sides = {}
+    for point, figures in measured:
+        place = (point['pin'], point['output'], point['output_edge'], point['i'], point['j'])
+        sides.setdefault(place, []).append(figures)
+    for pin, output, sense, _ in cell.arcs():
         tables = {}
         for edge in ('rise', 'fall'):
             delays, slews, energies = [], [], []
             for i in range(len(SLEWS)):
                 delay_row, slew_row, energy_row = [], [], []
                 for j in range(len(cell.loads)):
-                    candidates = [figures for point, figures in measured
-                                  if (point['pin'], point['output'], point['output_edge'], point['i'], point['j'])
-                                  == (pin, output, edge, i, j)]
-                    chosen = measure.slowest(candidates)
+                    chosen = measure.slowest(sides.get((pin, output, edge, i, j), []))
                     delay_row.append(chosen['delay'] * 1e9)
                     slew_row.append(chosen['slew'] * 1e9)
                     energy_row.append(chosen['energy'] * 1e12)
@@ -190,14 +196,14 @@ def characterize(cell, corner, netlist, folder, lef, config=spice.CONFIG):
             result['max_capacitance'][output] = limit
 
     # pin capacitance at the nominal point, the larger over side states
-    i, j = SLEWS.index(NOMINAL_SLEW), cell.loads.index(NOMINAL_LOAD) if cell.loads else None
     for pin in cell.inputs:
-        rise = [figures['capacitance'] for point, figures in measured
-                if point['pin'] == pin and point['rising_input'] and (point['i'], point['j']) == (i, j)]
-        fall = [figures['capacitance'] for point, figures in measured
-                if point['pin'] == pin and not point['rising_input'] and (point['i'], point['j']) == (i, j)]
+        nominal = [(point['rising_input'], figures['capacitance']) for point, figures in measured
+                   if point['pin'] == pin and point['slew'] == NOMINAL_SLEW and point['load'] == NOMINAL_LOAD]
+        rise = [capacitance for rising, capacitance in nominal if rising]
+        fall = [capacitance for rising, capacitance in nominal if not rising]
         if not rise or not fall:
-            raise CharacterizeError(f'{cell.name}: pin {pin} has no arc to measure its capacitance on')
+            raise CharacterizeError(f'{cell.name}: pin {pin} has no rising and falling point '
+                                    f'at {NOMINAL_SLEW} ns and {NOMINAL_LOAD} pF')
         capacitance = {'rise': max(rise) * 1e12, 'fall': max(fall) * 1e12}
         capacitance['capacitance'] = (capacitance['rise'] + capacitance['fall']) / 2
         result['pins'][pin] = capacitance
