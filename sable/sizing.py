@@ -21,7 +21,6 @@ RESULT_PATH = BENCH_FOLDER / "sizing.json"
 COMMAND = "python3 -m sable.sizing"
 
 CORNER = "tt"
-LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 MODEL_FILE = "sky130_tt.spice"
 CELL_FILE = "cells.sp"
 PN_DECK = "pn_ratio.sp"
@@ -134,20 +133,8 @@ def parse_records(name, text, keys):
     return records
 
 
-def kit_root():
-    """Return the kit's root folder from PDK_ROOT."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SizingError("PDK_ROOT is not set")
-    library = Path(root) / LIBRARY
-    if not library.is_file():
-        raise SizingError(f"kit library {library} not found")
-    return Path(root)
-
-
 def write_models(folder):
     """Fill the run folder with the tt models, the sign-off's options and the kit's spinit."""
-    kit_root()
     try:
         spice.prepare(folder, CORNER, MODEL_FILE)
     except spice.SpiceError as error:
@@ -291,7 +278,7 @@ def main(argv=None):
     # prepare the run folder
     stack_decks = [f"stack_{kind}{depth}.sp" for kind in "np" for depth in STACK_DEPTHS]
     prepare(RUN_FOLDER, (PN_DECK, *stack_decks))
-    say(f"models: {CORNER} section of {kit_root() / LIBRARY}")
+    say(f"models: {CORNER} section of {spice.kit_library()}")
 
     # find the P/N ratio
     pn = pn_study(RUN_FOLDER)
@@ -331,7 +318,7 @@ def main(argv=None):
         "generated_by": COMMAND,
         "date": datetime.date.today().isoformat(),
         "tool": version,
-        "models": f"{LIBRARY} section {CORNER}",
+        "models": f"{spice.LIBRARY} section {CORNER}",
         "vdd": VDD,
         "temp_c": 25,
         "gmin": spice.gmin(),
