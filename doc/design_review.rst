@@ -116,3 +116,23 @@ Each case below was read against the plan, and case 6.2 was also simulated. The 
      - The leakage estimate sums the rail-end device currents of the same operating point, which by Kirchhoff's current law is the measured supply current, so it can never disagree.
      - Yes, by reasoning about the planned estimate.
      - The estimate is built from separate single-device current sweeps at the widths of the hand-written CDL, with the stack nodes solved outside the leaf's simulation, plus junction currents from drawn area and perimeter. Pending row ``project:bench:leakage``.
+
+Misses of random fault draws
+----------------------------
+
+A random draw of layout faults changes one merged shape of a built cell's GDS, or moves a label, and runs ``signoff run --only drc,lvs,lef,abutment,logic,spec`` on the result. A draw is a score, not a gate. Each fault that passes is read, and a real miss gets a row here, its own check and a pending row.
+
+The draw of 30 faults on sable_tap and sable_inv_x2 with seed 2026 was made before this section was written; its record is not kept in the project. As reported with it, 23 faults were caught and 7 passed. Six of the seven were judged harmless on reading: a second cut removed from a two-cut contact column (three times), a supply label moved along its own rail, psdm grown 20 nm past the outline, and the tap diffusion shifted 5 nm. The seventh is a real miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 28 38
+
+   * - #
+     - Miss
+     - Why the sign-off passes it
+     - What stands in
+   * - R1
+     - In sable_inv_x2 the pfet drain licon (x 0.605 to 0.775 um, y 1.795 to 1.965 um) widened by 0.04 um toward its gate: a cut 0.21 um wide, 0.015 um from the gate. The kit asks exactly 0.17 um (licon.1) and at least 0.055 um from a diffusion licon to a gate (licon.11).
+     - Magic reads a licon as the contact type only where li1 covers it, so it sees a 0.17 um cut; the kit's KLayout deck has neither licon.11 nor a largest licon size.
+     - The geometry core refuses, in both writers and for every cell, a licon or mcon cut that is not exactly 0.17 x 0.17 um, cuts that touch, and a licon on diffusion or tap closer than 0.055 um to a gate (poly over diffusion), naming the cell and the cut (``sable.geometry.check_cuts``). ``tests/test_cuts.py`` fails this case, passes a cut 0.055 um from a gate and fails one at 0.050 um, fails a 0.175 um cut and mcon cuts of 0.165 and 0.175 um, and checks every cut of every landed leaf at every height that draws. ``tests/test_xor.py`` fails the same fault in the GDS against sable_inv_x2's ``.mag``, since Magic writes the contact back as a 0.17 um cut. Pending row ``project:drc:licon_cut``, whose reason starts with 'tool:'.

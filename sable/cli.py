@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from sable import gds, lef, mag, rules as rule_file
+from sable.geometry import check_cuts
 
 LEAVES = ['sable_tap', 'sable_inv_x2', 'sable_nand3_x1', 'sable_tiehi', 'sable_tielo', 'sable_decap_x4']
 
@@ -42,7 +43,7 @@ def build_command(args):
         except ValueError as error:
             print(f'sable: {error}', file=sys.stderr)
             return 2
-        print(f'built {name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um')
+        print(f'built {name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, {check_cuts(cell)} cuts checked')
     return 0
 
 

@@ -2,7 +2,7 @@
 
 import struct
 
-from sable.geometry import Array, cut_boxes
+from sable.geometry import Array, check_cuts, mask_shapes
 from sable.layers import BOUNDARY, LABEL_LAYERS, layer
 
 # Record types and their data types
@@ -82,18 +82,6 @@ def reference_element(instance):
     return data + record(XY, ints(*points)) + record(ENDEL)
 
 
-def mask_shapes(cell):
-    """(gds layer, box) pairs of the cell's own shapes, cuts generated."""
-    shapes = []
-    for rect in cell.rects:
-        spec = layer(rect.layer)
-        for gds_layer in spec.gds:
-            shapes.append((gds_layer, rect.box))
-        if spec.cuts is not None:
-            shapes.extend((spec.cuts.gds, cut) for cut in cut_boxes(rect.box, spec.cuts))
-    return shapes
-
-
 def structure(cell):
     data = record(BGNSTR, shorts(*[0] * 12)) + record(STRNAME, ascii_bytes(cell.name))
 
@@ -115,6 +103,8 @@ def structure(cell):
 
 
 def write(cell, path):
+    for checked in cell.subcells() + [cell]:
+        check_cuts(checked)
     data = record(HEADER, shorts(600)) + record(BGNLIB, shorts(*[0] * 12))
     data += record(LIBNAME, ascii_bytes(cell.name))
     data += record(UNITS, real8(1e-3) + real8(1e-9))

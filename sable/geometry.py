@@ -2,9 +2,15 @@
 
 from dataclasses import dataclass, field
 
-from sable.layers import LAYERS, LABEL_LAYERS, layer
+from sable.layers import DIFF, LAYERS, LABEL_LAYERS, LICON, MCON, POLY, TAP, layer
 
 GRID = 5
+
+# Cut rules of the kit's general set, in nm, which the core holds every drawn cell
+# to, whatever the layer table generates: licon.1 and ct.1 ask a cut of exactly
+# 0.17 x 0.17 um, and licon.11 0.055 um from a licon on diffusion or tap to a gate.
+EXACT_CUTS = {LICON.gds: ('licon', 170, 'licon.1'), MCON.gds: ('mcon', 170, 'ct.1')}
+LICON_TO_GATE = 55
 
 
 class GeometryError(ValueError):
@@ -314,6 +320,126 @@ def compose(outer, inner):
     names = {(1, 0, 0, 1): 'R0', (1, 0, 0, -1): 'MX', (-1, 0, 0, 1): 'MY', (-1, 0, 0, -1): 'R180'}
     dx, dy = outer.apply(inner.dx, inner.dy)
     return Transform(dx, dy, names[matrix])
+
+
+def mask_shapes(cell):
+    """(gds layer, box) pairs of the cell's own shapes, cuts generated."""
+    shapes = []
+    for rect in cell.rects:
+        spec = layer(rect.layer)
+        for gds_layer in spec.gds:
+            shapes.append((gds_layer, rect.box))
+        if spec.cuts is not None:
+            shapes.extend((spec.cuts.gds, cut) for cut in cut_boxes(rect.box, spec.cuts))
+    return shapes
+
+
+def flat_mask_shapes(cell, transform=None):
+    """Mask shapes of the cell and its instances in this cell's coordinates.
+
+    Each instance's cuts are generated in its own cell and then moved, as they are
+    in the GDS, so that a mirrored instance keeps its cuts where the file has them.
+    """
+    outer = transform or Transform()
+    shapes = [(gds_layer, box.transformed(outer)) for gds_layer, box in mask_shapes(cell)]
+    for instance in cell.instances:
+        placements = instance.members() if isinstance(instance, Array) else [instance.transform]
+        for placement in placements:
+            shapes.extend(flat_mask_shapes(instance.cell, compose(outer, placement)))
+    return shapes
+
+
+def _um(value):
+    return f'{value / 1000:.3f}'.rstrip('0').rstrip('.')
+
+
+def _where(box):
+    return f'({_um(box.x1)}, {_um(box.y1)})-({_um(box.x2)}, {_um(box.y2)}) um'
+
+
+def _distance(a, b):
+    """Euclidean distance between two boxes in nm, 0 where they touch or overlap."""
+    dx = max(0, b.x1 - a.x2, a.x1 - b.x2)
+    dy = max(0, b.y1 - a.y2, a.y1 - b.y2)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _near(boxes, others, reach, bucket=2000):
+    """Pairs (box, other) closer than or at reach, found through x buckets of the others."""
+    buckets = {}
+    for other in others:
+        for key in range((other.x1 - reach) // bucket, (other.x2 + reach) // bucket + 1):
+            buckets.setdefault(key, []).append(other)
+    for box in boxes:
+        seen = set()
+        for key in range(box.x1 // bucket, box.x2 // bucket + 1):
+            for other in buckets.get(key, ()):
+                if id(other) not in seen and _distance(box, other) <= reach:
+                    seen.add(id(other))
+                    yield box, other
+
+
+def cut_problems(name, shapes):
+    """Every licon and mcon cut among the mask shapes that breaks the cut rules.
+
+    A cut must be exactly the rule's square and stand apart from every other cut of
+    its layer, because cuts that touch merge into one larger cut on the mask. A
+    licon on diffusion or tap must stand licon.11 from every gate, a gate being
+    poly over diffusion. Returns (number of cuts examined, problems).
+    """
+    by_layer = {}
+    for shape in shapes:
+        if (not isinstance(shape, tuple) or len(shape) != 2 or not isinstance(shape[1], Box)
+                or not isinstance(shape[0], tuple) or len(shape[0]) != 2):
+            raise GeometryError(f'{name}: garbled mask shape {shape!r}')
+        by_layer.setdefault(shape[0], []).append(shape[1])
+
+    def ordered(boxes):
+        return sorted(set(boxes), key=lambda box: (box.x1, box.y1, box.x2, box.y2))
+
+    problems = []
+    examined = 0
+    for gds_layer, (what, size, rule) in EXACT_CUTS.items():
+        cuts = ordered(by_layer.get(gds_layer, []))
+        examined += len(cuts)
+        for cut in cuts:
+            if cut.width != size or cut.height != size:
+                problems.append(f'{name}: {what} cut {_where(cut)} is {_um(cut.width)} x {_um(cut.height)} um, '
+                                f'not {_um(size)} x {_um(size)} um ({rule})')
+        for cut, other in _near(cuts, cuts, 0):
+            if (cut.x1, cut.y1, cut.x2, cut.y2) < (other.x1, other.y1, other.x2, other.y2):
+                problems.append(f'{name}: {what} cuts {_where(cut)} and {_where(other)} touch, '
+                                f'which makes one cut larger than {_um(size)} um ({rule})')
+
+    # licon on diffusion or tap against gates
+    diffusion = by_layer.get(DIFF, []) + by_layer.get(TAP, [])
+    gates = []
+    for poly in by_layer.get(POLY, []):
+        for diff in by_layer.get(DIFF, []):
+            if poly.overlaps(diff):
+                gates.append(Box(max(poly.x1, diff.x1), max(poly.y1, diff.y1),
+                                 min(poly.x2, diff.x2), min(poly.y2, diff.y2)))
+    licons = ordered(by_layer.get(LICON.gds, []))
+    on_diffusion = [cut for cut in licons if any(cut.overlaps(diff) for diff in diffusion)]
+    closest = {}
+    for cut, gate in _near(on_diffusion, ordered(gates), LICON_TO_GATE):
+        distance = _distance(cut, gate)
+        if distance < LICON_TO_GATE and (cut not in closest or distance < closest[cut][0]):
+            closest[cut] = (distance, gate)
+    for cut in on_diffusion:
+        if cut in closest:
+            distance, gate = closest[cut]
+            problems.append(f'{name}: diffusion licon {_where(cut)} is {_um(round(distance))} um from the gate '
+                            f'{_where(gate)}, less than {_um(LICON_TO_GATE)} um (licon.11)')
+    return examined, problems
+
+
+def check_cuts(cell):
+    """Refuse a cell, with every fault named, whose cuts break the cut rules. Returns the cuts examined."""
+    examined, problems = cut_problems(cell.name, flat_mask_shapes(cell))
+    if problems:
+        raise GeometryError('; '.join(problems))
+    return examined
 
 
 def check_layers():

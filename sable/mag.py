@@ -1,6 +1,6 @@
 # Magic writer
 
-from sable.geometry import GRID, Array, Box, GeometryError, subtract_all
+from sable.geometry import GRID, Array, Box, GeometryError, check_cuts, subtract_all
 from sable.layers import MAGIC_ORDER, PLANE_PRIORITY, layer
 
 # One Magic unit under magscale 1 2 is half a lambda of 10 nm.
@@ -121,5 +121,6 @@ def render(cell, timestamp=0):
 
 
 def write(cell, path):
+    check_cuts(cell)
     with open(path, 'w') as handle:
         handle.write(render(cell))

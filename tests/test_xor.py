@@ -290,3 +290,31 @@ def test_cli_without_cells_fails(tmp_path):
     result = run_cli("--mag", str(tmp_path), "--gds", str(tmp_path), "--work", str(tmp_path / "work"))
     assert result.returncode == 1
     assert result.stdout == f"xor: no .mag files in {tmp_path}\n"
+
+
+def test_widened_licon_of_inv_x2_fails(tmp_path):
+    # the licon fault of the random draw on sable_inv_x2: the pfet drain cut widened by
+    # 0.04 um toward its gate, to 0.21 um, where no li1 covers the added part
+    from sable import gds, mag, rules
+    from sable.leaves import sable_inv_x2
+    rule_set = rules.load()
+    cell = sable_inv_x2.draw(rule_set, rule_set.template(rule_set.default_height_pitches))
+    mag_dir, gds_dir = tmp_path / "mag", tmp_path / "gds"
+    mag_dir.mkdir()
+    gds_dir.mkdir()
+    mag.write(cell, mag_dir / "sable_inv_x2.mag")
+    gds.write(cell, gds_dir / "sable_inv_x2.gds")
+    assert xor.xor_cell("sable_inv_x2", mag_dir, gds_dir, tmp_path / "work") == []
+
+    def nm(polygon):
+        return [tuple(round(v * 1000) for v in corner) for corner in polygon.bounding_box()]
+
+    def widen(top):
+        cuts = [p for p in top.polygons if (p.layer, p.datatype) == (66, 44) and nm(p) == [(605, 1795), (775, 1965)]]
+        assert len(cuts) == 1
+        top.remove(*cuts)
+        top.add(gdstk.rectangle((0.565, 1.795), (0.775, 1.965), layer=66, datatype=44))
+
+    edit_gds(gds_dir / "sable_inv_x2.gds", gds_dir / "sable_inv_x2.gds", widen)
+    assert xor.xor_cell("sable_inv_x2", mag_dir, gds_dir, tmp_path / "work") == [
+        "sable_inv_x2: layer 66/44 has 0.0068 um2 only in the package's GDS, within (0.565, 1.795)-(0.605, 1.965) um"]
