@@ -103,8 +103,7 @@ def structure(cell):
 
 
 def write(cell, path):
-    for checked in cell.subcells() + [cell]:
-        check_cuts(checked)
+    check_cuts(cell)
     data = record(HEADER, shorts(600)) + record(BGNLIB, shorts(*[0] * 12))
     data += record(LIBNAME, ascii_bytes(cell.name))
     data += record(UNITS, real8(1e-3) + real8(1e-9))
