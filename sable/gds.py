@@ -3,7 +3,7 @@
 import struct
 
 from sable.geometry import Array, check_cuts, mask_shapes
-from sable.layers import BOUNDARY, LABEL_LAYERS, layer
+from sable.layers import BOUNDARY, LABEL_LAYERS
 
 # Record types and their data types
 HEADER, BGNLIB, LIBNAME, UNITS, ENDLIB = 0x0002, 0x0102, 0x0206, 0x0305, 0x0400
