@@ -4,7 +4,7 @@ import importlib
 
 import pytest
 
-from sable import gds, layers, mag, rules as rule_file
+from sable import gds, layers, mag
 from sable.cli import LEAVES
 from sable.geometry import Box, Cell, GeometryError, Transistor, check_cuts, contact, cut_problems, flat_mask_shapes
 from sable.layers import DIFF, LICON, MCON, POLY
@@ -12,11 +12,6 @@ from sable.layers import DIFF, LICON, MCON, POLY
 # the pfet drain cut of sable_inv_x2 and the gate on its left, in nm
 DRAIN_CUT = Box(605, 1795, 775, 1965)
 WIDENED = Box(565, 1795, 775, 1965)
-
-
-@pytest.fixture(scope='module')
-def rules():
-    return rule_file.load(None)
 
 
 def draw(name, rules, height=None):

@@ -1,40 +1,28 @@
 # Leaves against their schematics and the strategy rule
 
-import re
 from pathlib import Path
 
 import pytest
 
-from sable import lef, mag, rules as rule_file
+from sable import lef, mag
 from sable.leaves import sable_inv_x2, sable_nand3_x1, sable_tap
 from sable.strategy import strategy_for
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.fixture(scope='module')
-def rules():
-    return rule_file.load()
-
-
-def cdl_devices(name):
+def cdl_fingers(cdl_devices, name):
     """(model, width in nm) of every device line of a hand-written CDL."""
-    devices = []
-    for line in (ROOT / 'cells' / f'{name}.cdl').read_text().splitlines():
-        if line.upper().startswith(('X', 'M')):
-            words = line.split()
-            width = re.search(r'\bw=([0-9.]+)', line)
-            devices.append((words[5], round(float(width.group(1)) * 1000)))
-    return devices
+    return [(device['model'], device['w']) for device in cdl_devices(name)]
 
 
-def test_inv_x2_schematic_has_the_strategy_fingers(rules):
+def test_inv_x2_schematic_has_the_strategy_fingers(rules, cdl_devices):
     decision = strategy_for('INV_X2', rules.template(8), rules)
     expected = []
     for device in decision.devices:
         model = 'sky130_fd_pr__nfet_01v8' if device.kind == 'nfet' else 'sky130_fd_pr__pfet_01v8_hvt'
         expected += [(model, device.finger_width_nm)] * device.fingers
-    assert sorted(cdl_devices('sable_inv_x2')) == sorted(expected)
+    assert sorted(cdl_fingers(cdl_devices, 'sable_inv_x2')) == sorted(expected)
 
 
 def test_inv_x2_layout_has_the_strategy_fingers(rules):
@@ -67,7 +55,7 @@ def test_tap_draws_at_every_height(rules, height):
     assert 'CLASS CORE WELLTAP' in lef.render(cell)
 
 
-def test_tap_schematic_has_only_rails():
+def test_tap_schematic_has_only_rails(cdl_devices):
     text = (ROOT / 'cells' / 'sable_tap.cdl').read_text()
     assert '.SUBCKT sable_tap VGND VPWR' in text
     assert cdl_devices('sable_tap') == []
@@ -89,12 +77,12 @@ def strategy_fingers(gate, template, rules, kind):
     return sorted(d.finger_width_nm for d in decision.devices if d.kind == kind for _ in range(d.fingers))
 
 
-def test_nand3_x1_schematic_has_the_strategy_fingers(rules):
+def test_nand3_x1_schematic_has_the_strategy_fingers(rules, cdl_devices):
     template = rules.template(8)
     expected = [('sky130_fd_pr__nfet_01v8', w) for w in strategy_fingers('NAND3_X1', template, rules, 'nfet')]
     expected += [('sky130_fd_pr__pfet_01v8_hvt', w) for w in strategy_fingers('NAND3_X1', template, rules, 'pfet')]
     print(f'sable_nand3_x1 schematic: {len(expected)} devices')
-    assert sorted(cdl_devices('sable_nand3_x1')) == sorted(expected)
+    assert sorted(cdl_fingers(cdl_devices, 'sable_nand3_x1')) == sorted(expected)
 
 
 @pytest.mark.parametrize('height', [8, 9, 10])

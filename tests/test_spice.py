@@ -15,25 +15,16 @@ def test_missing_configuration_fails(tmp_path):
         spice.options(tmp_path / 'none.toml')
 
 
-def test_garbled_configuration_fails(tmp_path):
+@pytest.mark.parametrize('text, reader, match', [
+    ('[spice\noptions = ', spice.options, 'cannot be read'),
+    ('[spice]\ninclude = []\n', spice.options, 'no \\[spice\\] options'),
+    ('[spice]\noptions = "reltol=1e-4"\n', spice.gmin, 'no gmin'),
+], ids=['garbled', 'without options', 'without gmin'])
+def test_bad_configuration_fails(tmp_path, text, reader, match):
     path = tmp_path / 'bad.toml'
-    path.write_text('[spice\noptions = ')
-    with pytest.raises(spice.SpiceError, match='cannot be read'):
-        spice.options(path)
-
-
-def test_configuration_without_options_fails(tmp_path):
-    path = tmp_path / 'empty.toml'
-    path.write_text('[spice]\ninclude = []\n')
-    with pytest.raises(spice.SpiceError, match='no \\[spice\\] options'):
-        spice.options(path)
-
-
-def test_options_without_gmin_fail(tmp_path):
-    path = tmp_path / 'nogmin.toml'
-    path.write_text('[spice]\noptions = "reltol=1e-4"\n')
-    with pytest.raises(spice.SpiceError, match='no gmin'):
-        spice.gmin(path)
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=match):
+        reader(path)
 
 
 def test_prepare_writes_one_corner(tmp_path):

@@ -23,11 +23,6 @@ MAGIC_TIMEOUT_S = 120
 LU_RULE = re.compile(r'\((LU\.\d)\)')
 
 
-@pytest.fixture(scope='module')
-def rules():
-    return rule_file.load()
-
-
 def templates(rules):
     return [rules.template(height) for height in rules.heights_pitches]
 

@@ -2,39 +2,17 @@
 
 import dataclasses
 import random
-import re
-from pathlib import Path
 
 import pytest
 
-from sable import lef, mag, rules as rule_file
+from sable import lef, mag
 from sable.geometry import Box, Cell, Transistor
 from sable.leaves import sable_decap_x4, sable_tiehi, sable_tielo
 from sable.template import gap_implants, slice_cell
 
-ROOT = Path(__file__).resolve().parent.parent
 LEAVES = {'sable_tiehi': sable_tiehi, 'sable_tielo': sable_tielo, 'sable_decap_x4': sable_decap_x4}
 MODELS = {'nmos': 'sky130_fd_pr__nfet_01v8', 'pmoshvt': 'sky130_fd_pr__pfet_01v8_hvt'}
 RAILS = {'VPWR', 'VGND'}
-
-
-@pytest.fixture(scope='module')
-def rules():
-    return rule_file.load()
-
-
-def cdl_devices(name):
-    """Every device line of a hand-written CDL as a dict of its nets, model, W and L in nm."""
-    devices = []
-    for line in (ROOT / 'cells' / f'{name}.cdl').read_text().splitlines():
-        if not line.upper().startswith(('X', 'M')):
-            continue
-        words = line.split()
-        sizes = dict(re.findall(r'\b([wl])=([0-9.]+)', line))
-        devices.append({'drain': words[1], 'gate': words[2], 'source': words[3], 'body': words[4],
-                        'model': words[5], 'w': round(float(sizes['w']) * 1000),
-                        'l': round(float(sizes['l']) * 1000)})
-    return devices
 
 
 def drawn_devices(cell):
@@ -61,7 +39,7 @@ def test_leaf_draws_at_eight_pitches(rules, name):
 
 
 @pytest.mark.parametrize('name', LEAVES)
-def test_schematic_devices_match_the_drawing(rules, name):
+def test_schematic_devices_match_the_drawing(rules, cdl_devices, name):
     cell = LEAVES[name].draw(rules, rules.template(8))
     schematic = sorted((device['model'], device['w'], device['l']) for device in cdl_devices(name))
     assert schematic == drawn_devices(cell)
@@ -79,7 +57,7 @@ def test_tie_pad_covers_a_met2_track(rules, name, pin, height):
     print(f'{name} at {height} pitches: {pin} pad over the met2 track at x = {covered[0] / 1000:.2f} um')
 
 
-def test_decap_gate_area_equals_the_schematic(rules):
+def test_decap_gate_area_equals_the_schematic(rules, cdl_devices):
     cell = sable_decap_x4.draw(rules, rules.template(8))
     capacitors = [device for device in cdl_devices('sable_decap_x4') if device['drain'] == device['source']]
     schematic = sum(device['w'] * device['l'] for device in capacitors) / 1e6
@@ -88,7 +66,7 @@ def test_decap_gate_area_equals_the_schematic(rules):
     print(f'sable_decap_x4: {schematic:.4f} um2 of capacitor gate in both views')
 
 
-def test_decap_gates_hang_on_whole_tie_circuits():
+def test_decap_gates_hang_on_whole_tie_circuits(cdl_devices):
     devices = cdl_devices('sable_decap_x4')
     capacitors = [device for device in devices if device['drain'] == device['source']]
     assert {device['gate'] for device in capacitors} == {'HI', 'LO'}
