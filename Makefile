@@ -8,9 +8,9 @@ CELLS = sable_tap sable_inv_x2 sable_nand3_x1 sable_tiehi sable_tielo sable_deca
 # Run a recipe and report its time, so that CI prints the time of each step.
 timed = @start=$$(date +%s); $(1) && echo "make: $@ took $$(( $$(date +%s) - start )) s"
 
-.PHONY: all install layouts verilog xor extract characterize sizing views test pytest signoff clean
+.PHONY: all install layouts verilog xor extract characterize sizing block views test pytest signoff clean
 
-all: characterize verilog sizing
+all: characterize verilog sizing block
 
 # install the package and its test tools once
 install: build/.installed
@@ -41,6 +41,18 @@ characterize: extract
 # rerun the sizing study into build/sizing; python3 -m sable.sizing alone renews the committed figures
 sizing: install
 	$(call timed,$(PYTHON) -m sable.sizing build/sizing/sizing.json)
+
+# place and route the demonstration block into build/block with the stock sky130hd platform
+# The tap cell goes on the command line, because the platform's config.mk assigns its own after the design's.
+FLOW_HOME ?= $(error FLOW_HOME must name OpenROAD-flow-scripts' flow folder)
+NUM_CORES ?= $(shell nproc)
+block: layouts
+	rm -rf build/block && mkdir -p build/block
+	$(call timed,$(MAKE) --no-print-directory -C build/block -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk SABLE_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block \
+	    TAP_CELL_NAME=sable_tap NUM_CORES=$(NUM_CORES) > build/block/flow.log 2>&1 \
+	    || { tail -n 40 build/block/flow.log; exit 1; })
+	$(PYTHON) -m sable.block build/block
 
 # copy rebuilt abstracts, Liberty and models over the committed ones
 views: layouts characterize

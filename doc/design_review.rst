@@ -34,7 +34,7 @@ Findings of the design review
      - The stock sky130hd grid reaches a macro only where a met5 stripe crosses a met4 strap, so a short macro can get no supply.
      - medium
      - met4 straps at least 1.6 um wide, a default macro of at least 11 rows, and a note in the README for shorter macros.
-     - Not built yet: the macro and the via4 count on the routed block (pending rows ``project:macro`` and ``sable:routed``).
+     - The routed block places no macro yet. Not built yet: the macro and the via4 count on its straps in the routed block (pending row ``project:macro``).
    * - 5
      - At 8 pitches NAND3_X1 cannot be plain, INV_X2's pfet stops fitting two fingers above a P/N ratio of 2.38, and the sizing study came after the cells that need it.
      - high
@@ -84,7 +84,7 @@ Findings of the design review
      - ``TAP_CELL_NAME = sable_tap`` in the block's config.mk is overwritten by the platform's, so the block holds no sable_tap.
      - high
      - The Makefile passes ``TAP_CELL_NAME=sable_tap`` on the flow's command line.
-     - Not built yet: the demonstration block (pending rows ``project:block`` and ``sable:routed``).
+     - ``make block`` runs the flow on ``block/`` with the tap cell on its command line, and the sign-off's ``routed`` check finds sable_tap in the routed block with every other row cell. ``tests/test_block.py`` counts the SABLE instances of the routed DEF.
    * - 14
      - In the tie, decap, tap and fill leaves no channel has a voltage across it, so their supply current is rounding noise, and the default abstol of 1 pA is far above a stacked NAND3's leakage.
      - high

@@ -1,0 +1,46 @@
+// SABLE demonstration block
+
+module sable_demo (
+    input  wire       clk,
+    input  wire       rst_n,
+    input  wire [7:0] din,
+    output wire [7:0] dout,
+    output wire       flag
+);
+    reg  [7:0] lfsr;
+    reg  [7:0] acc;
+    reg        flag_q;
+    wire       nand_y;
+    wire       inv_y;
+    wire       hi;
+    wire       lo;
+
+    // spare gates on live nets
+    (* keep *) sable_nand3_x1 u_nand3 (.A(acc[0]), .B(lfsr[3]), .C(din[5]), .Y(nand_y));
+    (* keep *) sable_inv_x2   u_inv   (.A(nand_y), .Y(inv_y));
+
+    // tie cells feeding live inputs
+    (* keep *) sable_tiehi u_tiehi (.HI(hi));
+    (* keep *) sable_tielo u_tielo (.LO(lo));
+
+    // decap among the logic
+    (* keep *) sable_decap_x4 u_decap0 ();
+    (* keep *) sable_decap_x4 u_decap1 ();
+
+    // step the lfsr while enabled, and accumulate the input with it
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lfsr   <= 8'h01;
+            acc    <= 8'h00;
+            flag_q <= 1'b0;
+        end else begin
+            if (hi & din[0])
+                lfsr <= {lfsr[6:0], lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]};
+            acc    <= acc + (din ^ lfsr) + {7'b0, lo};
+            flag_q <= inv_y ^ acc[7];
+        end
+    end
+
+    assign dout = acc ^ {lfsr[3:0], lfsr[7:4]};
+    assign flag = flag_q;
+endmodule
