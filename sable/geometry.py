@@ -88,6 +88,25 @@ def subtract_all(boxes, cutters):
     return result
 
 
+def union_area(boxes):
+    """Area in nm2 that the boxes cover, where they overlap counted once."""
+    boxes = set(boxes)
+    edges = sorted({x for box in boxes for x in (box.x1, box.x2)})
+    area = 0
+    for left, right in zip(edges, edges[1:]):
+        spans = sorted((box.y1, box.y2) for box in boxes if box.x1 <= left and right <= box.x2)
+        covered, top = 0, None
+        for y1, y2 in spans:
+            if top is None or y1 >= top:
+                covered += y2 - y1
+                top = y2
+            elif y2 > top:
+                covered += y2 - top
+                top = y2
+        area += covered * (right - left)
+    return area
+
+
 @dataclass(frozen=True)
 class Transform:
     """Orientation, then offset. Orientations: R0, MX (y mirrored), MY, R180."""
