@@ -1,5 +1,6 @@
 # LEF writer
 
+from sable.connect import antenna_areas
 from sable.geometry import GeometryError
 
 ROUTING = ['li1', 'met1', 'met2', 'met3', 'met4']
@@ -14,6 +15,11 @@ USE = {'signal': 'SIGNAL', 'power': 'POWER', 'ground': 'GROUND'}
 
 def um(value):
     return f'{value / 1000:.3f}'
+
+
+def area_um2(value):
+    """An area in nm2 as um2 with six decimals, exact on the 5 nm grid."""
+    return f'{value // 10**6}.{value % 10**6:06d}'
 
 
 def rect_line(box):
@@ -36,6 +42,7 @@ def render(cell):
         ports.setdefault(label.text, label)
     pin_layers = cell.pins
     shapes = metal_shapes(cell)
+    antennas = antenna_areas(cell)
 
     lines = [f'MACRO {cell.name}',
              f'  CLASS {cell.lef_class} ;',
@@ -48,8 +55,16 @@ def render(cell):
     used = set()
     for name in sorted(ports):
         label = ports[name]
-        lines += [f'  PIN {name}',
-                  f'    DIRECTION {DIRECTION[label.direction]} ;',
+        lines.append(f'  PIN {name}')
+
+        # put antenna areas first, in the kit's order
+        if name in antennas:
+            antenna = antennas[name]
+            if antenna.diffusion_area:
+                lines.append(f'    ANTENNADIFFAREA {area_um2(antenna.diffusion_area)} ;')
+            if antenna.gate_area:
+                lines.append(f'    ANTENNAGATEAREA {area_um2(antenna.gate_area)} ;')
+        lines += [f'    DIRECTION {DIRECTION[label.direction]} ;',
                   f'    USE {USE[label.use]} ;']
         if label.use in ('power', 'ground') and cell.site:
             lines.append('    SHAPE ABUTMENT ;')

@@ -4,7 +4,7 @@ import importlib
 
 import pytest
 
-from sable import connect
+from sable import connect, lef
 from sable.cli import LEAVES
 from sable.connect import CONDUCTS, Connectivity, antenna_areas
 from sable.geometry import Box, Cell, GeometryError, Rect, Transistor, contact, union_area
@@ -84,6 +84,30 @@ def test_every_signal_pin_reaches_its_device(rules, name):
             assert (areas[pin].gate_area if direction == 'input' else areas[pin].diffusion_area) > 0
         drawn.append(height)
     assert rules.default_height_pitches in drawn
+
+
+def test_lef_puts_antenna_first_in_pin(rules):
+    text = lef.render(draw('sable_inv_x2', rules))
+    print(text)
+    assert '  PIN A\n    ANTENNAGATEAREA 0.385500 ;\n    DIRECTION INPUT ;\n' in text
+    assert '  PIN Y\n    ANTENNADIFFAREA 0.359800 ;\n    DIRECTION OUTPUT ;\n' in text
+    assert text.count('ANTENNA') == 2
+
+
+@pytest.mark.parametrize('name, pin', [('sable_tiehi', 'HI'), ('sable_tielo', 'LO')])
+def test_tie_output_has_diffusion_area(rules, name, pin):
+    # the inner drain, x 0.55 to 0.815 um in a 0.42 um row: 0.265 x 0.42 = 0.1113 um2
+    text = lef.render(draw(name, rules))
+    print(f'{name} {pin}: {text.split(f"PIN {pin}")[1].splitlines()[1].strip()}')
+    assert f'  PIN {pin}\n    ANTENNADIFFAREA 0.111300 ;\n    DIRECTION OUTPUT ;\n' in text
+    assert 'ANTENNAGATEAREA' not in text
+
+
+@pytest.mark.parametrize('name', ['sable_tap', 'sable_decap_x4'])
+def test_leaf_without_signal_pins_has_no_antenna(rules, name):
+    text = lef.render(draw(name, rules))
+    print(f'{name}: {text.count("ANTENNA")} antenna lines')
+    assert 'ANTENNA' not in text
 
 
 def test_case_cell_areas():
