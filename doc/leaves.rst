@@ -3,6 +3,8 @@ Leaves
 
 Every leaf is drawn by its own generator in ``sable/leaves/`` on the slice template of ``sable/template.py``, which reads the rule file. The template gives each slice its met1 and li1 rails (VGND at the bottom, VPWR at the top), one mcon per column on each rail, the n-well, the hvtp band and the outline. A logic leaf adds the N+ and P+ implant bands, the npc band of its gate contacts, and the VPB and VNB ports. At 8 pitches these are the edges of the kit's ``unithd`` cells, so the leaves abut sky130_fd_sc_hd cells.
 
+The LEF abstract of a leaf gives each input pin the channel area of the gates that its net reaches (ANTENNAGATEAREA), and each output pin the area of the diffusion that its net reaches, less the gate channels (ANTENNADIFFAREA). The LEF writer finds the net from the pin's label by connectivity over the drawn shapes, which join where they touch on one layer and across the layers of a contact.
+
 The leaves use the general sky130 rules, not the relaxed rules that the kit's cells take inside their ``areaid.sc`` marker. You will therefore see a contact-to-gate space of 0.055 um (licon.11) where the kit's cells have 0.05 um, and diffusion kept 0.135 um from each slice edge, half of the 0.27 um diffusion space (difftap.3), so that any two leaves abut.
 
 .. list-table:: Leaves at 8 pitches (areas from ``signoff run signoff/sable.toml``, 2026-12-20)

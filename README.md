@@ -36,10 +36,12 @@ Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilo
 |---|---|---|---|
 | schematic | cells/NAME.cdl | hand | yes |
 | layout | build/gds/NAME.gds, build/mag/NAME.mag | `sable build` | no |
-| abstract | lef/NAME.lef | `sable build` into build/lef, copied by `make views` | yes |
+| abstract, with antenna areas | lef/NAME.lef | `sable build` into build/lef, copied by `make views` | yes |
 | extracted netlist | build/extracted/NAME.spice | `signoff extract` | no |
 | timing and power | lib/sable_tt_025C_1v80.lib, lib/sable_ss_100C_1v60.lib | `python3 -m sable.characterize` into build/lib, copied by `make views` | yes |
 | Verilog model | cells/NAME.v | `python3 -m sable.characterize.verilog` from the committed typical Liberty into build/verilog, copied by `make views` | yes |
+
+Each input pin of an abstract carries the gate area (ANTENNAGATEAREA) and each output pin the diffusion area (ANTENNADIFFAREA) that its net reaches. The LEF writer follows the net from the pin's label through touching shapes and contacts of the drawn layout, and refuses an input that reaches no gate or an output that reaches no diffusion.
 
 The committed views are compared with the rebuilt ones by the sign-off's `rebuilt` check. After you change a generator, run `make views` and commit the new LEF, Liberty and Verilog files.
 
