@@ -1,5 +1,6 @@
 # Slice rule file
 
+import sys
 import tomllib
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
@@ -342,7 +343,11 @@ def load(path: str | Path | None = None) -> Rules:
             data = tomllib.load(stream)
     except FileNotFoundError:
         raise RuleError(f"{path}: rule file not found") from None
-    except tomllib.TOMLDecodeError as error:
+    except OSError as error:
+        raise RuleError(f"{path}: rule file cannot be read ({error.strerror})") from None
+    except ValueError as error:
+        # tomllib raises TOMLDecodeError for bad syntax, but other ValueErrors for bytes
+        # that are not UTF-8 and for integers too long to convert.
         raise RuleError(f"{path}: not valid TOML ({error})") from None
 
     # check keys
@@ -377,7 +382,8 @@ def load(path: str | Path | None = None) -> Rules:
         raise RuleError(f"{path}: height must hold one table per height")
     edges = {}
     for name, table in tables.items():
-        if not name.isdigit():
+        # Take ASCII digits only, because str.isdigit also passes superscripts, which int() refuses.
+        if not (name.isascii() and name.isdigit()):
             raise RuleError(f"{path}: [height.{name}] is not a whole number of pitches")
         check_height(path, int(name))
         if int(name) not in heights:
@@ -497,6 +503,6 @@ def to_stack_factor(path: Path, key: str, value) -> float | None:
 
 
 def to_factor(path: Path, key: str, value) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value <= sys.float_info.max:
         raise RuleError(f"{path}: {key} must be a positive number, not {value!r}")
     return float(value)

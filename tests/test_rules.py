@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import sys
 from pathlib import Path
 
 import pytest
@@ -146,6 +147,15 @@ BAD_FILES = [
     ("number_spacing.toml", "tap_spacing_um must be \"derived\""),
     ("text_length.toml", "rail_um must be a length in um"),
     ("negative_ratio.toml", "sizing.pn_ratio must be a positive number"),
+    ("infinite_ratio.toml", "sizing.pn_ratio must be a positive number, not inf"),
+    ("huge_ratio.toml", "sizing.pn_ratio must be a positive number, not 1000"),
+    ("listed_sizing.toml", "sizing must be a table"),
+    ("listed_height.toml", r"\[height.8\] must be a table"),
+    ("text_stack.toml", "sizing.stack_n.3 must be a positive number, not '2.35'"),
+    ("table_stack.toml", "sizing.stack_p.3 must be a positive number, not {'factor': 8.4}"),
+    ("not_utf8.toml", "not valid TOML .*can't decode byte 0xff"),
+    ("long_integer.toml", "not valid TOML .*4300 digits"),
+    ("superscript_height.toml", r"\[height.²\] is not a whole number of pitches"),
 ]
 
 
@@ -159,3 +169,19 @@ def test_bad_file_fails(name, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(RuleError, match="rule file not found"):
         rules.load(tmp_path / "nothing.toml")
+
+
+def test_folder_as_rule_file_fails(tmp_path):
+    with pytest.raises(RuleError, match="rule file cannot be read"):
+        rules.load(tmp_path)
+
+
+def test_factor_at_the_float_limit():
+    # the largest float passes, and the next whole number past it fails
+    largest = sys.float_info.max
+    print(f"largest factor {largest}")
+    assert rules.to_factor(CASES, "sizing.pn_ratio", largest) == largest
+    with pytest.raises(RuleError, match="sizing.pn_ratio must be a positive number"):
+        rules.to_factor(CASES, "sizing.pn_ratio", int(largest) + 1)
+    with pytest.raises(RuleError, match="sizing.pn_ratio must be a positive number"):
+        rules.to_factor(CASES, "sizing.pn_ratio", float("inf"))
