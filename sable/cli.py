@@ -7,13 +7,42 @@ from pathlib import Path
 
 from sable import gds, lef, mag, rules as rule_file
 from sable.geometry import check_cuts
+from sable.strategy import StrategyError
 
 LEAVES = ['sable_tap', 'sable_inv_x2', 'sable_nand3_x1', 'sable_tiehi', 'sable_tielo', 'sable_decap_x4']
+PACKAGE_PARENT = Path(__file__).resolve().parent.parent
+
+
+class BuildError(Exception):
+    """A leaf that cannot be built, named by the file at fault."""
+
+
+def generator_file(module):
+    """A leaf's generator as sable/leaves/NAME.py, wherever the package is installed."""
+    return Path(module.__file__).resolve().relative_to(PACKAGE_PARENT).as_posix()
 
 
 def build_leaf(name, rules, template, build, lef_dir):
     module = importlib.import_module(f'sable.leaves.{name}')
-    cell = module.draw(rules, template)
+    source = generator_file(module)
+
+    # draw the leaf
+    try:
+        cell = module.draw(rules, template)
+    except (ValueError, rule_file.RuleError, StrategyError) as error:
+        raise BuildError(f'{source}: cannot draw {name} at {template.height_pitches} pitches: {error}') from None
+
+    # write its views
+    try:
+        write_views(cell, name, build, lef_dir)
+    except ValueError as error:
+        raise BuildError(f'{source}: {error}') from None
+    except OSError as error:
+        raise BuildError(f'{error.filename}: {error.strerror}') from None
+    return cell
+
+
+def write_views(cell, name, build, lef_dir):
     (build / 'gds').mkdir(parents=True, exist_ok=True)
     (build / 'mag').mkdir(parents=True, exist_ok=True)
     gds.write(cell, build / 'gds' / f'{name}.gds')
@@ -21,7 +50,6 @@ def build_leaf(name, rules, template, build, lef_dir):
     if lef_dir is not None:
         lef_dir.mkdir(parents=True, exist_ok=True)
         lef.write(cell, lef_dir / f'{name}.lef', generator='sable build')
-    return cell
 
 
 def row_length(text):
@@ -38,11 +66,7 @@ def build_command(args):
         if name not in LEAVES:
             print(f'sable: unknown cell {name}', file=sys.stderr)
             return 2
-        try:
-            cell = build_leaf(name, rules, template, Path(args.out), Path(args.lef))
-        except ValueError as error:
-            print(f'sable: {error}', file=sys.stderr)
-            return 2
+        cell = build_leaf(name, rules, template, Path(args.out), Path(args.lef))
         print(f'built {name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, {check_cuts(cell)} cuts checked')
     return 0
 
@@ -96,8 +120,9 @@ def main(argv=None):
         if args.command == 'tap-spacing':
             return tap_spacing_command(args)
         return build_command(args)
-    except rule_file.RuleError as error:
-        print(f'sable: {error}', file=sys.stderr)
+    except (rule_file.RuleError, BuildError) as error:
+        # Keep the report on one line, whatever the message holds.
+        print(f'sable: {" ".join(str(error).split())}', file=sys.stderr)
         return 2
 
 

@@ -119,15 +119,6 @@ def test_pins_on_column_centres(rules, leaf, pins):
         assert (x - rules.column_nm // 2) % rules.column_nm == 0
 
 
-def test_build_refuses_a_height_clearly(tmp_path, capsys):
-    from sable import cli
-    code = cli.main(['build', '--height', '6', '--out', str(tmp_path), '--lef', str(tmp_path / 'lef'),
-                     'sable_inv_x2'])
-    error = capsys.readouterr().err
-    print(f'sable build at 6 pitches: exit {code}, {error.strip()}')
-    assert code == 2 and error.startswith('sable: sable_inv_x2 is drawn with two fingers')
-
-
 def test_mag_does_not_depend_on_string_hashing():
     # Seeds 0 and 5 gave two different tilings of sable_nand3_x1 before the winners were ordered.
     import os

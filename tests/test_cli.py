@@ -1,0 +1,92 @@
+# sable build errors
+
+from pathlib import Path
+
+import pytest
+
+from sable import cli, connect
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / 'tests' / 'cases' / 'rules'
+
+
+def build(capsys, tmp_path, *arguments):
+    """Run sable build into tmp_path; returns the status and the lines of stderr."""
+    code = cli.main(['build', '--out', str(tmp_path), '--lef', str(tmp_path / 'lef'), *arguments])
+    captured = capsys.readouterr()
+    print(f'sable build {" ".join(arguments)}: exit {code}, {captured.err.strip()}')
+    assert 'Traceback' not in captured.out + captured.err
+    return code, captured.err.splitlines()
+
+
+def test_build_writes_every_leaf(capsys, tmp_path):
+    code, errors = build(capsys, tmp_path)
+    assert code == 0 and errors == []
+    assert sorted(path.stem for path in (tmp_path / 'lef').glob('*.lef')) == sorted(cli.LEAVES)
+
+
+BAD_FILES = [
+    ('garbled.toml', 'not valid TOML'),
+    ('not_utf8.toml', 'not valid TOML'),
+    ('long_integer.toml', 'not valid TOML'),
+    ('text_length.toml', "rail_um must be a length in um, not '0.48'"),
+    ('listed_sizing.toml', 'sizing must be a table'),
+    ('listed_height.toml', '[height.8] must be a table'),
+    ('missing_height_table.toml', 'missing key [height.9]'),
+    ('text_stack.toml', "sizing.stack_n.3 must be a positive number, not '2.35'"),
+    ('table_stack.toml', "sizing.stack_p.3 must be a positive number, not {'factor': 8.4}"),
+    ('infinite_ratio.toml', 'sizing.pn_ratio must be a positive number, not inf'),
+    ('huge_ratio.toml', 'sizing.pn_ratio must be a positive number'),
+    ('superscript_height.toml', 'is not a whole number of pitches'),
+]
+
+
+@pytest.mark.parametrize('name, fault', BAD_FILES)
+def test_bad_rule_file_gives_one_line(capsys, tmp_path, name, fault):
+    code, errors = build(capsys, tmp_path, '--rules', str(CASES / name))
+    assert code == 2
+    assert len(errors) == 1
+    assert errors[0].startswith(f'sable: {CASES / name}: ')
+    assert fault in errors[0]
+
+
+def test_folder_as_rule_file_gives_one_line(capsys, tmp_path):
+    code, errors = build(capsys, tmp_path, '--rules', str(tmp_path))
+    assert code == 2
+    assert errors == [f'sable: {tmp_path}: rule file cannot be read (Is a directory)']
+
+
+@pytest.mark.parametrize('name, height, fault', [
+    ('sable_inv_x2', 6, 'sable_inv_x2 is drawn with two fingers, the strategy asks for 2 and 4'),
+    ('sable_inv_x2', 7, 'sable_inv_x2 is drawn with two fingers, the strategy asks for 2 and 3'),
+    ('sable_nand3_x1', 6, 'sable_nand3_x1 is drawn with two fingers in each row'),
+    ('sable_nand3_x1', 7, 'sable_nand3_x1: no room for the C loop'),
+    ('sable_decap_x4', 6, 'sable_decap_x4 needs 1645 nm between its diffusion edges'),
+])
+def test_height_a_leaf_cannot_draw_names_its_generator(capsys, tmp_path, name, height, fault):
+    code, errors = build(capsys, tmp_path, '--height', str(height), name)
+    assert code == 2
+    assert len(errors) == 1
+    assert errors[0].startswith(f'sable: sable/leaves/{name}.py: cannot draw {name} at {height} pitches: ')
+    assert fault in errors[0]
+
+
+def test_sizing_a_leaf_cannot_use_names_its_generator(capsys, tmp_path):
+    code, errors = build(capsys, tmp_path, '--rules', str(CASES / 'no_stack_n3.toml'), 'sable_nand3_x1')
+    assert code == 2
+    assert errors == ['sable: sable/leaves/sable_nand3_x1.py: cannot draw sable_nand3_x1 at 8 pitches: '
+                      'the sizing gives no width for a stack of 3 nfets']
+
+
+def test_view_a_leaf_cannot_write_names_its_generator(capsys, tmp_path, monkeypatch):
+    monkeypatch.delitem(connect.CONDUCTS, 'npc')
+    code, errors = build(capsys, tmp_path, 'sable_inv_x2')
+    assert code == 2
+    assert errors == ["sable: sable/leaves/sable_inv_x2.py: sable_inv_x2: no connectivity is known for layer 'npc'"]
+
+
+def test_unwritable_output_names_the_path(capsys, tmp_path):
+    (tmp_path / 'gds').write_text('a file where the gds folder should be\n')
+    code, errors = build(capsys, tmp_path, 'sable_tap')
+    assert code == 2
+    assert errors == [f'sable: {tmp_path / "gds"}: File exists']
