@@ -36,6 +36,10 @@ The flow reads SABLE only through the design's `config.mk`:
 
 No file of the platform is edited. The block has no macro, so every row runs the full core width and the flow's tapcell step (taps 14 um apart in a checkerboard) places taps in every row. The outer rows get taps 13.8 um apart, and each inner row shares its wells with the rows above and below, whose taps reach it. Magic's full rule set, with its latch-up rules LU.2 and LU.3, runs on the routed block in the sign-off's `routed` check.
 
+## Antennas
+
+SABLE's LEF files give ANTENNAGATEAREA on every input and ANTENNADIFFAREA on every output, and the flow's antenna repair after global routing and its check after detailed routing read them. In the run below, `check_antennas -verbose` on the final database lists u_nand3/A with a partial ratio of 0.10 on mcon, which is one mcon cut (0.0289 um²) over the pin's 0.279 um² of gate.
+
 ## Figures
 
 The figures come from `python3 -m sable.block build/block`, which reads the routed DEF and netlist, the flow's logs and its final reports, and writes `build/block/figures.json`. `tests/test_block.py` compares the cell area and utilisation with the flow's own area report and the worst slack with a second OpenSTA run on the routed netlist and its parasitics.
