@@ -29,7 +29,7 @@ make test     # runs pytest, then signoff run signoff/sable.toml
 | sable_tielo | LO = 0 | 3 | conb_1 (LO) |
 | sable_decap_x4 | gate capacitors held by a tie-high and a tie-low circuit of its own | 7 | decap_4 |
 
-Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilog model (`cells/NAME.v`) and a generated LEF abstract (`lef/NAME.lef`). Every leaf has the kit's supply pins. VPWR and VGND are the met1 rails, and VPB and VNB are the n-well and the substrate. Only the tap slice ties the wells, so you must place sable_tap in every row, at most 65 columns (29.9 um) apart and with the first and last tap within 14.95 um of the row's ends. `doc/tap_spacing.rst` derives that spacing from the kit's latch-up rules, and `python3 -m sable.cli tap-spacing --row N` prints the tap columns of a row of N columns.
+Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilog model (`cells/NAME.v`) and a generated LEF abstract (`lef/NAME.lef`). Every leaf has the kit's supply pins. VPWR and VGND are the met1 rails, and VPB and VNB are the n-well and the substrate. Only the tap slice ties the wells, so you must place sable_tap in every row, at most 65 columns (29.9 um) apart and with the first and last tap within 14.95 um of the row's ends. `doc/tap_spacing.rst` derives that spacing from the kit's latch-up rules, and `python3 -m sable.cli tap-spacing --row N` prints the tap columns of a row of N columns. In a placed block, the flow's own tap placement serves as well. It is a checkerboard of taps 14 um apart, in which an inner row is also reached by the taps of the rows that share its wells, and the demonstration block passes Magic's latch-up rules that way.
 
 ## Demonstration block
 
