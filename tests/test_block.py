@@ -21,7 +21,7 @@ def case(name):
 
 
 def test_components_are_counted_by_master():
-    masters = block.def_components(case('small.def'))
+    masters = block.def_components(case('small_def.txt'))
     print(f'block: {dict(masters)}')
     assert masters == {'sable_tap': 1, 'sable_inv_x2': 1, 'sky130_fd_sc_hd__nand2_1': 1,
                        'sky130_fd_sc_hd__fill_1': 2}
@@ -35,11 +35,11 @@ def test_components_are_counted_by_master():
 ])
 def test_components_refuse_garbled_sections(old, new, match):
     with pytest.raises(block.BlockError, match=match):
-        block.def_components(case('small.def').replace(old, new))
+        block.def_components(case('small_def.txt').replace(old, new))
 
 
 def test_rows_and_units_are_read():
-    rows, units = block.def_rows(case('small.def'))
+    rows, units = block.def_rows(case('small_def.txt'))
     assert units == 1000
     assert rows == [(1000, 1000, 10, 460), (1000, 3720, 10, 460)]
 
@@ -50,11 +50,11 @@ def test_rows_and_units_are_read():
 ])
 def test_rows_refuse_garbled_lines(old, new, match):
     with pytest.raises(block.BlockError, match=match):
-        block.def_rows(case('small.def').replace(old, new, 1))
+        block.def_rows(case('small_def.txt').replace(old, new, 1))
 
 
 def test_rows_refuse_a_def_without_rows():
-    text = re.sub(r'^ROW .*\n', '', case('small.def'), flags=re.M)
+    text = re.sub(r'^ROW .*\n', '', case('small_def.txt'), flags=re.M)
     with pytest.raises(block.BlockError, match='no ROW'):
         block.def_rows(text)
 
@@ -71,8 +71,8 @@ def test_figures_of_a_small_block_match_the_hand_figures():
     # the two fill cells do not count.
     sizes = {'sable_tap': (0.46, 2.72), 'sable_inv_x2': (1.38, 2.72),
              'sky130_fd_sc_hd__nand2_1': (1.38, 2.72), 'sky130_fd_sc_hd__fill_1': (0.46, 2.72)}
-    rows, units = block.def_rows(case('small.def'))
-    result = block.figures(block.def_components(case('small.def')), block.verilog_masters(case('small.v')),
+    rows, units = block.def_rows(case('small_def.txt'))
+    result = block.figures(block.def_components(case('small_def.txt')), block.verilog_masters(case('small.v')),
                            rows, units, 2.72, sizes)
     print(f'block: {result}')
     assert result['core_area_um2'] == 25.02
@@ -84,9 +84,9 @@ def test_figures_of_a_small_block_match_the_hand_figures():
 
 
 def test_figures_refuse_a_master_without_size():
-    rows, units = block.def_rows(case('small.def'))
+    rows, units = block.def_rows(case('small_def.txt'))
     with pytest.raises(block.BlockError, match='no LEF size for sable_tap'):
-        block.figures(block.def_components(case('small.def')), block.verilog_masters(case('small.v')),
+        block.figures(block.def_components(case('small_def.txt')), block.verilog_masters(case('small.v')),
                       rows, units, 2.72, {'sable_inv_x2': (1.38, 2.72)})
 
 
