@@ -60,4 +60,4 @@ The figures come from `python3 -m sable.block build/block`, which reads the rout
 | worst setup slack at tt (1.8 V, 25 C), 10 ns clock | 4.95 ns |
 | antenna violations before repair, after repair, on the routed block | 0, 0, 0 |
 
-Run: `make block` on 2026-12-20 at commit "Place and route the demonstration block with every row cell on the stock sky130hd platform, read its figures, and name it for the routed check", with `NUM_CORES=4`; the flow took 130 s.
+Run: `.ci/run` on a clean clone held to two cores, 2026-12-20, at commit "Keep the small DEF case as text, because the ignore list hides .def files", in which the flow took 150 s of a 368 s run. A `make block` with `NUM_CORES=4` at commit "Place and route the demonstration block with every row cell on the stock sky130hd platform, read its figures, and name it for the routed check" gave the same figures.
