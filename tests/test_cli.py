@@ -1,8 +1,10 @@
 # sable build errors
 
+import re
 from pathlib import Path
 
 import pytest
+from test_rules import BAD_FILES
 
 from sable import cli, connect
 
@@ -25,29 +27,14 @@ def test_build_writes_every_leaf(capsys, tmp_path):
     assert sorted(path.stem for path in (tmp_path / 'lef').glob('*.lef')) == sorted(cli.LEAVES)
 
 
-BAD_FILES = [
-    ('garbled.toml', 'not valid TOML'),
-    ('not_utf8.toml', 'not valid TOML'),
-    ('long_integer.toml', 'not valid TOML'),
-    ('text_length.toml', "rail_um must be a length in um, not '0.48'"),
-    ('listed_sizing.toml', 'sizing must be a table'),
-    ('listed_height.toml', '[height.8] must be a table'),
-    ('missing_height_table.toml', 'missing key [height.9]'),
-    ('text_stack.toml', "sizing.stack_n.3 must be a positive number, not '2.35'"),
-    ('table_stack.toml', "sizing.stack_p.3 must be a positive number, not {'factor': 8.4}"),
-    ('infinite_ratio.toml', 'sizing.pn_ratio must be a positive number, not inf'),
-    ('huge_ratio.toml', 'sizing.pn_ratio must be a positive number'),
-    ('superscript_height.toml', 'is not a whole number of pitches'),
-]
-
-
+# The loader's own cases and messages, each of which must reach the command line as one line
 @pytest.mark.parametrize('name, fault', BAD_FILES)
 def test_bad_rule_file_gives_one_line(capsys, tmp_path, name, fault):
     code, errors = build(capsys, tmp_path, '--rules', str(CASES / name))
     assert code == 2
     assert len(errors) == 1
     assert errors[0].startswith(f'sable: {CASES / name}: ')
-    assert fault in errors[0]
+    assert re.search(fault, errors[0])
 
 
 def test_folder_as_rule_file_gives_one_line(capsys, tmp_path):
