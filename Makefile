@@ -4,6 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/sable.toml
 CELLS = sable_tap sable_inv_x2 sable_nand3_x1 sable_tiehi sable_tielo sable_decap_x4
+MACROS = sable_spare
 
 # Run a recipe and report its time, so that CI prints the time of each step.
 timed = @start=$$(date +%s); $(1) && echo "make: $@ took $$(( $$(date +%s) - start )) s"
@@ -18,9 +19,9 @@ build/.installed: pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
 	mkdir -p build && touch $@
 
-# draw every leaf into build/gds, build/mag and build/lef
+# draw every leaf into build/gds, build/mag and build/lef, and generate each macro into build/macro
 layouts: install
-	$(call timed,$(PYTHON) -m sable.cli build --out build --lef build/lef $(CELLS))
+	$(call timed,$(PYTHON) -m sable.cli build --out build --lef build/lef $(CELLS) $(MACROS))
 
 # write the Verilog models into build/verilog, with delays from the committed typical Liberty
 verilog: install
@@ -28,7 +29,8 @@ verilog: install
 
 # compare each .mag streamed by Magic with the package's own GDS
 xor: layouts
-	$(call timed,$(PYTHON) -m sable.xor --mag build/mag --gds build/gds $(CELLS))
+	$(call timed,$(PYTHON) -m sable.xor --mag build/mag --gds build/gds $(CELLS) \
+	    && $(PYTHON) -m sable.xor --mag build/macro --gds build/macro $(MACROS))
 
 # write the extracted netlists that characterisation reads
 extract: xor
@@ -57,6 +59,7 @@ block: layouts
 # copy rebuilt abstracts, Liberty and models over the committed ones
 views: layouts characterize
 	cp build/lef/*.lef lef/
+	cp $(MACROS:%=build/macro/%.lef) macros/
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m sable.characterize.verilog build/verilog --liberty lib/sable_tt_025C_1v80.lib
 	cp build/verilog/*.v cells/

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the SABLE design review and every case of the second review of the plan. Each row gives the failing case in a line, its severity, the fix that the design takes, and the test or run that covers it. A row whose part is not built yet names that part, and stands in ``signoff/pending`` as a row of the project's own until the part and its test exist.
+This table follows every finding of the SABLE design review, of the review of the macro plan, and every case of the second review of the plan. Each row gives the failing case in a line, its severity, the fix that the design takes, and the test or run that covers it. A row whose part is not built yet names that part, and stands in ``signoff/pending`` as a row of the project's own until the part and its test exist.
 
 Findings of the design review
 -----------------------------
@@ -18,8 +18,8 @@ Findings of the design review
    * - 1
      - A tap removed from an inner row leaves the macro clean, because mirrored rows share their wells, so a fault of that kind cannot fail.
      - high
-     - The outer rows set the tap spacing. The fault replaces a bottom-row tap with sable_fill1 by a patch to the macro generator. The first and last taps lie within half the spacing of the row ends.
-     - ``doc/tap_spacing.rst`` from ``python3 -m sable.cli tap-spacing``; ``tests/test_tap_spacing.py`` places rows one column shorter and longer than the spacing, and its Magic run shows no error for a removed inner-row tap and LU.2 for a removed bottom-row tap. Not built yet: the macro and its ``[[fault]]`` entry (pending rows ``project:macro`` and ``project:fault:tap_removed``).
+     - The outer rows set the tap spacing. The fault drops a bottom-row tap and closes the row up, by a patch to the macro generator (review of the macro plan, row 17, replaced the fill slice of the first plan). The first and last taps lie within half the spacing of the row ends.
+     - ``doc/tap_spacing.rst`` from ``python3 -m sable.cli tap-spacing``; ``tests/test_tap_spacing.py`` places rows one column shorter and longer than the spacing, and its Magic run shows no error for a removed inner-row tap and LU.2 for a removed bottom-row tap. The ``[[fault]]`` entry ``tap_removed`` in ``signoff/sable.toml`` must fail ``drc`` of sable_spare in ``signoff run``, check ``faults``. ``tests/test_tap_fault.py`` applies the same patch to a copy of the package and finds LU.2 in the shortest failing bottom row (four decaps and a tap, 29 columns) and none in the next shorter one (``doc/macro.rst``, section "Planted fault").
    * - 2
      - A fill or tap slice drawn as bare rails and wells equals the kit's fill or tap in diffusion, poly and met1.
      - high
@@ -34,7 +34,7 @@ Findings of the design review
      - The stock sky130hd grid reaches a macro only where a met5 stripe crosses a met4 strap, so a short macro can get no supply.
      - medium
      - met4 straps at least 1.6 um wide, a default macro of at least 11 rows, and a note in the README for shorter macros.
-     - The routed block places no macro yet. Not built yet: the macro and the via4 count on its straps in the routed block (pending row ``project:macro``).
+     - The default macro has a VPWR and a VGND strap 1.6 um wide with a via stack on every rail of its net, and is 11 rows (29.92 um of rows) tall (``tests/test_macro.py``; ``signoff run``, checks ``drc``, ``lvs`` and ``lef`` of sable_spare). The routed block places no macro yet. Not built yet: the macro in the block and the via4 count on its straps (pending row ``project:macro:block``).
    * - 5
      - At 8 pitches NAND3_X1 cannot be plain, INV_X2's pfet stops fitting two fingers above a P/N ratio of 2.38, and the sizing study came after the cells that need it.
      - high
@@ -64,7 +64,7 @@ Findings of the design review
      - A fault that patches a generator leaves the built layout unchanged unless it is rebuilt.
      - medium
      - Each ``[[fault]]`` has a ``build`` line that regenerates what its patch touches.
-     - Not built yet: the three faults (pending rows ``project:fault:*``).
+     - The ``[[fault]]`` entry ``tap_removed`` has the build line ``python3 -m sable.cli build --out build sable_spare``, and ``signoff run``, check ``faults``, finds ``drc`` of sable_spare failing. Not built yet: the other two faults (pending rows ``project:fault:aoi21_swap`` and ``project:fault:decap_half``).
    * - 11
      - An ngspice start for each table point spends most of the characterisation time loading models.
      - medium
@@ -91,6 +91,44 @@ Findings of the design review
      - The bench and the estimate both include the n-well to substrate junction, and the ``[spice]`` options set abstol well below the smallest leakage, with a run at ten times smaller abstol.
      - The characteriser writes leakage below 1e-16 W as 0 and fails on a state that returns more than that to the supplies (``tests/test_characterize.py``). Operating points of sable_nand3_x1 and sable_tiehi at tt with abstol of 1e-18 A and 1e-20 A moved no supply current of sable_nand3_x1 by more than 0.05% (``doc/characterization.rst``). Not built yet: the leakage bench with the n-well junction, and abstol in the ``[spice]`` options (pending row ``project:bench:leakage``).
 
+Findings of the review of the macro plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - sable_nand3_x1's A and Y pads share a column with landings 0.11 um apart, and its C pad gives a landing 0.015 um from the VPWR rail, so the macro cannot drop a stub on every pin.
+     - high
+     - Every signal pin of a logic or tie leaf has a column of its own, and its pad admits a landing at least 0.14 um from both rails and from every other landing. sable_nand3_x1 moves its Y and C pads, and the tie leaves move their output pin boxes onto their li1 pads in the row gap.
+     - ``tests/test_pins.py`` checks the rule (``sable.pins.pad_problems``) for every leaf at every height that it draws, and draws and runs Magic's DRC on the stubs on every pin of every leaf. ``signoff run``, check ``drc``, passes sable_spare, which holds every leaf with a stub on every pin, and ``tests/test_macro.py`` checks the landings of the small test macro. The placer's part comes with the placer (pending row ``project:placer``).
+   * - 16
+     - Characterising the default macro on its flat extraction takes hours for each gate type and corner, and the sign-off's arcs check would simulate every arc of every instance.
+     - high
+     - A characterisation array with one instance of each gate type in each orientation and the same stubs is listed with its own Liberty, the default macro's Liberty is assembled from its tables, and a stated bench sets every gate's inputs together at DC in place of logic and arcs.
+     - Not built yet: the characterisation array, the macro's Verilog, Liberty and bench (pending rows ``project:macro:models`` and ``sable:logic:sable_spare/*``).
+   * - 17
+     - The tap fault replaced a tap with sable_fill1, which does not exist before the fill slices, so the patched build would crash, and a crash is no catch.
+     - medium
+     - The fault's patch makes the generator drop one bottom-row tap and close the row up.
+     - ``tests/faults/tap_removed.patch`` and its ``[[fault]]`` entry: ``signoff run``, check ``faults``, regenerates the macro with the patch and finds ``drc`` of sable_spare failing. ``tests/test_tap_fault.py`` applies the patch to a copy, checks that it removes exactly one bottom-row tap, and finds LU.2 in the shortest failing bottom row.
+   * - 18
+     - The views table gave the macro one Liberty file, while the sign-off judges every listed cell at both locked corners.
+     - medium
+     - The macro has a Liberty file for each corner, each listed in its corner and compared by ``[[rebuilt]]``.
+     - Not built yet: the macro's Liberty files (pending row ``project:macro:models``).
+   * - 19
+     - At two tap spacings (130 columns) both taps sit at the limit of both conditions, so a 7-column leaf across either tap column made the generator refuse the row.
+     - medium
+     - Where moving a tap to a leaf boundary would break a condition, the generator adds a tap and places the row again. It refuses only a leaf wider than the spacing.
+     - ``tests/test_macro.py``: a 130-column row whose 7-column leaf spans column 32, once lying mostly to its left and once mostly to its right, takes three taps in 131 columns; a row with boundaries at columns 32 and 96 takes its two taps there; a leaf of 64 columns is placed and one of 65 is refused with its row and column; every row of 1 to 200 leaves of 1, 3, 7, 30 and 64 columns keeps both conditions.
+
 Cases of the second review
 --------------------------
 
@@ -107,7 +145,7 @@ Each case below was read against the plan, and case 6.2 was also simulated. The 
    * - 6.1
      - Spare-gate inputs are tied inside the macro and have no pins, so a metal-only fix cannot drive a spare gate.
      - Yes, by reading the plan: only outputs and some tie outputs get met2 pins, and the LEF blocks li1, met1 and met2 elsewhere.
-     - Every spare-gate input gets its own met2 pin that the router can reach. Each input is tied by default through a removable met2 link outside the macro, from a tie output pin, so that one input can be freed without touching the others. The macro's Verilog and Liberty model each gate's real function. Pending row ``project:macro:spare_inputs``.
+     - Every spare-gate input gets its own met2 pin that the router can reach. Each input is tied by default through a removable met2 link outside the macro, from a tie output pin, so that one input can be freed without touching the others. The macro's Verilog and Liberty model each gate's real function. The pins are built: ``tests/test_macro.py`` checks that every signal pin of every leaf in the small test macro has a met2 stub on a met2 track and a LEF pin on met2 alone, and ``signoff run``, checks ``lvs`` and ``lef``, matches all 135 signal pins of sable_spare to its CDL and LEF. The default instance with its tie links, and the macro's Verilog and Liberty, are not built yet (pending rows ``project:macro:spare_inputs`` and ``project:macro:models``).
    * - 6.2
      - The decap's tie pair can power up with both control devices off, leaving the capacitors' gates at their own rails, and no bench ramps the supply.
      - Yes, for the decap's two-device tie pair (a pfet driving HI gated by LO, an nfet driving LO gated by HI). In the schematic-level runs of the study "Tie and decap power-up" (``bash benches/powerup/run.sh``, 2026-12-20), that pair stays stuck about 10 us after VPWR reaches 90% at tt and 6 us at ss, with 0.44 fF between the rails against 12.8 fF when biased. The planned sable_tiehi and sable_tielo, each with its own internal node, settle within 130 ns at both corners.

@@ -5,12 +5,13 @@ import importlib
 import sys
 from pathlib import Path
 
-from sable import gds, lef, mag, rules as rule_file
+from sable import gds, lef, mag, macro as macro_file, rules as rule_file
 from sable.geometry import check_cuts
 from sable.strategy import StrategyError
 
 LEAVES = ['sable_tap', 'sable_inv_x2', 'sable_nand3_x1', 'sable_tiehi', 'sable_tielo', 'sable_decap_x4']
 PACKAGE_PARENT = Path(__file__).resolve().parent.parent
+MACROS = PACKAGE_PARENT / 'macros'
 
 
 class BuildError(Exception):
@@ -58,16 +59,49 @@ def row_length(text):
     return int(text)
 
 
+def macro_description(name):
+    """A macro's array description: a .toml path, or the name of one in macros/."""
+    if name.endswith('.toml'):
+        return Path(name)
+    path = MACROS / f'{name}.toml'
+    return path if path.is_file() else None
+
+
+def build_macro(path, rules, build):
+    """Generate one macro into build/macro, ending on one line where it cannot be built."""
+    try:
+        description = macro_file.load(path)
+        result = macro_file.draw(description, rules)
+        macro_file.write(result, description, build / 'macro')
+    except macro_file.MacroError as error:
+        raise BuildError(str(error)) from None
+    except (ValueError, rule_file.RuleError, StrategyError) as error:
+        raise BuildError(f'{path}: {error}') from None
+    except OSError as error:
+        raise BuildError(f'{error.filename}: {error.strerror}') from None
+    return description, result
+
+
 def build_command(args):
     rules = rule_file.load(args.rules)
     height = args.height or rules.default_height_pitches
     template = rules.template(height)
-    for name in args.cells:
-        if name not in LEAVES:
+    names = args.cells or LEAVES + sorted(path.stem for path in MACROS.glob('*.toml'))
+    for name in names:
+        if name in LEAVES:
+            cell = build_leaf(name, rules, template, Path(args.out), Path(args.lef))
+            print(f'built {name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, '
+                  f'{check_cuts(cell)} cuts checked')
+            continue
+        path = macro_description(name)
+        if path is None:
             print(f'sable: unknown cell {name}', file=sys.stderr)
             return 2
-        cell = build_leaf(name, rules, template, Path(args.out), Path(args.lef))
-        print(f'built {name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, {check_cuts(cell)} cuts checked')
+        description, result = build_macro(path, rules, Path(args.out))
+        cell = result.cell
+        columns = (cell.width - 2 * macro_file.MARGIN_X) // rules.column_nm
+        print(f'built {description.name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, '
+              f'{len(result.rows)} rows of {columns} columns, {len(result.pins)} signal pins')
     return 0
 
 
@@ -105,8 +139,8 @@ def tap_spacing_command(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog='sable')
     commands = parser.add_subparsers(dest='command', required=True)
-    build = commands.add_parser('build', help='draw the leaves and write GDS, .mag and LEF')
-    build.add_argument('cells', nargs='*', default=LEAVES)
+    build = commands.add_parser('build', help='draw the leaves and macros and write GDS, .mag, LEF and the macros\' CDL')
+    build.add_argument('cells', nargs='*', help='leaves and macros (a name in macros/ or a .toml path)')
     build.add_argument('--rules', default=None)
     build.add_argument('--height', type=int, default=None, help='slice height in pitches')
     build.add_argument('--out', default='build')

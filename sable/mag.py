@@ -124,3 +124,10 @@ def write(cell, path):
     check_cuts(cell)
     with open(path, 'w') as handle:
         handle.write(render(cell))
+
+
+def write_tree(cell, folder):
+    """Write the cell and every cell below it into one folder, where Magic finds them together."""
+    for sub in cell.subcells():
+        write(sub, folder / f'{sub.name}.mag')
+    write(cell, folder / f'{cell.name}.mag')

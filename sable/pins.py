@@ -1,6 +1,6 @@
 # Macro pin stubs
 
-from sable.geometry import Box, GeometryError, Rect, contact
+from sable.geometry import Box, Cell, GeometryError, Instance, Rect, Transform, contact
 
 CUT = 170
 # met1 landing and met2 stub as the flow's M1M2_PR via, with one 0.15 um via cut
@@ -31,12 +31,20 @@ def stub_box(label_box):
     return Box(x - STUB_HALF_X, y - STUB_HALF_Y, x + STUB_HALF_X, y + STUB_HALF_Y)
 
 
+VIA_CELL = Cell('sable_pin_via', 2 * VIA_HALF, 2 * VIA_HALF, site=None)
+VIA_CELL.add(contact('via', Box(0, 0, 2 * VIA_HALF, 2 * VIA_HALF)))
+
+
 def stub(label_box, net):
-    """mcon, met1 landing, via and met2 stub over a leaf's li1 pin box."""
+    """mcon, met1 landing, via and met2 stub over a leaf's li1 pin box.
+
+    The via sits on the mcon in a cell of its own, because a Magic plane holds one
+    contact type at a point and the .mag writer paints each cell flat.
+    """
     x, y = centre(label_box)
     return [contact('mcon', label_box, net=net),
             Rect('met1', landing(label_box), net),
-            contact('via', Box(x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF), net=net),
+            Instance(VIA_CELL, f'{net}_via', Transform(x - VIA_HALF, y - VIA_HALF)),
             Rect('met2', stub_box(label_box), net)]
 
 

@@ -21,10 +21,32 @@ def build(capsys, tmp_path, *arguments):
     return code, captured.err.splitlines()
 
 
-def test_build_writes_every_leaf(capsys, tmp_path):
+def test_build_writes_every_leaf_and_the_default_macro(capsys, tmp_path):
     code, errors = build(capsys, tmp_path)
     assert code == 0 and errors == []
     assert sorted(path.stem for path in (tmp_path / 'lef').glob('*.lef')) == sorted(cli.LEAVES)
+    for suffix in ('gds', 'mag', 'lef', 'cdl'):
+        assert (tmp_path / 'macro' / f'sable_spare.{suffix}').is_file()
+
+
+@pytest.mark.parametrize('name, fault', [
+    ('garbled.toml', 'cannot be read: Unclosed array'),
+    ('narrow.toml', 'too narrow for a VPWR and a VGND strap'),
+    ('unequal.toml', 'row 1 is 11 columns long with its taps, row 0 is 15'),
+    ('tall.toml', 'no slice template at 12 pitches'),
+])
+def test_bad_macro_description_gives_one_line(capsys, tmp_path, name, fault):
+    path = ROOT / 'tests' / 'cases' / 'macro' / name
+    code, errors = build(capsys, tmp_path, str(path))
+    assert code == 2
+    assert len(errors) == 1
+    assert errors[0].startswith(f'sable: {path}: ')
+    assert fault in errors[0]
+
+
+def test_unknown_macro_name_fails(capsys, tmp_path):
+    code, errors = build(capsys, tmp_path, 'sable_absent')
+    assert code == 2 and errors == ['sable: unknown cell sable_absent']
 
 
 # The loader's own cases and messages, each of which must reach the command line as one line

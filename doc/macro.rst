@@ -1,0 +1,117 @@
+Macro
+=====
+
+A SABLE macro is an array of leaves in mirrored rows with a met2 pin on every input and output of every spare gate and on every tie output. It ties nothing inside. You describe the rows in a small TOML file, and ``sable build`` inserts the tap slices, mirrors every second row, drops a pin stub on every signal pin, runs met4 supply straps over the array and writes the GDS, ``.mag``, LEF and CDL. The default macro is ``macros/sable_spare.toml``, and ``make`` generates it into ``build/macro``::
+
+    python3 -m sable.cli build --out build sable_spare
+
+A name that is not a leaf is taken from ``macros/NAME.toml``, and a path ending in ``.toml`` names any description. The generator writes ``build/macro/NAME.{gds,mag,lef,cdl}`` and, beside them, the ``.mag`` of every leaf and of the pin via cell, so that Magic finds the whole hierarchy in one folder.
+
+Array description
+-----------------
+
+A description names sequences of leaves and lists the rows, bottom row first, by sequence name. Tap slices are never listed, because the generator inserts them.
+
+.. code-block:: toml
+
+   rows = ["decap", "gates", "decap"]
+
+   [sequence]
+   decap = ["sable_decap_x4", "sable_decap_x4", "sable_decap_x4"]
+   gates = ["sable_nand3_x1", "sable_inv_x2", "sable_tiehi", "sable_inv_x2"]
+
+.. list-table:: Keys of an array description
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``name``
+     - Cell name of the macro. The default is the file's name.
+   * - ``height_pitches``
+     - Slice height in met1 pitches. The default is the rule file's.
+   * - ``sequence``
+     - Table of named leaf sequences.
+   * - ``rows``
+     - Sequence names, bottom row first.
+
+Every row must come out equally long once its taps are in, and the generator refuses, in one line naming the file and the row, a description whose rows do not. It also refuses an unknown key, an unknown leaf, a listed tap, a row that names no sequence, and an array too narrow for one VPWR and one VGND strap (3.82 um).
+
+Taps
+----
+
+Each row gets sable_tap slices at the spacing of Tap spacing, section "Spacing between two taps": no two taps more than 65 columns apart, and the first and the last within 32 columns of the row's ends. A tap goes between two leaves, never inside one. The generator starts from an even spread of taps, moves each to the nearest leaf boundary on whichever side keeps both conditions, and takes the choice that moves the taps least. Where no choice keeps them, it adds a tap and places the row again. It refuses only a leaf so wide that the taps on either side of it would stand more than 65 columns apart, naming the row and the column where the leaf starts.
+
+A row of 130 columns shows why a tap is added rather than refused. Its two taps must sit exactly in columns 32 and 97, so a 7-column leaf across column 32 leaves no boundary there, and the row takes a third tap and 131 columns (review of the macro plan, row 19).
+
+Even rows are placed as drawn and odd rows are mirrored about their bottom edge, so that neighbouring rows share their rails and wells. Rail 0 at the bottom is VGND, and the rails then alternate VPWR and VGND.
+
+Pins
+----
+
+Every signal pin of a leaf has a 0.17 um li1 pin box on a column centre of its own. Over it the macro drops an mcon, a met1 landing of 0.32 x 0.26 um, a via and a met2 stub of 0.26 x 0.32 um, the shapes of the flow's M1M2_PR via. The via sits in a one-shape cell (``sable_pin_via``), because a plane of a Magic cell holds one contact type at a point. Each landing keeps 0.14 um (m1.2) from both rails and from every other landing, and ``sable.pins.pad_problems`` checks that rule for a leaf. Every column centre lies on a met2 track (offset 0.23 um, pitch 0.46 um) in the macro's own coordinates, mirrored rows included, so that the macro keeps its pins on tracks when you place it at a multiple of 0.46 um.
+
+A pin is named ``rRR_cCCC_PIN``: the row (two digits, bottom row 00), the column where the leaf starts (three digits, leftmost column 000, taps counted), and the leaf's pin name. ``r03_c017_A`` is input A of the leaf that starts in column 17 of the fourth row.
+
+.. list-table:: Pins of each leaf
+   :header-rows: 1
+
+   * - Leaf
+     - Pins
+   * - sable_nand3_x1
+     - A, B, C (inputs), Y (output)
+   * - sable_inv_x2
+     - A (input), Y (output)
+   * - sable_tiehi
+     - HI (output)
+   * - sable_tielo
+     - LO (output)
+   * - sable_decap_x4, sable_tap
+     - none
+
+Each input pin carries the ANTENNAGATEAREA and each output pin the ANTENNADIFFAREA of its leaf's pin.
+
+Supplies
+--------
+
+met4 straps 1.6 um wide carry VPWR and VGND over the whole height of the macro, in pairs spread evenly across it, one pair for each 40 um of width or part of it. At every rail of its own net, each strap has a via stack down to the met1 rail: one metal band on met2 and on met3, 0.34 um tall, with via and via3 cuts side by side with the via2 cuts. VPWR and VGND are therefore each one net inside the macro, and the n-well and the substrate are tied only by the taps.
+
+The sky130hd platform's grid reaches the macro where one of its met5 stripes, 1.6 um wide at a 27.2 um pitch, crosses the straps. The default macro is 11 rows tall, so every placement is crossed by a stripe. A macro with fewer rows needs a placement that a stripe crosses, or a macro grid of the block's own.
+
+Abstract and netlist
+--------------------
+
+The LEF is ``CLASS BLOCK``. Its outline keeps the array one column (0.46 um) in from the left and right and one met1 pitch (0.34 um) in from the bottom and top, so that every rail, well and implant lies inside it. Every signal pin is its met2 stub, and VPWR and VGND are the met4 straps. li1 and met1 are obstructed over the whole outline, and met2 and met3 only over the via stacks, so a router reaches every pin from above and may route met2 and met3 over the rest of the macro.
+
+The CDL (``build/macro/NAME.cdl``) is a netlist of leaf instances written from the array description, never from the layout. Its ports are the signal pins in row order and then VGND and VPWR. Each leaf's VPB is joined to VPWR and its VNB to VGND, as the taps join them in the layout, and the leaves' subcircuits are the hand-written ``cells/NAME.cdl``.
+
+Default macro
+-------------
+
+``macros/sable_spare.toml`` holds every leaf that exists, so it is also the tiled array of the specification, section 2.3, and it grows as leaves are added. The figures below are from ``python3 -m sable.cli build --out build sable_spare`` and ``signoff run signoff/sable.toml`` on 2026-12-20.
+
+.. list-table:: The default macro
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Rows
+     - 11, bottom row decap, then gate and decap rows in turn
+   * - Row length
+     - 65 columns with 2 taps in each row (29.9 um)
+   * - Outline
+     - 30.82 x 30.60 um (943.09 um²)
+   * - Leaves
+     - 20 sable_nand3_x1, 20 sable_inv_x2, 10 sable_tiehi, 5 sable_tielo, 64 sable_decap_x4, 22 sable_tap
+   * - Pins
+     - 135 signal pins, and VPWR and VGND
+   * - Straps
+     - one VPWR and one VGND strap
+
+The kit's sky130_fd_sc_hd__macro_sparecell is a row cell of 13.34 x 2.72 um (36.28 um²). Its netlist holds two nand2_2, two nor2_2, two inv_2 and a conb_1, with every input tied inside and LO as its only pin. The default SABLE macro is 26 times its area. It gives 40 spare gates whose every input and output is a pin, 15 tie cells whose outputs are pins, and 64 decaps.
+
+Planted fault
+-------------
+
+The fault of the specification, section 2.4, is ``tests/faults/tap_removed.patch``. It makes the generator drop the first tap of the bottom row and close the row up, and the sign-off's ``faults`` check regenerates the macro with it and requires ``drc`` of sable_spare to fail. Only the bottom row can show this fault. A tap removed from an inner row is covered by the taps of the rows that share its wells (Tap spacing, section "Spacing between two taps").
+
+In a short bottom row the latch-up reach of the taps in the rows above passes around the end of the shared n-well. ``tests/test_tap_fault.py`` generates macros of three rows of decaps with the patch applied and runs Magic's full rule set on them. With four decaps and one tap in a row (29 columns, 13.34 um, and 28 columns once the fault closes the bottom row up), LU.2 fails. With three decaps (22 columns) the macro stays clean, and the four-decap macro without the patch is clean. The default macro's bottom row of 65 columns is more than twice that shortest failing row.

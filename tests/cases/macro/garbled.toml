@@ -1,0 +1,3 @@
+name = "sable_bad"
+rows = ["one"
+[sequence]

@@ -1,0 +1,8 @@
+# Small macro for the tests: three mirrored rows that hold every leaf, with the decap in the
+# middle row, generated in about a second
+name = "sable_small"
+rows = ["logic", "mixed", "logic"]
+
+[sequence]
+logic = ["sable_nand3_x1", "sable_inv_x2", "sable_tiehi", "sable_tielo", "sable_inv_x2"]
+mixed = ["sable_inv_x2", "sable_decap_x4", "sable_tielo", "sable_inv_x2", "sable_tiehi"]

@@ -11,8 +11,8 @@ You need the tools that the project runs, as this machine provides them: Magic 8
 Two commands do all the set-up on a fresh machine:
 
 ```sh
-make          # installs the package, draws every leaf, checks each .mag against its GDS, extracts, characterises,
-              # and places and routes the demonstration block
+make          # installs the package, draws every leaf, generates the default macro, checks each .mag against
+              # its GDS, extracts, characterises, and places and routes the demonstration block
 make test     # runs pytest, then signoff run signoff/sable.toml
 ```
 
@@ -31,6 +31,12 @@ make test     # runs pytest, then signoff run signoff/sable.toml
 
 Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilog model (`cells/NAME.v`) and a generated LEF abstract (`lef/NAME.lef`). Every leaf has the kit's supply pins. VPWR and VGND are the met1 rails, and VPB and VNB are the n-well and the substrate. Only the tap slice ties the wells, so you must place sable_tap in every row, at most 65 columns (29.9 um) apart and with the first and last tap within 14.95 um of the row's ends. `doc/tap_spacing.rst` derives that spacing from the kit's latch-up rules, and `python3 -m sable.cli tap-spacing --row N` prints the tap columns of a row of N columns. In a placed block, the flow's own tap placement serves as well. It is a checkerboard of taps 14 um apart, in which an inner row is also reached by the taps of the rows that share its wells, and the demonstration block passes Magic's latch-up rules that way.
 
+## Macro
+
+The macro is what you place in a block: leaves in mirrored rows with sable_tap slices inserted at the tap spacing, a met2 pin on every input and output of every spare gate and on every tie output, and met4 straps for VPWR and VGND. It ties nothing inside. `macros/sable_spare.toml` describes the default macro, and `python3 -m sable.cli build --out build sable_spare` (part of `make`) writes `build/macro/sable_spare.{gds,mag,lef,cdl}`. The LEF is `CLASS BLOCK` and is committed as `macros/sable_spare.lef`.
+
+A pin is named `rRR_cCCC_PIN`: the row from the bottom (00), the column where its leaf starts, counted from the left (000) with the taps, and the leaf's pin. For example `r03_c017_A` is input A of the leaf that starts in column 17 of the fourth row. The default macro is 11 rows of 65 columns, 30.82 x 30.60 um with its margins, with 135 signal pins. It is 11 rows tall so that a met5 stripe of the stock sky130hd grid (1.6 um wide at a 27.2 um pitch) crosses its straps wherever you place it. A shorter macro needs a placement that a stripe crosses, or a macro grid of the block's own. `doc/macro.rst` describes the array description, the tap placement, the pins, the supplies, the abstract and the planted tap fault.
+
 ## Demonstration block
 
 `block/` holds a small sky130_fd_sc_hd design with a clock that uses every SABLE row cell, and `make block` places and routes it with OpenROAD-flow-scripts on the stock sky130hd platform into `build/block`. SABLE's LEF, Liberty and GDS reach the flow only through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS, and sable_tap is the block's tap cell. The sign-off's `routed` check reads the routed database and GDS. `block/README.md` describes the design, the flow settings and the block's figures.
@@ -41,6 +47,8 @@ Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilo
 |---|---|---|---|
 | schematic | cells/NAME.cdl | hand | yes |
 | layout | build/gds/NAME.gds, build/mag/NAME.mag | `sable build` | no |
+| macro layout and netlist | build/macro/NAME.{gds,mag,cdl} | `sable build NAME`, from macros/NAME.toml | no |
+| macro abstract | macros/NAME.lef | `sable build NAME` into build/macro, copied by `make views` | yes |
 | abstract, with antenna areas | lef/NAME.lef | `sable build` into build/lef, copied by `make views` | yes |
 | extracted netlist | build/extracted/NAME.spice | `signoff extract` | no |
 | timing and power | lib/sable_tt_025C_1v80.lib, lib/sable_ss_100C_1v60.lib | `python3 -m sable.characterize` into build/lib, copied by `make views` | yes |
@@ -58,7 +66,9 @@ The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, 
 
 | Check | Command | Run by |
 |---|---|---|
-| Each `.mag`, loaded in Magic with the sky130A technology and streamed out, equals the package's own GDS in every layer and label. | `python3 -m sable.xor --mag build/mag --gds build/gds` | `make`, and pytest on its own cases |
+| Each `.mag`, loaded in Magic with the sky130A technology and streamed out, equals the package's own GDS in every layer and label, the macro's mirrored rows included. | `python3 -m sable.xor --mag build/mag --gds build/gds`, and `--mag build/macro --gds build/macro sable_spare` | `make`, and pytest on its own cases and a small macro |
+| Every signal pin of every leaf admits a pin stub whose met1 landing keeps 0.14 um from both rails and every other landing, at every height that the leaf draws. | `sable.pins.pad_problems` | pytest (`tests/test_pins.py`) |
+| The macro's taps keep both conditions of the spacing, and removing a bottom-row tap fails LU.2 in the shortest bottom row that can show it. | `sable.macro.place_row` | pytest (`tests/test_macro.py`, `tests/test_tap_fault.py`) |
 | Cells with no device, which the sign-off's `original` check leaves out, differ from every kit cell in diffusion, tap, poly and met1. | `python3 -m sable.kitcompare build/gds sable_tap` | pytest |
 | The tap spacing follows from Magic's latch-up rules LU.2 and LU.3 and the drawn tap contacts (`doc/tap_spacing.rst`), and a Magic run of the full rule set on small arrays confirms it. | `python3 -m sable.cli tap-spacing` | pytest (`tests/test_tap_spacing.py`) |
 | The characteriser's measurements give the known answers of synthetic waveforms, and a separate `.meas` deck (`tests/cases/characterize/inv_x2_meas.sp`) gives sable_inv_x2's delays and input capacitance within 2% of the typical Liberty. | `python3 -m pytest tests/test_characterize.py tests/test_characterize_check.py` | pytest |
