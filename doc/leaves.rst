@@ -5,6 +5,24 @@ Every leaf is drawn by its own generator in ``sable/leaves/`` on the slice templ
 
 The LEF abstract of a leaf gives each input pin the channel area of the gates that its net reaches (ANTENNAGATEAREA), and each output pin the area of the diffusion that its net reaches, less the gate channels (ANTENNADIFFAREA). The LEF writer finds the net from the pin's label by connectivity over the drawn shapes, which join where they touch on one layer and across the layers of a contact.
 
+Each signal pin is a 0.17 um li1 box on a column centre, in a column of its own. The macro drops a stub on it: an mcon, a 0.32 x 0.26 um met1 landing, a via and a met2 stub. The box sits where that landing keeps 0.14 um (m1.2) from both met1 rails and from every other landing, so its centre lies at least 0.51 um from each rail's centre line. ``tests/test_pins.py`` checks this at every height that each leaf draws, and runs Magic's full rule set on each leaf at 8 pitches beside a tap slice, with a stub on every pin: Magic finds no error.
+
+.. list-table:: Pin box centres at 8 pitches, x by y in um (``pytest tests/test_pins.py -s``, 2026-12-20)
+   :header-rows: 1
+
+   * - Cell
+     - Pins
+   * - sable_inv_x2
+     - A 0.23 by 1.16, Y 0.69 by 1.16
+   * - sable_nand3_x1
+     - C 0.23 by 2.21, B 1.15 by 1.06, A 1.61 by 1.06, Y 2.07 by 1.40
+   * - sable_tiehi
+     - HI 0.69 by 2.21
+   * - sable_tielo
+     - LO 0.69 by 0.51
+
+The tap and the decap have no signal pin.
+
 The leaves use the general sky130 rules, not the relaxed rules that the kit's cells take inside their ``areaid.sc`` marker. You will therefore see a contact-to-gate space of 0.055 um (licon.11) where the kit's cells have 0.05 um, and diffusion kept 0.135 um from each slice edge, half of the 0.27 um diffusion space (difftap.3), so that any two leaves abut.
 
 .. list-table:: Leaves at 8 pitches (areas from ``signoff run signoff/sable.toml``, 2026-12-20)
@@ -102,10 +120,10 @@ The gate takes 7 columns against the 4 of nand3_1, because its devices are folde
      - li1, over the left B contact, on the third column centre
    * - C
      - input
-     - li1, over the loop contact, on the first column centre
+     - li1, the loop contact's pad, on the first column centre; at 8 pitches the pad reaches 0.14 um down past the contact to hold the pin box below the landing limit
    * - Y
      - output
-     - li1, the drain bar, on the fourth column centre
+     - li1, the drain bar, on the fifth column centre
    * - VPWR, VGND
      - supply
      - met1 rails
@@ -118,7 +136,7 @@ sable_tiehi
 
 The tie-high cell drives HI from VPWR through a pfet whose gate is an inner node, nh. A diode-connected nfet, with its gate on its own drain, pulls nh to VGND, so the pfet turns on as the supply rises whatever HI does, and the cell has no second state to be held in after a supply ramp. This is the ``tiehi_diode`` circuit that the power-up study recommends (Tie and decap power-up, section Outcome).
 
-Both devices are single fingers of W = 0.42 um and L = 0.15 um on one poly line that crosses both rows, with the sources strapped to the rails in li1. The nfet sits at the bottom of the pull-down row and the pfet at the top of the pull-up row. The gate contact sits low in the row gap and is joined in li1 to the nfet drain. The HI pad runs from the pfet drain down into the gap over the met2 track at x = 0.69 um, so the macro can drop its pin anywhere along it. One finger with its two contact columns needs 0.68 um of diffusion, which two columns (0.65 um between the 0.135 um edge margins) cannot hold, so the cell is three columns wide, as conb_1 is. The generator draws the cell at every height from 6 to 10 pitches.
+Both devices are single fingers of W = 0.42 um and L = 0.15 um on one poly line that crosses both rows, with the sources strapped to the rails in li1. The nfet sits at the bottom of the pull-down row and the pfet at the top of the pull-up row. The gate contact sits low in the row gap and is joined in li1 to the nfet drain. The HI pad runs from the pfet drain down into the gap over the met2 track at x = 0.69 um. The HI pin box sits on the pad 0.51 um below VPWR's centre line, just below the drain. One finger with its two contact columns needs 0.68 um of diffusion, which two columns (0.65 um between the 0.135 um edge margins) cannot hold, so the cell is three columns wide, as conb_1 is. The generator draws the cell at every height from 6 to 10 pitches.
 
 .. list-table:: Ports of sable_tiehi
    :header-rows: 1
@@ -139,7 +157,7 @@ Both devices are single fingers of W = 0.42 um and L = 0.15 um on one poly line 
 sable_tielo
 -----------
 
-The tie-low cell is the mirror of sable_tiehi. An nfet drives LO to VGND, and its gate is an inner node, nl, which a diode-connected pfet pulls to VPWR. The devices, the columns and the heights are those of sable_tiehi. The gate contact sits high in the row gap, and the LO pad runs from the nfet drain up into the gap over the met2 track at x = 0.69 um.
+The tie-low cell is the mirror of sable_tiehi. An nfet drives LO to VGND, and its gate is an inner node, nl, which a diode-connected pfet pulls to VPWR. The devices, the columns and the heights are those of sable_tiehi. The gate contact sits high in the row gap, and the LO pad runs from the nfet drain up into the gap over the met2 track at x = 0.69 um. The LO pin box sits 0.51 um above VGND's centre line, just above the drain.
 
 .. list-table:: Ports of sable_tielo
    :header-rows: 1

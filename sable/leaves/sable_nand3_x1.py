@@ -1,5 +1,6 @@
 # NAND3_X1 leaf
 
+from sable import pins
 from sable.geometry import Box, Transistor, contact
 from sable.strategy import Strategy, strategy_for
 from sable.template import (CONTACT_END, CUT, LI_OVERLAP, LI_RAIL_HALF, LI_SPACE, NPC_ENCLOSURE,
@@ -22,6 +23,8 @@ GATE_OFFSET = 225
 LENGTH = 150
 FIRST_NODE = 225
 DIFF_ENCLOSURE = 40
+# The Y bar is labelled over the fifth node, whose column centre no other pin takes.
+Y_NODE = 4
 
 
 def node_x(index):
@@ -157,15 +160,22 @@ def draw(rules, template):
     gate_contact(cell, cut, 'C', poly=False)
     pads['C'] = cut
 
-    # label pins on li1 pads that cover a column centre
+    # label pins on li1 pads that cover a column centre, each in a column of its own
     column = rules.column_nm
     for name, cut in pads.items():
         pin = pin_box(cut, column)
-        cell.rect('li1', min(pin.x1, cut.x1 - LI_OVERLAP), cut.y1, max(pin.x2, cut.x2 + LI_OVERLAP),
-                  cut.y2, net=name)
+        if name == 'C':
+            pin = below_landing_limit(pin, rules, height)
+            if pin.y1 < levels['pcut'][1] + LI_OVERLAP + LI_SPACE:
+                raise ValueError(f'{NAME}: the C pad cannot reach down to {pin.y1} nm, within li1 space '
+                                 f'of the Y contacts at {levels["pcut"][1]} nm')
+        cell.rect('li1', min(pin.x1, cut.x1 - LI_OVERLAP), min(pin.y1, cut.y1), max(pin.x2, cut.x2 + LI_OVERLAP),
+                  max(pin.y2, cut.y2), net=name)
         cell.port('li1', name, pin, 'signal', 'input')
+
+    # label Y on the drain bar beside A
     bar = levels['y_bar']
-    pin = pin_box(Box(node_x(3), bar[0], node_x(3) + CUT, bar[1]), column)
+    pin = pin_box(Box(node_x(Y_NODE), bar[0], node_x(Y_NODE) + CUT, bar[1]), column)
     cell.port('li1', 'Y', pin, 'signal', 'output')
     cell.pins.update({'A': ['li1'], 'B': ['li1'], 'C': ['li1'], 'Y': ['li1']})
 
@@ -182,6 +192,14 @@ def gate_contact(cell, cut, net, poly=True):
     cell.add(contact('polycont', cut, net=net))
     cell.rect('npc', cut.x1 - NPC_ENCLOSURE, cut.y1 - NPC_ENCLOSURE, cut.x2 + NPC_ENCLOSURE,
               cut.y2 + NPC_ENCLOSURE)
+
+
+def below_landing_limit(pin, rules, height):
+    """The pin box moved down, where needed, until the macro's met1 landing on it keeps m1.2 from the top rail."""
+    highest = height - rules.rail_nm // 2 - pins.MET1_SPACE - pins.LANDING_HALF_Y - CUT // 2
+    if pin.y1 <= highest:
+        return pin
+    return pin.moved(0, highest - pin.y1)
 
 
 def pin_box(cut, column):

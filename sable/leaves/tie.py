@@ -1,5 +1,6 @@
 # Tie circuit shared by sable_tiehi and sable_tielo
 
+from sable import pins
 from sable.geometry import Box, Rect, contact
 from sable.template import (CUT, LI_OVERLAP, LI_RAIL_HALF, LI_SPACE, POLY_CONTACT_TO_NDIFF,
                             POLY_CONTACT_TO_PDIFF, POLY_END, POLY_ENDCAP, POLY_SIDE, body_ports, device_row,
@@ -76,8 +77,16 @@ def draw_tie(name, output, rules, template):
     # pad the output from its drain into the gap
     cell.add(Rect('li1', pad, output))
 
-    # label ports
-    cell.port('li1', output, pcuts[1] if high else ncuts[1], 'signal', 'output')
+    # label the output on its pad, as near the drain as the macro's met1 landing lets it be
+    drain = pcuts[1] if high else ncuts[1]
+    centre = (drain.y1 + drain.y2) // 2
+    reach = rules.rail_nm // 2 + pins.MET1_SPACE + pins.LANDING_HALF_Y
+    centre = min(centre, height - reach) if high else max(centre, reach)
+    pin = Box(drain.x1, centre - CUT // 2, drain.x2, centre + CUT // 2)
+    if not pad.contains(pin):
+        raise ValueError(f'{name}: the {output} pad at {template.height_pitches} pitches holds no pin '
+                         f'whose met1 landing keeps m1.2 from the rails')
+    cell.port('li1', output, pin, 'signal', 'output')
     body_ports(cell, template)
     gap_implants(cell, template, [cut], p_bottom)
     cell.pins.update({output: ['li1']})
