@@ -141,9 +141,11 @@ def test_stubbed_leaves_pass_the_cut_check(rules, leaf, tmp_path):
     for height in LEAVES[leaf]:
         cell, top = stubbed(rules, leaf, height)
         gds.write(top, tmp_path / f'{top.name}_{height}.gds')
-        mag.write(cell, tmp_path / f'{cell.name}_{height}.mag')
+        folder = tmp_path / str(height)
+        folder.mkdir()
+        mag.write_tree(top, folder)
         stubs = len(pins.signal_pins(cell))
-        print(f'{leaf.NAME} at {height} pitches: {stubs} stubs written with the leaf to GDS, the leaf to .mag')
+        print(f'{leaf.NAME} at {height} pitches: {stubs} stubs written with the leaf to GDS and .mag')
 
 
 def test_magic_finds_no_error_in_the_stubbed_leaves(rules, tmp_path):
