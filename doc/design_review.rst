@@ -107,7 +107,7 @@ Findings of the review of the macro plan
      - sable_nand3_x1's A and Y pads share a column with landings 0.11 um apart, and its C pad gives a landing 0.015 um from the VPWR rail, so the macro cannot drop a stub on every pin.
      - high
      - Every signal pin of a logic or tie leaf has a column of its own, and its pad admits a landing at least 0.14 um from both rails and from every other landing. sable_nand3_x1 moves its Y and C pads, and the tie leaves move their output pin boxes onto their li1 pads in the row gap.
-     - ``tests/test_pins.py`` checks the rule (``sable.pins.pad_problems``) for every leaf at every height that it draws, and draws and runs Magic's DRC on the stubs on every pin of every leaf. ``signoff run``, check ``drc``, passes sable_spare, which holds every leaf with a stub on every pin, and ``tests/test_macro.py`` checks the landings of the small test macro. The placer's part comes with the placer (pending row ``project:placer``).
+     - ``tests/test_pins.py`` checks the rule (``sable.pins.pad_problems``) for every leaf at every height that it draws, writes every leaf with a stub on every pin at each of those heights, and runs Magic's full rule set on each stubbed leaf at 8 pitches. ``signoff run``, check ``drc``, passes sable_spare, which holds every leaf with a stub on every pin, and ``tests/test_macro.py`` checks the landings of the small test macro. The placer's part comes with the placer (pending row ``project:placer``).
    * - 16
      - Characterising the default macro on its flat extraction takes hours for each gate type and corner, and the sign-off's arcs check would simulate every arc of every instance.
      - high

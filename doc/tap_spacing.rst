@@ -1,7 +1,7 @@
 Tap spacing
 ===========
 
-Every row of a SABLE array carries a sable_tap slice at least every 65 columns (29.9 um), and the first and last taps of a row lie within half that spacing, 14.95 um, of the row's ends. The spacing comes from Magic's latch-up rules, from the contacts that sable_tap draws and from the diffusion rows of the slice template. ``sable/rules.py`` computes it from the rule file when it loads the file, and its ``tap_columns`` function places the taps of a row. You can print the derivation and the taps of any row with::
+Every row of a SABLE array carries a sable_tap slice at least every 65 columns (29.9 um), and the first and last taps of a row lie within half that spacing, 14.95 um, of the row's ends. The spacing comes from Magic's latch-up rules, from the contacts that sable_tap draws and from the diffusion rows of the slice template. ``sable/rules.py`` computes it from the rule file when it loads the file, and its ``tap_columns`` function places the taps of a row. In a macro, the generator keeps the same two conditions but puts each tap on a leaf boundary, never inside a leaf (Macro, section "Taps"). You can print the derivation and the taps of any row with::
 
     python3 -m sable.cli tap-spacing --row 66
 

@@ -9,8 +9,8 @@ import pytest
 TIMEOUT_S = 300
 
 
-def magic_drc(folder, names):
-    """Run Magic's drc(full) on each NAME.mag in folder; returns {name: {why: count}}.
+def magic_drc(folder, names, from_gds=False):
+    """Run Magic's drc(full) on each NAME.mag, or NAME.gds, in folder; returns {name: {why: count}}.
 
     A missing kit, a Magic that does not start, ends early or loads an empty cell
     fails the calling test, so that no cell passes unchecked.
@@ -26,6 +26,7 @@ def magic_drc(folder, names):
         f'path search "{folder} [path search]"',
         'drc off',
         'drc style drc(full)',
+        *([f'foreach name {{{" ".join(names)}}} {{', '    gds read $name.gds', '}'] if from_gds else []),
         f'foreach name {{{" ".join(names)}}} {{',
         '    load $name',
         '    select top cell',
@@ -66,4 +67,4 @@ def magic_drc(folder, names):
     for name in names:
         if name not in done:
             pytest.fail(f'Magic did not finish {name}:\n{output[-3000:]}')
-    return found
+    return {name: found.get(name, {}) for name in names}

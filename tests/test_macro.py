@@ -123,6 +123,14 @@ def test_row_of_two_spacings_with_boundaries_at_the_limits_takes_two_taps():
     assert taps == [32, 97] and length == 130
 
 
+# The ideal tap of a 41-column row is column 20.5; the nearer boundary wins, on either side.
+@pytest.mark.parametrize('widths, expected', [([19, 4, 17], 19), ([18, 4, 18], 22)])
+def test_tap_goes_to_the_nearer_boundary(widths, expected):
+    taps, length = tap_columns_of(widths, macro.place_row(widths, SPACING))
+    print(f'leaves {widths}: tap in column {taps} of {length}')
+    assert taps == [expected]
+
+
 @pytest.mark.parametrize('width, refused', [(64, False), (65, True)])
 def test_leaf_wider_than_the_spacing_is_refused(width, refused):
     widths = [3, 3, width, 3]

@@ -1,10 +1,7 @@
 # Macro pin stubs on the leaves
 
-import os
-import subprocess
-from pathlib import Path
-
 import pytest
+from magic_drc import magic_drc
 
 from sable import gds, mag, pins
 from sable.geometry import Box, Cell, Instance, Transform
@@ -19,7 +16,6 @@ LEAVES = {
     sable_tielo: [6, 7, 8, 9, 10],
     sable_decap_x4: [7, 8, 9, 10],
 }
-MAGIC_TIMEOUT_S = 180
 
 
 def drawn(rules, leaf, height):
@@ -58,64 +54,6 @@ def pin_cell(rules, boxes, height=2720):
 
 def pin_at(x, y, width=170, height=170):
     return Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
-
-
-def magic_errors(folder, names):
-    """Read each cell's GDS into Magic and return the reasons that drc(full) gives, with their counts."""
-    if 'PDK_ROOT' not in os.environ:
-        pytest.fail('PDK_ROOT is not set, so Magic cannot be run')
-    rcfile = Path(os.environ['PDK_ROOT']) / 'sky130A/libs.tech/magic/sky130A.magicrc'
-    if not rcfile.is_file():
-        pytest.fail(f'missing {rcfile}')
-    script = folder / 'pins.tcl'
-    script.write_text('\n'.join([
-        'drc off',
-        'drc style drc(full)',
-        f'foreach name {{{" ".join(names)}}} {{',
-        '    gds read $name.gds',
-        '}',
-        f'foreach name {{{" ".join(names)}}} {{',
-        '    load $name',
-        '    select top cell',
-        '    drc check',
-        '    drc catchup',
-        '    set total 0',
-        '    foreach {why boxes} [drc listall why] {',
-        '        incr total [llength $boxes]',
-        '        puts "sable-pins: $name error [llength $boxes] $why"',
-        '    }',
-        '    puts "sable-pins: $name done $total [box width]"',
-        '}',
-        'quit -noprompt',
-    ]) + '\n')
-    try:
-        result = subprocess.run(['magic', '-dnull', '-noconsole', '-rcfile', str(rcfile), str(script)],
-                                cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                errors='replace', timeout=MAGIC_TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        pytest.fail(f'Magic did not run: {error}')
-    output = result.stdout + result.stderr
-    (folder / 'magic.log').write_text(output)
-
-    # read each cell's errors and its end line
-    if 'DRC style is now "drc(full)"' not in output or 'Creating new cell' in output:
-        pytest.fail(f'Magic did not check the cells in drc(full):\n{output[-3000:]}')
-    found = {}
-    finished = set()
-    for line in output.splitlines():
-        words = line.split(' ', 3)
-        if words[0] != 'sable-pins:':
-            continue
-        if words[2] == 'error':
-            count, why = words[3].split(' ', 1)
-            found.setdefault(words[1], {})[why] = int(count)
-        elif words[2] == 'done':
-            if int(words[3].split()[1]) <= 0:
-                pytest.fail(f'Magic loaded an empty {words[1]}')
-            finished.add(words[1])
-    if finished != set(names):
-        pytest.fail(f'Magic did not finish {sorted(set(names) - finished)}:\n{output[-3000:]}')
-    return {name: found.get(name, {}) for name in names}
 
 
 @pytest.mark.parametrize('leaf', LEAVES, ids=lambda leaf: leaf.NAME)
@@ -159,7 +97,7 @@ def test_magic_finds_no_error_in_the_stubbed_leaves(rules, tmp_path):
     # (the mcons then also stick out of their pads, which gives li.3 as well).
     _, moved = stubbed(rules, sable_nand3_x1, 8, shift=(0, 5))
     gds.write(moved, tmp_path / f'{moved.name}.gds')
-    found = magic_errors(tmp_path, names + [moved.name])
+    found = magic_drc(tmp_path, names + [moved.name], from_gds=True)
     for name in names + [moved.name]:
         print(f'{name} at 8 pitches: Magic reports {found[name] or "no error"}')
     assert all(found[name] == {} for name in names)

@@ -1,13 +1,12 @@
 # Tap spacing tests
 
 import dataclasses
-import os
 import re
-import subprocess
 from decimal import Decimal
 from pathlib import Path
 
 import pytest
+from magic_drc import magic_drc
 
 from sable import mag, rules as rule_file
 from sable.geometry import Box, Cell, Instance, Rect, Transform, compose
@@ -19,7 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / 'tests' / 'cases' / 'rules'
 HEIGHTS = [6, 7, 8, 9, 10]
 ROWS = [1, 2, 12, 64, 65, 66, 129, 130, 131, 132, 1000]
-MAGIC_TIMEOUT_S = 120
 LU_RULE = re.compile(r'\((LU\.\d)\)')
 
 
@@ -279,56 +277,9 @@ def square_reach(name, past):
 
 
 def magic_lu_errors(folder, names):
-    """Run Magic's full rule set on each cell and return the latch-up rules that it reports."""
-    if 'PDK_ROOT' not in os.environ:
-        pytest.fail('PDK_ROOT is not set, so Magic cannot be run')
-    rcfile = Path(os.environ['PDK_ROOT']) / 'sky130A/libs.tech/magic/sky130A.magicrc'
-    if not rcfile.is_file():
-        pytest.fail(f'missing {rcfile}')
-    script = folder / 'latchup.tcl'
-    script.write_text('\n'.join([
-        'drc off',
-        'drc style drc(full)',
-        f'foreach name {{{" ".join(names)}}} {{',
-        '    load $name',
-        '    select top cell',
-        '    drc check',
-        '    drc catchup',
-        '    set total 0',
-        '    foreach {why boxes} [drc listall why] {',
-        '        incr total [llength $boxes]',
-        '        puts "sable-lu: $name error $why"',
-        '    }',
-        '    puts "sable-lu: $name done $total [box width]"',
-        '}',
-        'quit -noprompt',
-    ]) + '\n')
-    try:
-        result = subprocess.run(['magic', '-dnull', '-noconsole', '-rcfile', str(rcfile), str(script)],
-                                cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                errors='replace', timeout=MAGIC_TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        pytest.fail(f'Magic did not run: {error}')
-    output = result.stdout + result.stderr
-    (folder / 'magic.log').write_text(output)
-
-    # read each cell's errors and its end line
-    if 'DRC style is now "drc(full)"' not in output or 'Creating new cell' in output:
-        pytest.fail(f'Magic did not check the cells in drc(full):\n{output[-3000:]}')
-    found = {}
-    for line in output.splitlines():
-        words = line.split(' ', 3)
-        if words[0] != 'sable-lu:':
-            continue
-        reported = found.setdefault(words[1], set())
-        if words[2] == 'error':
-            reported.update(LU_RULE.findall(words[3]))
-        elif words[2] == 'done' and int(words[3].split()[1]) <= 0:
-            pytest.fail(f'Magic loaded an empty {words[1]}')
-    for name in names:
-        if not any(line.startswith(f'sable-lu: {name} done ') for line in output.splitlines()):
-            pytest.fail(f'Magic did not finish {name}:\n{output[-3000:]}')
-    return found
+    """Latch-up rules that Magic's full rule set reports for each cell."""
+    found = magic_drc(folder, names)
+    return {name: {rule for why in errors for rule in LU_RULE.findall(why)} for name, errors in found.items()}
 
 
 def test_magic_latchup_rules(rules, tmp_path):

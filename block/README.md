@@ -38,7 +38,7 @@ No file of the platform is edited. The block has no macro, so every row runs the
 
 ## Antennas
 
-SABLE's LEF files give ANTENNAGATEAREA on every input and ANTENNADIFFAREA on every output, and the flow's antenna repair after global routing and its check after detailed routing read them. In the run below, `check_antennas -verbose` on the final database lists u_nand3/A with a partial ratio of 0.10 on mcon, which is one mcon cut (0.0289 um²) over the pin's 0.279 um² of gate.
+SABLE's LEF files give ANTENNAGATEAREA on every input and ANTENNADIFFAREA on every output, and the flow's antenna repair after global routing and its check after detailed routing read them. In the two-core `.ci/run` at commit "Keep the small DEF case as text, because the ignore list hides .def files", `check_antennas -verbose` on the final database listed u_nand3/A with a partial ratio of 0.10 on mcon, which is one mcon cut (0.0289 um²) over the pin's 0.279 um² of gate.
 
 ## Figures
 
@@ -53,11 +53,11 @@ The figures come from `python3 -m sable.block build/block`, which reads the rout
 | sable_tielo | 1 |
 | sable_decap_x4 | 2 |
 | kit cells in the netlist | 80 |
-| kit fill cells | 195 |
+| kit fill cells | 189 |
 | core area | 2041.96 um² |
 | cell area, fill excluded | 1133.59 um² |
 | utilisation | 55.51% |
-| worst setup slack at tt (1.8 V, 25 C), 10 ns clock | 4.95 ns |
+| worst setup slack at tt (1.8 V, 25 C), 10 ns clock | 4.93 ns |
 | antenna violations before repair, after repair, on the routed block | 0, 0, 0 |
 
-Run: `.ci/run` on a clean clone held to two cores, 2026-12-20, at commit "Keep the small DEF case as text, because the ignore list hides .def files", in which the flow took 150 s of a 368 s run. A `make block` with `NUM_CORES=4` at commit "Place and route the demonstration block with every row cell on the stock sky130hd platform, read its figures, and name it for the routed check" gave the same figures.
+Run: `make` on 2026-12-20 at commit "List the macro in the sign-off with its tap fault, and record the macro plan's review rows", in which the flow took 128 s, after sable_nand3_x1's Y and C pins moved. The run before that move, a two-core `.ci/run` at commit "Keep the small DEF case as text, because the ignore list hides .def files", gave 195 fill cells and 4.95 ns, and the same other figures.
