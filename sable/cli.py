@@ -7,9 +7,9 @@ from pathlib import Path
 
 from sable import gds, lef, mag, macro as macro_file, rules as rule_file
 from sable.geometry import check_cuts
+from sable.leaves import LEAVES
 from sable.strategy import StrategyError
 
-LEAVES = ['sable_tap', 'sable_inv_x2', 'sable_nand3_x1', 'sable_tiehi', 'sable_tielo', 'sable_decap_x4']
 PACKAGE_PARENT = Path(__file__).resolve().parent.parent
 MACROS = PACKAGE_PARENT / 'macros'
 

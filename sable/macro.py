@@ -12,10 +12,10 @@ from sable import gds, mag, pins
 from sable import rules as rule_file
 from sable.connect import antenna_areas
 from sable.geometry import Box, Cell, Instance, Rect, Transform, compose, contact
+from sable.leaves import LEAVES
 from sable.lef import DIRECTION, area_um2, rect_line, um
 
 TAP = 'sable_tap'
-LEAVES = ('sable_tap', 'sable_inv_x2', 'sable_nand3_x1', 'sable_tiehi', 'sable_tielo', 'sable_decap_x4')
 DESCRIPTION_KEYS = ('name', 'height_pitches', 'sequence', 'rows')
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
