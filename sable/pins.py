@@ -1,8 +1,8 @@
 # Macro pin stubs
 
 from sable.geometry import Box, Cell, GeometryError, Instance, Rect, Transform, contact
+from sable.template import CUT
 
-CUT = 170
 # met1 landing and met2 stub as the flow's M1M2_PR via, with one 0.15 um via cut
 # in a 0.26 um contact area (0.055 um border) stacked on the mcon.
 LANDING_HALF_X = 160

@@ -9,7 +9,6 @@ from magic_drc import magic_drc
 from sable import macro, pins, xor
 from sable import rules as rule_file
 from sable.connect import antenna_areas
-from sable.geometry import Box
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / 'tests' / 'cases' / 'macro'
@@ -210,8 +209,7 @@ def test_landings_keep_clear_of_rails_and_each_other(small, rules):
     height = rules.template(8).height_nm
     half_rail = rules.rail_nm // 2
     rails = [macro.MARGIN_Y + index * height for index in range(len(result.rows) + 1)]
-    landings = [pins.landing(Box(pin.box.x1 + 45, (pin.box.y1 + pin.box.y2) // 2 - 85,
-                                 pin.box.x2 - 45, (pin.box.y1 + pin.box.y2) // 2 + 85)) for pin in result.pins]
+    landings = [pins.landing(pin.pad) for pin in result.pins]
     closest = min(max(y - half_rail - box.y2, box.y1 - y - half_rail) for box in landings for y in rails)
     print(f'closest landing to a rail: {closest} nm')
     assert closest >= pins.MET1_SPACE
