@@ -4,14 +4,15 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/sable.toml
 CELLS = sable_tap sable_inv_x2 sable_nand3_x1 sable_tiehi sable_tielo sable_decap_x4
-MACROS = sable_spare
+MACROS = sable_spare sable_char
+CHAR = sable_char
 
 # Run a recipe and report its time, so that CI prints the time of each step.
 timed = @start=$$(date +%s); $(1) && echo "make: $@ took $$(( $$(date +%s) - start )) s"
 
-.PHONY: all install layouts verilog xor extract characterize sizing block views test pytest signoff clean
+.PHONY: all install layouts verilog xor extract characterize macro-models sizing block views test pytest signoff clean
 
-all: characterize verilog sizing block
+all: characterize macro-models verilog sizing block
 
 # install the package and its test tools once
 install: build/.installed
@@ -32,13 +33,19 @@ xor: layouts
 	$(call timed,$(PYTHON) -m sable.xor --mag build/mag --gds build/gds $(CELLS) \
 	    && $(PYTHON) -m sable.xor --mag build/macro --gds build/macro $(MACROS))
 
-# write the extracted netlists that characterisation reads
+# write the extracted netlists that characterisation and the macros' leakage read
 extract: xor
-	$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS))
+	$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS) $(MACROS))
 
-# characterise the extracted netlists at both corners into build/lib
+# characterise the extracted netlists at both corners, the leaves into build/lib and the
+# characterisation array into build/macro
 characterize: extract
-	$(call timed,$(PYTHON) -m sable.characterize --out build/lib --extracted build/extracted --lef build/lef $(CELLS))
+	$(call timed,$(PYTHON) -m sable.characterize --out build/lib --extracted build/extracted --lef build/lef \
+	    --macro-dir build/macro --macro $(CHAR) $(CELLS))
+
+# assemble each macro's Liberty from the characterisation array's, and write the macros' Verilog into build/macro
+macro-models: characterize
+	$(call timed,$(PYTHON) -m sable.macro_models --char $(CHAR) --macro-dir build/macro $(MACROS))
 
 # rerun the sizing study into build/sizing; python3 -m sable.sizing alone renews the committed figures
 sizing: install
@@ -57,10 +64,12 @@ block: layouts
 	$(PYTHON) -m sable.block build/block
 
 # copy rebuilt abstracts, Liberty and models over the committed ones
-views: layouts characterize
+views: layouts characterize macro-models
 	cp build/lef/*.lef lef/
 	cp $(MACROS:%=build/macro/%.lef) macros/
 	cp build/lib/*.lib lib/
+	cp $(foreach macro,$(MACROS),build/macro/$(macro)_*.lib) macros/
+	cp $(MACROS:%=build/macro/%.v) macros/
 	$(PYTHON) -m sable.characterize.verilog build/verilog --liberty lib/sable_tt_025C_1v80.lib
 	cp build/verilog/*.v cells/
 

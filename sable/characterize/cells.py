@@ -5,6 +5,9 @@ from itertools import product
 
 SUPPLIES = ('VPWR', 'VGND', 'VPB', 'VNB')
 
+# A macro joins VPB and VNB to VPWR and VGND inside.
+MACRO_SUPPLIES = ('VPWR', 'VGND')
+
 # Input slews in ns, as the 20 to 80% time of a straight ramp, up to the flow's largest transition.
 SLEWS = (0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5)
 
@@ -30,20 +33,52 @@ class Cell:
     loads: tuple = ()
     # A generous pull resistance in kohm, used only to size the simulated window.
     pull_kohm: float = 20.0
+    # Loads and pull resistance of each output where they differ from the cell's, as in a macro.
+    drives: dict = field(default_factory=dict)
+
+    def loads_of(self, output):
+        return self.drives[output][0] if output in self.drives else self.loads
+
+    def pull_of(self, output):
+        return self.drives[output][1] if output in self.drives else self.pull_kohm
 
     def vectors(self):
         """Every input state, as dicts of pin to 0 or 1, in binary order."""
         return [dict(zip(self.inputs, bits)) for bits in product((0, 1), repeat=len(self.inputs))]
 
+    def full(self, vector):
+        """A whole input state, with every pin that the vector leaves out at 0."""
+        return {pin: vector.get(pin, 0) for pin in self.inputs}
+
     def value(self, output, vector):
-        return evaluate(self.outputs[output], vector)
+        """The output's value, with every input that the vector leaves out at 0."""
+        return evaluate(self.outputs[output], self.full(vector))
+
+    def support(self, output):
+        """The inputs that the output depends on, in input order."""
+        named = set(tokenize(self.outputs[output]))
+        pins = [pin for pin in self.inputs if pin in named]
+        found = []
+        for pin in pins:
+            others = [other for other in pins if other != pin]
+            for bits in product((0, 1), repeat=len(others)):
+                side = dict(zip(others, bits))
+                if self.value(output, {**side, pin: 0}) != self.value(output, {**side, pin: 1}):
+                    found.append(pin)
+                    break
+        return found
 
     def arcs(self):
-        """Each (input, output, sense, side states) for which the output follows the input."""
+        """Each (input, output, sense, side states) for which the output follows the input.
+
+        Side states range over the output's support only, so that the other gates
+        of a macro add no states.
+        """
         arcs = []
         for output in self.outputs:
-            for pin in self.inputs:
-                others = [other for other in self.inputs if other != pin]
+            support = self.support(output)
+            for pin in support:
+                others = [other for other in support if other != pin]
                 states, senses = [], set()
                 for bits in product((0, 1), repeat=len(others)):
                     side = dict(zip(others, bits))
@@ -131,6 +166,44 @@ def tokenize(function):
     if name:
         tokens.append(name)
     return tokens
+
+
+def rename(function, names):
+    """A function with its pin names replaced, as a macro pin stands for a leaf pin."""
+    return ''.join(names.get(token, token) for token in tokenize(function))
+
+
+def macro_cell(name, pins):
+    """The Cell of a macro from its signal pins, each with its name, direction, leaf and leaf pin.
+
+    Inputs and outputs follow the macro's instances, each in its leaf's pin order.
+    Every output takes its leaf's function, loads and pull resistance.
+    """
+    instances = {}
+    for pin in pins:
+        prefix = pin.name[:-len(pin.leaf_pin) - 1]
+        if pin.name != f'{prefix}_{pin.leaf_pin}':
+            raise CellError(f'{name}: pin {pin.name} does not end in its leaf pin {pin.leaf_pin}')
+        if pin.leaf not in CELLS:
+            raise CellError(f'{name}: pin {pin.name} belongs to {pin.leaf}, which is not characterised')
+        instances.setdefault(prefix, (pin.leaf, {}))[1][pin.leaf_pin] = pin
+    inputs, outputs, drives = [], {}, {}
+    for prefix, (leaf, found) in instances.items():
+        cell = CELLS[leaf]
+        names = {leaf_pin: f'{prefix}_{leaf_pin}' for leaf_pin in (*cell.inputs, *cell.outputs)}
+        missing = sorted(set(names) - set(found))
+        if missing:
+            raise CellError(f'{name}: instance {prefix} of {leaf} has no pin for {", ".join(missing)}')
+        for leaf_pin in cell.inputs:
+            if found[leaf_pin].direction != 'input':
+                raise CellError(f'{name}: pin {names[leaf_pin]} is not an input')
+            inputs.append(names[leaf_pin])
+        for leaf_pin, function in cell.outputs.items():
+            if found[leaf_pin].direction != 'output':
+                raise CellError(f'{name}: pin {names[leaf_pin]} is not an output')
+            outputs[names[leaf_pin]] = rename(function, names)
+            drives[names[leaf_pin]] = (cell.loads, cell.pull_kohm)
+    return Cell(name, tuple(inputs), outputs, supplies=MACRO_SUPPLIES, drives=drives)
 
 
 CELLS = {

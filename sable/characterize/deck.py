@@ -13,6 +13,9 @@ EDGE_START = 10e-12
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 DELAY_LEVEL = 0.5
 
+# Load on an output while another output is measured, as ngspice reads it.
+REST_LOAD = '1f'
+
 
 def supply_level(supply, vdd):
     return vdd if supply in ('VPWR', 'VPB') else 0.0
@@ -41,9 +44,9 @@ def points(cell, vdd):
                 # the input edge that gives this output edge
                 rising_input = rising_output == (low_out == 0)
                 for i, slew in enumerate(SLEWS):
-                    for j, load in enumerate(cell.loads):
+                    for j, load in enumerate(cell.loads_of(output)):
                         ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
-                        tau = cell.pull_kohm * 1e3 * (load * 1e-12 + 2e-15)
+                        tau = cell.pull_of(output) * 1e3 * (load * 1e-12 + 2e-15)
                         stop = EDGE_START + ramp + 0.2e-9 + 10 * tau
                         step = max(min(ramp / 20, tau / 10), 0.2e-12)
                         result.append({
@@ -80,7 +83,7 @@ def write(cell, corner, netlist, folder):
     for pin in cell.inputs:
         lines.append(f'vin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)')
     for output in cell.outputs:
-        lines.append(f'cload_{output.lower()} {output.lower()} 0 1f')
+        lines.append(f'cload_{output.lower()} {output.lower()} 0 {REST_LOAD}')
 
     # leakage of every input state
     currents = ' '.join(f'$&i(v{supply.lower()})' for supply in cell.supplies)
@@ -92,8 +95,14 @@ def write(cell, corner, netlist, folder):
 
     # table points
     for point in table:
-        for pin, bit in point['side'].items():
-            lines.append(f'alter @vin_{pin.lower()}[pwl] = {constant(bit * vdd)}')
+        # Set every input that the point does not switch, and rest every other output's load,
+        # so that no point inherits a level or a load from the one before.
+        for pin, bit in cell.full(point['side']).items():
+            if pin != point['pin']:
+                lines.append(f'alter @vin_{pin.lower()}[pwl] = {constant(bit * vdd)}')
+        for output in cell.outputs:
+            if output != point['output']:
+                lines.append(f'alter cload_{output.lower()} {REST_LOAD}')
         start, end = (0.0, vdd) if point['rising_input'] else (vdd, 0.0)
         edge_end = EDGE_START + point['ramp']
         lines.append(f'alter @vin_{point["pin"].lower()}[pwl] = '
@@ -109,8 +118,11 @@ def write(cell, corner, netlist, folder):
     return table
 
 
-def leakage(log, cell):
-    """Supply currents of every input state from the deck's log, keyed by state index."""
+def leakage(log, cell, states=None):
+    """Supply currents of every input state from the deck's log, keyed by state index.
+
+    A deck that holds fewer states, such as one operating point of a macro, gives their count.
+    """
     found = {}
     pattern = re.compile(r'^sable leakage (\d+) (.*)$')
     for line in log.splitlines():
@@ -122,7 +134,8 @@ def leakage(log, cell):
                                                          f'{cell.name} leakage line {match.group(1)}')
         except measure.MeasureError as error:
             raise CellError(str(error)) from None
-    missing = [k for k in range(len(cell.vectors())) if k not in found]
+    count = 2 ** len(cell.inputs) if states is None else states
+    missing = [k for k in range(count) if k not in found]
     if missing:
         raise CellError(f'{cell.name}: no leakage for input states {missing}')
     return found

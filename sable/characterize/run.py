@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import spice
-from . import deck, liberty, measure
+from . import deck, liberty, macros, measure
 from .cells import CELLS, NOMINAL_LOAD, NOMINAL_SLEW, SLEWS, CellError
 
 LIBRARY = 'sable'
@@ -59,19 +59,24 @@ def simulate(cell, corner, netlist, folder, config=spice.CONFIG):
         old.unlink()
     spice.prepare(folder, corner['process'], config=config)
     table = deck.write(cell, corner, netlist, folder)
+    return table, ngspice(folder, f'{cell.name} at {corner["name"]}')
+
+
+def ngspice(folder, where):
+    """Run deck.sp in its folder and return the log, which must end on the deck's last echo."""
     run = subprocess.run(['ngspice', '-b', 'deck.sp'], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
-    (folder / 'ngspice.log').write_text(log)
+    (Path(folder) / 'ngspice.log').write_text(log)
     if run.returncode != 0:
-        raise CharacterizeError(f'{cell.name} at {corner["name"]}: ngspice exited with {run.returncode}')
+        raise CharacterizeError(f'{where}: ngspice exited with {run.returncode}')
     # An aborted transient leaves the previous plot current, so its wrdata would write stale waveforms.
     errors = [line for line in log.splitlines()
               if line.lower().startswith(('error', 'fatal')) or 'aborted' in line.lower()]
     if errors:
-        raise CharacterizeError(f'{cell.name} at {corner["name"]}: ngspice says {errors[0]!r}')
+        raise CharacterizeError(f'{where}: ngspice says {errors[0]!r}')
     if 'sable done' not in log:
-        raise CharacterizeError(f'{cell.name} at {corner["name"]}: the deck did not run to its end')
-    return table, log
+        raise CharacterizeError(f'{where}: the deck did not run to its end')
+    return log
 
 
 # Leakage below this many W is floating-point rounding in a leaf with no channel under bias.
@@ -121,8 +126,8 @@ def measure_point(cell, point, folder, leakages):
     # supply energy less leakage, and less the load's charge on a rising output
     draw = [power(cell, [data[f'i(v{supply.lower()})'][k] for supply in cell.supplies], vdd)
             for k in range(len(times))]
-    before = {**point['side'], point['pin']: 0 if point['rising_input'] else 1}
-    after = {**point['side'], point['pin']: 1 if point['rising_input'] else 0}
+    before = cell.full({**point['side'], point['pin']: 0 if point['rising_input'] else 1})
+    after = cell.full({**point['side'], point['pin']: 1 if point['rising_input'] else 0})
     leak_before, leak_after = leakages[key(cell, before)], leakages[key(cell, after)]
     energy = measure.integral(times, draw)
     energy -= leak_before * t_out + leak_after * (times[-1] - t_out)
@@ -171,7 +176,7 @@ def characterize(cell, corner, netlist, folder, lef, config=spice.CONFIG):
             delays, slews, energies = [], [], []
             for i in range(len(SLEWS)):
                 delay_row, slew_row, energy_row = [], [], []
-                for j in range(len(cell.loads)):
+                for j in range(len(cell.loads_of(output))):
                     chosen = measure.slowest(sides.get((pin, output, edge, i, j), []))
                     delay_row.append(chosen['delay'] * 1e9)
                     slew_row.append(chosen['slew'] * 1e9)
@@ -190,7 +195,7 @@ def characterize(cell, corner, netlist, folder, lef, config=spice.CONFIG):
                        for kind in ('rise_transition', 'fall_transition')]
         if transitions:
             try:
-                limit = measure.load_at_slew(transitions, cell.loads, SLEWS[-1])
+                limit = measure.load_at_slew(transitions, cell.loads_of(output), SLEWS[-1])
             except measure.MeasureError as error:
                 raise CharacterizeError(f'{cell.name} {output} at {corner["name"]}: {error}') from None
             result['max_capacitance'][output] = limit
@@ -210,22 +215,26 @@ def characterize(cell, corner, netlist, folder, lef, config=spice.CONFIG):
     return result
 
 
-def library_name(corner):
-    return f'{LIBRARY}_{corner["name"]}'
+def library_name(corner, prefix=LIBRARY):
+    return f'{prefix}_{corner["name"]}'
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog='python3 -m sable.characterize',
-                                     description='Characterise the leaves into Liberty files.')
+                                     description='Characterise the leaves and macros into Liberty files.')
     parser.add_argument('--out', default='build/lib', help='folder for the Liberty files')
     parser.add_argument('--extracted', default='build/extracted', help='folder of the extracted netlists')
     parser.add_argument('--lef', default='build/lef', help='folder of the LEF abstracts, for the areas')
     parser.add_argument('--runs', default='build/characterize', help='folder for the run folders')
     parser.add_argument('--config', default=str(spice.CONFIG), help='sign-off configuration')
     parser.add_argument('--jobs', type=int, default=2, help='ngspice runs at once')
+    parser.add_argument('--macro', action='append', default=[],
+                        help='a macro described in macros/, characterised whole into its own library')
+    parser.add_argument('--macro-dir', default='build/macro',
+                        help='folder of the macros\' LEF abstracts and of their Liberty files')
     parser.add_argument('cells', nargs='*', default=None)
     args = parser.parse_args(argv)
-    names = args.cells or list(CELLS)
+    names = args.cells or ([] if args.macro else list(CELLS))
     started = time.time()
     try:
         unknown = [name for name in names if name not in CELLS]
@@ -234,32 +243,36 @@ def main(argv=None):
         chosen = corners(args.config)
 
         # one run folder a job, largest cells first
-        jobs = [(corner, CELLS[name]) for corner in chosen for name in names]
+        targets = [(CELLS[name], args.lef) for name in names]
+        targets += [(macros.cell(name), args.macro_dir) for name in args.macro]
+        jobs = [(corner, cell, lef) for corner in chosen for cell, lef in targets]
         jobs.sort(key=lambda job: -len(deck.points(job[1], job[0]['vdd'])))
 
         def work(job):
-            corner, cell = job
+            corner, cell, lef = job
             folder = Path(args.runs) / corner['name'] / cell.name
             begun = time.time()
             result = characterize(cell, corner, Path(args.extracted) / f'{cell.name}.spice', folder,
-                                  args.lef, args.config)
+                                  lef, args.config)
             print(f'characterize {cell.name} at {corner["name"]}: {time.time() - begun:.1f} s', flush=True)
             return corner['name'], cell.name, result
 
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             results = list(pool.map(work, jobs))
 
-        # write one library a corner
-        out = Path(args.out)
-        out.mkdir(parents=True, exist_ok=True)
+        # write one library a corner for the leaves, and one a corner for each macro
+        libraries = [(Path(args.out), LIBRARY, names)] if names else []
+        libraries += [(Path(args.macro_dir), cell.name, [cell.name]) for cell, _ in targets[len(names):]]
         for corner in chosen:
             found = {cell: result for name, cell, result in results if name == corner['name']}
-            text = liberty.render(library_name(corner), corner, [found[name] for name in names])
-            path = out / f'{library_name(corner)}.lib'
-            path.write_text(text)
-            print(f'characterize: wrote {path}')
+            for folder, prefix, members in libraries:
+                folder.mkdir(parents=True, exist_ok=True)
+                name = library_name(corner, prefix)
+                path = folder / f'{name}.lib'
+                path.write_text(liberty.render(name, corner, [found[member] for member in members]))
+                print(f'characterize: wrote {path}')
     except (CharacterizeError, CellError, spice.SpiceError, liberty.LibertyError) as error:
         print(f'characterize: {error}', file=sys.stderr)
         return 1
-    print(f'characterize: {len(names)} cells at {len(chosen)} corners in {time.time() - started:.0f} s')
+    print(f'characterize: {len(targets)} cells at {len(chosen)} corners in {time.time() - started:.0f} s')
     return 0

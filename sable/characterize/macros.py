@@ -1,0 +1,34 @@
+# Macro cells
+
+from pathlib import Path
+
+from .. import macro as macro_file
+from .. import rules as rule_file
+from .cells import CellError, macro_cell
+
+MACROS = Path(__file__).resolve().parent.parent.parent / 'macros'
+
+
+def draw(name, folder=MACROS):
+    """A macro drawn from its description in folder, with its pins and instances."""
+    path = Path(folder) / f'{name}.toml'
+    try:
+        description = macro_file.load(path)
+        return macro_file.draw(description, rule_file.load())
+    except (ValueError, rule_file.RuleError) as error:
+        raise CellError(f'macro {name}: {error}') from None
+
+
+def cell(name, folder=MACROS):
+    """The Cell of a macro, built from its description."""
+    drawn = draw(name, folder)
+    return macro_cell(drawn.cell.name, drawn.pins)
+
+
+def orientation(prefix):
+    """R0 for an instance of an even row, MX for one of an odd row, from its rRR_cCCC prefix."""
+    try:
+        row = int(prefix.split('_')[0][1:])
+    except (IndexError, ValueError):
+        raise CellError(f'instance {prefix!r} is not named rRR_cCCC') from None
+    return 'MX' if row % 2 else 'R0'

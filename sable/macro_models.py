@@ -1,0 +1,301 @@
+# Macro Liberty and Verilog
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import spice
+from .characterize import deck, liberty, macros, measure, run, verilog
+from .characterize.cells import CELLS, SLEWS, CellError, macro_cell
+
+CHAR = 'sable_char'
+GENERATOR = 'sable.macro_models'
+ASSEMBLED = 'sable.macro_models from the characterisation array\'s Liberty and an ngspice operating point'
+TABLES = ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition', 'rise_power', 'fall_power')
+
+
+class ModelError(Exception):
+    pass
+
+
+def instances(drawn):
+    """Each instance of a spare gate or tie in a drawn macro, as prefix to leaf."""
+    return {prefix: leaf for prefix, leaf in drawn.instances
+            if leaf in CELLS and (CELLS[leaf].inputs or CELLS[leaf].outputs)}
+
+
+def library_cell(path, name):
+    """The cell group of one cell in a Liberty file."""
+    try:
+        library = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise ModelError(f'{path}: {error}') from None
+    found = [group for group in liberty.children(library, 'cell') if group['args'] == [name]]
+    if len(found) != 1:
+        raise ModelError(f'{path} has no cell {name}')
+    return found[0]
+
+
+def number(group, key, where):
+    try:
+        return float(group['attributes'][key])
+    except KeyError:
+        raise ModelError(f'{where} has no {key}') from None
+    except ValueError:
+        raise ModelError(f'{where}: {key} {group["attributes"][key]!r} is no number') from None
+
+
+def instance_model(cell_group, prefix, leaf, path):
+    """Pin capacitances, arcs and load limits of one instance of the array, under its leaf's pin names."""
+    pins = {group['args'][0]: group for group in liberty.children(cell_group, 'pin')}
+    leaf_cell = CELLS[leaf]
+    model = {'pins': {}, 'arcs': {}, 'max_capacitance': {}}
+
+    def pin_group(leaf_pin):
+        name = f'{prefix}_{leaf_pin}'
+        if name not in pins:
+            raise ModelError(f'{path}: {cell_group["args"][0]} has no pin {name} for the {leaf} at {prefix}')
+        return name, pins[name]
+
+    # input capacitances
+    for leaf_pin in leaf_cell.inputs:
+        name, group = pin_group(leaf_pin)
+        model['pins'][leaf_pin] = {kind: number(group, key, f'{path} pin {name}') for kind, key in
+                                   (('capacitance', 'capacitance'), ('rise', 'rise_capacitance'),
+                                    ('fall', 'fall_capacitance'))}
+
+    # arcs and their energy tables
+    for leaf_pin in leaf_cell.outputs:
+        name, group = pin_group(leaf_pin)
+        timings = liberty.children(group, 'timing')
+        if timings:
+            model['max_capacitance'][leaf_pin] = number(group, 'max_capacitance', f'{path} pin {name}')
+        for timing in timings:
+            related = timing['attributes'].get('related_pin', '').strip('"')
+            if not related.startswith(f'{prefix}_'):
+                raise ModelError(f'{path}: pin {name} has an arc from {related!r}, outside {prefix}')
+            source = related[len(prefix) + 1:]
+            powers = [group for group in liberty.children(group, 'internal_power')
+                      if group['attributes'].get('related_pin', '').strip('"') == related]
+            if len(powers) != 1:
+                raise ModelError(f'{path}: pin {name} has {len(powers)} internal_power groups from {related}')
+            tables = {}
+            for kind in TABLES:
+                holder = powers[0] if kind.endswith('_power') else timing
+                found = liberty.children(holder, kind)
+                if len(found) != 1:
+                    raise ModelError(f'{path}: the arc {related} to {name} has no {kind} table')
+                try:
+                    first, second, values = liberty.read_table(found[0])
+                except liberty.LibertyError as error:
+                    raise ModelError(f'{path}: the arc {related} to {name}: {error}') from None
+                if first != list(SLEWS) or second != list(leaf_cell.loads):
+                    raise ModelError(f'{path}: the {kind} table of {related} to {name} has other indices '
+                                     f'than the {leaf}\'s slews and loads')
+                tables[kind] = values
+            sense = timing['attributes'].get('timing_sense', '')
+            model['arcs'][(source, leaf_pin)] = {'sense': sense, 'tables': tables}
+    return model
+
+
+def char_models(path, drawn):
+    """The model of each leaf of the array in each orientation, keyed by (leaf, R0 or MX)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f'{path} is missing: characterise {drawn.cell.name} first')
+    cell_group = library_cell(path, drawn.cell.name)
+    models = {}
+    for prefix, leaf in instances(drawn).items():
+        key = (leaf, macros.orientation(prefix))
+        if key in models:
+            raise ModelError(f'{drawn.cell.name} holds more than one {leaf} in orientation {key[1]}')
+        models[key] = instance_model(cell_group, prefix, leaf, path)
+    return models
+
+
+def assemble(drawn, models, char_name, area, leakage_nw):
+    """A macro's Liberty result, instance by instance, from the array's models."""
+    cell = macro_cell(drawn.cell.name, drawn.pins)
+    owner = {}
+    for prefix, leaf in instances(drawn).items():
+        key = (leaf, macros.orientation(prefix))
+        if key not in models:
+            raise ModelError(f'{char_name} has no {leaf} in orientation {key[1]}, which {prefix} needs')
+        model = models[key]
+        leaf_cell = CELLS[leaf]
+        for leaf_pin in (*leaf_cell.inputs, *leaf_cell.outputs):
+            owner[f'{prefix}_{leaf_pin}'] = (prefix, leaf_pin, model)
+    result = {'cell': cell, 'area': area, 'leakage': [], 'cell_leakage': leakage_nw, 'pins': {}, 'arcs': [],
+              'max_capacitance': {}}
+
+    # input capacitances
+    for pin in cell.inputs:
+        _, leaf_pin, model = owner[pin]
+        result['pins'][pin] = dict(model['pins'][leaf_pin])
+
+    # arcs, renamed to the macro's pins
+    for pin, output, sense, _ in cell.arcs():
+        prefix, source, model = owner[pin]
+        _, target, _ = owner[output]
+        arc = model['arcs'].get((source, target))
+        if arc is None:
+            raise ModelError(f'{char_name} has no arc {source} to {target} for {prefix}')
+        if arc['sense'] != sense:
+            raise ModelError(f'{char_name}: the arc {source} to {target} is {arc["sense"]}, '
+                             f'while {output} is {sense} in {pin}')
+        result['arcs'].append({'pin': pin, 'output': output, 'sense': sense,
+                               'tables': {kind: [list(line) for line in arc['tables'][kind]] for kind in TABLES}})
+        result['max_capacitance'][output] = model['max_capacitance'][target]
+    return result
+
+
+def leakage(cell, levels, corner, netlist, folder, config=spice.CONFIG):
+    """Leakage in W of a macro with its inputs at the given levels, from one operating point."""
+    where = f'{cell.name} leakage at {corner["name"]}'
+    missing = sorted(set(cell.inputs) - set(levels))
+    extra = sorted(set(levels) - set(cell.inputs))
+    if missing or extra:
+        raise ModelError(f'{where}: the levels leave out {missing[:3]} and name no input {extra[:3]}')
+    if any(levels[pin] not in (0, 1) for pin in cell.inputs):
+        raise ModelError(f'{where}: every level must be 0 or 1')
+    order = deck.ports(netlist, cell.name)
+    expected = set(cell.inputs) | set(cell.outputs) | set(cell.supplies)
+    if set(order) != expected:
+        raise ModelError(f'{netlist}: ports of {cell.name} are not those of its description')
+
+    # circuit
+    folder = Path(folder)
+    spice.prepare(folder, corner['process'], config=config)
+    vdd = corner['vdd']
+    lines = [f'* {cell.name} leakage in its default state at {corner["name"]}',
+             '.include models.spice', '.include options.spice',
+             f'.temp {corner["temp"]}', f'.param vdd={vdd}',
+             f'.include {Path(netlist).resolve()}',
+             'xdut ' + ' '.join(port.lower() for port in order) + f' {cell.name}']
+    lines += [f'v{supply.lower()} {supply.lower()} 0 {deck.supply_level(supply, vdd)}' for supply in cell.supplies]
+    lines += [f'vin_{pin.lower()} {pin.lower()} 0 {levels[pin] * vdd:.6g}' for pin in cell.inputs]
+
+    # one operating point
+    currents = ' '.join(f'$&i(v{supply.lower()})' for supply in cell.supplies)
+    lines += ['.control', 'op', f'echo "sable leakage 0 {currents}"', 'echo "sable done"', '.endc', '.end']
+    (folder / 'deck.sp').write_text('\n'.join(lines) + '\n')
+    log = run.ngspice(folder, where)
+    return leakage_of_log(log, cell, vdd, where)
+
+
+def leakage_of_log(log, cell, vdd, where):
+    """Leakage in W from the supply currents that the operating point's log holds."""
+    try:
+        currents = deck.leakage(log, cell, states=1)[0]
+    except CellError as error:
+        raise ModelError(f'{where}: {error}') from None
+    try:
+        return run.leakage_figure(run.power(cell, currents, vdd), where)
+    except run.CharacterizeError as error:
+        raise ModelError(str(error)) from None
+
+
+def leaf_sum(drawn, levels, path):
+    """Sum over every leaf of a macro of its Liberty leakage in W, in the state that the levels give."""
+    leaves = {}
+    total = 0.0
+    for prefix, leaf in drawn.instances:
+        if leaf not in leaves:
+            cell_group = library_cell(path, leaf)
+            states = {}
+            for group in liberty.children(cell_group, 'leakage_power'):
+                condition = group['attributes'].get('when', '')
+                vector = {}
+                for term in filter(None, condition.split('&')):
+                    vector[term.lstrip('!')] = 0 if term.startswith('!') else 1
+                states[tuple(sorted(vector.items()))] = number(group, 'value', f'{path} {leaf} leakage')
+            leaves[leaf] = states
+        state = tuple(sorted((pin, levels[f'{prefix}_{pin}']) for pin in CELLS[leaf].inputs))
+        if state not in leaves[leaf]:
+            raise ModelError(f'{path}: {leaf} has no leakage in state {dict(state)}, which {prefix} takes')
+        total += leaves[leaf][state] * 1e-9
+    return total
+
+
+def typical(corners):
+    found = [corner for corner in corners if corner['process'] == 'tt']
+    if len(found) != 1:
+        raise ModelError('the sign-off configuration must lock exactly one tt corner')
+    return found[0]
+
+
+def write_verilog(cell, path, library_path):
+    try:
+        library = liberty.read(library_path)
+        text = verilog.render_cell(cell, library, GENERATOR)
+    except liberty.LibertyError as error:
+        raise ModelError(f'{library_path}: {error}') from None
+    Path(path).write_text(text)
+    print(f'macro models: wrote {path}')
+
+
+def default_levels(drawn, library_path):
+    """The default tie state, which the default instance's generator chooses."""
+    try:
+        from .instance import default_levels as levels_of
+    except ImportError as error:
+        raise ModelError(f'the default tie state cannot be read: {error}') from None
+    return levels_of(drawn, library_path)
+
+
+def build(name, args, corners, levels_of=default_levels):
+    """Write one macro's Liberty at every corner and its Verilog model into the macro folder."""
+    folder = Path(args.macro_dir)
+    drawn = macros.draw(name)
+    cell = macro_cell(drawn.cell.name, drawn.pins)
+    tt = typical(corners)
+    if name == args.char:
+        write_verilog(cell, folder / f'{name}.v', folder / f'{run.library_name(tt, name)}.lib')
+        return
+
+    # assemble the Liberty of each corner
+    char_drawn = macros.draw(args.char)
+    levels = levels_of(drawn, Path(args.leaf_liberty) / f'{run.library_name(tt)}.lib')
+    area = run.area(folder, name)
+    for corner in corners:
+        begun = time.time()
+        models = char_models(folder / f'{run.library_name(corner, args.char)}.lib', char_drawn)
+        netlist = Path(args.extracted) / f'{name}.spice'
+        watts = leakage(cell, levels, corner, netlist, Path(args.runs) / corner['name'] / name, args.config)
+        result = assemble(drawn, models, args.char, area, watts * 1e9)
+        library = run.library_name(corner, name)
+        path = folder / f'{library}.lib'
+        path.write_text(liberty.render(library, corner, [result], ASSEMBLED))
+        estimate = leaf_sum(drawn, levels, Path(args.leaf_liberty) / f'{run.library_name(corner)}.lib')
+        print(f'macro models: {name} at {corner["name"]}: {len(result["arcs"])} arcs, leakage '
+              f'{watts * 1e9:.4g} nW in the default state (leaf sum {estimate * 1e9:.4g} nW), '
+              f'{time.time() - begun:.1f} s')
+        print(f'macro models: wrote {path}')
+    write_verilog(cell, folder / f'{name}.v', folder / f'{run.library_name(tt, name)}.lib')
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog='python3 -m sable.macro_models',
+                                     description='Assemble the macros\' Liberty from the characterisation array, '
+                                                 'and write their Verilog models.')
+    parser.add_argument('macros', nargs='+', help='macros described in macros/')
+    parser.add_argument('--char', default=CHAR, help='the characterisation array')
+    parser.add_argument('--macro-dir', default='build/macro', help='folder of the macros\' LEF and Liberty')
+    parser.add_argument('--extracted', default='build/extracted', help='folder of the extracted netlists')
+    parser.add_argument('--leaf-liberty', default='lib', help='folder of the leaves\' Liberty files')
+    parser.add_argument('--runs', default='build/macro_models', help='folder for the run folders')
+    parser.add_argument('--config', default=str(spice.CONFIG), help='sign-off configuration')
+    args = parser.parse_args(argv)
+    try:
+        corners = run.corners(args.config)
+        for name in args.macros:
+            build(name, args, corners)
+    except (ModelError, CellError, run.CharacterizeError, spice.SpiceError, measure.MeasureError) as error:
+        print(f'macro models: {error}', file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

@@ -1,0 +1,343 @@
+# Macro cells, the characterisation array and the assembled macro models
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from sable import macro_models
+from sable.characterize import cells, deck, liberty, macros, run, verilog
+from sable.characterize.cells import CELLS, Cell, CellError, macro_cell
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / 'tests' / 'cases' / 'macro_models'
+TT = {'name': 'tt_025C_1v80', 'process': 'tt', 'vdd': 1.8, 'temp': 25}
+SPARE_NETLIST = ROOT / 'build' / 'extracted' / 'sable_spare.spice'
+LEAF_TYPICAL = ROOT / 'lib' / 'sable_tt_025C_1v80.lib'
+
+# The default macro's leakage is one operating point of its flat extraction, and the leaf sum
+# adds the leaves' own operating points. Both run the same models on the same devices, and the
+# stubs and the joined wells carry no current at DC, so only the extracted junction areas of
+# merged diffusion differ. 3% is loose for that and tight beside a missing leaf, since one of
+# the 20 NAND3 gates alone carries more than 3% of the total.
+LEAKAGE_AGREEMENT = 0.03
+
+
+@pytest.fixture(scope='module')
+def char_drawn():
+    return macros.draw('sable_char')
+
+
+@pytest.fixture(scope='module')
+def spare_drawn():
+    return macros.draw('sable_spare')
+
+
+@pytest.fixture(scope='module')
+def small_drawn():
+    """The small test macro, whose gates stand in both orientations, unlike the default macro's."""
+    return macros.draw('small', ROOT / 'tests' / 'cases' / 'macro')
+
+
+@pytest.fixture(scope='module')
+def char_cell(char_drawn):
+    return macro_cell(char_drawn.cell.name, char_drawn.pins)
+
+
+# macro cells
+def test_char_cell_maps_each_output_to_its_leaf_function(char_cell):
+    print(f'{char_cell.name}: inputs {char_cell.inputs}')
+    assert char_cell.inputs == ('r00_c000_A', 'r00_c000_B', 'r00_c000_C', 'r00_c008_A',
+                                'r01_c000_A', 'r01_c000_B', 'r01_c000_C', 'r01_c008_A')
+    assert char_cell.outputs == {
+        'r00_c000_Y': '!(r00_c000_A&r00_c000_B&r00_c000_C)', 'r00_c008_Y': '!r00_c008_A',
+        'r00_c011_HI': '1', 'r00_c014_LO': '0',
+        'r01_c000_Y': '!(r01_c000_A&r01_c000_B&r01_c000_C)', 'r01_c008_Y': '!r01_c008_A',
+        'r01_c011_HI': '1', 'r01_c014_LO': '0'}
+    assert char_cell.supplies == ('VPWR', 'VGND')
+    for output, leaf in (('r00_c000_Y', 'sable_nand3_x1'), ('r01_c008_Y', 'sable_inv_x2')):
+        print(f'{output}: loads {char_cell.loads_of(output)}, pull {char_cell.pull_of(output)} kohm')
+        assert char_cell.loads_of(output) == CELLS[leaf].loads
+        assert char_cell.pull_of(output) == CELLS[leaf].pull_kohm
+    assert char_cell.loads_of('r00_c000_Y') == cells.LOADS_X1
+    assert char_cell.loads_of('r00_c008_Y') == cells.LOADS_X2
+
+
+def test_char_cell_has_support_only_side_states(char_cell):
+    arcs = char_cell.arcs()
+    for pin, output, sense, states in arcs:
+        print(f'{pin} to {output}: {sense}, side states {states}')
+    assert len(arcs) == 8
+    sides = {pin: states for pin, _, _, states in arcs}
+    assert sides['r00_c000_A'] == [{'r00_c000_B': 1, 'r00_c000_C': 1}]
+    assert sides['r01_c000_C'] == [{'r01_c000_A': 1, 'r01_c000_B': 1}]
+    assert sides['r00_c008_A'] == [{}]
+    assert len(deck.points(char_cell, 1.8)) == 8 * 2 * 7 * 7
+    assert len(char_cell.vectors()) == 256
+
+
+def test_input_outside_the_function_adds_no_side_state():
+    cell = Cell('partial', ('A', 'B', 'C'), {'Y': '!A', 'Z': 'B|(C&!C)'}, loads=cells.LOADS_X1)
+    arcs = [(pin, output, states) for pin, output, _, states in cell.arcs()]
+    print(f'arcs: {arcs}')
+    assert arcs == [('A', 'Y', [{}]), ('B', 'Z', [{}])]
+    assert cell.support('Z') == ['B']
+
+
+def test_leaf_arcs_keep_every_side_state():
+    arcs = CELLS['sable_nand3_x1'].arcs()
+    assert [(pin, states) for pin, _, _, states in arcs] == [
+        ('A', [{'B': 1, 'C': 1}]), ('B', [{'A': 1, 'C': 1}]), ('C', [{'A': 1, 'B': 1}])]
+    aoi = Cell('aoi21', ('A1', 'A2', 'B1'), {'Y': '!((A1&A2)|B1)'}, loads=cells.LOADS_X1)
+    states = {pin: sides for pin, _, _, sides in aoi.arcs()}
+    assert states['B1'] == [{'A1': 0, 'A2': 0}, {'A1': 0, 'A2': 1}, {'A1': 1, 'A2': 0}]
+
+
+def write_netlist(folder, cell):
+    netlist = folder / f'{cell.name}.spice'
+    ports = ' '.join((*cell.inputs, *cell.outputs, *cell.supplies))
+    netlist.write_text(f'.subckt {cell.name} {ports}\n.ends\n')
+    return netlist
+
+
+def point_blocks(text):
+    """The alter lines before each transient of a deck, one list a table point."""
+    blocks, current = [], []
+    for line in text.split('.control\n')[1].splitlines():
+        if line.startswith('alter'):
+            current.append(line)
+        elif line.startswith('tran '):
+            blocks.append(current)
+            current = []
+        else:
+            current = []
+    return blocks
+
+
+def test_deck_sets_every_other_input_at_every_point(tmp_path, char_cell):
+    deck.write(char_cell, TT, write_netlist(tmp_path, char_cell), tmp_path)
+    blocks = point_blocks((tmp_path / 'deck.sp').read_text())
+    points = deck.points(char_cell, 1.8)
+    assert len(blocks) == len(points)
+    for block, point in zip(blocks, points):
+        levels = {}
+        for line in block:
+            match = re.match(r'alter @vin_(\S+)\[pwl\] = \[ 0 (\S+) 1 \S+ \]', line)
+            if match:
+                levels[match[1]] = float(match[2])
+        expected = {pin.lower(): bit * 1.8 for pin, bit in char_cell.full(point['side']).items()
+                    if pin != point['pin']}
+        assert levels == expected
+        rested = {line.split()[1] for line in block if line.startswith('alter cload_') and line.endswith(' 1f')}
+        assert rested == {f'cload_{output.lower()}' for output in char_cell.outputs if output != point['output']}
+    print(f'{len(blocks)} points, each setting {len(char_cell.inputs) - 1} inputs and resting '
+          f'{len(char_cell.outputs) - 1} loads')
+
+
+def test_leaf_deck_sets_no_more_than_before(tmp_path):
+    nand3 = CELLS['sable_nand3_x1']
+    deck.write(nand3, TT, write_netlist(tmp_path, nand3), tmp_path)
+    blocks = point_blocks((tmp_path / 'deck.sp').read_text())
+    print(f'{nand3.name}: {len(blocks)} points of {len(blocks[0])} alter lines')
+    assert all(len(block) == 4 for block in blocks)
+    assert not any('cload' in line and line.endswith(' 1f') for block in blocks for line in block)
+
+
+@pytest.mark.parametrize('change, message', [
+    ({'leaf': 'sable_nor2_x7'}, 'not characterised'),
+    ({'name': 'r00_c000_AY'}, 'does not end in its leaf pin'),
+    ({'direction': 'output'}, 'is not an input'),
+])
+def test_bad_macro_pin_fails(char_drawn, change, message):
+    pins = [copy_pin(pin) for pin in char_drawn.pins]
+    target = next(pin for pin in pins if pin.name == 'r00_c000_A')
+    for key, value in change.items():
+        setattr(target, key, value)
+    with pytest.raises(CellError, match=message):
+        macro_cell('sable_char', pins)
+    print(f'{change}: refused')
+
+
+def test_macro_instance_missing_a_pin_fails(char_drawn):
+    pins = [copy_pin(pin) for pin in char_drawn.pins if pin.name != 'r01_c000_C']
+    with pytest.raises(CellError, match='instance r01_c000 of sable_nand3_x1 has no pin for C'):
+        macro_cell('sable_char', pins)
+
+
+def copy_pin(pin):
+    return type(pin)(pin.name, pin.direction, pin.box, pin.leaf, pin.leaf_pin, pin.pad)
+
+
+# assembly from a characterisation array with unequal orientations
+def grid(base):
+    return [[round(base + i * 0.01 + j * 0.001, 6) for j in range(7)] for i in range(7)]
+
+
+def fake_char_result(cell, bases):
+    """A characterisation result whose figures are bases[orientation] plus the table position."""
+    result = {'cell': cell, 'area': 53.4888, 'leakage': [({}, 1.0)], 'pins': {}, 'arcs': [],
+              'max_capacitance': {}}
+    for pin in cell.inputs:
+        base = bases[macros.orientation(pin)]
+        result['pins'][pin] = {'rise': base * 0.002, 'fall': base * 0.001, 'capacitance': base * 0.0015}
+    for pin, output, sense, _ in cell.arcs():
+        base = bases[macros.orientation(pin)]
+        tables = {kind: grid(base + k) for k, kind in enumerate(macro_models.TABLES)}
+        result['arcs'].append({'pin': pin, 'output': output, 'sense': sense, 'tables': tables})
+        result['max_capacitance'][output] = base * 0.1
+    return result
+
+
+def write_char_library(folder, cell, bases):
+    path = folder / 'sable_char_tt_025C_1v80.lib'
+    path.write_text(liberty.render('sable_char_tt_025C_1v80', TT, [fake_char_result(cell, bases)]))
+    return path
+
+
+@pytest.mark.parametrize('bases', [{'R0': 1.0, 'MX': 2.0}, {'R0': 2.0, 'MX': 1.0}])
+def test_assembly_takes_each_orientation_from_its_own_instance(tmp_path, char_drawn, char_cell, small_drawn, bases):
+    path = write_char_library(tmp_path, char_cell, bases)
+    models = macro_models.char_models(path, char_drawn)
+    result = macro_models.assemble(small_drawn, models, 'sable_char', 100.0, 5.0)
+    checked = {'R0': 0, 'MX': 0}
+    for arc in result['arcs']:
+        orientation = macros.orientation(arc['pin'])
+        base = bases[orientation]
+        assert arc['tables']['cell_rise'] == grid(base)
+        assert arc['tables']['fall_power'] == grid(base + 5)
+        assert result['max_capacitance'][arc['output']] == pytest.approx(base * 0.1)
+        assert result['pins'][arc['pin']]['rise'] == pytest.approx(base * 0.002)
+        checked[orientation] += 1
+    print(f'bases {bases}: {checked["R0"]} arcs upright and {checked["MX"]} mirrored, each from its own orientation')
+    assert checked['R0'] and checked['MX']
+
+
+def test_assembled_library_has_three_arcs_per_nand3_and_one_per_inverter(tmp_path, char_drawn, char_cell,
+                                                                          spare_drawn):
+    path = write_char_library(tmp_path, char_cell, {'R0': 1.0, 'MX': 2.0})
+    result = macro_models.assemble(spare_drawn, macro_models.char_models(path, char_drawn), 'sable_char',
+                                   942.1, 5.0)
+    text = liberty.render('sable_spare_tt_025C_1v80', TT, [result], macro_models.ASSEMBLED)
+    cell_group = liberty.children(liberty.parse(text), 'cell')[0]
+    leaves = macro_models.instances(spare_drawn)
+    counts = {}
+    for pin in liberty.children(cell_group, 'pin'):
+        name = pin['args'][0]
+        if pin['attributes']['direction'] != 'output':
+            continue
+        prefix = name.rsplit('_', 1)[0]
+        counts.setdefault(leaves[prefix], []).append(len(liberty.children(pin, 'timing')))
+        if leaves[prefix] in ('sable_tiehi', 'sable_tielo'):
+            assert pin['attributes']['function'] == ('1' if leaves[prefix] == 'sable_tiehi' else '0')
+    print(f'timing groups per output by leaf: { {leaf: sorted(set(found)) for leaf, found in counts.items()} }')
+    assert set(counts['sable_nand3_x1']) == {3} and len(counts['sable_nand3_x1']) == 20
+    assert set(counts['sable_inv_x2']) == {1} and len(counts['sable_inv_x2']) == 20
+    assert set(counts['sable_tiehi'] + counts['sable_tielo']) == {0}
+    assert cell_group['attributes']['cell_leakage_power'] == '5'
+    assert not liberty.children(cell_group, 'leakage_power')
+
+    # the model holds one assign per output and one specify line per arc
+    model = verilog.render_cell(result['cell'], liberty.parse(text), macro_models.GENERATOR)
+    assert model.count('  assign ') == 20 + 20 + 15
+    assert model.count(' => ') == 80
+    assert "assign r01_c000_Y = ~(r01_c000_A&r01_c000_B&r01_c000_C);" in model
+
+
+def test_missing_char_library_fails(tmp_path, char_drawn):
+    with pytest.raises(macro_models.ModelError, match='sable_char_tt_025C_1v80.lib is missing'):
+        macro_models.char_models(tmp_path / 'sable_char_tt_025C_1v80.lib', char_drawn)
+
+
+def test_char_library_lacking_an_instance_fails(tmp_path, char_drawn, char_cell):
+    upright = [pin for pin in char_drawn.pins if pin.name.startswith('r00_')]
+    cell = macro_cell('sable_char', upright)
+    path = write_char_library(tmp_path, cell, {'R0': 1.0, 'MX': 2.0})
+    with pytest.raises(macro_models.ModelError, match='sable_char has no pin r01_c000_A for the sable_nand3_x1'):
+        macro_models.char_models(path, char_drawn)
+
+
+def test_char_array_lacking_an_instance_leaf_fails(tmp_path, char_drawn, char_cell, spare_drawn):
+    path = write_char_library(tmp_path, char_cell, {'R0': 1.0, 'MX': 2.0})
+    models = macro_models.char_models(path, char_drawn)
+    del models[('sable_inv_x2', 'MX')]
+    with pytest.raises(macro_models.ModelError, match=r'sable_char has no sable_inv_x2 in orientation MX, '
+                                                      r'which r01_c007 needs'):
+        macro_models.assemble(spare_drawn, models, 'sable_char', 942.1, 5.0)
+
+
+def test_char_library_with_other_loads_fails(tmp_path, char_drawn, char_cell):
+    path = write_char_library(tmp_path, char_cell, {'R0': 1.0, 'MX': 2.0})
+    text = path.read_text().replace('0.0005, 0.002, 0.005, 0.01, 0.025, 0.06, 0.15',
+                                    '0.0005, 0.002, 0.005, 0.01, 0.025, 0.06, 0.2')
+    path.write_text(text)
+    with pytest.raises(macro_models.ModelError, match='other indices'):
+        macro_models.char_models(path, char_drawn)
+
+
+# leakage of the default state
+@pytest.mark.parametrize('case, message', [
+    ('leakage_garbled.txt', 'cannot be read'),
+    ('leakage_short.txt', 'has 1 values, not 2'),
+    ('leakage_absent.txt', r'no leakage for input states \[0\]'),
+    ('leakage_negative.txt', 'take back'),
+])
+def test_garbled_leakage_fails(char_cell, case, message):
+    log = (CASES / case).read_text()
+    with pytest.raises(macro_models.ModelError, match=message):
+        macro_models.leakage_of_log(log, char_cell, 1.8, 'case')
+    print(f'{case}: refused')
+
+
+def test_leakage_of_a_clean_log(char_cell):
+    log = (CASES / 'leakage_clean.txt').read_text()
+    watts = macro_models.leakage_of_log(log, char_cell, 1.8, 'case')
+    print(f'leakage_clean.txt: {watts:.4g} W')
+    assert watts == pytest.approx(1.8 * 2.5e-11)
+
+
+def test_levels_that_leave_out_an_input_fail(tmp_path, char_cell):
+    levels = {pin: 0 for pin in char_cell.inputs[1:]}
+    with pytest.raises(macro_models.ModelError, match="leave out \\['r00_c000_A'\\]"):
+        macro_models.leakage(char_cell, levels, TT, tmp_path / 'none.spice', tmp_path)
+    levels = {pin: 0 for pin in char_cell.inputs} | {'r00_c000_A': 2}
+    with pytest.raises(macro_models.ModelError, match='0 or 1'):
+        macro_models.leakage(char_cell, levels, TT, tmp_path / 'none.spice', tmp_path)
+
+
+def test_leaf_sum_of_a_state_the_library_lacks_fails(tmp_path, spare_drawn):
+    path = tmp_path / 'leaves.lib'
+    text = LEAF_TYPICAL.read_text()
+    path.write_text(text.replace('when : "!A";', 'when : "!B";'))
+    levels = {pin.name: 0 for pin in spare_drawn.pins if pin.direction == 'input'}
+    with pytest.raises(macro_models.ModelError, match='sable_inv_x2 has no leakage in state'):
+        macro_models.leaf_sum(spare_drawn, levels, path)
+
+
+def least_leakage_levels(drawn, library_path):
+    """Stand-in for the default tie state: each gate in its state of least leakage in the leaf Liberty."""
+    levels = {}
+    for prefix, leaf in macro_models.instances(drawn).items():
+        cell = CELLS[leaf]
+        if not cell.inputs:
+            continue
+        group = macro_models.library_cell(library_path, leaf)
+        best = None
+        for power in liberty.children(group, 'leakage_power'):
+            value = float(power['attributes']['value'])
+            if best is None or value < best[0]:
+                best = (value, power['attributes']['when'])
+        for term in best[1].split('&'):
+            levels[f'{prefix}_{term.lstrip("!")}'] = 0 if term.startswith('!') else 1
+    return levels
+
+
+def test_default_state_leakage_agrees_with_the_leaf_sum(tmp_path, spare_drawn):
+    assert SPARE_NETLIST.is_file(), f'{SPARE_NETLIST} is missing: run make first'
+    cell = macro_cell(spare_drawn.cell.name, spare_drawn.pins)
+    levels = least_leakage_levels(spare_drawn, LEAF_TYPICAL)
+    measured = macro_models.leakage(cell, levels, TT, SPARE_NETLIST, tmp_path)
+    estimate = macro_models.leaf_sum(spare_drawn, levels, LEAF_TYPICAL)
+    print(f'sable_spare at tt: {measured * 1e9:.4g} nW measured, {estimate * 1e9:.4g} nW leaf sum, '
+          f'{(measured / estimate - 1) * 100:+.2f}%')
+    assert measured == pytest.approx(estimate, rel=LEAKAGE_AGREEMENT)
