@@ -5,13 +5,14 @@ import importlib
 import sys
 from pathlib import Path
 
-from sable import gds, lef, mag, macro as macro_file, rules as rule_file
+from sable import gds, instance, lef, mag, macro as macro_file, rules as rule_file
 from sable.geometry import check_cuts
 from sable.leaves import LEAVES
 from sable.strategy import StrategyError
 
 PACKAGE_PARENT = Path(__file__).resolve().parent.parent
 MACROS = PACKAGE_PARENT / 'macros'
+TYPICAL = PACKAGE_PARENT / 'lib' / 'sable_tt_025C_1v80.lib'
 
 
 class BuildError(Exception):
@@ -67,13 +68,14 @@ def macro_description(name):
     return path if path.is_file() else None
 
 
-def build_macro(path, rules, build):
-    """Generate one macro into build/macro, ending on one line where it cannot be built."""
+def build_macro(path, rules, build, liberty=TYPICAL):
+    """Generate one macro and its default instance into build/macro, ending on one line where it cannot be built."""
     try:
         description = macro_file.load(path)
         result = macro_file.draw(description, rules)
         macro_file.write(result, description, build / 'macro')
-    except macro_file.MacroError as error:
+        instance.write(result, liberty, build / 'macro')
+    except (macro_file.MacroError, instance.InstanceError) as error:
         raise BuildError(str(error)) from None
     except (ValueError, rule_file.RuleError, StrategyError) as error:
         raise BuildError(f'{path}: {error}') from None
@@ -97,11 +99,27 @@ def build_command(args):
         if path is None:
             print(f'sable: unknown cell {name}', file=sys.stderr)
             return 2
-        description, result = build_macro(path, rules, Path(args.out))
+        description, result = build_macro(path, rules, Path(args.out), Path(args.liberty))
         cell = result.cell
         columns = (cell.width - 2 * macro_file.MARGIN_X) // rules.column_nm
         print(f'built {description.name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, '
               f'{len(result.rows)} rows of {columns} columns, {len(result.pins)} signal pins')
+    return 0
+
+
+def instance_command(args):
+    path = macro_description(args.macro)
+    if path is None:
+        raise BuildError(f'unknown macro {args.macro}')
+    try:
+        description = macro_file.load(path)
+        result = macro_file.draw(description, rule_file.load(args.rules))
+        written = instance.write(result, args.liberty, args.out, args.driven, args.module, 'sable instance')
+    except (macro_file.MacroError, instance.InstanceError) as error:
+        raise BuildError(str(error)) from None
+    except OSError as error:
+        raise BuildError(f'{error.filename}: {error.strerror}') from None
+    print(f'wrote {written}: {len(args.driven)} spare inputs driven, the others tied')
     return 0
 
 
@@ -145,6 +163,14 @@ def main(argv=None):
     build.add_argument('--height', type=int, default=None, help='slice height in pitches')
     build.add_argument('--out', default='build')
     build.add_argument('--lef', default='lef')
+    build.add_argument('--liberty', default=str(TYPICAL), help='leaf Liberty whose leakage sets the default ties')
+    inst = commands.add_parser('instance', help='write a macro\'s instance with its ties, some inputs driven from ports')
+    inst.add_argument('macro', help='a name in macros/ or a .toml path')
+    inst.add_argument('--module', required=True, help='name of the module to write')
+    inst.add_argument('--driven', action='append', default=[], help='a spare input that becomes a port')
+    inst.add_argument('--out', required=True, help='folder for MODULE.v')
+    inst.add_argument('--rules', default=None)
+    inst.add_argument('--liberty', default=str(TYPICAL), help='leaf Liberty whose leakage sets the ties')
     spacing = commands.add_parser('tap-spacing', help='derive the tap spacing and place the taps of some rows')
     spacing.add_argument('--rules', default=None)
     spacing.add_argument('--row', type=row_length, action='append', help='row length in columns, taps included')
@@ -153,6 +179,8 @@ def main(argv=None):
     try:
         if args.command == 'tap-spacing':
             return tap_spacing_command(args)
+        if args.command == 'instance':
+            return instance_command(args)
         return build_command(args)
     except (rule_file.RuleError, BuildError) as error:
         # Keep the report on one line, whatever the message holds.
