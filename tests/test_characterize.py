@@ -154,10 +154,14 @@ def test_leakage_just_inside_and_past_the_resolution():
 
 def test_power_counts_only_supplies_at_vdd():
     currents = [-2e-12, 1e-12, -1e-12, 2e-12]
-    assert run.power(NAND3, currents, 1.8) == pytest.approx(1.8 * 3e-12)
+    assert run.power(NAND3, currents, 1.8) == pytest.approx(1.8 * 3e-12, abs=0)
 
 
 # one table point measured on a synthetic waveform
+# The synthetic supply pulse is sampled every 1% of the ramp, so its trapezoid integral
+# may hold one sample more than the pulse.
+PULSE_SAMPLING = 0.011
+
 def synthetic_point(folder, point, delay, out_ramp, energy_current):
     """Write a waveform file for a point: the output follows the input by `delay`."""
     vdd = point['vdd']
@@ -185,10 +189,10 @@ def test_point_measured_on_a_synthetic_waveform(tmp_path):
     synthetic_point(tmp_path, point, 40e-12, 50e-12 / 0.6, 1e-4)
     leakages = {(0,): 0.0, (1,): 0.0}
     figures = run.measure_point(INV, point, tmp_path, leakages)
-    assert figures['delay'] == pytest.approx(40e-12, rel=1e-6)
-    assert figures['slew'] == pytest.approx(50e-12, rel=1e-6)
-    assert figures['energy'] == pytest.approx(1.8 * 1e-4 * point['ramp'], rel=1e-3)
-    assert figures['capacitance'] == pytest.approx(1e-6 * point['ramp'] / 1.8, rel=1e-3)
+    assert figures['delay'] == pytest.approx(40e-12, rel=1e-6, abs=0)
+    assert figures['slew'] == pytest.approx(50e-12, rel=1e-6, abs=0)
+    assert figures['energy'] == pytest.approx(1.8 * 1e-4 * point['ramp'], rel=PULSE_SAMPLING, abs=0)
+    assert figures['capacitance'] == pytest.approx(1e-6 * point['ramp'] / 1.8, rel=1e-3, abs=0)
 
 
 def test_rising_output_loses_the_load_charge(tmp_path):
@@ -197,10 +201,10 @@ def test_rising_output_loses_the_load_charge(tmp_path):
     synthetic_point(tmp_path, point, 60e-12, 70e-12 / 0.6, 1e-4)
     figures = run.measure_point(INV, point, tmp_path, {(0,): 0.0, (1,): 0.0})
     load_energy = point['load'] * 1e-12 * 1.8 ** 2
-    assert figures['delay'] == pytest.approx(60e-12, rel=1e-6)
-    assert figures['energy'] == pytest.approx(1.8 * 1e-4 * point['ramp'] - load_energy, rel=1e-3)
+    assert figures['delay'] == pytest.approx(60e-12, rel=1e-6, abs=0)
+    assert figures['energy'] + load_energy == pytest.approx(1.8 * 1e-4 * point['ramp'], rel=PULSE_SAMPLING, abs=0)
     assert not point['rising_input']
-    assert figures['capacitance'] == pytest.approx(1e-6 * point['ramp'] / 1.8, rel=1e-3)
+    assert figures['capacitance'] == pytest.approx(1e-6 * point['ramp'] / 1.8, rel=1e-3, abs=0)
 
 
 def test_waveform_that_ends_early_fails(tmp_path):
