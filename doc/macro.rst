@@ -84,6 +84,42 @@ The LEF is ``CLASS BLOCK``. Its outline keeps the array one column (0.46 um) in 
 
 The CDL (``build/macro/NAME.cdl``) is a netlist of leaf instances written from the array description, never from the layout. Its ports are the signal pins in row order and then VGND and VPWR. Each leaf's VPB is joined to VPWR and its VNB to VGND, as the taps join them in the layout, and the leaves' subcircuits are the hand-written ``cells/NAME.cdl``.
 
+Default instance
+----------------
+
+The macro ties nothing inside, so each spare input must be held by the block. Beside the macro's views, ``sable build`` writes ``build/macro/NAME_inst.v``, a module that holds the macro (instance ``u_NAME``, marked ``keep``) with every spare input joined to one of the macro's own tie pins, and every spare gate output as a port of the module. You can instantiate the module as it is, or copy the instance into your own netlist. Each tie is then a routed wire of your block, and a metal-only fix can cut one input's branch and route a logic net to the pin without touching any other input.
+
+Each input is held in its gate's input state of least leakage, read from the leakage states of the leaf in the typical Liberty (``lib/sable_tt_025C_1v80.lib``), and joined to the nearest tie pin of that level, by the distance between the pin stubs. An equal leakage goes to the lower state in binary order. In the library of 2026-12-20, sable_nand3_x1 leaks least with A, B and C low (1.78e-05 nW) and sable_inv_x2 with A low (1.16e-04 nW against 5.32e-03 nW with A high), so every input of the default macro is joined to a sable_tielo pin, 16 inputs to each of the five. The sable_tiehi pins are left open for a fix.
+
+To drive some inputs from your logic from the start, write a module of your own in which those inputs are ports::
+
+    python3 -m sable.cli instance sable_spare --module my_spare --driven r01_c000_A --out build/src
+
+``tests/test_instance.py`` reads the leakage states of sable_nand3_x1 from the typical Liberty and checks that every NAND3 input of the default macro is tied to the least of them, with the states given in both orders.
+
+DC bench
+--------
+
+The default macro's flat extraction is too large for a transient of every arc, so the sign-off judges its function by a stated bench in place of its ``logic`` and ``arcs`` items. ``python3 -m sable.spare_bench macros/sable_spare.toml``, run by the sign-off as the bench ``spare_dc`` on the netlist that ``signoff extract`` writes, sets every spare input of the macro at once and checks every output at DC, with one operating point for each input vector. Every gate runs through all its input states, and each gate of a leaf starts one state on from the gate of that leaf before it, so two gates of a leaf never see the same state and a short between them shows. An output is right when it lies within 10% of vdd of its expected rail, the expected level being the leaf's function of its inputs, or the tie's constant.
+
+.. list-table:: Rows of the DC bench
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``spare_dc_wrong``
+     - outputs off their rail by more than 10% of vdd, over every vector
+     - at most 0
+   * - ``spare_dc_level``
+     - worst output level, as a share of vdd toward the expected rail
+     - at least 0.9
+   * - ``spare_dc_checked``
+     - outputs judged: 55 gate and tie outputs at each of 8 vectors
+     - exactly 440
+
+``tests/test_spare_bench.py`` runs the bench on the schematic of the small test macro (``tests/cases/macro/small.toml``), which passes, and on a copy in which one inverter's input is tied to VPWR, which gives four wrong outputs. It also checks the 10% limit from both sides for each rail, and that a missing or garbled output line fails the bench.
+
 Default macro
 -------------
 

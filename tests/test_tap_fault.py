@@ -42,7 +42,7 @@ def build(project, paths, out):
 def faulty(tmp_path_factory):
     """A copy of the package with the fault's patch applied."""
     project = tmp_path_factory.mktemp('faulty')
-    for folder in ('sable', 'cells', 'rules', 'macros'):
+    for folder in ('sable', 'cells', 'rules', 'macros', 'lib'):
         shutil.copytree(ROOT / folder, project / folder)
     result = subprocess.run(['patch', '-p1', '-i', str(PATCH)], cwd=project, capture_output=True, text=True,
                             timeout=60)
