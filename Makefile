@@ -50,6 +50,7 @@ FLOW_HOME ?= $(error FLOW_HOME must name OpenROAD-flow-scripts' flow folder)
 NUM_CORES ?= $(shell nproc)
 block: layouts
 	rm -rf build/block && mkdir -p build/block
+	$(PYTHON) -m sable.cli instance sable_spare --module sable_demo_spare --driven r01_c007_A --out build/block/spare
 	$(call timed,$(MAKE) --no-print-directory -C build/block -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(CURDIR)/block/config.mk SABLE_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block \
 	    TAP_CELL_NAME=sable_tap NUM_CORES=$(NUM_CORES) > build/block/flow.log 2>&1 \

@@ -3,13 +3,13 @@ export DESIGN_NAME = sable_demo
 export DESIGN_NICKNAME = sable_demo
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(SABLE_ROOT)/block/sable_demo.v
+export VERILOG_FILES = $(SABLE_ROOT)/block/sable_demo.v $(SABLE_ROOT)/build/block/spare/sable_demo_spare.v
 export SDC_FILE = $(SABLE_ROOT)/block/constraint.sdc
 
 # SABLE's views reach the flow only here
-export ADDITIONAL_LEFS = $(wildcard $(SABLE_ROOT)/lef/sable_*.lef)
-export ADDITIONAL_LIBS = $(SABLE_ROOT)/lib/sable_tt_025C_1v80.lib
-export ADDITIONAL_GDS = $(wildcard $(SABLE_ROOT)/build/gds/sable_*.gds)
+export ADDITIONAL_LEFS = $(wildcard $(SABLE_ROOT)/lef/sable_*.lef) $(SABLE_ROOT)/macros/sable_spare.lef
+export ADDITIONAL_LIBS = $(SABLE_ROOT)/lib/sable_tt_025C_1v80.lib $(SABLE_ROOT)/macros/sable_spare_tt_025C_1v80.lib
+export ADDITIONAL_GDS = $(wildcard $(SABLE_ROOT)/build/gds/sable_*.gds) $(SABLE_ROOT)/build/macro/sable_spare.gds
 
 # Keep out the six cells whose platform GDS differs from the kit's, because the
 # routed block is checked against the kit's rules on the platform's GDS.
@@ -25,3 +25,8 @@ export OR_SEED = 1
 export PRE_FLOORPLAN_TCL = $(SABLE_ROOT)/block/keep_sable.tcl
 export PRE_PDN_TCL = $(SABLE_ROOT)/block/release_sable.tcl
 export POST_PDN_TCL = $(SABLE_ROOT)/block/keep_sable.tcl
+
+# Place the default spare macro at the core's lower-left corner
+export MACRO_PLACEMENT_TCL = $(SABLE_ROOT)/block/place_spare.tcl
+# Give the macro placer a halo that fits the core, because it checks even a placed macro
+export MACRO_PLACE_HALO = 2 2

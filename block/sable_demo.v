@@ -14,6 +14,8 @@ module sable_demo (
     wire       inv_y;
     wire       hi;
     wire       lo;
+    wire       spare_y;
+    wire       spare_hi;
 
     // spare gates on live nets
     (* keep *) sable_nand3_x1 u_nand3 (.A(acc[0]), .B(lfsr[3]), .C(din[5]), .Y(nand_y));
@@ -27,6 +29,10 @@ module sable_demo (
     (* keep *) sable_decap_x4 u_decap0 ();
     (* keep *) sable_decap_x4 u_decap1 ();
 
+    // default spare macro with one inverter driven by the logic
+    // r01_c007_Y is !lfsr[6], and r01_c000_Y reads 1 because the inputs of its nand3 are tied low.
+    (* keep *) sable_demo_spare u_spare (.r01_c007_A(lfsr[6]), .r01_c007_Y(spare_y), .r01_c000_Y(spare_hi));
+
     // step the lfsr while enabled, and accumulate the input with it
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -34,10 +40,10 @@ module sable_demo (
             acc    <= 8'h00;
             flag_q <= 1'b0;
         end else begin
-            if (hi & din[0])
+            if (hi & spare_hi & din[0])
                 lfsr <= {lfsr[6:0], lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]};
             acc    <= acc + (din ^ lfsr) + {7'b0, lo};
-            flag_q <= inv_y ^ acc[7];
+            flag_q <= inv_y ^ acc[7] ^ spare_y;
         end
     end
 
