@@ -35,11 +35,39 @@ Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilo
 
 The macro is what you place in a block: leaves in mirrored rows with sable_tap slices inserted at the tap spacing, a met2 pin on every input and output of every spare gate and on every tie output, and met4 straps for VPWR and VGND. It ties nothing inside. `macros/sable_spare.toml` describes the default macro, and `python3 -m sable.cli build --out build sable_spare` (part of `make`) writes `build/macro/sable_spare.{gds,mag,lef,cdl}`. The LEF is `CLASS BLOCK` and is committed as `macros/sable_spare.lef`.
 
-A pin is named `rRR_cCCC_PIN`: the row from the bottom (00), the column where its leaf starts, counted from the left (000) with the taps, and the leaf's pin. For example `r03_c017_A` is input A of the leaf that starts in column 17 of the fourth row. The default macro is 11 rows of 65 columns, 30.82 x 30.60 um with its margins, with 135 signal pins. It is 11 rows tall so that a met5 stripe of the stock sky130hd grid (1.6 um wide at a 27.2 um pitch) crosses its straps wherever you place it. A shorter macro needs a placement that a stripe crosses, or a macro grid of the block's own. `doc/macro.rst` describes the array description, the tap placement, the pins, the supplies, the abstract and the planted tap fault.
+A pin is named `rRR_cCCC_PIN`: the row from the bottom (00), the column where its leaf starts, counted from the left (000) with the taps, and the leaf's pin. For example `r03_c017_A` is input A of the leaf that starts in column 17 of the fourth row. The default macro is 11 rows of 65 columns, 30.82 x 30.60 um with its margins, with 135 signal pins. It is 11 rows tall so that the stock sky130hd power grid reaches its straps wherever you place it, as the next section explains. `doc/macro.rst` describes the array description, the tap placement, the pins, the supplies, the abstract and the planted tap fault.
+
+## Placing the macro in your block
+
+The macro goes into an OpenROAD-flow-scripts design on the sky130hd platform through three lines of the design's `config.mk`, where `SABLE` names your checkout of this project:
+
+```make
+export ADDITIONAL_LEFS += $(SABLE)/macros/sable_spare.lef
+export ADDITIONAL_LIBS += $(SABLE)/macros/sable_spare_tt_025C_1v80.lib
+export ADDITIONAL_GDS += $(SABLE)/build/macro/sable_spare.gds
+```
+
+The GDS is not committed, so run `make layouts` first. If you use sable_tap as your block's tap cell, give `TAP_CELL_NAME=sable_tap` on the flow's make command line, because the platform's config.mk assigns the kit's tap after yours is read.
+
+Instantiate the macro through its default instance, `build/macro/NAME_inst.v`, which is committed as `macros/NAME_inst.v`. It is a module `NAME_inst` that holds the macro as `u_NAME`, marked keep, with each spare input joined to a tie pin of the macro in its gate's state of least leakage, and each spare gate output as an output port. Each link is a wire of your block that a metal-only fix can cut without touching any other input. To drive some spare inputs from your logic from the start, write a module of your own in which those inputs are ports:
+
+```sh
+python3 -m sable.cli instance sable_spare --module my_spare --driven r01_c007_A --out build/my_block
+```
+
+Place the macro in MACRO_PLACEMENT_TCL with a fixed placement, as `block/place_spare.tcl` does. Three rules of the flow and the platform decide where it can go:
+
+| Rule | What to do |
+|---|---|
+| The flow's tapcell step places no tap in a row piece shorter than 14 um beside a macro. | Put the macro against the core's edges, or leave at least 14 um of row on each side of it. |
+| The flow runs its macro placer even when every macro is placed, and the placer stops with MPL-0006 when a macro and its halo (40 um on the platform) do not fit the core. | In a small block, set MACRO_PLACE_HALO to a smaller halo, such as `2 2`. |
+| The platform's power grid reaches a macro only where one of its met5 stripes (1.6 um wide at a 27.2 um pitch for each supply) crosses the macro's met4 straps. | The default macro is 11 rows (30.60 um) tall, so a stripe of each supply crosses it wherever it is placed. A macro shorter than 11 rows needs a placement that a stripe of each supply crosses, or a macro grid of your block's own in its PDN_TCL. |
+
+After routing, count the via4 cuts on each strap of the macro in the routed DEF. `sable.block.strap_cuts` does that and fails on a strap with none, and `make block` runs it on the demonstration block.
 
 ## Demonstration block
 
-`block/` holds a small sky130_fd_sc_hd design with a clock that uses every SABLE row cell, and `make block` places and routes it with OpenROAD-flow-scripts on the stock sky130hd platform into `build/block`. SABLE's LEF, Liberty and GDS reach the flow only through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS, and sable_tap is the block's tap cell. The sign-off's `routed` check reads the routed database and GDS. `block/README.md` describes the design, the flow settings and the block's figures.
+`block/` holds a small sky130_fd_sc_hd design with a clock that uses every SABLE row cell and the default macro, and `make block` places and routes it with OpenROAD-flow-scripts on the stock sky130hd platform into `build/block`. SABLE's LEF, Liberty and GDS reach the flow only through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS, and sable_tap is the block's tap cell. The sign-off's `routed` check reads the routed database and GDS. `block/README.md` describes the design, the flow settings and the block's figures.
 
 ## Views
 
@@ -72,7 +100,7 @@ The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, 
 | Cells with no device, which the sign-off's `original` check leaves out, differ from every kit cell in diffusion, tap, poly and met1. | `python3 -m sable.kitcompare build/gds sable_tap` | pytest |
 | The tap spacing follows from Magic's latch-up rules LU.2 and LU.3 and the drawn tap contacts (`doc/tap_spacing.rst`), and a Magic run of the full rule set on small arrays confirms it. | `python3 -m sable.cli tap-spacing` | pytest (`tests/test_tap_spacing.py`) |
 | The characteriser's measurements give the known answers of synthetic waveforms, and a separate `.meas` deck (`tests/cases/characterize/inv_x2_meas.sp`) gives sable_inv_x2's delays and input capacitance within 2% of the typical Liberty. | `python3 -m pytest tests/test_characterize.py tests/test_characterize_check.py` | pytest |
-| The block's cell counts, core area, utilisation, worst slack and antenna counts are read from the flow's DEF, netlist, logs and reports, and agree with the flow's own area report and a second OpenSTA run. | `python3 -m sable.block build/block` | `make block`, and pytest (`tests/test_block.py`) |
+| The block's cell counts, core area, utilisation, worst slack and antenna counts are read from the flow's DEF, netlist, logs and reports, and agree with the flow's own area report and a second OpenSTA run. Every met4 strap of the macro has a via4 cut from the power grid, and every spare input of the macro is routed. | `python3 -m sable.block build/block` | `make block`, and pytest (`tests/test_block.py`) |
 | The sizing study finds the P/N ratio and the stack factors in ngspice (`doc/sizing.rst`). | `python3 -m sable.sizing` | `make` into build/sizing, and pytest compares that run with the committed figures |
 
 ## Open items

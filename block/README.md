@@ -1,6 +1,6 @@
 # SABLE demonstration block
 
-`sable_demo` is a small sky130_fd_sc_hd design with a clock, in which every SABLE row cell is placed and routed beside the kit's cells on the stock sky130hd platform of OpenROAD-flow-scripts. The sign-off's `routed` check reads its routed database and GDS, so the block shows that SABLE's leaves abut kit cells, get their taps and supplies from the flow, and pass DRC and LVS in a real block.
+`sable_demo` is a small sky130_fd_sc_hd design with a clock, in which every SABLE row cell and the default macro sable_spare are placed and routed beside the kit's cells on the stock sky130hd platform of OpenROAD-flow-scripts. The sign-off's `routed` check reads its routed database and GDS, so the block shows that SABLE's leaves abut kit cells, get their taps and supplies from the flow, that the macro gets its supply from the platform's power grid and its tie links from the router, and that all of it passes DRC and LVS in a real block.
 
 ## Design
 
@@ -14,27 +14,43 @@ The logic is an 8-bit LFSR, an 8-bit accumulator that adds the input to the LFSR
 | u_tielo | sable_tielo | LO is the accumulator's carry-in |
 | u_decap0, u_decap1 | sable_decap_x4 | supply pins only, placed among the logic |
 | TAP_* | sable_tap | the block's tap cell, placed by the flow |
+| u_spare.u_sable_spare | sable_spare | the default instance, wrapped in `sable_demo_spare`; r01_c007_A from `lfsr[6]`, r01_c007_Y into the flag register's XOR, r01_c000_Y into the LFSR step's enable; every other spare input on a sable_tielo LO pin of its own row by a link of its own |
 
-The clock period is 10 ns (`constraint.sdc`), with 20% of it for input and output delays. Yosys cannot see through the tie cells, so the logic that they feed is kept.
+The clock period is 10 ns (`constraint.sdc`), with 20% of it for input and output delays. Yosys cannot see through the tie cells or the macro, so the logic that they feed is kept.
+
+The wrapper `sable_demo_spare` is the macro's default instance with one input made a port. `make block` writes it into `build/block/spare/sable_demo_spare.v` with
+
+```sh
+python3 -m sable.cli instance sable_spare --module sable_demo_spare --driven r01_c007_A --out build/block/spare
+```
+
+In that instance every spare input is tied in its gate's state of least leakage, which is low for every gate of the default macro, so the 80 inputs other than r01_c007_A sit on the five sable_tielo LO pins, one net for each row of gates. The nand3 that drives r01_c000_Y has all three inputs low, so the enable reads 1. The wrapper's other 38 outputs are left open in `sable_demo`.
 
 ## Running the flow
 
-`make block` draws the leaves, then runs the flow into `build/block` and prints the figures below from the finished run. The flow's log is `build/block/flow.log`, and its results are under `build/block/results/sky130hd/sable_demo/base`. `NUM_CORES` defaults to what `nproc` gives.
+`make block` draws the leaves and the macro, writes the macro's wrapper, then runs the flow into `build/block` and prints the figures below from the finished run. The flow's log is `build/block/flow.log`, and its results are under `build/block/results/sky130hd/sable_demo/base`. `NUM_CORES` defaults to what `nproc` gives.
 
 The flow reads SABLE only through the design's `config.mk`:
 
 | Setting | Value | Reason |
 |---|---|---|
-| ADDITIONAL_LEFS | `lef/sable_*.lef` | the committed abstracts, with antenna areas |
-| ADDITIONAL_LIBS | `lib/sable_tt_025C_1v80.lib` | the committed typical Liberty |
-| ADDITIONAL_GDS | `build/gds/sable_*.gds` | the layouts that `make layouts` has just drawn |
+| VERILOG_FILES | `block/sable_demo.v`, `build/block/spare/sable_demo_spare.v` | the block and the macro's wrapper |
+| ADDITIONAL_LEFS | `lef/sable_*.lef`, `macros/sable_spare.lef` | the committed abstracts, with antenna areas |
+| ADDITIONAL_LIBS | `lib/sable_tt_025C_1v80.lib`, `macros/sable_spare_tt_025C_1v80.lib` | the committed typical Liberty files of the leaves and of the macro |
+| ADDITIONAL_GDS | `build/gds/sable_*.gds`, `build/macro/sable_spare.gds` | the layouts that `make layouts` has just drawn |
 | TAP_CELL_NAME | sable_tap, on the flow's make command line | The platform's config.mk assigns the kit's tap after the design's config.mk is read, so only the command line takes precedence. |
 | DONT_USE_CELLS | and2_0, a2111oi_0, a2111o_1, buf_16, clkdlybuf4s15_1, clkdlybuf4s18_1 | The platform's GDS of these six cells differs from the kit's, and a buf_16 placed by the resizer failed Magic's licon.8a in the routed check (SABLE architecture, section Demonstration block). They are kept out of the netlist, and the platform's GDS is streamed as it is. |
 | PRE_FLOORPLAN_TCL, POST_PDN_TCL | `keep_sable.tcl` | The floorplan step removes dead logic, which takes the decap because it drives no net. Every SABLE instance is marked dont_touch, which also keeps the spare gates' masters through resizing. |
 | PRE_PDN_TCL | `release_sable.tcl` | global_connect skips instances marked dont_touch, so the mark is cleared while the power grid step connects VPWR, VGND, VPB and VNB, and set again after it. |
+| MACRO_PLACEMENT_TCL | `place_spare.tcl` | The macro is placed FIXED in R0 with its lower-left corner on the core's, before the tapcell step. |
+| MACRO_PLACE_HALO | 2 2 | The flow runs its macro placer even when every macro is placed, and the placer stops with MPL-0006 when a macro and its halo do not fit the core. The platform's 40 um halo makes the macro 110.82 um wide. A 2 um halo equals the halo of the platform's macro power grid. |
 | CORE_UTILIZATION, PLACE_DENSITY, OR_SEED | 40, 0.60, 1 | a small block with a fixed seed |
 
-No file of the platform is edited. The block has no macro, so every row runs the full core width and the flow's tapcell step (taps 14 um apart in a checkerboard) places taps in every row. The outer rows get taps 13.8 um apart, and each inner row shares its wells with the rows above and below, whose taps reach it. Magic's full rule set, with its latch-up rules LU.2 and LU.3, runs on the routed block in the sign-off's `routed` check.
+No file of the platform is edited. The core area follows from CORE_UTILIZATION, and `place_spare.tcl` reads the core's corner from the floorplan, so the placement holds if the logic grows.
+
+The flow's tapcell step cuts every row that the macro and a 2 um halo cover and places taps 14 um apart in a checkerboard in each row piece, but none in a piece shorter than 14 um. The macro's left and bottom edges lie on the core's, so each cut row keeps only its piece to the right of the macro, which is 34.5 um long. The rows above the macro run the full core width. The outer rows get taps 13.8 um apart, and each inner row shares its wells with the rows above and below, whose taps reach it. Magic's full rule set, with its latch-up rules LU.2 and LU.3, runs on the routed block in the sign-off's `routed` check.
+
+The platform's power grid reaches the macro only through its met5 stripes, which run across the core at a 27.2 um pitch for each supply, the first VSS stripe centred 13.6 um above the core's bottom edge and the first VDD stripe 13.6 um above that. The macro is 30.60 um tall, so one stripe of each supply crosses both of its met4 straps, and the platform's macro grid drops a via4 where a stripe crosses the strap of its own supply. The core grid's met1 rails stop at the macro's halo. Two of the core grid's met4 stripes come down over the macro as far as the met5 stripe that they join, which the macro's abstract allows, because it obstructs no met4 outside its straps. The flow inserts no buffer on the tie nets, so no setting is needed to keep them whole, and the figures below check that each tie net holds only the macro's own pins.
 
 ## Antennas
 
@@ -42,22 +58,38 @@ SABLE's LEF files give ANTENNAGATEAREA on every input and ANTENNADIFFAREA on eve
 
 ## Figures
 
-The figures come from `python3 -m sable.block build/block`, which reads the routed DEF and netlist, the flow's logs and its final reports, and writes `build/block/figures.json`. `tests/test_block.py` compares the cell area and utilisation with the flow's own area report and the worst slack with a second OpenSTA run on the routed netlist and its parasitics.
+The figures come from `python3 -m sable.block build/block`, which reads the routed DEF and netlist, the flow's logs and its final reports, and writes `build/block/figures.json`. `tests/test_block.py` compares the cell area and utilisation with the flow's own area report and the worst slack with a second OpenSTA run on the routed netlist and its parasitics, with the Liberty files that the flow's final report read. The core area is the bounding box of the rows, which the flow cuts around the macro, so it equals the flow's core.
 
 | Figure | Value |
 |---|---|
-| sable_tap | 27 |
+| sable_tap | 41 |
 | sable_inv_x2 | 1 |
 | sable_nand3_x1 | 1 |
 | sable_tiehi | 1 |
 | sable_tielo | 1 |
 | sable_decap_x4 | 2 |
-| kit cells in the netlist | 80 |
-| kit fill cells | 189 |
-| core area | 2041.96 um² |
-| cell area, fill excluded | 1133.59 um² |
-| utilisation | 55.51% |
-| worst setup slack at tt (1.8 V, 25 C), 10 ns clock | 4.93 ns |
+| sable_spare | 1 |
+| kit cells in the netlist | 81 |
+| kit fill cells | 329 |
+| core area | 4414.23 um² |
+| cell area, fill excluded, macro included | 2131.73 um² |
+| utilisation | 48.29% |
+| worst setup slack at tt (1.8 V, 25 C), 10 ns clock | 4.87 ns |
 | antenna violations before repair, after repair, on the routed block | 0, 0, 0 |
 
-Run: `make` on 2026-12-20 at commit "List the macro in the sign-off with its tap fault, and record the macro plan's review rows", in which the flow took 128 s, after sable_nand3_x1's Y and C pins moved. The run before that move, a two-core `.ci/run` at commit "Keep the small DEF case as text, because the ignore list hides .def files", gave 195 fill cells and 4.95 ns, and the same other figures.
+## Macro figures
+
+The macro's figures come from the routed DEF (`6_final.def`), which is the text form of the routed database. The via4 cuts are those of the special nets' vias that lie wholly on a strap, with every cut of an array via counted and a via written twice at one place counted once. Each strap is the strap of the macro's LEF (`macros/sable_spare.lef`), moved by the instance's placement and orientation. The reader fails on a strap without a via4 cut, and on a cut that lies partly on a strap. A pin counts as routed when its net has routing, and a tie net that reaches any pin outside the macro is reported.
+
+| Figure | Value |
+|---|---|
+| placement of u_spare.u_sable_spare | (1.38, 2.72) um, R0 (DEF N), FIXED, lower-left corner on the core's |
+| pins routed | 87 of 135 |
+| spare inputs routed | 80 of 80 (79 tie links and r01_c007_A) |
+| tie pins routed | 5 LO pins, no HI pin |
+| spare gate outputs routed | 2 (r01_c007_Y, r01_c000_Y) |
+| pins outside the macro on a tie net | none |
+| via4 cuts on the VPWR strap (x 8.51 to 10.11 um) | 1, from the VDD stripe at y 29.92 um |
+| via4 cuts on the VGND strap (x 23.46 to 25.06 um) | 1, from the VSS stripe at y 16.32 um |
+
+Run: `taskset -c 0,1 make block NUM_CORES=2` on 2026-12-21 at commit "Place the default spare macro in the demonstration block, route its tie links and three spare pins, and count the via4 cuts on its met4 straps", in which the flow took 180 s on two cores. The macro's typical Liberty was not committed yet, so that run read one assembled from the leaves' typical tables in its place, and the worst slack must be measured again with the macro's own. The sign-off's `routed` check passed on that run, with 2010 devices matched in LVS. The last run without the macro, `make` on 2026-12-20 at commit "List the macro in the sign-off with its tap fault, and record the macro plan's review rows", gave 27 taps, 80 kit cells, 189 fill cells, a core of 2041.96 um², 55.51% utilisation and a worst slack of 4.93 ns.
