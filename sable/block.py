@@ -249,6 +249,8 @@ def generated_cuts(name, words):
     """Cut layer and cut rectangles of a DEF via made by a VIARULE."""
     fields = {}
     for part in ' '.join(words).split('+')[1:]:
+        if not part.split():
+            raise BlockError(f'unparsed DEF via {name}')
         key, *values = part.split()
         fields[key] = values
     unknown = set(fields) - {'VIARULE', 'CUTSIZE', 'LAYERS', 'CUTSPACING', 'ENCLOSURE', 'ROWCOL', 'ORIGIN', 'OFFSET'}
@@ -444,7 +446,7 @@ def def_nets(def_text):
         i = 2
         pins = []
         while i < len(statement) and statement[i] == '(':
-            if len(statement) < i + 4:
+            if len(statement) < i + 4 or ')' not in statement[i:]:
                 raise BlockError(f'unparsed DEF net {statement[1]}')
             pins.append((statement[i + 1], statement[i + 2]))
             i = statement.index(')', i) + 1

@@ -259,6 +259,7 @@ def test_strap_cuts_refuse_missing_parts(change, match):
     ('( 6800 8000 ) via4_one', '( 6800 8x00 ) via4_one', "'8x00' is not a number"),
     ('+ CUTSIZE 800 800  + LAYERS met4', '+ CUTSIZE 800  + LAYERS met4', 'unparsed DEF via via4_pair'),
     ('+ ROWCOL 2 1  ;', '+ PATTERN 2_F0_2_F ;', 'via4_pair: unread field PATTERN'),
+    ('+ ROWCOL 2 1  ;', '+ ROWCOL 2 1 + ;', 'unparsed DEF via via4_pair'),
     ('+ RECT via4 ( -400 -400 ) ( 400 400 )', '+ RECT via4 ( -400 -400 ) 400 400 )', 'unparsed DEF via via4_one'),
     ('SPECIALNETS 2 ;', 'SPECIALNETS 3 ;', 'declares 3 SPECIALNETS and lists 2'),
     ('+ FIXED ( 5000 4000 ) N ;', '+ UNPLACED ;', 'u_spare of sable_spare is not placed'),
@@ -266,6 +267,12 @@ def test_strap_cuts_refuse_missing_parts(change, match):
 def test_strap_cuts_refuse_garbled_lines(old, new, match):
     with pytest.raises(block.BlockError, match=re.escape(match) if "'" in match else match):
         block.strap_cuts(*spare_case([(old, new)]), 'sable_spare')
+
+
+def test_spare_figures_refuse_a_garbled_net():
+    garbled = spare_case([('( u_spare r00_c000_Y ) + USE SIGNAL ;', '( u_spare r00_c000_Y + USE SIGNAL ;')])
+    with pytest.raises(block.BlockError, match='unparsed DEF net spare_y'):
+        block.spare_figures(*garbled, '')
 
 
 def test_spare_figures_count_the_routed_pins():
