@@ -24,7 +24,7 @@ The wrapper `sable_demo_spare` is the macro's default instance with one input ma
 python3 -m sable.cli instance sable_spare --module sable_demo_spare --driven r01_c007_A --out build/block/spare
 ```
 
-In that instance every spare input is tied in its gate's state of least leakage, which is low for every gate of the default macro, so the 80 inputs other than r01_c007_A sit on the five sable_tielo LO pins, one net for each row of gates. The nand3 that drives r01_c000_Y has all three inputs low, so the enable reads 1. The wrapper's other 38 outputs are left open in `sable_demo`.
+In that instance every spare input is tied in its gate's state of least leakage, which is low for every gate of the default macro, so the 79 inputs other than r01_c007_A sit on the five sable_tielo LO pins, one net for each row of gates. The nand3 that drives r01_c000_Y has all three inputs low, so the enable reads 1. The wrapper's other 38 outputs are left open in `sable_demo`.
 
 ## Running the flow
 
