@@ -70,7 +70,7 @@ views: layouts characterize macro-models
 	cp $(MACROS:%=build/macro/%.lef) macros/
 	cp build/lib/*.lib lib/
 	cp $(foreach macro,$(MACROS),build/macro/$(macro)_*.lib) macros/
-	cp $(MACROS:%=build/macro/%.v) macros/
+	cp build/macro/*.v macros/
 	$(PYTHON) -m sable.characterize.verilog build/verilog --liberty lib/sable_tt_025C_1v80.lib
 	cp build/verilog/*.v cells/
 

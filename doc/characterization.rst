@@ -30,6 +30,8 @@ Each cell is simulated at each corner in one ngspice start. The characteriser co
 
 The deck's control block first takes an operating point in every input state, then steps through every table point of every arc. For each point it alters the input ramp, the side inputs and the load capacitor, runs a transient and writes the waveforms with ``wrdata``. The characteriser reads every waveform back and measures it in Python. A missing or garbled waveform file, an ngspice error, a deck that stops before its last line, an edge that never crosses a threshold and an output that has not settled within 1% of its rail by the end of the window each stop the run with an error. Two workers run at once, each in its own run folder, and every ngspice run uses one thread.
 
+Each transient's time step is the smaller of a twentieth of the input ramp and a tenth of the load's time constant, but never less than a thousandth of the point's window, so the step can grow once the edge has passed. Before that floor was set, on 2026-12-21, sable_nand3_x1 was characterised at tt twice on the same extracted netlist, once as before and once with the floor added to the step by a patch kept outside the project. The run with the floor took 32 s instead of 119 s, and no delay of its tables moved by more than 0.19% (1.3 ps), no slew by more than 0.02% and no energy by more than 0.06 fJ. The Liberty files were then rebuilt with the floor, and the point at an input slew of 0.1 ns and a load of 10 fF, where the step is not at the floor, kept every figure.
+
 Definitions
 -----------
 
@@ -91,6 +93,45 @@ Verilog models
 --------------
 
 ``python3 -m sable.characterize.verilog`` writes each cell's model in ``cells/NAME.v``. A cell with arcs has a ``specify`` block whose rise and fall delays are the typical Liberty's ``cell_rise`` and ``cell_fall`` at an input slew of 0.1 ns and a load of 10 fF, which are points of every table. The models read the committed ``lib/sable_tt_025C_1v80.lib``, so a model changes only when you commit a new Liberty file.
+
+Macros
+------
+
+The pin stubs of a macro add wire and capacitance to every arc, so a macro's timing is characterised with its stubs and never taken from the leaves' Liberty. The default macro's flat extraction is too large for a transient of every arc, so the characteriser runs the characterisation array ``macros/sable_char.toml`` instead: sable_nand3_x1 and sable_inv_x2 in an upright bottom row and again in a mirrored second row, with the taps and pin stubs of the default macro, 5.98 x 6.12 um with 12 signal pins. It has no tie, because a tie has no input and no arc, and its output is its constant function in every macro's Liberty::
+
+    python3 -m sable.characterize --out build/lib --extracted build/extracted --lef build/lef \
+        --macro-dir build/macro --macro sable_char
+
+The array is characterised as one cell in one ngspice start for each corner, on the netlist that ``signoff extract`` writes. Each output takes its leaf's function with the macro's pin names, and its leaf's loads and pull resistance. The side states of an arc range only over the inputs of the output's own function, and every other input is held at 0 at every point. Leakage is taken in every state of the array's eight inputs. The result is ``build/macro/sable_char_CORNER.lib``, committed as ``macros/sable_char_CORNER.lib``, and the sign-off's ``logic``, ``liberty`` and ``arcs`` checks judge it like a leaf.
+
+``python3 -m sable.macro_models`` (``make macro-models``) then assembles the default macro's Liberty at each corner, instance by instance. Each gate of sable_spare takes the pin capacitances, arc tables and ``max_capacitance`` of the array's instance of the same leaf in the same orientation, with its pins renamed. Each tie output is its constant. The area is the LEF's outline. ``cell_leakage_power`` comes from one ngspice operating point of the macro's extracted netlist in its default tie state (Macro, section "Default instance"), and the same command prints the sum of its leaves' Liberty leakage in those states beside it. The command also writes each macro's Verilog model, with one ``assign`` for each output and ``specify`` delays from its typical Liberty, as the leaves' models have.
+
+.. list-table:: Run of ``make views`` on two cores (``taskset -c 0,1``) on 2026-12-21
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - Array characterisation (784 transients, 256 operating points)
+     - 365 s
+     - 362 s
+   * - sable_nand3_x1 rise and fall delay from A, slew 0.1 ns, load 10 fF: leaf
+     - 199.1 and 114.5 ps
+     - 292.8 and 189.4 ps
+   * - The same in the array's mirrored instance, with its stubs
+     - 200.9 and 115.6 ps
+     - 295.6 and 191.4 ps
+   * - sable_nand3_x1 A capacitance: leaf, array
+     - 2.70 fF, 2.89 fF
+     - 2.59 fF, 2.78 fF
+   * - Largest difference between the upright and the mirrored NAND3 tables
+     - 0.0002%
+     - 0
+   * - sable_spare leakage in its default state: operating point, leaf sum
+     - 3.44 pW, 2.68 pW
+     - 119.8 pW, 119.6 pW
+
+The whole characterisation step, leaves and array at both corners, took 409 s in that run. At ss the macro's leakage agrees with its leaf sum within 0.2%. At tt it reads 29% high: in the macro's operating point VPWR gives 0.42 pA more than VGND takes back, while the VGND current alone agrees with the leaf sum within 0.1%. The cause is not found, so ``tests/test_macro_models.py`` lists tt as a miss and ``signoff/pending`` holds the row ``project:macro:leakage_tt``. Every gate of the default macro sits in a mirrored row, so its Liberty uses only the array's mirrored tables.
 
 Checks
 ------

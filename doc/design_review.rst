@@ -34,7 +34,7 @@ Findings of the design review
      - The stock sky130hd grid reaches a macro only where a met5 stripe crosses a met4 strap, so a short macro can get no supply.
      - medium
      - met4 straps at least 1.6 um wide, a default macro of at least 11 rows, and a note in the README for shorter macros.
-     - The default macro has a VPWR and a VGND strap 1.6 um wide with a via stack on every rail of its net, and is 11 rows (29.92 um of rows) tall (``tests/test_macro.py``; ``signoff run``, checks ``drc``, ``lvs`` and ``lef`` of sable_spare). The routed block places no macro yet. Not built yet: the macro in the block and the via4 count on its straps (pending row ``project:macro:block``).
+     - The default macro has a VPWR and a VGND strap 1.6 um wide with a via stack on every rail of its net, and is 11 rows (29.92 um of rows) tall (``tests/test_macro.py``; ``signoff run``, checks ``drc``, ``lvs`` and ``lef`` of sable_spare). The demonstration block places the default macro at its core's lower-left corner, where a met5 stripe of each supply crosses the straps. ``python3 -m sable.block`` counts the via4 cuts on each strap in the routed DEF and fails on a strap with none, ``tests/test_block.py`` tests that count on small cases (a strap with no cut, two straps with unequal counts in both orders) and checks the real run, and ``signoff run``, check ``routed``, passes the block with the macro in it. The README tells users what a shorter macro needs.
    * - 5
      - At 8 pitches NAND3_X1 cannot be plain, INV_X2's pfet stops fitting two fingers above a P/N ratio of 2.38, and the sizing study came after the cells that need it.
      - high
@@ -112,7 +112,7 @@ Findings of the review of the macro plan
      - Characterising the default macro on its flat extraction takes hours for each gate type and corner, and the sign-off's arcs check would simulate every arc of every instance.
      - high
      - A characterisation array with one instance of each gate type in each orientation and the same stubs is listed with its own Liberty, the default macro's Liberty is assembled from its tables, and a stated bench sets every gate's inputs together at DC in place of logic and arcs.
-     - Not built yet: the characterisation array, the macro's Verilog, Liberty and bench (pending rows ``project:macro:models`` and ``sable:logic:sable_spare/*``).
+     - ``macros/sable_char.toml`` holds sable_nand3_x1 and sable_inv_x2 upright and mirrored, and ``signoff run``, checks ``logic``, ``liberty`` and ``arcs``, judge it. ``python3 -m sable.macro_models`` assembles the default macro's Liberty from the array's tables (``tests/test_macro_models.py``), and ``signoff run``, check ``liberty``, passes it at both corners. The DC bench ``spare_dc`` (``python3 -m sable.spare_bench``, ``tests/test_spare_bench.py``) stands in for ``logic`` and ``arcs`` of sable_spare, with spec rows that fail on one wrong output. ``.ci/run`` prints the time of the characterisation step, and the sign-off prints the time of its ``spec`` check, which runs the bench.
    * - 17
      - The tap fault replaced a tap with sable_fill1, which does not exist before the fill slices, so the patched build would crash, and a crash is no catch.
      - medium
@@ -122,7 +122,7 @@ Findings of the review of the macro plan
      - The views table gave the macro one Liberty file, while the sign-off judges every listed cell at both locked corners.
      - medium
      - The macro has a Liberty file for each corner, each listed in its corner and compared by ``[[rebuilt]]``.
-     - Not built yet: the macro's Liberty files (pending row ``project:macro:models``).
+     - ``macros/sable_spare_tt_025C_1v80.lib`` and ``macros/sable_spare_ss_100C_1v60.lib``, and the array's own two, are listed in their corners of ``signoff/sable.toml`` and compared with the rebuilt ones by ``[[rebuilt]]``: ``signoff run``, checks ``liberty`` and ``rebuilt``.
    * - 19
      - At two tap spacings (130 columns) both taps sit at the limit of both conditions, so a 7-column leaf across either tap column made the generator refuse the row.
      - medium
@@ -145,7 +145,7 @@ Each case below was read against the plan, and case 6.2 was also simulated. The 
    * - 6.1
      - Spare-gate inputs are tied inside the macro and have no pins, so a metal-only fix cannot drive a spare gate.
      - Yes, by reading the plan: only outputs and some tie outputs get met2 pins, and the LEF blocks li1, met1 and met2 elsewhere.
-     - Every spare-gate input gets its own met2 pin that the router can reach. Each input is tied by default through a removable met2 link outside the macro, from a tie output pin, so that one input can be freed without touching the others. The macro's Verilog and Liberty model each gate's real function. The pins are built: ``tests/test_macro.py`` checks that every signal pin of every leaf in the small test macro has a met2 stub on a met2 track and a LEF pin on met2 alone, and ``signoff run``, checks ``lvs`` and ``lef``, matches all 135 signal pins of sable_spare to its CDL and LEF. The default instance with its tie links, and the macro's Verilog and Liberty, are not built yet (pending rows ``project:macro:spare_inputs`` and ``project:macro:models``).
+     - Every spare-gate input gets its own met2 pin that the router can reach. Each input is tied by default through a removable met2 link outside the macro, from a tie output pin, so that one input can be freed without touching the others. The macro's Verilog and Liberty model each gate's real function. The pins are built: ``tests/test_macro.py`` checks that every signal pin of every leaf in the small test macro has a met2 stub on a met2 track and a LEF pin on met2 alone, and ``signoff run``, checks ``lvs`` and ``lef``, matches all 135 signal pins of sable_spare to its CDL and LEF. ``sable build`` writes the default instance ``build/macro/NAME_inst.v``, committed as ``macros/sable_spare_inst.v``, with each spare input joined to a tie pin of the macro in its gate's state of least leakage (``tests/test_instance.py``), and the demonstration block routes every tie link (``tests/test_block.py``). The macro's Verilog and Liberty give each gate's real function and each tie's constant (``signoff run``, check ``liberty``).
    * - 6.2
      - The decap's tie pair can power up with both control devices off, leaving the capacitors' gates at their own rails, and no bench ramps the supply.
      - Yes, for the decap's two-device tie pair (a pfet driving HI gated by LO, an nfet driving LO gated by HI). In the schematic-level runs of the study "Tie and decap power-up" (``bash benches/powerup/run.sh``, 2026-12-20), that pair stays stuck about 10 us after VPWR reaches 90% at tt and 6 us at ss, with 0.44 fF between the rails against 12.8 fF when biased. The planned sable_tiehi and sable_tielo, each with its own internal node, settle within 130 ns at both corners.

@@ -87,7 +87,7 @@ The CDL (``build/macro/NAME.cdl``) is a netlist of leaf instances written from t
 Default instance
 ----------------
 
-The macro ties nothing inside, so each spare input must be held by the block. Beside the macro's views, ``sable build`` writes ``build/macro/NAME_inst.v``, a module that holds the macro (instance ``u_NAME``, marked ``keep``) with every spare input joined to one of the macro's own tie pins, and every spare gate output as a port of the module. You can instantiate the module as it is, or copy the instance into your own netlist. Each tie is then a routed wire of your block, and a metal-only fix can cut one input's branch and route a logic net to the pin without touching any other input.
+The macro ties nothing inside, so each spare input must be held by the block. Beside the views of a macro that holds tie cells, ``sable build`` writes ``build/macro/NAME_inst.v`` (committed for the default macro as ``macros/sable_spare_inst.v``), a module that holds the macro (instance ``u_NAME``, marked ``keep``) with every spare input joined to one of the macro's own tie pins, and every spare gate output as a port of the module. You can instantiate the module as it is, or copy the instance into your own netlist. Each tie is then a routed wire of your block, and a metal-only fix can cut one input's branch and route a logic net to the pin without touching any other input.
 
 Each input is held in its gate's input state of least leakage, read from the leakage states of the leaf in the typical Liberty (``lib/sable_tt_025C_1v80.lib``), and joined to the nearest tie pin of that level, by the distance between the pin stubs. An equal leakage goes to the lower state in binary order. In the library of 2026-12-20, sable_nand3_x1 leaks least with A, B and C low (1.78e-05 nW) and sable_inv_x2 with A low (1.16e-04 nW against 5.32e-03 nW with A high), so every input of the default macro is joined to a sable_tielo pin, 16 inputs to each of the five. The sable_tiehi pins are left open for a fix.
 
@@ -96,6 +96,11 @@ To drive some inputs from your logic from the start, write a module of your own 
     python3 -m sable.cli instance sable_spare --module my_spare --driven r01_c000_A --out build/src
 
 ``tests/test_instance.py`` reads the leakage states of sable_nand3_x1 from the typical Liberty and checks that every NAND3 input of the default macro is tied to the least of them, with the states given in both orders.
+
+Models
+------
+
+The macro's Verilog model and its Liberty at each corner (``macros/NAME.v`` and ``macros/NAME_CORNER.lib``) give every spare gate's real function on its own pins, and every tie output as a constant. The timing comes from the characterisation array ``macros/sable_char.toml``, which holds each spare gate upright and mirrored with the same pin stubs, and the default macro's Liberty is assembled from the array's tables, instance by instance (Characterisation, section "Macros").
 
 DC bench
 --------

@@ -15,21 +15,13 @@ module sable_char (
     input r01_c008_A,
     output r00_c000_Y,
     output r00_c008_Y,
-    output r00_c011_HI,
-    output r00_c014_LO,
     output r01_c000_Y,
-    output r01_c008_Y,
-    output r01_c011_HI,
-    output r01_c014_LO
+    output r01_c008_Y
 );
   assign r00_c000_Y = ~(r00_c000_A&r00_c000_B&r00_c000_C);
   assign r00_c008_Y = ~r00_c008_A;
-  assign r00_c011_HI = 1'b1;
-  assign r00_c014_LO = 1'b0;
   assign r01_c000_Y = ~(r01_c000_A&r01_c000_B&r01_c000_C);
   assign r01_c008_Y = ~r01_c008_A;
-  assign r01_c011_HI = 1'b1;
-  assign r01_c014_LO = 1'b0;
   specify
     (r00_c000_A => r00_c000_Y) = (0.201, 0.116);
     (r00_c000_B => r00_c000_Y) = (0.187, 0.116);

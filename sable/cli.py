@@ -74,7 +74,8 @@ def build_macro(path, rules, build, liberty=TYPICAL):
         description = macro_file.load(path)
         result = macro_file.draw(description, rules)
         macro_file.write(result, description, build / 'macro')
-        instance.write(result, liberty, build / 'macro')
+        if instance.has_ties(result):
+            instance.write(result, liberty, build / 'macro')
     except (macro_file.MacroError, instance.InstanceError) as error:
         raise BuildError(str(error)) from None
     except (ValueError, rule_file.RuleError, StrategyError) as error:

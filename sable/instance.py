@@ -77,6 +77,11 @@ def default_levels(macro, library_path):
     return levels
 
 
+def has_ties(macro):
+    """Whether a macro holds a tie cell; one with none has no default instance."""
+    return any(pin.leaf in TIE_LEVELS for pin in macro.pins)
+
+
 def centre(box):
     return (box.x1 + box.x2) / 2, (box.y1 + box.y2) / 2
 

@@ -20,9 +20,12 @@ class ModelError(Exception):
 
 
 def instances(drawn):
-    """Each instance of a spare gate or tie in a drawn macro, as prefix to leaf."""
-    return {prefix: leaf for prefix, leaf in drawn.instances
-            if leaf in CELLS and (CELLS[leaf].inputs or CELLS[leaf].outputs)}
+    """Each instance of a spare gate in a drawn macro, as prefix to leaf.
+
+    A tie has no input, so its output is its constant function with no table, and the array
+    need not hold it.
+    """
+    return {prefix: leaf for prefix, leaf in drawn.instances if leaf in CELLS and CELLS[leaf].inputs}
 
 
 def library_cell(path, name):

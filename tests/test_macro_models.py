@@ -52,9 +52,7 @@ def test_char_cell_maps_each_output_to_its_leaf_function(char_cell):
                                 'r01_c000_A', 'r01_c000_B', 'r01_c000_C', 'r01_c008_A')
     assert char_cell.outputs == {
         'r00_c000_Y': '!(r00_c000_A&r00_c000_B&r00_c000_C)', 'r00_c008_Y': '!r00_c008_A',
-        'r00_c011_HI': '1', 'r00_c014_LO': '0',
-        'r01_c000_Y': '!(r01_c000_A&r01_c000_B&r01_c000_C)', 'r01_c008_Y': '!r01_c008_A',
-        'r01_c011_HI': '1', 'r01_c014_LO': '0'}
+        'r01_c000_Y': '!(r01_c000_A&r01_c000_B&r01_c000_C)', 'r01_c008_Y': '!r01_c008_A'}
     assert char_cell.supplies == ('VPWR', 'VGND')
     for output, leaf in (('r00_c000_Y', 'sable_nand3_x1'), ('r01_c008_Y', 'sable_inv_x2')):
         print(f'{output}: loads {char_cell.loads_of(output)}, pull {char_cell.pull_of(output)} kohm')
@@ -221,7 +219,7 @@ def test_assembled_library_has_three_arcs_per_nand3_and_one_per_inverter(tmp_pat
                                    942.1, 5.0)
     text = liberty.render('sable_spare_tt_025C_1v80', TT, [result], macro_models.ASSEMBLED)
     cell_group = liberty.children(liberty.parse(text), 'cell')[0]
-    leaves = macro_models.instances(spare_drawn)
+    leaves = dict(spare_drawn.instances)
     counts = {}
     for pin in liberty.children(cell_group, 'pin'):
         name = pin['args'][0]

@@ -13,6 +13,9 @@ EDGE_START = 10e-12
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 DELAY_LEVEL = 0.5
 
+# Fewest time steps in a table point's window.
+STEPS_PER_WINDOW = 1000
+
 # Load on an output while another output is measured, as ngspice reads it.
 REST_LOAD = '1f'
 
@@ -48,7 +51,9 @@ def points(cell, vdd):
                         ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
                         tau = cell.pull_of(output) * 1e3 * (load * 1e-12 + 2e-15)
                         stop = EDGE_START + ramp + 0.2e-9 + 10 * tau
-                        step = max(min(ramp / 20, tau / 10), 0.2e-12)
+                        # Let the step grow to a thousandth of the window once the edge has passed,
+                        # because a step held at ramp / 20 for ten time constants costs most of the run.
+                        step = max(min(ramp / 20, tau / 10), 0.2e-12, stop / STEPS_PER_WINDOW)
                         result.append({
                             'index': len(result), 'pin': pin, 'output': output, 'sense': sense,
                             'side': side, 'output_edge': output_edge, 'rising_input': rising_input,

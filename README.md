@@ -35,7 +35,9 @@ Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilo
 
 The macro is what you place in a block: leaves in mirrored rows with sable_tap slices inserted at the tap spacing, a met2 pin on every input and output of every spare gate and on every tie output, and met4 straps for VPWR and VGND. It ties nothing inside. `macros/sable_spare.toml` describes the default macro, and `python3 -m sable.cli build --out build sable_spare` (part of `make`) writes `build/macro/sable_spare.{gds,mag,lef,cdl}`. The LEF is `CLASS BLOCK` and is committed as `macros/sable_spare.lef`.
 
-A pin is named `rRR_cCCC_PIN`: the row from the bottom (00), the column where its leaf starts, counted from the left (000) with the taps, and the leaf's pin. For example `r03_c017_A` is input A of the leaf that starts in column 17 of the fourth row. The default macro is 11 rows of 65 columns, 30.82 x 30.60 um with its margins, with 135 signal pins. It is 11 rows tall so that the stock sky130hd power grid reaches its straps wherever you place it, as the next section explains. `doc/macro.rst` describes the array description, the tap placement, the pins, the supplies, the abstract and the planted tap fault.
+A pin is named `rRR_cCCC_PIN`: the row from the bottom (00), the column where its leaf starts, counted from the left (000) with the taps, and the leaf's pin. For example `r03_c017_A` is input A of the leaf that starts in column 17 of the fourth row. The default macro is 11 rows of 65 columns, 30.82 x 30.60 um with its margins, with 135 signal pins. It is 11 rows tall so that the stock sky130hd power grid reaches its straps wherever you place it, as the next section explains. `doc/macro.rst` describes the array description, the tap placement, the pins, the supplies, the abstract, the default instance, the DC bench and the planted tap fault.
+
+The macro's Verilog model and its Liberty at both corners (`macros/sable_spare.v`, `macros/sable_spare_tt_025C_1v80.lib`, `macros/sable_spare_ss_100C_1v60.lib`) give every spare gate's real function on its own pins and every tie output as a constant. The pin stubs add wire to every arc, so the timing comes from the characterisation array `macros/sable_char.toml`, a small macro with each spare gate upright and mirrored and the same stubs, which `make` characterises on its extracted netlist. `make macro-models` (part of `make`) then assembles the default macro's Liberty from the array's tables, instance by instance, and takes its leakage from one ngspice operating point of the macro in its default tie state. The sign-off judges the array by its `logic`, `liberty` and `arcs` checks, and the default macro by `liberty` and by a DC bench (`python3 -m sable.spare_bench`) that sets every spare input at once and checks every output, one operating point for each input vector. `doc/characterization.rst` describes both.
 
 ## Placing the macro in your block
 
@@ -77,6 +79,9 @@ After routing, count the via4 cuts on each strap of the macro in the routed DEF.
 | layout | build/gds/NAME.gds, build/mag/NAME.mag | `sable build` | no |
 | macro layout and netlist | build/macro/NAME.{gds,mag,cdl} | `sable build NAME`, from macros/NAME.toml | no |
 | macro abstract | macros/NAME.lef | `sable build NAME` into build/macro, copied by `make views` | yes |
+| macro Liberty | macros/NAME_tt_025C_1v80.lib, macros/NAME_ss_100C_1v60.lib | `python3 -m sable.characterize --macro sable_char` for the array, `python3 -m sable.macro_models` for the default macro, into build/macro, copied by `make views` | yes |
+| macro Verilog model | macros/NAME.v | `python3 -m sable.macro_models` from the macro's typical Liberty into build/macro, copied by `make views` | yes |
+| default instance | macros/NAME_inst.v | `sable build NAME` into build/macro, copied by `make views` | yes |
 | abstract, with antenna areas | lef/NAME.lef | `sable build` into build/lef, copied by `make views` | yes |
 | extracted netlist | build/extracted/NAME.spice | `signoff extract` | no |
 | timing and power | lib/sable_tt_025C_1v80.lib, lib/sable_ss_100C_1v60.lib | `python3 -m sable.characterize` into build/lib, copied by `make views` | yes |
@@ -101,6 +106,9 @@ The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, 
 | The tap spacing follows from Magic's latch-up rules LU.2 and LU.3 and the drawn tap contacts (`doc/tap_spacing.rst`), and a Magic run of the full rule set on small arrays confirms it. | `python3 -m sable.cli tap-spacing` | pytest (`tests/test_tap_spacing.py`) |
 | The characteriser's measurements give the known answers of synthetic waveforms, and a separate `.meas` deck (`tests/cases/characterize/inv_x2_meas.sp`) gives sable_inv_x2's delays and input capacitance within 2% of the typical Liberty. | `python3 -m pytest tests/test_characterize.py tests/test_characterize_check.py` | pytest |
 | The block's cell counts, core area, utilisation, worst slack and antenna counts are read from the flow's DEF, netlist, logs and reports, and agree with the flow's own area report and a second OpenSTA run. Every met4 strap of the macro has a via4 cut from the power grid, and every spare input of the macro is routed. | `python3 -m sable.block build/block` | `make block`, and pytest (`tests/test_block.py`) |
+| Every spare input of the default macro, set all at once, gives every output its expected level at DC, one operating point for each input vector, on the macro's extracted netlist. | `python3 -m sable.spare_bench macros/sable_spare.toml` | `signoff run` as the bench `spare_dc`, and pytest on the small test macro's schematic with and without a stuck input (`tests/test_spare_bench.py`) |
+| The default instance ties each spare input in its gate's state of least leakage, read from the typical Liberty. | `sable.instance.default_levels` | pytest (`tests/test_instance.py`) |
+| The assembled macro Liberty takes each gate's tables from the array's instance of the same orientation, and its leakage agrees with the sum of its leaves' Liberty leakage. | `python3 -m sable.macro_models` | `make`, and pytest (`tests/test_macro_models.py`) |
 | The sizing study finds the P/N ratio and the stack factors in ngspice (`doc/sizing.rst`). | `python3 -m sable.sizing` | `make` into build/sizing, and pytest compares that run with the committed figures |
 
 ## Open items
