@@ -70,11 +70,11 @@ The figures come from `python3 -m sable.block build/block`, which reads the rout
 | sable_decap_x4 | 2 |
 | sable_spare | 1 |
 | kit cells in the netlist | 81 |
-| kit fill cells | 329 |
+| kit fill cells | 321 |
 | core area | 4414.23 um² |
 | cell area, fill excluded, macro included | 2131.73 um² |
 | utilisation | 48.29% |
-| worst setup slack at tt (1.8 V, 25 C), 10 ns clock | 4.87 ns |
+| worst setup slack at tt (1.8 V, 25 C), 10 ns clock | 4.86 ns |
 | antenna violations before repair, after repair, on the routed block | 0, 0, 0 |
 
 ## Macro figures
@@ -92,4 +92,4 @@ The macro's figures come from the routed DEF (`6_final.def`), which is the text 
 | via4 cuts on the VPWR strap (x 8.51 to 10.11 um) | 1, from the VDD stripe at y 29.92 um |
 | via4 cuts on the VGND strap (x 23.46 to 25.06 um) | 1, from the VSS stripe at y 16.32 um |
 
-Run: `taskset -c 0,1 make block NUM_CORES=2` on 2026-12-21 at commit "Place the default spare macro in the demonstration block, route its tie links and three spare pins, and count the via4 cuts on its met4 straps", in which the flow took 180 s on two cores. The macro's typical Liberty was not committed yet, so that run read one assembled from the leaves' typical tables in its place, and the worst slack must be measured again with the macro's own. The sign-off's `routed` check passed on that run, with 2010 devices matched in LVS. The last run without the macro, `make` on 2026-12-20 at commit "List the macro in the sign-off with its tap fault, and record the macro plan's review rows", gave 27 taps, 80 kit cells, 189 fill cells, a core of 2041.96 um², 55.51% utilisation and a worst slack of 4.93 ns.
+Run: `taskset -c 0,1 make block NUM_CORES=2` on 2026-12-21 at commit "Drop the ties from the characterisation array, let each transient's step grow to a thousandth of its window, commit the default instance, and describe the macro models", in which the flow took 183 s on two cores with the macro's own typical Liberty. An earlier run at commit "Place the default spare macro in the demonstration block, route its tie links and three spare pins, and count the via4 cuts on its met4 straps", which read a Liberty assembled from the leaves' typical tables in place of the macro's own, gave the same placement, pins and via4 cuts, 329 fill cells and 4.87 ns, and the sign-off's `routed` check passed on it with 2010 devices matched in LVS. The last run without the macro, `make` on 2026-12-20 at commit "List the macro in the sign-off with its tap fault, and record the macro plan's review rows", gave 27 taps, 80 kit cells, 189 fill cells, a core of 2041.96 um², 55.51% utilisation and a worst slack of 4.93 ns.
