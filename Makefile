@@ -77,8 +77,10 @@ views: layouts characterize macro-models
 pytest: all
 	$(call timed,$(PYTHON) -m pytest -q)
 
+# run the sign-off, then print the default macro's DC bench times from its run folders
 signoff: pytest
 	$(call timed,$(SIGNOFF) run $(CONFIG))
+	@grep -h '^spare_dc:' build/signoff/sable/spec/spare_dc/*/command.log
 
 test: signoff
 
