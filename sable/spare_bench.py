@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 from collections import Counter
@@ -11,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sable import macro as macro_file, rules as rule_file
+from sable.characterize import run as characterize_run
 from sable.characterize.cells import CELLS, CellError, evaluate
 
 # An output is right when it lies within this share of the supply from its rail.
@@ -110,7 +110,7 @@ def deck(name, order, points, vdd, header, netlist):
     for k, (levels, _) in enumerate(points):
         lines += [f'alter vin_{pin} {vdd * levels[pin]:g}' for pin in inputs]
         lines += ['op'] + [f'echo "spare {k} {pin} $&v({pin})"' for pin in outputs]
-    lines += ['echo "spare done"', '.endc', '.end']
+    lines += ['echo "sable done"', '.endc', '.end']
     return '\n'.join(lines) + '\n'
 
 
@@ -127,7 +127,7 @@ def levels_from_log(log, points):
             found[(int(point), pin.lower())] = float(value)
         except ValueError:
             raise BenchError(f'cannot read the bench line {line.strip()!r}') from None
-    if 'spare done' not in log:
+    if 'sable done' not in log:
         raise BenchError('the deck did not run to its end')
     result = []
     for k, (_, expected) in enumerate(points):
@@ -161,16 +161,13 @@ def run(description, netlist, header, folder, vdd, rules=None):
     order = ports(netlist, description.name)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / 'spare_dc.sp').write_text(deck(description.name, order, points, vdd, header, netlist))
+    (folder / 'deck.sp').write_text(deck(description.name, order, points, vdd, header, netlist))
     try:
-        done = subprocess.run(['ngspice', '-b', 'spare_dc.sp'], cwd=folder, capture_output=True, text=True)
+        log = characterize_run.ngspice(folder, f'{description.name} DC bench')
+    except characterize_run.CharacterizeError as error:
+        raise BenchError(str(error)) from None
     except FileNotFoundError:
         raise BenchError('ngspice is not on the path') from None
-    log = done.stdout + done.stderr
-    (folder / 'spare_dc.out').write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith(('error', 'fatal'))]
-    if done.returncode != 0 or errors:
-        raise BenchError(f'ngspice failed ({done.returncode}): {errors[0] if errors else "see spare_dc.out"}')
     return judge(points, levels_from_log(log, points), vdd), len(points)
 
 

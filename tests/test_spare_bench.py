@@ -89,11 +89,11 @@ def test_no_vector_fails():
 
 def test_log_reading():
     points = [({}, {'r00_c000_Y': 1})]
-    good = 'spare 0 r00_c000_y 1.79\nspare done\n'
+    good = 'spare 0 r00_c000_y 1.79\nsable done\n'
     assert spare_bench.levels_from_log(good, points) == [{'r00_c000_Y': 1.79}]
     cases = {
-        'missing line': ('spare done\n', 'no level of r00_c000_Y at vector 0'),
-        'garbled value': ('spare 0 r00_c000_y 1.7.9\nspare done\n', 'cannot read the bench line'),
+        'missing line': ('sable done\n', 'no level of r00_c000_Y at vector 0'),
+        'garbled value': ('spare 0 r00_c000_y 1.7.9\nsable done\n', 'cannot read the bench line'),
         'cut short': ('spare 0 r00_c000_y 1.79\n', 'did not run to its end'),
     }
     for case, (log, message) in cases.items():
