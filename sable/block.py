@@ -42,11 +42,17 @@ def def_components(text):
     return masters
 
 
-def def_rows(text):
-    """(x, y, sites, step) of every ROW of a DEF, in DEF units, and the units per um."""
+def def_units(text):
+    """DEF units per um."""
     units = re.search(r'^UNITS DISTANCE MICRONS (\d+) ;', text, re.M)
     if not units:
         raise BlockError('the DEF has no UNITS DISTANCE MICRONS line')
+    return int(units.group(1))
+
+
+def def_rows(text):
+    """(x, y, sites, step) of every ROW of a DEF, in DEF units, and the units per um."""
+    units = def_units(text)
     rows = []
     for line in re.findall(r'^ROW .*$', text, re.M):
         match = re.fullmatch(r'ROW \S+ \S+ (-?\d+) (-?\d+) \S+ DO (\d+) BY 1 STEP (\d+) 0 ;', line.strip())
@@ -55,7 +61,7 @@ def def_rows(text):
         rows.append(tuple(int(value) for value in match.groups()))
     if not rows:
         raise BlockError('the DEF has no ROW')
-    return rows, int(units.group(1))
+    return rows, units
 
 
 def lef_sizes(text):
@@ -198,9 +204,7 @@ def lef_macro(text, name):
     if not match:
         raise BlockError(f'the LEF has no macro {name}')
     body = match.group(1)
-    size = re.search(r'^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;', body, re.M)
-    if not size:
-        raise BlockError(f'LEF macro {name} has no SIZE')
+    size = lef_sizes(match.group(0))[name]
     straps, directions = {}, {}
     for pin, pin_body in re.findall(r'^\s*PIN (\S+)\n(.*?)^\s*END \1\b', body, re.M | re.S):
         use = re.search(r'^\s*USE (\w+)', pin_body, re.M)
@@ -222,7 +226,7 @@ def lef_macro(text, name):
             directions[pin] = direction.group(1)
     if not straps:
         raise BlockError(f'LEF macro {name} has no supply strap on {STRAP_LAYER}')
-    return (float(size.group(1)), float(size.group(2))), straps, directions
+    return size, straps, directions
 
 
 def def_instances(text, master):
@@ -399,10 +403,7 @@ def special_via_places(text):
 
 def strap_cuts(def_text, macro_lef, master, technology=''):
     """Via4 cuts of the special wiring on each met4 strap of every instance of a macro, by 'INSTANCE STRAP'."""
-    units = re.search(r'^UNITS DISTANCE MICRONS (\d+) ;', def_text, re.M)
-    if not units:
-        raise BlockError('the DEF has no UNITS DISTANCE MICRONS line')
-    units = int(units.group(1))
+    units = def_units(def_text)
     size, straps, _ = lef_macro(macro_lef, master)
     vias = lef_vias(technology, units)
     vias.update(def_vias(def_text))
@@ -456,7 +457,7 @@ def def_nets(def_text):
 
 def spare_figures(def_text, macro_lef, technology, master=SPARE):
     """Placement, routed pins and via4 cuts per strap of every instance of the macro."""
-    units = int(re.search(r'^UNITS DISTANCE MICRONS (\d+) ;', def_text, re.M).group(1))
+    units = def_units(def_text)
     counts = strap_cuts(def_text, macro_lef, master, technology)
     _, _, directions = lef_macro(macro_lef, master)
     nets = def_nets(def_text)

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import spice
 from .characterize import deck, liberty, macros, measure, run, verilog
 from .characterize.cells import CELLS, SLEWS, CellError, macro_cell
+from .instance import InstanceError, default_levels
 
 CHAR = 'sable_char'
 GENERATOR = 'sable.macro_models'
@@ -238,15 +239,6 @@ def write_verilog(cell, path, library_path):
     print(f'macro models: wrote {path}')
 
 
-def default_levels(drawn, library_path):
-    """The default tie state, which the default instance's generator chooses."""
-    try:
-        from .instance import default_levels as levels_of
-    except ImportError as error:
-        raise ModelError(f'the default tie state cannot be read: {error}') from None
-    return levels_of(drawn, library_path)
-
-
 def build(name, args, corners, levels_of=default_levels):
     """Write one macro's Liberty at every corner and its Verilog model into the macro folder."""
     folder = Path(args.macro_dir)
@@ -294,7 +286,8 @@ def main(argv=None):
         corners = run.corners(args.config)
         for name in args.macros:
             build(name, args, corners)
-    except (ModelError, CellError, run.CharacterizeError, spice.SpiceError, measure.MeasureError) as error:
+    except (ModelError, InstanceError, CellError, run.CharacterizeError, spice.SpiceError,
+            measure.MeasureError) as error:
         print(f'macro models: {error}', file=sys.stderr)
         return 1
     return 0
