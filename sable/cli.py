@@ -90,9 +90,10 @@ def build_command(args):
     height = args.height or rules.default_height_pitches
     template = rules.template(height)
     names = args.cells or LEAVES + sorted(path.stem for path in MACROS.glob('*.toml'))
+    lef_dir = Path(args.lef) if args.lef else Path(args.out) / 'lef'
     for name in names:
         if name in LEAVES:
-            cell = build_leaf(name, rules, template, Path(args.out), Path(args.lef))
+            cell = build_leaf(name, rules, template, Path(args.out), lef_dir)
             print(f'built {name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, '
                   f'{check_cuts(cell)} cuts checked')
             continue
@@ -163,7 +164,8 @@ def main(argv=None):
     build.add_argument('--rules', default=None)
     build.add_argument('--height', type=int, default=None, help='slice height in pitches')
     build.add_argument('--out', default='build')
-    build.add_argument('--lef', default='lef')
+    build.add_argument('--lef', default=None, help='folder for the leaves\' LEF (default: OUT/lef); '
+                       '`make views` copies the rebuilt ones over the committed lef/')
     build.add_argument('--liberty', default=str(TYPICAL), help='leaf Liberty whose leakage sets the default ties')
     inst = commands.add_parser('instance', help='write a macro\'s instance with its ties, some inputs driven from ports')
     inst.add_argument('macro', help='a name in macros/ or a .toml path')

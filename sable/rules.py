@@ -23,7 +23,6 @@ LENGTH_KEYS = (
     "rail_um",
     "grid_um",
     "min_width_um",
-    "gate_length_um",
     "latchup_um",
     "tap_contact_um",
 )
@@ -55,6 +54,19 @@ PSDM_BELOW_PDIFF_NM = 130
 NWELL_BELOW_PDIFF_NM = 180
 HVTP_BELOW_PDIFF_NM = 235
 OUTSIDE_EDGE_NM = 190
+
+# Bound the lengths by the kit's rules, in nm
+# A column must hold one contacted poly pitch: licon.1 0.17, licon.11 0.055 to each gate, and a 0.15 gate.
+LICON_NM = 170
+LICON_TO_GATE_NM = 55
+GATE_LENGTH_NM = 150
+CONTACTED_POLY_PITCH_NM = LICON_NM + 2 * LICON_TO_GATE_NM + GATE_LENGTH_NM
+# A rail must enclose its mcon row by m1.4's 0.03 um on each side.
+MCON_NM = 170
+MET1_MCON_ENCLOSURE_NM = 30
+LEAST_RAIL_NM = MCON_NM + 2 * MET1_MCON_ENCLOSURE_NM
+# Specification section 3.3 gives every device a W of at least 0.42 um.
+LEAST_DEVICE_WIDTH_NM = 420
 
 # Place the tap strips, which the tap slice draws and the tap spacing derives from
 TAP_IMPLANT_BAND_NM = 380
@@ -108,7 +120,6 @@ class Rules:
     rail_nm: int
     grid_nm: int
     min_width_nm: int
-    gate_length_nm: int
     latchup_nm: int
     tap_contact_nm: int
     tap_spacing_columns: int
@@ -245,14 +256,22 @@ def tap_strips(template: Template, tap_contact_nm: int) -> TapStrips:
             template.height_nm + OUTSIDE_EDGE_NM - TAP_IMPLANT_BAND_NM)
     ntap = (nsdm[0] + TAP_IMPLANT_ENCLOSURE_NM, nsdm[1] - TAP_IMPLANT_ENCLOSURE_NM)
     if ntap[1] - ntap[0] < least:
-        raise RuleError(f"the n-tap strip at {template.height_pitches} pitches holds no contact")
+        raise RuleError(
+            f"at {template.height_pitches} pitches the tap slice's n-tap strip is "
+            f"{format_um(ntap[1] - ntap[0])} um between its N+ bands, shorter than the "
+            f"{format_um(least)} um that holds a contact"
+        )
 
     # End the p-tap's P+ 0.38 um (psd.1) below the neighbours' P+.
     # Below 8 pitches this leaves the p-tap shorter than licon.7 asks, which is an open item.
     psdm = (TAP_IMPLANT_BAND_NM - OUTSIDE_EDGE_NM, template.psdm_bottom - TAP_IMPLANT_BAND_NM)
     ptap = (psdm[0] + TAP_IMPLANT_ENCLOSURE_NM, psdm[1] - TAP_IMPLANT_ENCLOSURE_NM)
     if ptap[1] - ptap[0] < cut:
-        raise RuleError(f"the p-tap strip at {template.height_pitches} pitches holds no contact")
+        raise RuleError(
+            f"at {template.height_pitches} pitches the tap slice's p-tap strip is "
+            f"{format_um(ptap[1] - ptap[0])} um below the P+ band, shorter than the "
+            f"{format_um(cut)} um of a contact"
+        )
 
     # centre one cut in the p-tap and a column of cuts in the n-tap
     y1 = centred(*ptap, cut)
@@ -363,6 +382,7 @@ def load(path: str | Path | None = None) -> Rules:
         raise RuleError(f"{path}: tap_spacing_um must be \"derived\", because rules.py computes it")
     if counts["max_fingers"] < 1:
         raise RuleError(f"{path}: max_fingers must be at least 1")
+    check_lengths(path, lengths)
 
     # check heights
     heights = data["heights_pitches"]
@@ -399,10 +419,12 @@ def load(path: str | Path | None = None) -> Rules:
         edges[height] = MappingProxyType(
             {edge: to_nm(path, f"{key}.{edge}", table[edge], grid_nm) for edge in EDGE_KEYS}
         )
+        check_inside(path, key, edges[height], height * lengths["pitch_um"])
 
-    # check each table against the template rule
+    # check each table against the template rule, whose rows must hold the least width
     for height, table in edges.items():
         expected = height_edges(height, lengths["pitch_um"], lengths["min_width_um"])
+        check_rows(path, height, expected, lengths["pitch_um"], lengths["min_width_um"])
         for edge in EDGE_KEYS:
             if table[edge] != expected[edge]:
                 raise RuleError(
@@ -437,6 +459,15 @@ def load(path: str | Path | None = None) -> Rules:
     except RuleError as error:
         raise RuleError(f"{path}: {error}") from None
 
+    # bound the fingers and the sizing by what the template can ever draw
+    widest_fingers = tap_spacing_nm // CONTACTED_POLY_PITCH_NM
+    if counts["max_fingers"] > widest_fingers:
+        raise RuleError(
+            f"{path}: max_fingers = {counts['max_fingers']} is more than the {widest_fingers} contacted "
+            f"poly pitches of a leaf as wide as the tap spacing ({format_um(tap_spacing_nm)} um)"
+        )
+    check_sizing(path, sizing, templates, counts["max_fingers"], lengths["min_width_um"])
+
     return Rules(
         path=path,
         pitch_nm=lengths["pitch_um"],
@@ -445,7 +476,6 @@ def load(path: str | Path | None = None) -> Rules:
         rail_nm=lengths["rail_um"],
         grid_nm=grid_nm,
         min_width_nm=lengths["min_width_um"],
-        gate_length_nm=lengths["gate_length_um"],
         latchup_nm=lengths["latchup_um"],
         tap_contact_nm=lengths["tap_contact_um"],
         tap_spacing_columns=tap_spacing_nm // lengths["column_um"],
@@ -465,6 +495,86 @@ def check_keys(path: Path, prefix: str, table: dict, keys: tuple[str, ...]) -> N
     for key in table:
         if key not in keys:
             raise RuleError(f"{path}: unknown key {prefix}{key}")
+
+
+def check_lengths(path: Path, lengths: Mapping[str, int]) -> None:
+    """Refuse a length that the slice it describes, or the kit, cannot hold."""
+    um = format_um
+    column, rail = lengths["column_um"], lengths["rail_um"]
+    if column < CONTACTED_POLY_PITCH_NM:
+        raise RuleError(
+            f"{path}: column_um = {um(column)} um is narrower than one contacted poly pitch of "
+            f"{um(CONTACTED_POLY_PITCH_NM)} um (licon.1, licon.11 to each gate, and the gate)"
+        )
+    if 2 * lengths["met2_offset_um"] != column:
+        raise RuleError(
+            f"{path}: met2_offset_um = {um(lengths['met2_offset_um'])} um is not half of column_um, "
+            f"where every leaf centres its pin pads and the macro drops its met2 pins"
+        )
+    if rail < LEAST_RAIL_NM:
+        raise RuleError(
+            f"{path}: rail_um = {um(rail)} um is narrower than the {um(LEAST_RAIL_NM)} um that encloses "
+            f"the rail's mcon row (m1.4)"
+        )
+    if rail % (2 * KIT_GRID_NM):
+        raise RuleError(f"{path}: rail_um = {um(rail)} um puts the rail's edges off the grid about the slice edge")
+    if rail > ROW_GAP_NM:
+        raise RuleError(
+            f"{path}: rail_um = {um(rail)} um is wider than the {um(ROW_GAP_NM)} um space between "
+            f"the diffusion rows"
+        )
+    if lengths["min_width_um"] < LEAST_DEVICE_WIDTH_NM:
+        raise RuleError(
+            f"{path}: min_width_um = {um(lengths['min_width_um'])} um is below the least device width "
+            f"of {um(LEAST_DEVICE_WIDTH_NM)} um"
+        )
+    if lengths["tap_contact_um"] != LICON_NM:
+        raise RuleError(
+            f"{path}: tap_contact_um = {um(lengths['tap_contact_um'])} um is not the "
+            f"{um(LICON_NM)} um licon cut (licon.1)"
+        )
+
+
+def check_inside(path: Path, key: str, table: Mapping[str, int], height_nm: int) -> None:
+    for edge, value in table.items():
+        if not 0 <= value <= height_nm:
+            raise RuleError(
+                f"{path}: {key}.{edge} = {format_um(value)} um lies outside the "
+                f"{format_um(height_nm)} um slice"
+            )
+
+
+def check_rows(path: Path, height: int, edges: Mapping[str, int], pitch_nm: int, min_width_nm: int) -> None:
+    """Refuse a pitch or least width that leaves a diffusion row narrower than one finger."""
+    for kind, bottom, top in (("nfet", "ndiff_bottom", "ndiff_top"), ("pfet", "pdiff_bottom", "pdiff_top")):
+        row = edges[top] - edges[bottom]
+        if row < min_width_nm:
+            raise RuleError(
+                f"{path}: at {height} pitches of {format_um(pitch_nm)} um the template rule leaves a "
+                f"{format_um(row)} um {kind} row, narrower than min_width_um = {format_um(min_width_nm)} um"
+            )
+
+
+def check_sizing(path: Path, sizing: Sizing, templates: list[Template], max_fingers: int,
+                 min_width_nm: int) -> None:
+    """Refuse a factor that no strategy could draw at any height, even for a device of the least width."""
+    rows = {
+        "nfet": max(template.nfet_finger_max for template in templates),
+        "pfet": max(template.pfet_finger_max for template in templates),
+    }
+    factors = [("sizing.pn_ratio", "pfet", sizing.pn_ratio)]
+    for name, kind in (("stack_n", "nfet"), ("stack_p", "pfet")):
+        for depth, factor in getattr(sizing, name).items():
+            if factor is not None:
+                factors.append((f"sizing.{name}.{depth}", kind, factor))
+    for key, kind, factor in factors:
+        room = max_fingers * rows[kind]
+        if Decimal(repr(factor)) * min_width_nm > room:
+            raise RuleError(
+                f"{path}: {key} = {factor!r} asks more than the {format_um(room)} um that "
+                f"max_fingers = {max_fingers} fingers of the widest {kind} row can ever draw, "
+                f"from the least width of {format_um(min_width_nm)} um"
+            )
 
 
 def check_height(path: Path, height: int) -> None:

@@ -87,29 +87,48 @@ def round_up(value, step: int = GRID_NM) -> int:
 
 
 def finger_width(width_nm: int, fingers: int) -> int:
-    return round_up(Decimal(width_nm) / fingers)
+    # Divide whole nm exactly, because a Decimal quotient rounds past 28 digits.
+    return -(-width_nm // (fingers * GRID_NM)) * GRID_NM
 
 
 def fingers_for(width_nm: int, limit_nm: int, min_width_nm: int) -> tuple[int, int] | None:
     """Fewest fingers whose width lies from min_width_nm to limit_nm, with that width."""
-    fingers = 1
-    while True:
-        width = finger_width(width_nm, fingers)
-        if width < min_width_nm:
-            return None
-        if width <= limit_nm:
-            return fingers, width
-        fingers += 1
+    # A finger rounded up to the grid stays within the limit exactly when it is within the grid below it.
+    room = limit_nm - limit_nm % GRID_NM
+    if room <= 0:
+        return None
+    fingers = max(1, -(-width_nm // room))
+    width = finger_width(width_nm, fingers)
+    if width < min_width_nm:
+        return None
+    return fingers, width
 
 
 def fit_device(width_nm: int, limit_nm: int, min_width_nm: int) -> tuple[int, int, int]:
     """Width, fingers and finger width, widened to the next width that can be fingered."""
     if limit_nm < min_width_nm:
         raise StrategyError(f"a row of {limit_nm} nm holds no finger of {min_width_nm} nm")
-    width = width_nm
-    while (fit := fingers_for(width, limit_nm, min_width_nm)) is None:
-        width += GRID_NM
+    fit = fingers_for(width_nm, limit_nm, min_width_nm)
+    if fit is not None:
+        return (width_nm,) + fit
+
+    # Widen in grid steps past the widest device whose fingers round below the minimum.
+    # A wider device needs no more fingers, because the narrowest finger still fits the row.
+    fingers = -(-width_nm // (limit_nm - limit_nm % GRID_NM))
+    below = fingers * (-(-min_width_nm // GRID_NM) - 1) * GRID_NM
+    width = width_nm + ((below - width_nm) // GRID_NM + 1) * GRID_NM
+    fit = fingers_for(width, limit_nm, min_width_nm)
+    if fit is None:
+        raise StrategyError(f"no fingering of {width} nm fits a row of {limit_nm} nm")
     return (width,) + fit
+
+
+def fitting(gate: str, template: Template, rules: Rules) -> Decision:
+    """The strategy rule's decision for a gate that fits, or the rule's refusal."""
+    decision = strategy_for(gate, template, rules)
+    if decision.strategy == Strategy.NO_FIT:
+        raise StrategyError(f"{gate} does not fit at {template.height_pitches} pitches (strategy rule)")
+    return decision
 
 
 def parse_gate(gate: str) -> tuple[str, int]:

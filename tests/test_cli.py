@@ -1,5 +1,6 @@
 # sable build errors
 
+import hashlib
 import re
 from pathlib import Path
 
@@ -99,3 +100,50 @@ def test_unwritable_output_names_the_path(capsys, tmp_path):
     code, errors = build(capsys, tmp_path, 'sable_tap')
     assert code == 2
     assert errors == [f'sable: {tmp_path / "gds"}: File exists']
+
+
+COMMITTED_VIEWS = ('lef/*.lef', 'macros/*.lef', 'macros/*.v', 'macros/*.lib', 'lib/*.lib', 'cells/*.v', 'cells/*.cdl')
+
+
+def committed_views():
+    digests = {}
+    for pattern in COMMITTED_VIEWS:
+        for path in sorted(ROOT.glob(pattern)):
+            digests[path.relative_to(ROOT).as_posix()] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return digests
+
+
+@pytest.mark.parametrize('arguments', [
+    [],
+    ['--height', '9'],
+    ['--rules', str(CASES / 'rail_at_least.toml')],
+    ['--rules', str(CASES / 'rail_100.toml')],
+], ids=['default', 'height_9', 'narrow_rail', 'refused_rail'])
+def test_scratch_build_leaves_committed_views(capsys, tmp_path, monkeypatch, arguments):
+    # Build from another folder, as a new user would, with no --lef.
+    before = committed_views()
+    assert len(before) > 20
+    monkeypatch.chdir(tmp_path)
+    code = cli.main(['build', '--out', str(tmp_path / 'out'), *arguments])
+    captured = capsys.readouterr()
+    print(f'sable build {" ".join(arguments)}: exit {code}, {len(before)} committed views compared')
+    assert committed_views() == before
+    assert not (tmp_path / 'lef').exists()
+    if code == 0:
+        assert sorted(path.stem for path in (tmp_path / 'out' / 'lef').glob('*.lef')) == sorted(cli.LEAVES)
+    else:
+        assert code == 2 and len(captured.err.splitlines()) == 1
+
+
+@pytest.mark.parametrize('name, outcome', [
+    ('pn_ratio_at_bound.toml', 'INV_X2 does not fit at 8 pitches (strategy rule)'),
+    ('stack_n3_at_bound.toml', 'NAND3_X1 does not fit at 8 pitches (strategy rule)'),
+    ('stack_p2_at_bound.toml', None),
+    ('max_fingers_at_bound.toml', None),
+])
+def test_factor_at_its_bound_builds_or_is_refused_by_the_strategy(capsys, tmp_path, name, outcome):
+    code, errors = build(capsys, tmp_path, '--rules', str(CASES / name), 'sable_inv_x2', 'sable_nand3_x1')
+    if outcome is None:
+        assert code == 0 and errors == []
+    else:
+        assert code == 2 and len(errors) == 1 and errors[0].endswith(outcome)

@@ -22,6 +22,7 @@ def leaf():
     cell.add(Transistor('pmoshvt', Box(400, 1645, 550, 2485)))
     cell.add(contact('ndiffc', Box(175, 360, 345, 530), net='VGND'))
     cell.add(contact('pdiffc', Box(175, 1810, 345, 2320), net='VPWR'))
+    cell.add(contact('ndiffc', Box(605, 360, 775, 530), net='Y'))
     cell.add(path('li1', 170, [(260, 0), (260, 600)], net='VGND'))
     cell.rect('li1', 605, 280, 775, 610, net='Y')
     cell.rect('poly', 400, 105, 550, 235)
@@ -32,12 +33,22 @@ def leaf():
     cell.rect('met2', 0, -200, 460, 200, net='VGND')
     cell.rect('nsdm', 0, -190, 920, 1015)
     cell.port('met1', 'VGND', Box(175, -85, 345, 85), 'ground', 'inout')
-    cell.port('li1', 'Y', Box(175, 300, 345, 470), 'signal', 'output')
+    cell.port('li1', 'Y', Box(605, 360, 775, 530), 'signal', 'output')
     cell.port('nwell', 'VPB', Box(175, 2635, 345, 2805), 'power', 'inout')
     cell.port('pwell', 'VNB', Box(175, 0, 345, 170), 'ground', 'inout')
     cell.rect('pwell', 0, -85, 920, 1015, net='VNB')
     cell.pins.update({'VGND': ['met1'], 'Y': ['li1'], 'VPB': ['nwell'], 'VNB': ['pwell']})
     return cell
+
+
+def test_leaf_labels_sit_on_their_own_nets():
+    # Each label lies on a shape of its own net and on no shape of another, as in a real leaf.
+    cell = leaf()
+    for label in cell.labels:
+        under = [rect for rect in cell.rects if rect.layer == label.layer and rect.box.x1 < label.box.x2
+                 and label.box.x1 < rect.box.x2 and rect.box.y1 < label.box.y2 and label.box.y1 < rect.box.y2]
+        print(f'label {label.text} on {label.layer}: nets {sorted({rect.net for rect in under})}')
+        assert under and {rect.net for rect in under} == {label.text}
 
 
 def test_off_grid_fails():
@@ -113,7 +124,8 @@ def test_gds_round_trip(tmp_path):
         shapes.setdefault((polygon.layer, polygon.datatype), set()).add(um(polygon.bounding_box()))
     assert (-190, 1305, 1110, 2910) in shapes[(64, 20)]
     assert (400, 235, 550, 655) in shapes[(66, 20)] and (400, 235, 550, 655) in shapes[(65, 20)]
-    assert shapes[(66, 44)] == {(175, 360, 345, 530), (175, 1810, 345, 1980), (175, 2150, 345, 2320)}
+    assert shapes[(66, 44)] == {(175, 360, 345, 530), (175, 1810, 345, 1980), (175, 2150, 345, 2320),
+                                (605, 360, 775, 530)}
     assert shapes[(67, 44)] == {(175, -85, 345, 85)}
     assert shapes[(68, 44)] == {(555, -75, 705, 75)}
     assert (600, 2800, 800, 3100) in shapes[(65, 44)]
@@ -122,7 +134,7 @@ def test_gds_round_trip(tmp_path):
     assert (175, -85, 345, 85) in shapes[(68, 16)] and (175, 0, 345, 170) in shapes[(122, 16)]
     texts = {(label.layer, label.texttype, label.text, tuple(round(v * 1000) for v in label.origin))
              for label in top.labels}
-    assert texts == {(68, 5, 'VGND', (260, 0)), (67, 5, 'Y', (260, 385)),
+    assert texts == {(68, 5, 'VGND', (260, 0)), (67, 5, 'Y', (690, 445)),
                      (64, 5, 'VPB', (260, 2720)), (64, 59, 'VNB', (260, 85))}
 
 

@@ -49,6 +49,49 @@ def test_device_widened_to_next_width():
     assert strategy.fit_device(655, 655, 420) == (655, 1, 655)
 
 
+def search_fingers(width_nm, limit_nm, min_width_nm):
+    """The finger search that the direct count replaced, one finger a step, as a reference."""
+    fingers = 1
+    while True:
+        width = strategy.finger_width(width_nm, fingers)
+        if width < min_width_nm:
+            return None
+        if width <= limit_nm:
+            return fingers, width
+        fingers += 1
+
+
+def search_device(width_nm, limit_nm, min_width_nm):
+    width = width_nm
+    while (fit := search_fingers(width, limit_nm, min_width_nm)) is None:
+        width += strategy.GRID_NM
+    return (width,) + fit
+
+
+def test_direct_count_equals_the_search():
+    # every grid width up to 6 um in every row limit from 420 to 1415 nm, and one limit off the grid
+    checked = 0
+    for limit in (420, 425, 555, 655, 658, 795, 1000, 1415):
+        for width in range(420, 6000, 5):
+            assert strategy.fingers_for(width, limit, 420) == search_fingers(width, limit, 420), (width, limit)
+            assert strategy.fit_device(width, limit, 420) == search_device(width, limit, 420), (width, limit)
+            checked += 1
+    print(f"{checked} widths and limits agree with the search")
+
+
+def test_vast_width_is_counted_at_once():
+    width = 420 * 10 ** 300
+    fingers, finger = strategy.fingers_for(width, 655, 420)
+    assert finger <= 655 and fingers == -(-width // 655)
+    assert strategy.fit_device(width, 655, 420)[1] == fingers
+
+
+def test_fitting_refuses_what_does_not_fit(loaded):
+    assert strategy.fitting("NAND3_X2", loaded.template(8), loaded).strategy == Strategy.FOLDED
+    with pytest.raises(StrategyError, match=r"NAND3_X4 does not fit at 6 pitches \(strategy rule\)"):
+        strategy.fitting("NAND3_X4", loaded.template(6), loaded)
+
+
 def test_row_narrower_than_minimum():
     with pytest.raises(StrategyError, match="holds no finger"):
         strategy.fit_device(420, 415, 420)

@@ -144,8 +144,14 @@ BAD_FILES = [
     ('text_latchup.toml', 'latchup_um must be a length in um'),
     ('no_reach_latchup.toml', 'no tap spacing of whole 0.46 um columns'),
     ('short_latchup.toml', 'p-tap contact cannot reach diffusion 0.145 um from it in y'),
-    ('off_centre_contact.toml', 'tap contact of 0.175 um cannot be centred'),
+    # The loader now refuses any contact but a licon cut before it tries to centre one.
+    ('off_centre_contact.toml', 'tap_contact_um = 0.175 um is not the 0.17 um licon cut'),
 ]
+
+
+def test_contact_that_cannot_be_centred_fails(rules):
+    with pytest.raises(RuleError, match='tap contact of 0.175 um cannot be centred'):
+        rule_file.tap_contacts(rules.template(8), rules.column_nm, 175)
 
 
 @pytest.mark.parametrize('name, message', BAD_FILES)

@@ -1,7 +1,7 @@
 # INV_X2 leaf
 
 from sable.geometry import Box, Rect, contact
-from sable.strategy import strategy_for
+from sable.strategy import fitting
 from sable.template import (CUT, LI_OVERLAP, LI_RAIL_HALF, POLY_ENDCAP, body_ports, device_row, gate_npc,
                             logic_implants, slice_cell)
 
@@ -17,7 +17,7 @@ DIFF_X = (135, 1245)
 
 
 def draw(rules, template):
-    decision = strategy_for(GATE, template, rules)
+    decision = fitting(GATE, template, rules)
     nfet = next(d for d in decision.devices if d.kind == 'nfet')
     pfet = next(d for d in decision.devices if d.kind == 'pfet')
     if nfet.fingers != len(GATES) or pfet.fingers != len(GATES):

@@ -2,7 +2,7 @@
 
 from sable import pins
 from sable.geometry import Box, Transistor, contact
-from sable.strategy import Strategy, strategy_for
+from sable.strategy import Strategy, fitting
 from sable.template import (CONTACT_END, CUT, LI_OVERLAP, LI_RAIL_HALF, LI_SPACE, NPC_ENCLOSURE,
                             POLY_CONTACT_TO_NDIFF, POLY_CONTACT_TO_PDIFF, POLY_END, POLY_ENDCAP, POLY_SIDE,
                             POLY_SPACE, body_ports, logic_implants, slice_cell)
@@ -74,7 +74,7 @@ def plan(template, nfet_width, pfet_width):
 
 
 def draw(rules, template):
-    decision = strategy_for(GATE, template, rules)
+    decision = fitting(GATE, template, rules)
     fingers = {device.fingers for device in decision.devices}
     if decision.strategy != Strategy.FOLDED or fingers != {2}:
         raise ValueError(f'{NAME} is drawn with two fingers in each row, the strategy gives '

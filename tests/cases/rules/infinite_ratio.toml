@@ -7,7 +7,6 @@ met2_offset_um = 0.23
 rail_um = 0.48
 grid_um = 0.005
 min_width_um = 0.42
-gate_length_um = 0.15
 
 # Choose the slice height in met1 pitches
 default_height_pitches = 8

@@ -1,0 +1,112 @@
+# Rule file with a pitch too small for both rows at 6 pitches
+
+# Give every length in um. The loader converts each to whole nm and refuses any value off the 5 nm grid.
+pitch_um = 0.315
+column_um = 0.46
+met2_offset_um = 0.23
+rail_um = 0.48
+grid_um = 0.005
+min_width_um = 0.42
+
+# Choose the slice height in met1 pitches
+default_height_pitches = 8
+heights_pitches = [6, 7, 8, 9, 10]
+
+# max_fingers is the smallest value with which NAND3_X2 folds and NAND3_X4 needs the output
+# buffer at 8 pitches, with the sizing below (Sizing study, section "Choice of max_fingers").
+# The same value holds at every height.
+max_fingers = 4
+
+# Derive the tap spacing from the latch-up rule
+# LU.2 and LU.3 of Magic's full rule set grow the contact area of every contacted tap by 14.915 um, which
+# is latchup_um from the centre of one tap_contact_um cut. The grow is square and stays in the tap's own
+# well, so a diffusion is reached when its x and its y distance from the contact area are each within
+# 14.915 um. The tap slice draws one such cut centred on its column, and no diffusion of a row lies more
+# than 0.4 um from it in y, so two taps S apart reach every diffusion between them when S - 0.17 um is at
+# most twice 14.915 um, that is when S is at most 30 um. rules.py takes the largest whole number of
+# columns within it, 65 columns or 29.9 um, the same for the p-tap (LU.2) and the n-tap (LU.3) at every
+# height, and places the first and last tap of a row within half the spacing of the row's ends (Tap
+# spacing, section "Spacing between two taps").
+latchup_um = 15
+tap_contact_um = 0.17
+tap_spacing_um = "derived"
+
+# Keep the sizing equal to the sizing study's benches/sizing/sizing.json
+# A stack factor of "none" is one that no width reaches, and no gate may use it.
+[sizing]
+pn_ratio = 2.05
+stack_n = { 2 = 1.6, 3 = 2.35, 4 = 3.75 }
+stack_p = { 2 = 2.65, 3 = 8.4, 4 = "none" }
+
+# Place the rows and implants at each height
+# Edges are in um from the cell's bottom edge. At 8 pitches they are the kit's unithd edges. At every
+# height, ndiff_bottom lies 0.235 um above the bottom rail's centre line, pdiff_top 0.235 um below the
+# top rail's centre line, and the rows are 0.595 um apart. The rest of the height is split between the
+# rows as 0.655 (nfet) to 1.00 (pfet), with the nfet row rounded down to 5 nm and the pfet row taking
+# the remainder, except that neither row is narrower than 0.42 um (the other row takes the remainder).
+# The other edges keep their 8-pitch offsets from their row: nsdm_top = ndiff_top + 0.125,
+# npc_bottom = ndiff_top + 0.085, npc_top = ndiff_top + 0.455, psdm_bottom = pdiff_bottom - 0.13,
+# nwell_bottom = pdiff_bottom - 0.18 and hvtp_bottom = pdiff_bottom - 0.235. The outer edges are not
+# listed, because they follow the height: nwell and psdm end 0.19 um above the slice, hvtp at its top,
+# and nsdm starts 0.19 um below it. rules.height_tables_toml() writes these tables, and the loader
+# refuses a table that breaks the rule.
+
+[height.6]
+ndiff_bottom = 0.235
+ndiff_top = 0.64
+pdiff_bottom = 1.235
+pdiff_top = 1.655
+nwell_bottom = 1.055
+nsdm_top = 0.765
+psdm_bottom = 1.105
+hvtp_bottom = 1.0
+npc_bottom = 0.725
+npc_top = 1.095
+
+[height.7]
+ndiff_bottom = 0.235
+ndiff_top = 0.685
+pdiff_bottom = 1.28
+pdiff_top = 1.97
+nwell_bottom = 1.1
+nsdm_top = 0.81
+psdm_bottom = 1.15
+hvtp_bottom = 1.045
+npc_bottom = 0.77
+npc_top = 1.14
+
+[height.8]
+ndiff_bottom = 0.235
+ndiff_top = 0.81
+pdiff_bottom = 1.405
+pdiff_top = 2.285
+nwell_bottom = 1.225
+nsdm_top = 0.935
+psdm_bottom = 1.275
+hvtp_bottom = 1.17
+npc_bottom = 0.895
+npc_top = 1.265
+
+[height.9]
+ndiff_bottom = 0.235
+ndiff_top = 0.935
+pdiff_bottom = 1.53
+pdiff_top = 2.6
+nwell_bottom = 1.35
+nsdm_top = 1.06
+psdm_bottom = 1.4
+hvtp_bottom = 1.295
+npc_bottom = 1.02
+npc_top = 1.39
+
+[height.10]
+ndiff_bottom = 0.235
+ndiff_top = 1.06
+pdiff_bottom = 1.655
+pdiff_top = 2.915
+nwell_bottom = 1.475
+nsdm_top = 1.185
+psdm_bottom = 1.525
+hvtp_bottom = 1.42
+npc_bottom = 1.145
+npc_top = 1.515

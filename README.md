@@ -18,6 +18,26 @@ make test     # runs pytest, then signoff run signoff/sable.toml
 
 `make` installs the package and its test tools (pytest, gdstk, klayout) with pip once. The EDA tools themselves are not installed by `make`, and `.ci/run` installs them from Debian's packages where they are missing.
 
+## Rule file
+
+`rules/sky130_slice.toml` fixes the slice template: the met1 pitch, the column, the rails, the least device width, the well and implant edges at each height from 6 to 10 pitches, the latch-up distance from which the tap spacing is derived, and the sizing that the sizing study measured. You can try another rule file or height with `python3 -m sable.cli build --rules FILE --height N --out DIR`. Every view of such a trial, the leaves' LEF included, goes under DIR, and only `make views` copies rebuilt views over the committed ones.
+
+The loader refuses a file that the slice cannot draw. It stops on one line that names the file and the key, with exit status 2.
+
+| Key | Refused when |
+|---|---|
+| column_um | narrower than one contacted poly pitch of 0.43 um (a 0.17 um licon, 0.055 um to each gate and a 0.15 um gate) |
+| met2_offset_um | not half of column_um, where every leaf centres its pin pads |
+| rail_um | narrower than the 0.23 um that encloses the rail's mcon row (m1.4), wider than the 0.595 um space between the diffusion rows, or not a whole number of 0.01 um, which keeps the rail's edges on the grid |
+| min_width_um | below the 0.42 um least device width |
+| pitch_um, min_width_um | a diffusion row of the template rule is narrower than min_width_um at some height, or the tap slice's n-tap or p-tap strip holds no contact there |
+| tap_contact_um | not the 0.17 um licon cut |
+| height tables | an edge lies outside the slice, or differs from what the template rule gives |
+| max_fingers | more than the contacted poly pitches of a leaf as wide as the tap spacing (69 with the default file) |
+| sizing factors | a factor times the least width is wider than max_fingers fingers of the widest row of its kind at the tallest height (5.66 um for pfets and 3.68 um for nfets with the default file) |
+
+The gate length is not a key. Every generator draws L = 0.15 um, the least length of nfet_01v8 and pfet_01v8_hvt, and the loader refuses `gate_length_um` as an unknown key. A file that loads may still hold a gate that the strategy rule cannot draw at the chosen height, and `sable build` then names the gate's generator and the strategy rule's "does not fit" outcome.
+
 ## Leaves
 
 | Cell | Function | Columns | Nearest kit cell |
