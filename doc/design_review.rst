@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the SABLE design review, of the review of the macro plan, and every case of the second review of the plan. Each row gives the failing case in a line, its severity, the fix that the design takes, and the test or run that covers it. A row whose part is not built yet names that part, and stands in ``signoff/pending`` as a row of the project's own until the part and its test exist.
+This table follows every finding of the SABLE design review, of the review of the macro plan and of the review of the bench, fill and study plan, and every case of the second review of the plan. Each row gives the failing case in a line, its severity, the fix that the design takes, and the test or run that covers it. A row whose part is not built yet names that part, and stands in ``signoff/pending`` as a row of the project's own until the part and its test exist.
 
 Findings of the design review
 -----------------------------
@@ -128,6 +128,49 @@ Findings of the review of the macro plan
      - medium
      - Where moving a tap to a leaf boundary would break a condition, the generator adds a tap and places the row again. It refuses only a leaf wider than the spacing.
      - ``tests/test_macro.py``: a 130-column row whose 7-column leaf spans column 32, once lying mostly to its left and once mostly to its right, takes three taps in 131 columns; a row with boundaries at columns 32 and 96 takes its two taps there; a leaf of 64 columns is placed and one of 65 is refused with its row and column; every row of 1 to 200 leaves of 1, 3, 7, 30 and 64 columns keeps both conditions.
+
+Findings of the review of the bench, fill and study plan
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - At gmin 1e-15 S a junction reverse-biased at 1.8 V passes 1.8 fA, about 90 times a tie leaf's n-well junction current and 2.2 times the diode's estimated reverse current, and a 1.8 V source's current is resolved only to about 3e-17 A.
+     - high
+     - The leakage and diode benches run at gmin 1e-19 S, take each figure as VDD times the current returned at the 0 V pins, judge the Kirchhoff imbalance, vary gmin and abstol in a sensitivity run, and reach the n-well diode model through the ``[spice]`` include list.
+     - Not built yet: the leakage bench with its sensitivity run (pending row ``project:bench:leakage``) and the diode bench (pending row ``project:bench:antdiode``).
+   * - 21
+     - VPWR supplies the input's gate-to-supply charge on the rising output edge and takes it back on the falling edge, so a single edge of sable_inv_x2 lies 10 to 20% from C·V², and the output capacitance differs by 37% between output low and output high.
+     - high
+     - Only the rise and fall pair is checked against C·V², with C the load plus the mean of the output-low and output-high AC capacitance, and each edge is reported within its pair.
+     - Not built yet: the switching bench (pending row ``project:bench:switching``).
+   * - 22
+     - One strategy gives different device plans at different heights, and LVS merges parallel devices but not parallel chains, so one CDL for each strategy fails LVS at some heights.
+     - high
+     - A hand-written CDL for every distinct device plan of the strategy rule, and a test that each study cell names the CDL of its own plan.
+     - Not built yet: the study cells, their CDL and the naming test (pending row ``project:study:height``).
+   * - 23
+     - Folded chains drawn through uncontacted diffusion have inner nets of their own, so a recount of parallel devices calls NOR2_X1 plain at 8 pitches.
+     - medium
+     - The recount counts, in each pull network, the devices that share a gate net, and the inverter stages between an input and the output.
+     - Not built yet: the study's recount and its test on a folded chain (pending row ``project:study:height``).
+   * - 24
+     - The sign-off's abutment check lays at most 500 junctions outside a release, and with the three fills the row cells make 574, so some fill junctions go unchecked on every landing.
+     - medium
+     - An abutment array of each fill beside every other leaf and three kit neighbours in every flip, listed as a cell with ``row = false`` and judged by drc.
+     - Not built yet: the fill slices and their abutment array (pending rows ``project:cell:sable_fill1``, ``project:cell:sable_fill2`` and ``project:cell:sable_fill4``).
+   * - 25
+     - The characteriser takes leakage in every input state, so the characterisation array would hold 2^14 states with NAND3_X2 and NAND3_X4 and 2^30 with every spare gate.
+     - high
+     - The array's leakage is taken gate by gate, each gate in each of its own input states with every other input in the default tie state.
+     - ROW25
 
 Cases of the second review
 --------------------------
