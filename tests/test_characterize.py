@@ -207,6 +207,15 @@ def test_rising_output_loses_the_load_charge(tmp_path):
     assert figures['capacitance'] == pytest.approx(1e-6 * point['ramp'] / 1.8, rel=1e-3, abs=0)
 
 
+def test_point_without_the_leakage_of_its_state_fails(tmp_path):
+    points = deck.points(INV, 1.8)
+    point = next(p for p in points if p['output_edge'] == 'fall' and p['i'] == 3 and p['j'] == 3)
+    synthetic_point(tmp_path, point, 40e-12, 50e-12 / 0.6, 1e-4)
+    with pytest.raises(run.CharacterizeError, match='no leakage was taken in state A$'):
+        run.measure_point(INV, point, tmp_path, {(0,): 0.0})
+    print(f'{INV.name}: a falling output without the leakage of A high is refused')
+
+
 def test_waveform_that_ends_early_fails(tmp_path):
     points = deck.points(INV, 1.8)
     point = next(p for p in points if p['output_edge'] == 'fall' and p['i'] == 3 and p['j'] == 3)

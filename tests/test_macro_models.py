@@ -1,14 +1,18 @@
 # Macro cells, the characterisation array and the assembled macro models
 
 import argparse
+import math
 import re
+from itertools import product
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from sable import instance, macro_models
+from sable import instance, macro as macro_file, macro_models
 from sable.characterize import cells, deck, liberty, macros, run, verilog
 from sable.characterize.cells import CELLS, Cell, CellError, macro_cell
+from sable.leaves import LEAVES
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / 'tests' / 'cases' / 'macro_models'
@@ -73,6 +77,7 @@ def test_char_cell_has_support_only_side_states(char_cell):
     assert sides['r00_c008_A'] == [{}]
     assert len(deck.points(char_cell, 1.8)) == 8 * 2 * 7 * 7
     assert len(char_cell.vectors()) == 256
+    assert len(char_cell.leakage_states()) == 1 + 7 + 1 + 7 + 1
 
 
 def test_input_outside_the_function_adds_no_side_state():
@@ -165,6 +170,172 @@ def test_macro_instance_missing_a_pin_fails(char_drawn):
 
 def copy_pin(pin):
     return type(pin)(pin.name, pin.direction, pin.box, pin.leaf, pin.leaf_pin, pin.pad)
+
+
+# leakage states
+# The spare gates that are not built yet, with their functions, for these tests only.
+UNBUILT = {
+    'sable_nand3_x2': Cell('sable_nand3_x2', ('A', 'B', 'C'), {'Y': '!(A&B&C)'}, loads=cells.LOADS_X2),
+    'sable_nand3_x4': Cell('sable_nand3_x4', ('A', 'B', 'C'), {'Y': '!(A&B&C)'}, loads=cells.LOADS_X2),
+    'sable_nor2_x1': Cell('sable_nor2_x1', ('A', 'B'), {'Y': '!(A|B)'}, loads=cells.LOADS_X1),
+    'sable_aoi21_x1': Cell('sable_aoi21_x1', ('A1', 'A2', 'B1'), {'Y': '!((A1&A2)|B1)'}, loads=cells.LOADS_X1),
+}
+
+
+def stand_in_pins(rows):
+    """Signal pins of an array of leaves, named by row and by the leaf's place in it.
+
+    The unbuilt leaves have no width yet, so the place stands for the column.
+    """
+    pins = []
+    for row, leaves in enumerate(rows):
+        for place, leaf in enumerate(leaves):
+            cell = CELLS[leaf]
+            for leaf_pin, direction in [(pin, 'input') for pin in cell.inputs] + [(pin, 'output') for pin in cell.outputs]:
+                pins.append(SimpleNamespace(name=f'r{row:02d}_c{place:03d}_{leaf_pin}', direction=direction,
+                                            leaf=leaf, leaf_pin=leaf_pin))
+    return pins
+
+
+def changed_gates(cell, state):
+    """The gates whose inputs differ from the rest state in a state."""
+    return [gate for gate in cell.gates if any(state[pin] != cell.rest[pin] for pin in gate)]
+
+
+def test_every_spare_gate_adds_its_own_states(monkeypatch):
+    # read the array description with the unbuilt gates known
+    for leaf, cell in UNBUILT.items():
+        monkeypatch.setitem(CELLS, leaf, cell)
+    monkeypatch.setattr(macro_file, 'LEAVES', [*LEAVES, *UNBUILT])
+    description = macro_file.load(CASES / 'all_gates.toml')
+    cell = macro_cell(description.name, stand_in_pins(description.rows))
+    states = cell.leakage_states()
+    summed = sum(2 ** len(gate) for gate in cell.gates)
+    every = math.prod(2 ** len(gate) for gate in cell.gates)
+    print(f'{cell.name}: {len(cell.gates)} gates of {len(cell.inputs)} inputs, {summed} states summed over '
+          f'the gates, {len(states)} listed, 2^{every.bit_length() - 1} in every state')
+    assert len(cell.gates) == 12 and len(cell.inputs) == 30
+    assert summed == 76 and every == 2 ** 30
+    assert len(states) == 1 + sum(2 ** len(gate) - 1 for gate in cell.gates) == 65
+
+    # each state differs from the rest state within one gate, and each gate takes each of its states
+    assert states[0] == cell.rest
+    assert len({tuple(state.values()) for state in states}) == len(states)
+    for state in states[1:]:
+        assert len(changed_gates(cell, state)) == 1
+    for gate in cell.gates:
+        own = {tuple(state[pin] for pin in gate) for state in states if changed_gates(cell, state) in ([], [gate])}
+        assert len(own) == 2 ** len(gate)
+    print(f'{cell.name}: every listed state differs from the rest state within one gate')
+
+
+@pytest.mark.parametrize('order', ['nand3 first', 'inverter first'])
+def test_rest_state_with_inputs_high(char_drawn, order):
+    pins = [copy_pin(pin) for pin in char_drawn.pins if pin.name.startswith('r00_')]
+    if order == 'inverter first':
+        pins.sort(key=lambda pin: not pin.name.startswith('r00_c008'))
+    rest = {'r00_c000_A': 1, 'r00_c000_B': 1, 'r00_c000_C': 0, 'r00_c008_A': 1}
+    cell = macro_cell('sable_char', pins, rest)
+    states = cell.leakage_states()
+    found = [tuple(state[pin] for pin in rest) for state in states]
+    print(f'{order}: gates {cell.gates}, states {found}')
+    assert states[0] == rest
+    expected = {(a, b, c, 1) for a, b, c in product((0, 1), repeat=3)} | {(1, 1, 0, 0)}
+    assert len(found) == len(expected) == 9 and set(found) == expected
+
+    # every point starts from the rest state of the other gate, and passes only through listed states
+    table = deck.points(cell, 1.8)
+    deck.check_states(cell, table, states)
+    for point in table:
+        before, after = deck.point_states(cell, point)
+        if point['pin'] == 'r00_c008_A':
+            assert [before[pin] for pin in ('r00_c000_A', 'r00_c000_B', 'r00_c000_C')] == [1, 1, 0]
+        else:
+            assert before['r00_c008_A'] == after['r00_c008_A'] == 1
+
+
+def test_leaf_takes_every_state_in_binary_order():
+    for leaf in ('sable_inv_x2', 'sable_nand3_x1'):
+        cell = CELLS[leaf]
+        states = [tuple(state.values()) for state in cell.leakage_states()]
+        print(f'{leaf}: {states}')
+        assert cell.gates == () and cell.rest == {}
+        assert states == list(product((0, 1), repeat=len(cell.inputs)))
+
+
+@pytest.mark.parametrize('case, message', [
+    ('short', r"leaves out \['r00_c000_B'"),
+    ('extra', r"names no input \['r09_c000_A'\]"),
+    ('level', 'rest level of r00_c008_A is 2'),
+])
+def test_bad_rest_state_fails(char_drawn, case, message):
+    inputs = [pin.name for pin in char_drawn.pins if pin.direction == 'input']
+    rest = {pin: 0 for pin in inputs}
+    if case == 'short':
+        rest = {'r00_c000_A': 0}
+    elif case == 'extra':
+        rest['r09_c000_A'] = 0
+    elif case == 'level':
+        rest['r00_c008_A'] = 2
+    with pytest.raises(CellError, match=message):
+        macro_cell('sable_char', char_drawn.pins, rest)
+    print(f'rest state {case}: refused')
+
+
+def test_array_rests_in_its_default_tie_state(char_drawn):
+    cell = macros.cell('sable_char')
+    levels = instance.default_levels(char_drawn, LEAF_TYPICAL)
+    print(f'sable_char rests at {cell.rest}')
+    assert cell.rest == levels
+    assert cell.full({}) == levels and cell.leakage_states()[0] == levels
+
+
+@pytest.mark.parametrize('case, message', [
+    ('none.lib', 'none.lib is missing'),
+    ('garbled.lib', 'not closed'),
+])
+def test_array_without_a_readable_leaf_liberty_fails(tmp_path, case, message):
+    (tmp_path / 'garbled.lib').write_text('library ("case") { cell ("sable_nand3_x1") {\n')
+    with pytest.raises(CellError, match=f'macro sable_char: no default tie state: .*{message}'):
+        macros.cell('sable_char', library=tmp_path / case)
+    print(f'{case}: refused')
+
+
+def test_leakage_log_of_the_array_gives_each_listed_state(char_cell):
+    log = (CASES / 'leakage_char_states.txt').read_text()
+    currents = deck.leakage(log, char_cell)
+    print(f'sable_char: {len(currents)} leakage lines read')
+    assert sorted(currents) == list(range(17))
+    assert currents[16] == [-6.019e-13, 6.019e-13]
+
+
+@pytest.mark.parametrize('index, named', [
+    (0, '!r00_c000_A&!r00_c000_B&!r00_c000_C&!r00_c008_A&!r01_c000_A&!r01_c000_B&!r01_c000_C&!r01_c008_A'),
+    (9, '!r00_c000_A&!r00_c000_B&!r00_c000_C&!r00_c008_A&!r01_c000_A&!r01_c000_B&r01_c000_C&!r01_c008_A'),
+    (16, '!r00_c000_A&!r00_c000_B&!r00_c000_C&!r00_c008_A&!r01_c000_A&!r01_c000_B&!r01_c000_C&r01_c008_A'),
+])
+def test_leakage_log_lacking_a_listed_state_fails(char_cell, index, named):
+    lines = (CASES / 'leakage_char_states.txt').read_text().splitlines()
+    log = '\n'.join(line for line in lines if not line.startswith(f'sable leakage {index} '))
+    with pytest.raises(CellError, match=re.escape(f'no leakage for input states [{index}] ({named})')):
+        deck.leakage(log, char_cell)
+    print(f'state {index}: refused, named {named}')
+
+
+def test_point_outside_the_leakage_states_fails(tmp_path):
+    # Y spans two gates, so its points pass through states that differ from rest in both
+    cell = Cell('split', ('A', 'B', 'C'), {'Y': '!(A&B)', 'Z': '!C'}, loads=cells.LOADS_X1,
+                gates=(('A',), ('B', 'C')), rest={'A': 0, 'B': 0, 'C': 0})
+    with pytest.raises(CellError, match='split: the point of A to Y rise passes through state A&B&!C'):
+        deck.write(cell, TT, write_netlist(tmp_path, cell), tmp_path)
+    assert not (tmp_path / 'deck.sp').exists()
+    print('split: refused before the deck is written')
+
+
+def test_gates_that_leave_out_an_input_fail():
+    cell = Cell('short', ('A', 'B'), {'Y': '!A', 'Z': '!B'}, gates=(('A',),), rest={'A': 0, 'B': 0})
+    with pytest.raises(CellError, match='do not hold each of its inputs exactly once'):
+        cell.leakage_states()
 
 
 # assembly from a characterisation array with unequal orientations

@@ -35,6 +35,9 @@ class Cell:
     pull_kohm: float = 20.0
     # Loads and pull resistance of each output where they differ from the cell's, as in a macro.
     drives: dict = field(default_factory=dict)
+    # The inputs of each gate of a macro, and the level of each input at rest; a leaf has neither.
+    gates: tuple = ()
+    rest: dict = field(default_factory=dict)
 
     def loads_of(self, output):
         return self.drives[output][0] if output in self.drives else self.loads
@@ -47,12 +50,36 @@ class Cell:
         return [dict(zip(self.inputs, bits)) for bits in product((0, 1), repeat=len(self.inputs))]
 
     def full(self, vector):
-        """A whole input state, with every pin that the vector leaves out at 0."""
-        return {pin: vector.get(pin, 0) for pin in self.inputs}
+        """A whole input state, with every pin that the vector leaves out at its rest level."""
+        return {pin: vector.get(pin, self.rest.get(pin, 0)) for pin in self.inputs}
 
     def value(self, output, vector):
-        """The output's value, with every input that the vector leaves out at 0."""
+        """The output's value, with every input that the vector leaves out at its rest level."""
         return evaluate(self.outputs[output], self.full(vector))
+
+    def leakage_states(self):
+        """The whole input states in which leakage is taken.
+
+        A leaf takes every state in binary order. A macro takes its rest state first, then
+        each gate in each state of its own inputs, in binary order, with every other input
+        at rest. A state that several gates share, the rest state, is listed once, so a
+        macro takes 1 + the sum over its gates of (2^k - 1) states for gates of k inputs,
+        where every state of the macro would be the product of the gates' 2^k.
+        """
+        if not self.gates:
+            return self.vectors()
+        gated = sorted(pin for gate in self.gates for pin in gate)
+        if gated != sorted(self.inputs):
+            raise CellError(f'{self.name}: its gates do not hold each of its inputs exactly once')
+        rest = self.full({})
+        states, listed = [rest], {tuple(rest.values())}
+        for gate in self.gates:
+            for bits in product((0, 1), repeat=len(gate)):
+                state = self.full(dict(zip(gate, bits)))
+                if tuple(state.values()) not in listed:
+                    listed.add(tuple(state.values()))
+                    states.append(state)
+        return states
 
     def support(self, output):
         """The inputs that the output depends on, in input order."""
@@ -173,11 +200,13 @@ def rename(function, names):
     return ''.join(names.get(token, token) for token in tokenize(function))
 
 
-def macro_cell(name, pins):
+def macro_cell(name, pins, rest=None):
     """The Cell of a macro from its signal pins, each with its name, direction, leaf and leaf pin.
 
     Inputs and outputs follow the macro's instances, each in its leaf's pin order.
-    Every output takes its leaf's function, loads and pull resistance.
+    Every output takes its leaf's function, loads and pull resistance, and every instance
+    with inputs is a gate. The rest state gives each input's level, and without one every
+    input rests at 0.
     """
     instances = {}
     for pin in pins:
@@ -187,7 +216,7 @@ def macro_cell(name, pins):
         if pin.leaf not in CELLS:
             raise CellError(f'{name}: pin {pin.name} belongs to {pin.leaf}, which is not characterised')
         instances.setdefault(prefix, (pin.leaf, {}))[1][pin.leaf_pin] = pin
-    inputs, outputs, drives = [], {}, {}
+    inputs, outputs, drives, gates = [], {}, {}, []
     for prefix, (leaf, found) in instances.items():
         cell = CELLS[leaf]
         names = {leaf_pin: f'{prefix}_{leaf_pin}' for leaf_pin in (*cell.inputs, *cell.outputs)}
@@ -198,12 +227,25 @@ def macro_cell(name, pins):
             if found[leaf_pin].direction != 'input':
                 raise CellError(f'{name}: pin {names[leaf_pin]} is not an input')
             inputs.append(names[leaf_pin])
+        if cell.inputs:
+            gates.append(tuple(names[leaf_pin] for leaf_pin in cell.inputs))
         for leaf_pin, function in cell.outputs.items():
             if found[leaf_pin].direction != 'output':
                 raise CellError(f'{name}: pin {names[leaf_pin]} is not an output')
             outputs[names[leaf_pin]] = rename(function, names)
             drives[names[leaf_pin]] = (cell.loads, cell.pull_kohm)
-    return Cell(name, tuple(inputs), outputs, supplies=MACRO_SUPPLIES, drives=drives)
+
+    # check the rest state
+    rest = {pin: 0 for pin in inputs} if rest is None else rest
+    missing = [pin for pin in inputs if pin not in rest]
+    extra = sorted(set(rest) - set(inputs))
+    if missing or extra:
+        raise CellError(f'{name}: the rest state leaves out {missing[:3]} and names no input {extra[:3]}')
+    wrong = [pin for pin in inputs if rest[pin] not in (0, 1)]
+    if wrong:
+        raise CellError(f'{name}: the rest level of {wrong[0]} is {rest[wrong[0]]!r}, not 0 or 1')
+    return Cell(name, tuple(inputs), outputs, supplies=MACRO_SUPPLIES, drives=drives, gates=tuple(gates),
+                rest={pin: rest[pin] for pin in inputs})
 
 
 CELLS = {

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import measure
 from .cells import SLEWS, CellError
+from .liberty import when
 
 # Start of every input edge in s, after the operating point at time 0.
 EDGE_START = 10e-12
@@ -63,6 +64,24 @@ def points(cell, vdd):
     return result
 
 
+def point_states(cell, point):
+    """The whole input states before and after a table point's input edge."""
+    before = cell.full({**point['side'], point['pin']: 0 if point['rising_input'] else 1})
+    after = cell.full({**point['side'], point['pin']: 1 if point['rising_input'] else 0})
+    return before, after
+
+
+def check_states(cell, table, states):
+    """Fail on a table point that starts or ends in a state whose leakage is not taken."""
+    listed = {tuple(state.values()) for state in states}
+    for point in table:
+        for state in point_states(cell, point):
+            if tuple(state.values()) not in listed:
+                raise CellError(f'{cell.name}: the point of {point["pin"]} to {point["output"]} '
+                                f'{point["output_edge"]} passes through state {when(state)}, '
+                                f'which is not among the leakage states')
+
+
 def constant(value):
     return f'[ 0 {value:.6g} 1 {value:.6g} ]'
 
@@ -76,6 +95,8 @@ def write(cell, corner, netlist, folder):
     if set(order) != expected:
         raise CellError(f'{netlist}: ports {order} are not the cell\'s {sorted(expected)}')
     table = points(cell, vdd)
+    states = cell.leakage_states()
+    check_states(cell, table, states)
 
     # circuit
     lines = [f'* {cell.name} characterisation at {corner["name"]}',
@@ -90,10 +111,10 @@ def write(cell, corner, netlist, folder):
     for output in cell.outputs:
         lines.append(f'cload_{output.lower()} {output.lower()} 0 {REST_LOAD}')
 
-    # leakage of every input state
+    # leakage of each listed input state
     currents = ' '.join(f'$&i(v{supply.lower()})' for supply in cell.supplies)
     lines += ['.control', 'set wr_singlescale', 'set wr_vecnames']
-    for k, vector in enumerate(cell.vectors()):
+    for k, vector in enumerate(states):
         for pin, bit in vector.items():
             lines.append(f'alter @vin_{pin.lower()}[pwl] = {constant(bit * vdd)}')
         lines += ['op', f'echo "sable leakage {k} {currents}"']
@@ -124,9 +145,9 @@ def write(cell, corner, netlist, folder):
 
 
 def leakage(log, cell, states=None):
-    """Supply currents of every input state from the deck's log, keyed by state index.
+    """Supply currents of each leakage state from the deck's log, keyed by its index in the cell's list.
 
-    A deck that holds fewer states, such as one operating point of a macro, gives their count.
+    A deck that holds other states, such as one operating point of a macro, gives their count.
     """
     found = {}
     pattern = re.compile(r'^sable leakage (\d+) (.*)$')
@@ -139,8 +160,12 @@ def leakage(log, cell, states=None):
                                                          f'{cell.name} leakage line {match.group(1)}')
         except measure.MeasureError as error:
             raise CellError(str(error)) from None
-    count = 2 ** len(cell.inputs) if states is None else states
+
+    # name the first missing states where the cell's list gives them
+    listed = cell.leakage_states() if states is None else []
+    count = len(listed) if states is None else states
     missing = [k for k in range(count) if k not in found]
     if missing:
-        raise CellError(f'{cell.name}: no leakage for input states {missing}')
+        named = ', '.join(when(listed[k]) for k in missing[:3] if k < len(listed))
+        raise CellError(f'{cell.name}: no leakage for input states {missing}' + (f' ({named})' if named else ''))
     return found

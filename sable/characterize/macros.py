@@ -4,9 +4,12 @@ from pathlib import Path
 
 from .. import macro as macro_file
 from .. import rules as rule_file
+from ..instance import InstanceError, default_levels
 from .cells import CellError, macro_cell
 
-MACROS = Path(__file__).resolve().parent.parent.parent / 'macros'
+ROOT = Path(__file__).resolve().parent.parent.parent
+MACROS = ROOT / 'macros'
+TYPICAL = ROOT / 'lib' / 'sable_tt_025C_1v80.lib'
 
 
 def draw(name, folder=MACROS):
@@ -19,10 +22,18 @@ def draw(name, folder=MACROS):
         raise CellError(f'macro {name}: {error}') from None
 
 
-def cell(name, folder=MACROS):
-    """The Cell of a macro, built from its description."""
+def cell(name, folder=MACROS, library=TYPICAL):
+    """The Cell of a macro, built from its description, at rest in its default tie state.
+
+    The default tie state is each gate's state of least leakage in the leaves' Liberty,
+    as the macro's default instance takes it.
+    """
     drawn = draw(name, folder)
-    return macro_cell(drawn.cell.name, drawn.pins)
+    try:
+        rest = default_levels(drawn, library)
+    except InstanceError as error:
+        raise CellError(f'macro {name}: no default tie state: {error}') from None
+    return macro_cell(drawn.cell.name, drawn.pins, rest)
 
 
 def orientation(prefix):

@@ -126,8 +126,10 @@ def measure_point(cell, point, folder, leakages):
     # supply energy less leakage, and less the load's charge on a rising output
     draw = [power(cell, [data[f'i(v{supply.lower()})'][k] for supply in cell.supplies], vdd)
             for k in range(len(times))]
-    before = cell.full({**point['side'], point['pin']: 0 if point['rising_input'] else 1})
-    after = cell.full({**point['side'], point['pin']: 1 if point['rising_input'] else 0})
+    before, after = deck.point_states(cell, point)
+    for state in (before, after):
+        if key(cell, state) not in leakages:
+            raise CharacterizeError(f'{where}: no leakage was taken in state {liberty.when(state)}')
     leak_before, leak_after = leakages[key(cell, before)], leakages[key(cell, after)]
     energy = measure.integral(times, draw)
     energy -= leak_before * t_out + leak_after * (times[-1] - t_out)
@@ -150,11 +152,12 @@ def characterize(cell, corner, netlist, folder, lef, config=spice.CONFIG):
     vdd = corner['vdd']
     table, log = simulate(cell, corner, netlist, folder, config)
 
-    # leakage of each state
+    # leakage of each listed state
+    listed = cell.leakage_states()
     currents = deck.leakage(log, cell)
-    leakages = {key(cell, vector): power(cell, currents[k], vdd) for k, vector in enumerate(cell.vectors())}
+    leakages = {key(cell, vector): power(cell, currents[k], vdd) for k, vector in enumerate(listed)}
     states = []
-    for vector in cell.vectors():
+    for vector in listed:
         where = f'{cell.name} at {corner["name"]} in state {liberty.when(vector) or "at rest"}'
         states.append((vector, leakage_figure(leakages[key(cell, vector)], where) * 1e9))
     result = {'cell': cell, 'area': area(lef, cell.name), 'leakage': states, 'pins': {}, 'arcs': [],
