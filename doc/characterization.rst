@@ -28,7 +28,7 @@ Each cell is simulated at each corner in one ngspice start. The characteriser co
      - 1.6 V
      - 100 C
 
-The deck's control block first takes an operating point in every input state, then steps through every table point of every arc. For each point it alters the input ramp, the side inputs and the load capacitor, runs a transient and writes the waveforms with ``wrdata``. The characteriser reads every waveform back and measures it in Python. A missing or garbled waveform file, an ngspice error, a deck that stops before its last line, an edge that never crosses a threshold and an output that has not settled within 1% of its rail by the end of the window each stop the run with an error. Two workers run at once, each in its own run folder, and every ngspice run uses one thread.
+The deck's control block first takes an operating point in each leakage state, which for a leaf is every input state, then steps through every table point of every arc. For each point it alters the input ramp, the side inputs and the load capacitor, runs a transient and writes the waveforms with ``wrdata``. The characteriser reads every waveform back and measures it in Python. A missing or garbled waveform file, an ngspice error, a deck that stops before its last line, an edge that never crosses a threshold and an output that has not settled within 1% of its rail by the end of the window each stop the run with an error. Two workers run at once, each in its own run folder, and every ngspice run uses one thread.
 
 Each transient's time step is the smaller of a twentieth of the input ramp and a tenth of the load's time constant, but never less than a thousandth of the point's window, so the step can grow once the edge has passed. Before that floor was set, on 2026-12-21, sable_nand3_x1 was characterised at tt twice on the same extracted netlist, once as before and once with the floor added to the step by a patch kept outside the project. The run with the floor took 32 s instead of 119 s, and no delay of its tables moved by more than 0.19% (1.3 ps), no slew by more than 0.02% and no energy by more than 0.06 fJ. The Liberty files were then rebuilt with the floor, and the point at an input slew of 0.1 ns and a load of 10 fF, where the step is not at the floor, kept every figure.
 
@@ -51,7 +51,7 @@ The Liberty header states the thresholds and the driver. Delays are measured bet
    * - ``rise_capacitance``, ``fall_capacitance``
      - Charge that the input source gives during its own ramp, divided by the swing, at an input slew of 0.1 ns and a load of 10 fF, the larger over side states. ``capacitance`` is the mean of the two.
    * - ``leakage_power``
-     - Power drawn from VPWR and VPB at the operating point of each input state. ``cell_leakage_power`` is the mean over states.
+     - Power drawn from VPWR and VPB at the operating point of each leakage state, with a ``when`` condition over every input. ``cell_leakage_power`` is the mean over those states.
    * - ``max_capacitance``
      - The least load at which any arc, at any input slew of the tables, drives an output slew of 1.5 ns, found by linear interpolation between loads.
 
@@ -102,7 +102,52 @@ The pin stubs of a macro add wire and capacitance to every arc, so a macro's tim
     python3 -m sable.characterize --out build/lib --extracted build/extracted --lef build/lef \
         --macro-dir build/macro --macro sable_char
 
-The array is characterised as one cell in one ngspice start for each corner, on the netlist that ``signoff extract`` writes. Each output takes its leaf's function with the macro's pin names, and its leaf's loads and pull resistance. The side states of an arc range only over the inputs of the output's own function, and every other input is held at 0 at every point. Leakage is taken in every state of the array's eight inputs. The result is ``build/macro/sable_char_CORNER.lib``, committed as ``macros/sable_char_CORNER.lib``, and the sign-off's ``logic``, ``liberty`` and ``arcs`` checks judge it like a leaf.
+The array is characterised as one cell in one ngspice start for each corner, on the netlist that ``signoff extract`` writes. Each output takes its leaf's function with the macro's pin names, and its leaf's loads and pull resistance. The array rests in its default tie state, in which each input is at the level of its gate's state of least leakage in the committed typical Liberty of the leaves, as in the default instance (Macro, section "Default instance"). Every input of the array is low at rest. The side states of an arc range only over the inputs of the output's own function, and every other input is held at its rest level at every point, also in the leakage that the energy tables subtract. The result is ``build/macro/sable_char_CORNER.lib``, committed as ``macros/sable_char_CORNER.lib``, and the sign-off's ``logic``, ``liberty`` and ``arcs`` checks judge it like a leaf.
+
+Leakage is taken gate by gate. The array is taken at rest first, and then each gate in each state of its own inputs while every other input stays at rest. The rest state is listed once, so a gate of k inputs adds 2^k - 1 states, and the count grows with the sum of the gates' state counts, not with their product. Every ``leakage_power`` group still gives a ``when`` condition over all inputs of the array, and ``cell_leakage_power`` is the mean of the listed states. That mean weighs each gate's own states, not every state of the array, so it is not the leakage of an array with random inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Gates
+     - Inputs
+     - Listed states
+     - Every state
+   * - sable_char, sable_nand3_x1 and sable_inv_x2 upright and mirrored
+     - 4
+     - 8
+     - 17
+     - 256
+   * - Every spare gate upright and mirrored (INV_X2, NAND3_X1, NAND3_X2, NAND3_X4, NOR2_X1, AOI21_X1)
+     - 12
+     - 30
+     - 65
+     - 2^30
+
+The array was characterised twice at both corners on the same extracted netlist, with two workers, once taking all 256 states as the characteriser did before and once taking the 17 listed states. The 17 states kept every figure of the 256 that they share, and every table was unchanged.
+
+.. list-table:: Runs of ``python3 -m sable.characterize --macro sable_char --jobs 2`` on 2026-12-21
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - Array characterisation with 256 states
+     - 179.4 s
+     - 179.4 s
+   * - Array characterisation with 17 states
+     - 137.1 s
+     - 137.1 s
+   * - ``cell_leakage_power``, mean of 256 states
+     - 11.43 pW
+     - 18.60 pW
+   * - ``cell_leakage_power``, mean of 17 states
+     - 3.683 pW
+     - 14.43 pW
+   * - Leakage at rest
+     - 0.269 pW
+     - 11.96 pW
 
 ``python3 -m sable.macro_models`` (``make macro-models``) then assembles the default macro's Liberty at each corner, instance by instance. Each gate of sable_spare takes the pin capacitances, arc tables and ``max_capacitance`` of the array's instance of the same leaf in the same orientation, with its pins renamed. Each tie output is its constant. The area is the LEF's outline. ``cell_leakage_power`` comes from one ngspice operating point of the macro's extracted netlist in its default tie state (Macro, section "Default instance"), and the same command prints the sum of its leaves' Liberty leakage in those states beside it. The command also writes each macro's Verilog model, with one ``assign`` for each output and ``specify`` delays from its typical Liberty, as the leaves' models have.
 
@@ -112,9 +157,6 @@ The array is characterised as one cell in one ngspice start for each corner, on 
    * - Figure
      - tt_025C_1v80
      - ss_100C_1v60
-   * - Array characterisation (784 transients, 256 operating points)
-     - 365 s
-     - 362 s
    * - sable_nand3_x1 rise and fall delay from A, slew 0.1 ns, load 10 fF: leaf
      - 199.1 and 114.5 ps
      - 292.8 and 189.4 ps
@@ -131,12 +173,14 @@ The array is characterised as one cell in one ngspice start for each corner, on 
      - 3.44 pW, 2.68 pW
      - 119.8 pW, 119.6 pW
 
-The whole characterisation step, leaves and array at both corners, took 409 s in that run. At ss the macro's leakage agrees with its leaf sum within 0.2%. At tt it reads 29% high: in the macro's operating point VPWR gives 0.42 pA more than VGND takes back, while the VGND current alone agrees with the leaf sum within 0.1%. The cause is not found, so ``tests/test_macro_models.py`` lists tt as a miss and ``signoff/pending`` holds the row ``project:macro:leakage_tt``. Every gate of the default macro sits in a mirrored row, so its Liberty uses only the array's mirrored tables.
+The whole characterisation step, leaves and array at both corners, took 409 s in that run, and the array alone 365 s at tt and 362 s at ss, when it still took its leakage in all 256 states. At ss the macro's leakage agrees with its leaf sum within 0.2%. At tt it reads 29% high: in the macro's operating point VPWR gives 0.42 pA more than VGND takes back, while the VGND current alone agrees with the leaf sum within 0.1%. The cause is not found, so ``tests/test_macro_models.py`` lists tt as a miss and ``signoff/pending`` holds the row ``project:macro:leakage_tt``. Every gate of the default macro sits in a mirrored row, so its Liberty uses only the array's mirrored tables.
 
 Checks
 ------
 
 ``tests/test_characterize.py`` tests the measurements on waveforms whose answers are known: threshold crossings of rising and falling ramps, a table point measured from a synthetic waveform file, the charge and energy integrals, the slowest of two side states given in both orders, the load limit in both orders, a lookup just past each end of a table, and missing or garbled waveform files, leakage lines and Liberty text, which must fail.
+
+``tests/test_macro_models.py`` counts the leakage states of an array with every spare gate upright and mirrored, in which the four gates that are not built yet take their functions in the test only, and checks that each state differs from the rest state within one gate. It also lists the states of a rest state with inputs high, with the gates in both orders, and refuses a log that lacks a listed state and a table point that passes through a state that is not listed.
 
 ``tests/test_characterize_check.py`` compares the typical Liberty of sable_inv_x2 with a second simulation. That deck, ``tests/cases/characterize/inv_x2_meas.sp``, shares nothing with the characteriser's deck writer and measures with ngspice's own ``.meas`` statements, at an input slew of 0.1 ns and a load of 10 fF. The two must agree within 2%. Rise and fall differ by 30% in delay and by 8% in capacitance, so a swapped edge fails as well as a factor of 2.
 
