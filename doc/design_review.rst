@@ -170,7 +170,7 @@ Findings of the review of the bench, fill and study plan
      - The characteriser takes leakage in every input state, so the characterisation array would hold 2^14 states with NAND3_X2 and NAND3_X4 and 2^30 with every spare gate.
      - high
      - The array's leakage is taken gate by gate, each gate in each of its own input states with every other input in the default tie state.
-     - ROW25
+     - ``sable.characterize`` takes the array at rest in its default tie state and then each gate in each of its own states, 17 states for sable_char in place of 256 (Characterisation, section "Macros"). ``tests/test_macro_models.py`` builds the state list of an array with every spare gate upright and mirrored (``tests/cases/macro_models/all_gates.toml``) and checks its 65 states against the 76 of the gates' state counts less the rest state that 11 of them share, where every state would be 2^30. ``tests/test_characterize.py`` fails a log that lacks a listed state and a table point outside the listed states. ``signoff run``, checks ``liberty`` and ``arcs``, passes sable_char and the assembled sable_spare at both corners, and ``.ci/run`` prints the time of the characterisation step.
 
 Cases of the second review
 --------------------------
