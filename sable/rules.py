@@ -65,7 +65,7 @@ CONTACTED_POLY_PITCH_NM = LICON_NM + 2 * LICON_TO_GATE_NM + GATE_LENGTH_NM
 MCON_NM = 170
 MET1_MCON_ENCLOSURE_NM = 30
 LEAST_RAIL_NM = MCON_NM + 2 * MET1_MCON_ENCLOSURE_NM
-# Specification section 3.3 gives every device a W of at least 0.42 um.
+# Keep every device at least 0.42 um wide, the least W of the pull-ups and pull-downs.
 LEAST_DEVICE_WIDTH_NM = 420
 
 # Place the tap strips, which the tap slice draws and the tap spacing derives from

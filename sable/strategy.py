@@ -91,13 +91,18 @@ def finger_width(width_nm: int, fingers: int) -> int:
     return -(-width_nm // (fingers * GRID_NM)) * GRID_NM
 
 
-def fingers_for(width_nm: int, limit_nm: int, min_width_nm: int) -> tuple[int, int] | None:
-    """Fewest fingers whose width lies from min_width_nm to limit_nm, with that width."""
+def fewest_fingers(width_nm: int, limit_nm: int) -> int:
+    """Fewest fingers of width_nm that each stay within limit_nm once rounded up to the grid."""
     # A finger rounded up to the grid stays within the limit exactly when it is within the grid below it.
     room = limit_nm - limit_nm % GRID_NM
     if room <= 0:
-        return None
-    fingers = max(1, -(-width_nm // room))
+        raise StrategyError(f"a row of {limit_nm} nm holds no finger on the {GRID_NM} nm grid")
+    return max(1, -(-width_nm // room))
+
+
+def fingers_for(width_nm: int, limit_nm: int, min_width_nm: int) -> tuple[int, int] | None:
+    """Fewest fingers whose width lies from min_width_nm to limit_nm, with that width."""
+    fingers = fewest_fingers(width_nm, limit_nm)
     width = finger_width(width_nm, fingers)
     if width < min_width_nm:
         return None
@@ -114,7 +119,7 @@ def fit_device(width_nm: int, limit_nm: int, min_width_nm: int) -> tuple[int, in
 
     # Widen in grid steps past the widest device whose fingers round below the minimum.
     # A wider device needs no more fingers, because the narrowest finger still fits the row.
-    fingers = -(-width_nm // (limit_nm - limit_nm % GRID_NM))
+    fingers = fewest_fingers(width_nm, limit_nm)
     below = fingers * (-(-min_width_nm // GRID_NM) - 1) * GRID_NM
     width = width_nm + ((below - width_nm) // GRID_NM + 1) * GRID_NM
     fit = fingers_for(width, limit_nm, min_width_nm)
