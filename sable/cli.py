@@ -12,7 +12,7 @@ from sable.strategy import StrategyError
 
 PACKAGE_PARENT = Path(__file__).resolve().parent.parent
 MACROS = PACKAGE_PARENT / 'macros'
-TYPICAL = PACKAGE_PARENT / 'lib' / 'sable_tt_025C_1v80.lib'
+TYPICAL = instance.TYPICAL
 
 
 class BuildError(Exception):

@@ -8,6 +8,9 @@ from sable.characterize.cells import CELLS, CellError, evaluate
 
 TIE_LEVELS = {'sable_tiehi': 1, 'sable_tielo': 0}
 
+# The committed typical Liberty of the leaves, whose leakage sets every default tie
+TYPICAL = Path(__file__).resolve().parent.parent / 'lib' / 'sable_tt_025C_1v80.lib'
+
 
 class InstanceError(ValueError):
     pass

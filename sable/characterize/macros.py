@@ -4,12 +4,10 @@ from pathlib import Path
 
 from .. import macro as macro_file
 from .. import rules as rule_file
-from ..instance import InstanceError, default_levels
+from ..instance import TYPICAL, InstanceError, default_levels
 from .cells import CellError, macro_cell
 
-ROOT = Path(__file__).resolve().parent.parent.parent
-MACROS = ROOT / 'macros'
-TYPICAL = ROOT / 'lib' / 'sable_tt_025C_1v80.lib'
+MACROS = Path(__file__).resolve().parent.parent.parent / 'macros'
 
 
 def draw(name, folder=MACROS):
