@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/sable.toml
-CELLS = sable_tap sable_inv_x2 sable_nand3_x1 sable_tiehi sable_tielo sable_decap_x4
+CELLS = sable_tap sable_inv_x2 sable_nand3_x1 sable_nand3_x2 sable_nand3_x4 sable_tiehi sable_tielo sable_decap_x4
 MACROS = sable_spare sable_char
 CHAR = sable_char
 

@@ -14,6 +14,7 @@ SLEWS = (0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5)
 # Output loads in pF for each drive; the last is the pin's max_capacitance.
 LOADS_X1 = (0.0005, 0.002, 0.005, 0.01, 0.025, 0.06, 0.15)
 LOADS_X2 = (0.0005, 0.002, 0.005, 0.01, 0.03, 0.1, 0.33)
+LOADS_X4 = (0.0005, 0.002, 0.005, 0.01, 0.05, 0.2, 0.66)
 
 # The point of the tables that the Verilog delays and the pin capacitance are taken at.
 NOMINAL_SLEW = 0.1
@@ -252,6 +253,8 @@ CELLS = {
     'sable_tap': Cell('sable_tap', supplies=('VPWR', 'VGND')),
     'sable_inv_x2': Cell('sable_inv_x2', ('A',), {'Y': '!A'}, loads=LOADS_X2, pull_kohm=10.0),
     'sable_nand3_x1': Cell('sable_nand3_x1', ('A', 'B', 'C'), {'Y': '!(A&B&C)'}, loads=LOADS_X1),
+    'sable_nand3_x2': Cell('sable_nand3_x2', ('A', 'B', 'C'), {'Y': '!(A&B&C)'}, loads=LOADS_X2, pull_kohm=10.0),
+    'sable_nand3_x4': Cell('sable_nand3_x4', ('A', 'B', 'C'), {'Y': '!(A&B&C)'}, loads=LOADS_X4, pull_kohm=5.0),
     'sable_tiehi': Cell('sable_tiehi', (), {'HI': '1'}),
     'sable_tielo': Cell('sable_tielo', (), {'LO': '0'}),
     'sable_decap_x4': Cell('sable_decap_x4'),
