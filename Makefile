@@ -4,8 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/sable.toml
 CELLS = sable_tap sable_inv_x2 sable_nand3_x1 sable_nand3_x2 sable_nand3_x4 sable_tiehi sable_tielo sable_decap_x4
-MACROS = sable_spare sable_char
-CHAR = sable_char
+MACROS = sable_spare sable_char sable_char_x2 sable_char_x4
+CHAR = sable_char sable_char_x2 sable_char_x4
 
 # Run a recipe and report its time, so that CI prints the time of each step.
 timed = @start=$$(date +%s); $(1) && echo "make: $@ took $$(( $$(date +%s) - start )) s"
@@ -41,11 +41,11 @@ extract: xor
 # characterisation array into build/macro
 characterize: extract
 	$(call timed,$(PYTHON) -m sable.characterize --out build/lib --extracted build/extracted --lef build/lef \
-	    --macro-dir build/macro --macro $(CHAR) $(CELLS))
+	    --macro-dir build/macro $(addprefix --macro ,$(CHAR)) $(CELLS))
 
 # assemble each macro's Liberty from the characterisation array's, and write the macros' Verilog into build/macro
 macro-models: characterize
-	$(call timed,$(PYTHON) -m sable.macro_models --char $(CHAR) --macro-dir build/macro $(MACROS))
+	$(call timed,$(PYTHON) -m sable.macro_models $(addprefix --char ,$(CHAR)) --macro-dir build/macro $(MACROS))
 
 # rerun the sizing study into build/sizing; python3 -m sable.sizing alone renews the committed figures
 sizing: install

@@ -11,6 +11,8 @@ module sable_demo (
     reg  [7:0] acc;
     reg        flag_q;
     wire       nand_y;
+    wire       nand_x2_y;
+    wire       nand_x4_y;
     wire       inv_y;
     wire       hi;
     wire       lo;
@@ -20,6 +22,8 @@ module sable_demo (
     // spare gates on live nets
     (* keep *) sable_nand3_x1 u_nand3 (.A(acc[0]), .B(lfsr[3]), .C(din[5]), .Y(nand_y));
     (* keep *) sable_inv_x2   u_inv   (.A(nand_y), .Y(inv_y));
+    (* keep *) sable_nand3_x2 u_nand3_x2 (.A(acc[1]), .B(lfsr[4]), .C(din[6]), .Y(nand_x2_y));
+    (* keep *) sable_nand3_x4 u_nand3_x4 (.A(acc[2]), .B(lfsr[5]), .C(din[7]), .Y(nand_x4_y));
 
     // tie cells feeding live inputs
     (* keep *) sable_tiehi u_tiehi (.HI(hi));
@@ -43,7 +47,7 @@ module sable_demo (
             if (hi & spare_hi & din[0])
                 lfsr <= {lfsr[6:0], lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]};
             acc    <= acc + (din ^ lfsr) + {7'b0, lo};
-            flag_q <= inv_y ^ acc[7] ^ spare_y;
+            flag_q <= inv_y ^ acc[7] ^ spare_y ^ nand_x2_y ^ nand_x4_y;
         end
     end
 

@@ -16,6 +16,6 @@ module sable_nand3_x1 (
   specify
     (A => Y) = (0.199, 0.114);
     (B => Y) = (0.185, 0.114);
-    (C => Y) = (0.167, 0.106);
+    (C => Y) = (0.166, 0.106);
   endspecify
 endmodule

@@ -59,7 +59,7 @@ Findings of the design review
      - A gate can change topology with the height, study extractions overwrite the library's, and some devices fit no fingering at 6 pitches.
      - high
      - A CDL for each strategy a gate can take, study cells with names and a configuration of their own, a "does not fit" outcome, and fingers of at least 0.42 um.
-     - The strategy rule's "does not fit" outcome and finger floor are tested in ``tests/test_strategy.py``. The study and its recount are not built yet (pending row ``project:study:height``).
+     - The strategy rule's "does not fit" outcome and finger floor are tested in ``tests/test_strategy.py``. ``tests/test_placer.py::test_gate_draws_or_does_not_fit`` draws every logic gate at every height from 6 to 10 pitches and checks that each pair either carries its strategy's fingers or is refused with "does not fit"; NAND3_X4 is refused at 6 and 7 pitches. The hand CDL of each leaf is for its strategy at 8 pitches. The study, its own CDLs and its recount are not built yet (pending row ``project:study:height``).
    * - 10
      - A fault that patches a generator leaves the built layout unchanged unless it is rebuilt.
      - medium
@@ -79,7 +79,7 @@ Findings of the design review
      - A placer with one list of poly gates for both rows gives NOR2_X1 too many nfet fingers, and a folded NAND3 in the order A B C C B A cannot contact every line in the row gap.
      - high
      - Each row of the column plan holds its own gates, a poly line may end in the gap, the strategy rule equalises finger counts where every finger stays at least 0.42 um, and neighbouring lines are never contacted side by side.
-     - The equalisation is tested in ``tests/test_strategy.py``. sable_nand3_x1 uses the order C B A A B C with the contacts above and passes ``drc`` and ``lvs``. The placer and the test that draws every logic gate at every height are not built yet (pending row ``project:placer``).
+     - The equalisation is tested in ``tests/test_strategy.py``. The column plan holds each row's gate separately (``tests/test_placer_units.py``), and ``tests/test_placer.py`` draws every logic gate at every height: each drawing carries its strategy's fingers, every input reaches exactly its fingers' gates, and Magic's full rule set finds no error in it beside a tap with the macro's stubs. The contacts of neighbouring single lines keep 0.50 um, which ``tests/test_placer_units.py`` checks at the limit. The placer cannot draw NAND3_X1 and NAND3_X2 at 6 and 7 pitches, which that test lists as misses (pending row ``project:placer:heights``). DRC and LVS of the drawings at heights other than 8 pitches in the study's sign-off configuration come with the study.
    * - 13
      - ``TAP_CELL_NAME = sable_tap`` in the block's config.mk is overwritten by the platform's, so the block holds no sable_tap.
      - high

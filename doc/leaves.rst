@@ -71,12 +71,77 @@ The tap slice ties the substrate to VGND through a P+ tap in the pull-down row, 
 
 The tap strips span the implant bands in other positions than the kit's tap does, so the slice differs from tapvpwrvgnd_1 in its tap layer. The sign-off's ``original`` check does not compare cells with no device, so ``tests/test_kitcompare.py`` compares the slice with every kit cell.
 
+The placer
+----------
+
+Every logic leaf is drawn by one placer (``sable/placer.py``) from the strategy rule's decision for its gate at the height in use (Sizing study, section "Choice of max_fingers"). A leaf file gives only its gate and the order of the inputs in a series stack, counted from the output end, so the same file draws the leaf at every height and with every strategy.
+
+The placer first makes a column plan for each stage: a left-to-right list of positions, alternately a diffusion node and a poly line, each holding what the nfet row and the pfet row have there. An inverter stage has its fingers side by side in both rows, with rail nodes and output nodes alternating. A NAND3 stage has one series chain for each nfet finger, each chain mirrored on the one before, so that neighbouring chains share their ground or output node and the inner nodes of a chain stay uncontacted. The pfet fingers sit over the first lines, with output and VPWR nodes alternating. Where one row has fewer fingers than the other, its lines end in the row gap. Stages follow each other left to right across a diffusion break, and the output strap of each stage is joined in li1 to the gate contact of the next.
+
+Each stage is then drawn in one of the following ways, tried in this order. The first that fits the height is kept, and the placer refuses the gate where none fits.
+
+.. list-table:: Drawings of a stage
+   :header-rows: 1
+
+   * - Drawing
+     - Stage
+     - Routing
+   * - Inverter
+     - INV, any fingers in each row
+     - Every line is bridged in poly in the row gap and contacted once over the first rail node. Output nodes are strapped in li1 from row to row and joined along the contact row.
+   * - Looped
+     - NAND3 with two chains under two pfet fingers for each input
+     - Everything is in li1 and poly. The lines beside the output ends loop over the pfet row and are contacted there, the lines next to them are contacted in the gap and joined by an li1 track over the nfet row, and the pair beside the ground node is bridged in the gap. The output ends and the pfet drains meet on an li1 bar between the gap and the pfet row.
+   * - Met1 output
+     - NAND3 with as many nfet chains as pfet fingers for each input
+     - Every output node carries an mcon, and the output runs on met1: a strap from each nfet output node to a bar over the pfet contacts. With the output off li1, every line can be contacted in the gap. Neighbouring lines of one input share a bridge, each input's contacts are joined by an li1 track under or over the contact row, and a third input that needs joining loops over the pfet row and keeps one contact. Each nfet strap slides along its node's li1 away from an input's only contact, so that the macro's landing on that input keeps m1.2 from it.
+
+Two rules hold in every drawing. Two gate contacts on neighbouring lines are never side by side: their lines are bridged where they carry one input, and kept 0.50 um apart otherwise, so that both the 0.27 um poly pads (poly.2) and the 0.33 um li1 pads (li.3) keep their spacing. Every pin box is placed by one search, which tries each column centre and height for a straight li1 join to the pin's net that keeps li.3 from every other net, puts the macro's landing 0.14 um from the rails and every other net's met1, and keeps the stub's mcon 0.19 um from the leaf's own mcons. Where P+ must rise over a gate contact (licon.9), it rises only over that contact, in a cut-out at least 0.38 um wide and as far from the slice's sides, because Magic's stream-out fills a smaller step where a neighbour's P+ meets it.
+
+.. list-table:: Logic leaves drawn at every height (``pytest tests/test_placer.py -s``, 2026-12-21)
+   :header-rows: 1
+
+   * - Gate
+     - 6 pitches
+     - 7 pitches
+     - 8 pitches
+     - 9 pitches
+     - 10 pitches
+   * - INV_X2
+     - 5 columns
+     - 4 columns
+     - 3 columns
+     - 3 columns
+     - 3 columns
+   * - NAND3_X1
+     - not drawn (placer)
+     - not drawn (placer)
+     - 7 columns, looped
+     - 7 columns, looped
+     - 7 columns, looped
+   * - NAND3_X2
+     - not drawn (placer)
+     - not drawn (placer)
+     - 13 columns, met1 output
+     - 10 columns, met1 output
+     - 10 columns, met1 output
+   * - NAND3_X4
+     - does not fit (strategy rule)
+     - does not fit (strategy rule)
+     - 14 columns, looped, with two inverters
+     - 13 columns, looped, with two inverters
+     - 13 columns, looped, with two inverters
+
+``tests/test_placer.py`` draws each pair, checks its cuts and pin pads, counts its drawn fingers against the strategy rule, traces each input to exactly its own fingers' gates, and runs Magic's full rule set on every drawing beside a tap slice with the macro's stubs on its pins. The four pairs that the placer cannot draw are listed misses of that test. At 6 pitches NAND3_X1 and the logic stage of NAND3_X2 have three nfet chains under two pfet fingers for each input, which neither NAND3 drawing takes. At 7 pitches the loop over the pfet row does not fit under the top rail, and the met1 output's bar comes within m1.2 of the VPWR rail. The hand-written schematic of each leaf is that of its strategy at 8 pitches.
+
+Two junctions are left out of macros: sable_tielo right of sable_nand3_x1 or sable_nand3_x2. Their low pfet rows and the tie's high one leave a corner in the P+ that Magic derives from diffusion, and Magic's stream-out fills it, so the macro's .mag and GDS would differ there. Both views pass DRC, and the sign-off's abutment check passes every pair. The macro generator refuses such a junction, and ``tests/test_macro.py`` streams every pair of leaves at 8 pitches and checks that exactly these two differ.
+
 sable_inv_x2
 ------------
 
-The X2 inverter has two fingers in each row, on three contact columns: the outer columns are sources strapped to the rails in li1, and the middle column is the drain, strapped in li1 from the pull-down row to the pull-up row as the output Y. The contact columns sit at the least pitch that the general rules allow (a 0.17 um contact, 0.055 um to each gate, a 0.15 um gate), which fills three columns exactly. Both gates are joined by poly in the gap between the rows, and one gate contact in the npc band carries the input A.
+The X2 inverter has two fingers in each row at 8 pitches, drawn by the placer's inverter drawing on three contact columns. The outer columns are sources strapped to the rails in li1, and the middle column is the drain, strapped in li1 from the pull-down row to the pull-up row as the output Y. Both gates are bridged in poly in the gap, and one gate contact in the npc band carries the input A.
 
-The device widths come from the sizing study and the fingers from the strategy rule (Sizing study, sections "Results beside the reference paper" and "Choice of max_fingers"): two nfet fingers of 0.42 um and two pfet fingers of 0.865 um. The generator refuses a height at which the strategy rule asks for other fingering, as it does at 6 pitches.
+The device widths come from the sizing study and the fingers from the strategy rule (Sizing study, sections "Results beside the reference paper" and "Choice of max_fingers"): two nfet fingers of 0.42 um and two pfet fingers of 0.865 um. At 6 and 7 pitches the pfet takes four and three fingers, and the leaf grows to five and four columns.
 
 .. list-table:: Ports of sable_inv_x2
    :header-rows: 1
@@ -102,9 +167,9 @@ sable_nand3_x1
 
 The sizing study gives each series nfet 0.99 um (0.42 um times the three-device stack factor of 2.35), which is more than the 0.655 um that the pull-down row holds at 8 pitches, so the strategy rule folds the gate. Each nfet becomes two fingers of 0.495 um, and each 0.865 um pfet becomes two fingers of 0.435 um so that both rows hold six fingers on the same six poly lines.
 
-The poly lines carry the inputs in the order C B A A B C. The pull-down row is two mirrored series stacks, VGND-A-B-C-Y, that share VGND in the middle and end in Y at both ends, so only those three nodes are contacted and the inner nodes of each stack are uncontacted diffusion. In the pull-up row every node is contacted, alternating Y and VPWR. The two A lines are bridged in poly over the VGND node, where one gate contact in the row gap carries A. The two B lines each have a gate contact in the row gap, joined by an li1 track that runs over the pull-down row above the VGND contact. The two outer C lines run up past the pull-up row and are joined by a poly loop under the top rail, with one gate contact at the left end. The Y drains are joined by an li1 bar between the row gap and the pull-up row. To make room for the track, the bar and the loop, the nfet contacts sit at the bottom of their row and the pull-up row starts 0.11 um above the template's edge, which the narrower pfet fingers allow.
+The leaf file gives the stack order C B A from the output, so the poly lines carry C B A A B C. The placer's looped drawing makes the pull-down row two mirrored stacks, Y-C-B-A-VGND, that share VGND in the middle and end in Y at both ends. The two A lines are bridged over the VGND node, the two B lines are joined by the track over the pull-down row, and the two outer C lines loop over the pull-up row. To make room for the track, the bar and the loop, the nfet contacts sit at the bottom of their row and the pull-up row starts 0.11 um above the template's edge, which the narrower pfet fingers allow.
 
-The gate takes 7 columns against the 4 of nand3_1, because its devices are folded. Its area is 8.7584 um² against 5.0048 um² (``signoff run signoff/sable.toml``, 2026-12-20). The generator draws at 8, 9 and 10 pitches. It refuses 6 pitches, where the strategy rule gives three nfet fingers, and 7 pitches, where the C loop does not fit under the top rail.
+The gate takes 7 columns against the 4 of nand3_1, because its devices are folded, as it did when it was drawn by hand. It draws at 8, 9 and 10 pitches.
 
 .. list-table:: Ports of sable_nand3_x1
    :header-rows: 1
@@ -114,16 +179,68 @@ The gate takes 7 columns against the 4 of nand3_1, because its devices are folde
      - Layer
    * - A
      - input
-     - li1, over the bridge contact, on the fourth column centre
+     - li1, over the bridge contact
    * - B
      - input
-     - li1, over the left B contact, on the third column centre
+     - li1, over a B contact
    * - C
      - input
-     - li1, the loop contact's pad, on the first column centre; at 8 pitches the pad reaches 0.14 um down past the contact to hold the pin box below the landing limit
+     - li1, the loop contact's pad, reaching down to hold the pin box below the landing limit
    * - Y
      - output
-     - li1, the drain bar, on the fifth column centre
+     - li1, on an output strap
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+   * - VPB, VNB
+     - body
+     - n-well, substrate
+
+sable_nand3_x2
+--------------
+
+At X2 each series nfet is 1.98 um, four fingers of 0.495 um, and each pfet 1.73 um, four fingers of 0.435 um, so the strategy rule folds the gate with four chains in each row. The placer's met1 drawing lays the chains as Y-C-B-A-VGND mirrored four times, on twelve lines in the order C B A A B C C B A A B C. The C lines loop over the pull-up row, and C keeps one contact, on the bridge of the two C lines beside the middle output node. The four B lines are contacted one by one and joined by an li1 track over the pull-down row, and the two A bridges by a track over the contact row. The output runs on met1: a strap from each of the three nfet output nodes up to a bar over the pfet contacts, where each pfet output node has an mcon. The strap of the middle output node stands 0.70 um to the left of the node, away from the C contact. The LEF gives the output's met1 as an obstruction.
+
+The gate takes 13 columns against the 8 of nand3_2, whose nfets are two fingers of 0.65 um where this leaf's are four of 0.495 um.
+
+.. list-table:: Ports of sable_nand3_x2
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+   * - A, B, C
+     - input
+     - li1, over a gate contact of each
+   * - Y
+     - output
+     - li1, on an nfet output node's pad
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+   * - VPB, VNB
+     - body
+     - n-well, substrate
+
+sable_nand3_x4
+--------------
+
+At X4 the NAND3 stage would need eight fingers for each device, more than the four that max_fingers allows, so the strategy rule gives it an output buffer: a NAND3 stage at X1, an inner X1 inverter and an X4 output inverter. The inner inverter keeps the function NAND3, so the output stage alone carries the drive. The placer draws the NAND3 stage as sable_nand3_x1 is drawn, the inner inverter with one 0.42 um nfet and one 0.865 um pfet, and the output inverter with four fingers of each. A diffusion break separates the stages, and li1 joins the NAND3 stage's output X0 to the inner inverter's gate contact and the inner inverter's output X1 to the output inverter's.
+
+The gate takes 14 columns, as nand3_4 does.
+
+.. list-table:: Ports of sable_nand3_x4
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+   * - A, B, C
+     - input
+     - li1, on the NAND3 stage as in sable_nand3_x1
+   * - Y
+     - output
+     - li1, the output inverter's drain straps
    * - VPWR, VGND
      - supply
      - met1 rails

@@ -9,273 +9,323 @@ module sable_spare (
     input r01_c000_B,
     input r01_c000_C,
     input r01_c007_A,
-    input r01_c014_A,
-    input r01_c014_B,
-    input r01_c014_C,
+    input r01_c013_A,
+    input r01_c013_B,
+    input r01_c013_C,
     input r01_c021_A,
-    input r01_c041_A,
-    input r01_c044_A,
-    input r01_c044_B,
-    input r01_c044_C,
-    input r01_c052_A,
-    input r01_c058_A,
-    input r01_c058_B,
-    input r01_c058_C,
+    input r01_c021_B,
+    input r01_c021_C,
+    input r01_c034_A,
+    input r01_c040_A,
+    input r01_c040_B,
+    input r01_c040_C,
+    input r01_c055_A,
+    input r01_c055_B,
+    input r01_c055_C,
+    input r01_c062_A,
+    input r01_c065_A,
+    input r01_c065_B,
+    input r01_c065_C,
     input r03_c000_A,
     input r03_c000_B,
     input r03_c000_C,
     input r03_c007_A,
-    input r03_c014_A,
-    input r03_c014_B,
-    input r03_c014_C,
+    input r03_c013_A,
+    input r03_c013_B,
+    input r03_c013_C,
     input r03_c021_A,
-    input r03_c041_A,
-    input r03_c044_A,
-    input r03_c044_B,
-    input r03_c044_C,
-    input r03_c052_A,
-    input r03_c058_A,
-    input r03_c058_B,
-    input r03_c058_C,
+    input r03_c021_B,
+    input r03_c021_C,
+    input r03_c034_A,
+    input r03_c040_A,
+    input r03_c040_B,
+    input r03_c040_C,
+    input r03_c055_A,
+    input r03_c055_B,
+    input r03_c055_C,
+    input r03_c062_A,
+    input r03_c065_A,
+    input r03_c065_B,
+    input r03_c065_C,
     input r05_c000_A,
     input r05_c000_B,
     input r05_c000_C,
     input r05_c007_A,
-    input r05_c014_A,
-    input r05_c014_B,
-    input r05_c014_C,
+    input r05_c013_A,
+    input r05_c013_B,
+    input r05_c013_C,
     input r05_c021_A,
-    input r05_c041_A,
-    input r05_c044_A,
-    input r05_c044_B,
-    input r05_c044_C,
-    input r05_c052_A,
-    input r05_c058_A,
-    input r05_c058_B,
-    input r05_c058_C,
+    input r05_c021_B,
+    input r05_c021_C,
+    input r05_c034_A,
+    input r05_c040_A,
+    input r05_c040_B,
+    input r05_c040_C,
+    input r05_c055_A,
+    input r05_c055_B,
+    input r05_c055_C,
+    input r05_c062_A,
+    input r05_c065_A,
+    input r05_c065_B,
+    input r05_c065_C,
     input r07_c000_A,
     input r07_c000_B,
     input r07_c000_C,
     input r07_c007_A,
-    input r07_c014_A,
-    input r07_c014_B,
-    input r07_c014_C,
+    input r07_c013_A,
+    input r07_c013_B,
+    input r07_c013_C,
     input r07_c021_A,
-    input r07_c041_A,
-    input r07_c044_A,
-    input r07_c044_B,
-    input r07_c044_C,
-    input r07_c052_A,
-    input r07_c058_A,
-    input r07_c058_B,
-    input r07_c058_C,
+    input r07_c021_B,
+    input r07_c021_C,
+    input r07_c034_A,
+    input r07_c040_A,
+    input r07_c040_B,
+    input r07_c040_C,
+    input r07_c055_A,
+    input r07_c055_B,
+    input r07_c055_C,
+    input r07_c062_A,
+    input r07_c065_A,
+    input r07_c065_B,
+    input r07_c065_C,
     input r09_c000_A,
     input r09_c000_B,
     input r09_c000_C,
     input r09_c007_A,
-    input r09_c014_A,
-    input r09_c014_B,
-    input r09_c014_C,
+    input r09_c013_A,
+    input r09_c013_B,
+    input r09_c013_C,
     input r09_c021_A,
-    input r09_c041_A,
-    input r09_c044_A,
-    input r09_c044_B,
-    input r09_c044_C,
-    input r09_c052_A,
-    input r09_c058_A,
-    input r09_c058_B,
-    input r09_c058_C,
+    input r09_c021_B,
+    input r09_c021_C,
+    input r09_c034_A,
+    input r09_c040_A,
+    input r09_c040_B,
+    input r09_c040_C,
+    input r09_c055_A,
+    input r09_c055_B,
+    input r09_c055_C,
+    input r09_c062_A,
+    input r09_c065_A,
+    input r09_c065_B,
+    input r09_c065_C,
     output r01_c000_Y,
     output r01_c007_Y,
     output r01_c010_HI,
-    output r01_c014_Y,
+    output r01_c013_Y,
     output r01_c021_Y,
-    output r01_c038_LO,
-    output r01_c041_Y,
-    output r01_c044_Y,
-    output r01_c052_Y,
-    output r01_c055_HI,
-    output r01_c058_Y,
+    output r01_c034_Y,
+    output r01_c037_LO,
+    output r01_c040_Y,
+    output r01_c055_Y,
+    output r01_c062_Y,
+    output r01_c065_Y,
     output r03_c000_Y,
     output r03_c007_Y,
     output r03_c010_HI,
-    output r03_c014_Y,
+    output r03_c013_Y,
     output r03_c021_Y,
-    output r03_c038_LO,
-    output r03_c041_Y,
-    output r03_c044_Y,
-    output r03_c052_Y,
-    output r03_c055_HI,
-    output r03_c058_Y,
+    output r03_c034_Y,
+    output r03_c037_LO,
+    output r03_c040_Y,
+    output r03_c055_Y,
+    output r03_c062_Y,
+    output r03_c065_Y,
     output r05_c000_Y,
     output r05_c007_Y,
     output r05_c010_HI,
-    output r05_c014_Y,
+    output r05_c013_Y,
     output r05_c021_Y,
-    output r05_c038_LO,
-    output r05_c041_Y,
-    output r05_c044_Y,
-    output r05_c052_Y,
-    output r05_c055_HI,
-    output r05_c058_Y,
+    output r05_c034_Y,
+    output r05_c037_LO,
+    output r05_c040_Y,
+    output r05_c055_Y,
+    output r05_c062_Y,
+    output r05_c065_Y,
     output r07_c000_Y,
     output r07_c007_Y,
     output r07_c010_HI,
-    output r07_c014_Y,
+    output r07_c013_Y,
     output r07_c021_Y,
-    output r07_c038_LO,
-    output r07_c041_Y,
-    output r07_c044_Y,
-    output r07_c052_Y,
-    output r07_c055_HI,
-    output r07_c058_Y,
+    output r07_c034_Y,
+    output r07_c037_LO,
+    output r07_c040_Y,
+    output r07_c055_Y,
+    output r07_c062_Y,
+    output r07_c065_Y,
     output r09_c000_Y,
     output r09_c007_Y,
     output r09_c010_HI,
-    output r09_c014_Y,
+    output r09_c013_Y,
     output r09_c021_Y,
-    output r09_c038_LO,
-    output r09_c041_Y,
-    output r09_c044_Y,
-    output r09_c052_Y,
-    output r09_c055_HI,
-    output r09_c058_Y
+    output r09_c034_Y,
+    output r09_c037_LO,
+    output r09_c040_Y,
+    output r09_c055_Y,
+    output r09_c062_Y,
+    output r09_c065_Y
 );
   assign r01_c000_Y = ~(r01_c000_A&r01_c000_B&r01_c000_C);
   assign r01_c007_Y = ~r01_c007_A;
   assign r01_c010_HI = 1'b1;
-  assign r01_c014_Y = ~(r01_c014_A&r01_c014_B&r01_c014_C);
-  assign r01_c021_Y = ~r01_c021_A;
-  assign r01_c038_LO = 1'b0;
-  assign r01_c041_Y = ~r01_c041_A;
-  assign r01_c044_Y = ~(r01_c044_A&r01_c044_B&r01_c044_C);
-  assign r01_c052_Y = ~r01_c052_A;
-  assign r01_c055_HI = 1'b1;
-  assign r01_c058_Y = ~(r01_c058_A&r01_c058_B&r01_c058_C);
+  assign r01_c013_Y = ~(r01_c013_A&r01_c013_B&r01_c013_C);
+  assign r01_c021_Y = ~(r01_c021_A&r01_c021_B&r01_c021_C);
+  assign r01_c034_Y = ~r01_c034_A;
+  assign r01_c037_LO = 1'b0;
+  assign r01_c040_Y = ~(r01_c040_A&r01_c040_B&r01_c040_C);
+  assign r01_c055_Y = ~(r01_c055_A&r01_c055_B&r01_c055_C);
+  assign r01_c062_Y = ~r01_c062_A;
+  assign r01_c065_Y = ~(r01_c065_A&r01_c065_B&r01_c065_C);
   assign r03_c000_Y = ~(r03_c000_A&r03_c000_B&r03_c000_C);
   assign r03_c007_Y = ~r03_c007_A;
   assign r03_c010_HI = 1'b1;
-  assign r03_c014_Y = ~(r03_c014_A&r03_c014_B&r03_c014_C);
-  assign r03_c021_Y = ~r03_c021_A;
-  assign r03_c038_LO = 1'b0;
-  assign r03_c041_Y = ~r03_c041_A;
-  assign r03_c044_Y = ~(r03_c044_A&r03_c044_B&r03_c044_C);
-  assign r03_c052_Y = ~r03_c052_A;
-  assign r03_c055_HI = 1'b1;
-  assign r03_c058_Y = ~(r03_c058_A&r03_c058_B&r03_c058_C);
+  assign r03_c013_Y = ~(r03_c013_A&r03_c013_B&r03_c013_C);
+  assign r03_c021_Y = ~(r03_c021_A&r03_c021_B&r03_c021_C);
+  assign r03_c034_Y = ~r03_c034_A;
+  assign r03_c037_LO = 1'b0;
+  assign r03_c040_Y = ~(r03_c040_A&r03_c040_B&r03_c040_C);
+  assign r03_c055_Y = ~(r03_c055_A&r03_c055_B&r03_c055_C);
+  assign r03_c062_Y = ~r03_c062_A;
+  assign r03_c065_Y = ~(r03_c065_A&r03_c065_B&r03_c065_C);
   assign r05_c000_Y = ~(r05_c000_A&r05_c000_B&r05_c000_C);
   assign r05_c007_Y = ~r05_c007_A;
   assign r05_c010_HI = 1'b1;
-  assign r05_c014_Y = ~(r05_c014_A&r05_c014_B&r05_c014_C);
-  assign r05_c021_Y = ~r05_c021_A;
-  assign r05_c038_LO = 1'b0;
-  assign r05_c041_Y = ~r05_c041_A;
-  assign r05_c044_Y = ~(r05_c044_A&r05_c044_B&r05_c044_C);
-  assign r05_c052_Y = ~r05_c052_A;
-  assign r05_c055_HI = 1'b1;
-  assign r05_c058_Y = ~(r05_c058_A&r05_c058_B&r05_c058_C);
+  assign r05_c013_Y = ~(r05_c013_A&r05_c013_B&r05_c013_C);
+  assign r05_c021_Y = ~(r05_c021_A&r05_c021_B&r05_c021_C);
+  assign r05_c034_Y = ~r05_c034_A;
+  assign r05_c037_LO = 1'b0;
+  assign r05_c040_Y = ~(r05_c040_A&r05_c040_B&r05_c040_C);
+  assign r05_c055_Y = ~(r05_c055_A&r05_c055_B&r05_c055_C);
+  assign r05_c062_Y = ~r05_c062_A;
+  assign r05_c065_Y = ~(r05_c065_A&r05_c065_B&r05_c065_C);
   assign r07_c000_Y = ~(r07_c000_A&r07_c000_B&r07_c000_C);
   assign r07_c007_Y = ~r07_c007_A;
   assign r07_c010_HI = 1'b1;
-  assign r07_c014_Y = ~(r07_c014_A&r07_c014_B&r07_c014_C);
-  assign r07_c021_Y = ~r07_c021_A;
-  assign r07_c038_LO = 1'b0;
-  assign r07_c041_Y = ~r07_c041_A;
-  assign r07_c044_Y = ~(r07_c044_A&r07_c044_B&r07_c044_C);
-  assign r07_c052_Y = ~r07_c052_A;
-  assign r07_c055_HI = 1'b1;
-  assign r07_c058_Y = ~(r07_c058_A&r07_c058_B&r07_c058_C);
+  assign r07_c013_Y = ~(r07_c013_A&r07_c013_B&r07_c013_C);
+  assign r07_c021_Y = ~(r07_c021_A&r07_c021_B&r07_c021_C);
+  assign r07_c034_Y = ~r07_c034_A;
+  assign r07_c037_LO = 1'b0;
+  assign r07_c040_Y = ~(r07_c040_A&r07_c040_B&r07_c040_C);
+  assign r07_c055_Y = ~(r07_c055_A&r07_c055_B&r07_c055_C);
+  assign r07_c062_Y = ~r07_c062_A;
+  assign r07_c065_Y = ~(r07_c065_A&r07_c065_B&r07_c065_C);
   assign r09_c000_Y = ~(r09_c000_A&r09_c000_B&r09_c000_C);
   assign r09_c007_Y = ~r09_c007_A;
   assign r09_c010_HI = 1'b1;
-  assign r09_c014_Y = ~(r09_c014_A&r09_c014_B&r09_c014_C);
-  assign r09_c021_Y = ~r09_c021_A;
-  assign r09_c038_LO = 1'b0;
-  assign r09_c041_Y = ~r09_c041_A;
-  assign r09_c044_Y = ~(r09_c044_A&r09_c044_B&r09_c044_C);
-  assign r09_c052_Y = ~r09_c052_A;
-  assign r09_c055_HI = 1'b1;
-  assign r09_c058_Y = ~(r09_c058_A&r09_c058_B&r09_c058_C);
+  assign r09_c013_Y = ~(r09_c013_A&r09_c013_B&r09_c013_C);
+  assign r09_c021_Y = ~(r09_c021_A&r09_c021_B&r09_c021_C);
+  assign r09_c034_Y = ~r09_c034_A;
+  assign r09_c037_LO = 1'b0;
+  assign r09_c040_Y = ~(r09_c040_A&r09_c040_B&r09_c040_C);
+  assign r09_c055_Y = ~(r09_c055_A&r09_c055_B&r09_c055_C);
+  assign r09_c062_Y = ~r09_c062_A;
+  assign r09_c065_Y = ~(r09_c065_A&r09_c065_B&r09_c065_C);
   specify
     (r01_c000_A => r01_c000_Y) = (0.201, 0.116);
-    (r01_c000_B => r01_c000_Y) = (0.187, 0.116);
+    (r01_c000_B => r01_c000_Y) = (0.187, 0.115);
     (r01_c000_C => r01_c000_Y) = (0.168, 0.108);
     (r01_c007_A => r01_c007_Y) = (0.102, 0.072);
-    (r01_c014_A => r01_c014_Y) = (0.201, 0.116);
-    (r01_c014_B => r01_c014_Y) = (0.187, 0.116);
-    (r01_c014_C => r01_c014_Y) = (0.168, 0.108);
-    (r01_c021_A => r01_c021_Y) = (0.102, 0.072);
-    (r01_c041_A => r01_c041_Y) = (0.102, 0.072);
-    (r01_c044_A => r01_c044_Y) = (0.201, 0.116);
-    (r01_c044_B => r01_c044_Y) = (0.187, 0.116);
-    (r01_c044_C => r01_c044_Y) = (0.168, 0.108);
-    (r01_c052_A => r01_c052_Y) = (0.102, 0.072);
-    (r01_c058_A => r01_c058_Y) = (0.201, 0.116);
-    (r01_c058_B => r01_c058_Y) = (0.187, 0.116);
-    (r01_c058_C => r01_c058_Y) = (0.168, 0.108);
+    (r01_c013_A => r01_c013_Y) = (0.201, 0.116);
+    (r01_c013_B => r01_c013_Y) = (0.187, 0.115);
+    (r01_c013_C => r01_c013_Y) = (0.168, 0.108);
+    (r01_c021_A => r01_c021_Y) = (0.158, 0.090);
+    (r01_c021_B => r01_c021_Y) = (0.144, 0.089);
+    (r01_c021_C => r01_c021_Y) = (0.125, 0.081);
+    (r01_c034_A => r01_c034_Y) = (0.102, 0.072);
+    (r01_c040_A => r01_c040_Y) = (0.270, 0.230);
+    (r01_c040_B => r01_c040_Y) = (0.253, 0.229);
+    (r01_c040_C => r01_c040_Y) = (0.232, 0.221);
+    (r01_c055_A => r01_c055_Y) = (0.201, 0.116);
+    (r01_c055_B => r01_c055_Y) = (0.187, 0.115);
+    (r01_c055_C => r01_c055_Y) = (0.168, 0.108);
+    (r01_c062_A => r01_c062_Y) = (0.102, 0.072);
+    (r01_c065_A => r01_c065_Y) = (0.201, 0.116);
+    (r01_c065_B => r01_c065_Y) = (0.187, 0.115);
+    (r01_c065_C => r01_c065_Y) = (0.168, 0.108);
     (r03_c000_A => r03_c000_Y) = (0.201, 0.116);
-    (r03_c000_B => r03_c000_Y) = (0.187, 0.116);
+    (r03_c000_B => r03_c000_Y) = (0.187, 0.115);
     (r03_c000_C => r03_c000_Y) = (0.168, 0.108);
     (r03_c007_A => r03_c007_Y) = (0.102, 0.072);
-    (r03_c014_A => r03_c014_Y) = (0.201, 0.116);
-    (r03_c014_B => r03_c014_Y) = (0.187, 0.116);
-    (r03_c014_C => r03_c014_Y) = (0.168, 0.108);
-    (r03_c021_A => r03_c021_Y) = (0.102, 0.072);
-    (r03_c041_A => r03_c041_Y) = (0.102, 0.072);
-    (r03_c044_A => r03_c044_Y) = (0.201, 0.116);
-    (r03_c044_B => r03_c044_Y) = (0.187, 0.116);
-    (r03_c044_C => r03_c044_Y) = (0.168, 0.108);
-    (r03_c052_A => r03_c052_Y) = (0.102, 0.072);
-    (r03_c058_A => r03_c058_Y) = (0.201, 0.116);
-    (r03_c058_B => r03_c058_Y) = (0.187, 0.116);
-    (r03_c058_C => r03_c058_Y) = (0.168, 0.108);
+    (r03_c013_A => r03_c013_Y) = (0.201, 0.116);
+    (r03_c013_B => r03_c013_Y) = (0.187, 0.115);
+    (r03_c013_C => r03_c013_Y) = (0.168, 0.108);
+    (r03_c021_A => r03_c021_Y) = (0.158, 0.090);
+    (r03_c021_B => r03_c021_Y) = (0.144, 0.089);
+    (r03_c021_C => r03_c021_Y) = (0.125, 0.081);
+    (r03_c034_A => r03_c034_Y) = (0.102, 0.072);
+    (r03_c040_A => r03_c040_Y) = (0.270, 0.230);
+    (r03_c040_B => r03_c040_Y) = (0.253, 0.229);
+    (r03_c040_C => r03_c040_Y) = (0.232, 0.221);
+    (r03_c055_A => r03_c055_Y) = (0.201, 0.116);
+    (r03_c055_B => r03_c055_Y) = (0.187, 0.115);
+    (r03_c055_C => r03_c055_Y) = (0.168, 0.108);
+    (r03_c062_A => r03_c062_Y) = (0.102, 0.072);
+    (r03_c065_A => r03_c065_Y) = (0.201, 0.116);
+    (r03_c065_B => r03_c065_Y) = (0.187, 0.115);
+    (r03_c065_C => r03_c065_Y) = (0.168, 0.108);
     (r05_c000_A => r05_c000_Y) = (0.201, 0.116);
-    (r05_c000_B => r05_c000_Y) = (0.187, 0.116);
+    (r05_c000_B => r05_c000_Y) = (0.187, 0.115);
     (r05_c000_C => r05_c000_Y) = (0.168, 0.108);
     (r05_c007_A => r05_c007_Y) = (0.102, 0.072);
-    (r05_c014_A => r05_c014_Y) = (0.201, 0.116);
-    (r05_c014_B => r05_c014_Y) = (0.187, 0.116);
-    (r05_c014_C => r05_c014_Y) = (0.168, 0.108);
-    (r05_c021_A => r05_c021_Y) = (0.102, 0.072);
-    (r05_c041_A => r05_c041_Y) = (0.102, 0.072);
-    (r05_c044_A => r05_c044_Y) = (0.201, 0.116);
-    (r05_c044_B => r05_c044_Y) = (0.187, 0.116);
-    (r05_c044_C => r05_c044_Y) = (0.168, 0.108);
-    (r05_c052_A => r05_c052_Y) = (0.102, 0.072);
-    (r05_c058_A => r05_c058_Y) = (0.201, 0.116);
-    (r05_c058_B => r05_c058_Y) = (0.187, 0.116);
-    (r05_c058_C => r05_c058_Y) = (0.168, 0.108);
+    (r05_c013_A => r05_c013_Y) = (0.201, 0.116);
+    (r05_c013_B => r05_c013_Y) = (0.187, 0.115);
+    (r05_c013_C => r05_c013_Y) = (0.168, 0.108);
+    (r05_c021_A => r05_c021_Y) = (0.158, 0.090);
+    (r05_c021_B => r05_c021_Y) = (0.144, 0.089);
+    (r05_c021_C => r05_c021_Y) = (0.125, 0.081);
+    (r05_c034_A => r05_c034_Y) = (0.102, 0.072);
+    (r05_c040_A => r05_c040_Y) = (0.270, 0.230);
+    (r05_c040_B => r05_c040_Y) = (0.253, 0.229);
+    (r05_c040_C => r05_c040_Y) = (0.232, 0.221);
+    (r05_c055_A => r05_c055_Y) = (0.201, 0.116);
+    (r05_c055_B => r05_c055_Y) = (0.187, 0.115);
+    (r05_c055_C => r05_c055_Y) = (0.168, 0.108);
+    (r05_c062_A => r05_c062_Y) = (0.102, 0.072);
+    (r05_c065_A => r05_c065_Y) = (0.201, 0.116);
+    (r05_c065_B => r05_c065_Y) = (0.187, 0.115);
+    (r05_c065_C => r05_c065_Y) = (0.168, 0.108);
     (r07_c000_A => r07_c000_Y) = (0.201, 0.116);
-    (r07_c000_B => r07_c000_Y) = (0.187, 0.116);
+    (r07_c000_B => r07_c000_Y) = (0.187, 0.115);
     (r07_c000_C => r07_c000_Y) = (0.168, 0.108);
     (r07_c007_A => r07_c007_Y) = (0.102, 0.072);
-    (r07_c014_A => r07_c014_Y) = (0.201, 0.116);
-    (r07_c014_B => r07_c014_Y) = (0.187, 0.116);
-    (r07_c014_C => r07_c014_Y) = (0.168, 0.108);
-    (r07_c021_A => r07_c021_Y) = (0.102, 0.072);
-    (r07_c041_A => r07_c041_Y) = (0.102, 0.072);
-    (r07_c044_A => r07_c044_Y) = (0.201, 0.116);
-    (r07_c044_B => r07_c044_Y) = (0.187, 0.116);
-    (r07_c044_C => r07_c044_Y) = (0.168, 0.108);
-    (r07_c052_A => r07_c052_Y) = (0.102, 0.072);
-    (r07_c058_A => r07_c058_Y) = (0.201, 0.116);
-    (r07_c058_B => r07_c058_Y) = (0.187, 0.116);
-    (r07_c058_C => r07_c058_Y) = (0.168, 0.108);
+    (r07_c013_A => r07_c013_Y) = (0.201, 0.116);
+    (r07_c013_B => r07_c013_Y) = (0.187, 0.115);
+    (r07_c013_C => r07_c013_Y) = (0.168, 0.108);
+    (r07_c021_A => r07_c021_Y) = (0.158, 0.090);
+    (r07_c021_B => r07_c021_Y) = (0.144, 0.089);
+    (r07_c021_C => r07_c021_Y) = (0.125, 0.081);
+    (r07_c034_A => r07_c034_Y) = (0.102, 0.072);
+    (r07_c040_A => r07_c040_Y) = (0.270, 0.230);
+    (r07_c040_B => r07_c040_Y) = (0.253, 0.229);
+    (r07_c040_C => r07_c040_Y) = (0.232, 0.221);
+    (r07_c055_A => r07_c055_Y) = (0.201, 0.116);
+    (r07_c055_B => r07_c055_Y) = (0.187, 0.115);
+    (r07_c055_C => r07_c055_Y) = (0.168, 0.108);
+    (r07_c062_A => r07_c062_Y) = (0.102, 0.072);
+    (r07_c065_A => r07_c065_Y) = (0.201, 0.116);
+    (r07_c065_B => r07_c065_Y) = (0.187, 0.115);
+    (r07_c065_C => r07_c065_Y) = (0.168, 0.108);
     (r09_c000_A => r09_c000_Y) = (0.201, 0.116);
-    (r09_c000_B => r09_c000_Y) = (0.187, 0.116);
+    (r09_c000_B => r09_c000_Y) = (0.187, 0.115);
     (r09_c000_C => r09_c000_Y) = (0.168, 0.108);
     (r09_c007_A => r09_c007_Y) = (0.102, 0.072);
-    (r09_c014_A => r09_c014_Y) = (0.201, 0.116);
-    (r09_c014_B => r09_c014_Y) = (0.187, 0.116);
-    (r09_c014_C => r09_c014_Y) = (0.168, 0.108);
-    (r09_c021_A => r09_c021_Y) = (0.102, 0.072);
-    (r09_c041_A => r09_c041_Y) = (0.102, 0.072);
-    (r09_c044_A => r09_c044_Y) = (0.201, 0.116);
-    (r09_c044_B => r09_c044_Y) = (0.187, 0.116);
-    (r09_c044_C => r09_c044_Y) = (0.168, 0.108);
-    (r09_c052_A => r09_c052_Y) = (0.102, 0.072);
-    (r09_c058_A => r09_c058_Y) = (0.201, 0.116);
-    (r09_c058_B => r09_c058_Y) = (0.187, 0.116);
-    (r09_c058_C => r09_c058_Y) = (0.168, 0.108);
+    (r09_c013_A => r09_c013_Y) = (0.201, 0.116);
+    (r09_c013_B => r09_c013_Y) = (0.187, 0.115);
+    (r09_c013_C => r09_c013_Y) = (0.168, 0.108);
+    (r09_c021_A => r09_c021_Y) = (0.158, 0.090);
+    (r09_c021_B => r09_c021_Y) = (0.144, 0.089);
+    (r09_c021_C => r09_c021_Y) = (0.125, 0.081);
+    (r09_c034_A => r09_c034_Y) = (0.102, 0.072);
+    (r09_c040_A => r09_c040_Y) = (0.270, 0.230);
+    (r09_c040_B => r09_c040_Y) = (0.253, 0.229);
+    (r09_c040_C => r09_c040_Y) = (0.232, 0.221);
+    (r09_c055_A => r09_c055_Y) = (0.201, 0.116);
+    (r09_c055_B => r09_c055_Y) = (0.187, 0.115);
+    (r09_c055_C => r09_c055_Y) = (0.168, 0.108);
+    (r09_c062_A => r09_c062_Y) = (0.102, 0.072);
+    (r09_c065_A => r09_c065_Y) = (0.201, 0.116);
+    (r09_c065_B => r09_c065_Y) = (0.187, 0.115);
+    (r09_c065_C => r09_c065_Y) = (0.168, 0.108);
   endspecify
 endmodule

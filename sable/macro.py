@@ -36,6 +36,14 @@ VIA3_AREA = (50, 800, 160)
 POWER_LABEL_HALF = 150
 
 
+# Leaf pairs, left then right, whose junction Magic streams out with more P+ than the package's GDS
+# holds: the left leaf's low pfet row and the right one's high row, bloated and bridged by Magic's
+# psdm rule, leave a corner that its close fills. Both views pass DRC; only the .mag and GDS of
+# the macro would differ. tests/test_macro.py streams every pair at the default height and
+# compares the pairs that differ with this table.
+VIEW_CONFLICTS = {('sable_nand3_x1', 'sable_tielo'), ('sable_nand3_x2', 'sable_tielo')}
+
+
 class MacroError(ValueError):
     """A description that cannot be placed, named by its row and column where it has one."""
 
@@ -186,6 +194,15 @@ def plan(description, rules, leaves):
             rows.append(with_taps(names, place_row(widths, spacing, index)))
         except MacroError as error:
             raise MacroError(f'{description.path}: {error}') from None
+
+    # refuse a junction whose .mag and GDS differ
+    for index, row in enumerate(rows):
+        at = 0
+        for left, right in zip(row, row[1:]):
+            at += leaves[left].width // rules.column_nm
+            if (left, right) in VIEW_CONFLICTS:
+                raise MacroError(f'{description.path}: row {index}, column {at}: {right} right of {left} '
+                                 f'is streamed out by Magic with P+ that the GDS does not hold')
 
     # refuse rows of unequal length
     lengths = [sum(leaves[name].width // column for name in row) for row in rows]

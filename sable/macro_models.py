@@ -10,7 +10,9 @@ from .characterize import deck, liberty, macros, measure, run, verilog
 from .characterize.cells import CELLS, SLEWS, CellError, macro_cell
 from .instance import InstanceError, default_levels
 
-CHAR = 'sable_char'
+# The characterisation arrays, each one gate type or a few in both orientations. Every table point
+# simulates a whole array, so the larger gates have arrays of their own.
+CHARS = ('sable_char', 'sable_char_x2', 'sable_char_x4')
 GENERATOR = 'sable.macro_models'
 ASSEMBLED = 'sable.macro_models from the characterisation array\'s Liberty and an ngspice operating point'
 TABLES = ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition', 'rise_power', 'fall_power')
@@ -119,7 +121,7 @@ def char_models(path, drawn):
 
 
 def assemble(drawn, models, char_name, area, leakage_nw):
-    """A macro's Liberty result, instance by instance, from the array's models."""
+    """A macro's Liberty result, instance by instance, from the arrays' models."""
     cell = macro_cell(drawn.cell.name, drawn.pins)
     owner = {}
     for prefix, leaf in instances(drawn).items():
@@ -245,20 +247,26 @@ def build(name, args, corners, levels_of=default_levels):
     drawn = macros.draw(name)
     cell = macro_cell(drawn.cell.name, drawn.pins)
     tt = typical(corners)
-    if name == args.char:
+    if name in args.char:
         write_verilog(cell, folder / f'{name}.v', folder / f'{run.library_name(tt, name)}.lib')
         return
 
     # assemble the Liberty of each corner
-    char_drawn = macros.draw(args.char)
+    arrays = {char: macros.draw(char) for char in args.char}
     levels = levels_of(drawn, Path(args.leaf_liberty) / f'{run.library_name(tt)}.lib')
     area = run.area(folder, name)
     for corner in corners:
         begun = time.time()
-        models = char_models(folder / f'{run.library_name(corner, args.char)}.lib', char_drawn)
+        models = {}
+        for char, char_drawn in arrays.items():
+            found = char_models(folder / f'{run.library_name(corner, char)}.lib', char_drawn)
+            twice = sorted(set(found) & set(models))
+            if twice:
+                raise ModelError(f'{char} holds {twice[0][0]} in orientation {twice[0][1]}, which another array holds')
+            models.update(found)
         netlist = Path(args.extracted) / f'{name}.spice'
         watts = leakage(cell, levels, corner, netlist, Path(args.runs) / corner['name'] / name, args.config)
-        result = assemble(drawn, models, args.char, area, watts * 1e9)
+        result = assemble(drawn, models, ', '.join(args.char), area, watts * 1e9)
         library = run.library_name(corner, name)
         path = folder / f'{library}.lib'
         path.write_text(liberty.render(library, corner, [result], ASSEMBLED))
@@ -275,13 +283,14 @@ def main(argv=None):
                                      description='Assemble the macros\' Liberty from the characterisation array, '
                                                  'and write their Verilog models.')
     parser.add_argument('macros', nargs='+', help='macros described in macros/')
-    parser.add_argument('--char', default=CHAR, help='the characterisation array')
+    parser.add_argument('--char', action='append', help='a characterisation array (default: all of them)')
     parser.add_argument('--macro-dir', default='build/macro', help='folder of the macros\' LEF and Liberty')
     parser.add_argument('--extracted', default='build/extracted', help='folder of the extracted netlists')
     parser.add_argument('--leaf-liberty', default='lib', help='folder of the leaves\' Liberty files')
     parser.add_argument('--runs', default='build/macro_models', help='folder for the run folders')
     parser.add_argument('--config', default=str(spice.CONFIG), help='sign-off configuration')
     args = parser.parse_args(argv)
+    args.char = args.char or list(CHARS)
     try:
         corners = run.corners(args.config)
         for name in args.macros:

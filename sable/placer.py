@@ -39,6 +39,8 @@ MET1_SPACE = pinrules.MET1_SPACE
 POLY_TO_DIFF = 75
 # ct.2
 MCON_SPACE = 190
+# psd.2
+PSDM_SPACE = 380
 
 
 class PlacerError(ValueError):
@@ -695,13 +697,34 @@ def implants(d):
     cell = d.cell
     t = d.template
     width = cell.width
-    psdm_bottom = t.psdm_bottom
-    if d.gap_cuts:
-        psdm_bottom = max(psdm_bottom, max(cut.y2 for cut in d.gap_cuts) + POLY_CONTACT_TO_PSDM)
-    if psdm_bottom > min(d.p_bottoms) - PSDM_ENCLOSURE:
-        raise PlacerError(f'{cell.name}: P+ cannot clear the gate contacts and still enclose the pfet rows')
     cell.rect('nsdm', 0, -WELL_OVERHANG, width, t.nsdm_top)
-    cell.rect('psdm', 0, psdm_bottom, width, cell.height + WELL_OVERHANG)
+
+    # Raise P+ above the gate contacts that come within licon.9 of the template's edge, in cut-outs
+    # at least psd.2 wide and that far from the slice's sides. A small step at a side, where a
+    # neighbour's P+ meets it, is filled by Magic's stream-out.
+    cutouts = []
+    for cut in sorted(d.gap_cuts, key=lambda cut: cut.x1):
+        bottom = cut.y2 + POLY_CONTACT_TO_PSDM
+        if bottom <= t.psdm_bottom:
+            continue
+        x1, x2 = cut.x1 - POLY_CONTACT_TO_PSDM, cut.x2 + POLY_CONTACT_TO_PSDM
+        if cutouts and x1 - cutouts[-1][1] < PSDM_SPACE:
+            last = cutouts.pop()
+            x1, bottom = last[0], max(bottom, last[2])
+        if x2 - x1 < PSDM_SPACE:
+            middle = (x1 + x2) // 2
+            x1, x2 = middle - PSDM_SPACE // 2, middle + PSDM_SPACE // 2
+        cutouts.append((x1, x2, bottom))
+    for x1, x2, bottom in cutouts:
+        if x1 < PSDM_SPACE or x2 > width - PSDM_SPACE:
+            raise PlacerError(f'{cell.name}: P+ over a gate contact at x = {x1} nm would step within '
+                              f'{PSDM_SPACE} nm of the slice side')
+        if bottom > min(d.p_bottoms) - PSDM_ENCLOSURE:
+            raise PlacerError(f'{cell.name}: P+ cannot clear the gate contacts and still enclose the pfet rows')
+    edges = [0] + [x for x1, x2, _ in cutouts for x in (x1, x2)] + [width]
+    bottoms = [t.psdm_bottom] + [b for _, _, bottom in cutouts for b in (bottom, t.psdm_bottom)]
+    for (x1, x2), bottom in zip(zip(edges, edges[1:]), bottoms):
+        cell.rect('psdm', x1, bottom, x2, cell.height + WELL_OVERHANG)
     cell.rect('npc', 0, t.npc_bottom, width, t.npc_top)
     local = []
     for cut in sorted(d.gap_cuts + d.top_cuts, key=lambda cut: (cut.x1, cut.y1)):
@@ -789,7 +812,7 @@ def pin_candidates(cell, rules, net, taken_li):
     for other, other_net in taken_li:
         for key in range((other.x1 - LI_SPACE) // BUCKET, (other.x2 + LI_SPACE) // BUCKET + 1):
             buckets.setdefault(key, []).append((other, other_net))
-    met1 = [(rect.box, rect.net) for rect in cell.rects if rect.layer == 'met1' and rect.net not in ('VGND', 'VPWR')]
+    met1 = [(rect.box, rect.net) for rect in cell.rects if rect.layer == 'met1']
     mcons = [rect.box for rect in cell.rects if rect.layer == 'mcon']
     # try a grid of heights, and every height at which a box lies level with one of the net's shapes
     heights = set(range(lowest, highest + 1, PIN_STEP))

@@ -15,6 +15,17 @@ def magic_drc(folder, names, from_gds=False):
     A missing kit, a Magic that does not start, ends early or loads an empty cell
     fails the calling test, so that no cell passes unchecked.
     """
+    found = {}
+    for name, errors in magic_drc_boxes(folder, names, from_gds).items():
+        counts = {}
+        for why, _ in errors:
+            counts[why] = counts.get(why, 0) + 1
+        found[name] = counts
+    return found
+
+
+def magic_drc_boxes(folder, names, from_gds=False):
+    """As magic_drc, but every error with its box in nm: {name: [(why, (x1, y1, x2, y2))]}."""
     if 'PDK_ROOT' not in os.environ:
         pytest.fail('PDK_ROOT is not set, so Magic cannot be run')
     rcfile = Path(os.environ['PDK_ROOT']) / 'sky130A/libs.tech/magic/sky130A.magicrc'
@@ -33,7 +44,10 @@ def magic_drc(folder, names, from_gds=False):
         '    drc check',
         '    drc catchup',
         '    foreach {why boxes} [drc listall why] {',
-        '        puts "sable-drc: $name error [llength $boxes] $why"',
+        '        foreach box $boxes {',
+        '            set nm [lmap v $box {expr {round($v * 1000 * [cif scale out])}}]',
+        '            puts "sable-drc: $name error [join $nm ,] $why"',
+        '        }',
         '    }',
         '    puts "sable-drc: $name done [box width]"',
         '}',
@@ -57,9 +71,15 @@ def magic_drc(folder, names, from_gds=False):
         words = line.split(' ', 4)
         if words[0] != 'sable-drc:':
             continue
-        errors = found.setdefault(words[1], {})
+        errors = found.setdefault(words[1], [])
         if words[2] == 'error':
-            errors[words[4]] = errors.get(words[4], 0) + int(words[3])
+            try:
+                box = tuple(int(value) for value in words[3].split(','))
+            except ValueError:
+                box = ()
+            if len(box) != 4:
+                pytest.fail(f'Magic gave an unreadable error box: {line}')
+            errors.append((words[4], box))
         elif words[2] == 'done':
             if int(words[3]) <= 0:
                 pytest.fail(f'Magic loaded an empty {words[1]}')
@@ -67,4 +87,4 @@ def magic_drc(folder, names, from_gds=False):
     for name in names:
         if name not in done:
             pytest.fail(f'Magic did not finish {name}:\n{output[-3000:]}')
-    return {name: found.get(name, {}) for name in names}
+    return {name: found.get(name, []) for name in names}

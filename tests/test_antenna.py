@@ -9,6 +9,7 @@ from sable.cli import LEAVES
 from sable.connect import CONDUCTS, Connectivity, antenna_areas
 from sable.geometry import Box, Cell, GeometryError, Rect, Transistor, contact, union_area
 from sable.layers import LAYERS
+from sable.strategy import StrategyError
 
 
 def draw(name, rules, height=None):
@@ -73,7 +74,7 @@ def test_every_signal_pin_reaches_its_device(rules, name):
     for height in rules.heights_pitches:
         try:
             cell = draw(name, rules, height)
-        except ValueError as error:
+        except (ValueError, StrategyError) as error:
             print(f'{name} at {height} pitches: not drawn ({error})')
             continue
         areas = antenna_areas(cell)

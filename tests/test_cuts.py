@@ -8,6 +8,7 @@ from sable import gds, layers, mag
 from sable.cli import LEAVES
 from sable.geometry import Box, Cell, GeometryError, Transistor, check_cuts, contact, cut_problems, flat_mask_shapes
 from sable.layers import DIFF, LICON, MCON, POLY
+from sable.strategy import StrategyError
 
 # the pfet drain cut of sable_inv_x2 and the gate on its left, in nm
 DRAIN_CUT = Box(605, 1795, 775, 1965)
@@ -122,8 +123,8 @@ def test_garbled_shape_fails(shape):
 
 
 # leaves that their generators refuse to draw at a height, each with its own error
-UNDRAWN = {(6, 'sable_inv_x2'), (6, 'sable_nand3_x1'), (6, 'sable_decap_x4'), (7, 'sable_inv_x2'),
-           (7, 'sable_nand3_x1')}
+UNDRAWN = {(6, 'sable_nand3_x1'), (7, 'sable_nand3_x1'), (6, 'sable_nand3_x2'), (7, 'sable_nand3_x2'),
+           (6, 'sable_nand3_x4'), (7, 'sable_nand3_x4'), (6, 'sable_decap_x4')}
 
 
 def test_every_landed_leaf_passes_at_every_height(rules):
@@ -136,7 +137,7 @@ def test_every_landed_leaf_passes_at_every_height(rules):
                 cell = draw(name, rules, height)
             except GeometryError:
                 raise
-            except ValueError:
+            except (ValueError, StrategyError):
                 undrawn.add((height, name))
                 continue
             examined += check_cuts(cell)

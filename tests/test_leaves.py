@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from sable import lef, mag
-from sable.leaves import sable_inv_x2, sable_nand3_x1, sable_tap
+from sable.leaves import sable_inv_x2, sable_nand3_x1, sable_nand3_x2, sable_nand3_x4, sable_tap
 from sable.strategy import strategy_for
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,10 +39,12 @@ def test_inv_x2_layout_has_the_strategy_fingers(rules):
     assert gates['pmoshvt'] == [pfet.finger_width_nm] * pfet.fingers
 
 
-def test_inv_x2_refuses_other_fingering(rules):
-    # at 6 pitches the pfet needs four fingers, which this three-column leaf does not draw
-    with pytest.raises(ValueError, match='two fingers'):
-        sable_inv_x2.draw(rules, rules.template(6))
+def test_inv_x2_draws_the_fingers_of_every_height(rules):
+    # at 6 pitches the pfet takes four fingers and the leaf grows to five columns
+    cell = sable_inv_x2.draw(rules, rules.template(6))
+    gates = drawn_gates(cell)
+    print(f'sable_inv_x2 at 6 pitches: {cell.width // rules.column_nm} columns, {gates}')
+    assert gates == {'nmos': [420, 420], 'pmoshvt': [435] * 4}
 
 
 @pytest.mark.parametrize('height', [6, 7, 8, 9, 10])
@@ -77,12 +79,14 @@ def strategy_fingers(gate, template, rules, kind):
     return sorted(d.finger_width_nm for d in decision.devices if d.kind == kind for _ in range(d.fingers))
 
 
-def test_nand3_x1_schematic_has_the_strategy_fingers(rules, cdl_devices):
+@pytest.mark.parametrize('name, gate', [('sable_nand3_x1', 'NAND3_X1'), ('sable_nand3_x2', 'NAND3_X2'),
+                                        ('sable_nand3_x4', 'NAND3_X4')])
+def test_nand3_schematic_has_the_strategy_fingers(rules, cdl_devices, name, gate):
     template = rules.template(8)
-    expected = [('sky130_fd_pr__nfet_01v8', w) for w in strategy_fingers('NAND3_X1', template, rules, 'nfet')]
-    expected += [('sky130_fd_pr__pfet_01v8_hvt', w) for w in strategy_fingers('NAND3_X1', template, rules, 'pfet')]
-    print(f'sable_nand3_x1 schematic: {len(expected)} devices')
-    assert sorted(cdl_fingers(cdl_devices, 'sable_nand3_x1')) == sorted(expected)
+    expected = [('sky130_fd_pr__nfet_01v8', w) for w in strategy_fingers(gate, template, rules, 'nfet')]
+    expected += [('sky130_fd_pr__pfet_01v8_hvt', w) for w in strategy_fingers(gate, template, rules, 'pfet')]
+    print(f'{name} schematic: {len(expected)} devices')
+    assert sorted(cdl_fingers(cdl_devices, name)) == sorted(expected)
 
 
 @pytest.mark.parametrize('height', [8, 9, 10])
@@ -95,18 +99,19 @@ def test_nand3_x1_layout_has_the_strategy_fingers(rules, height):
 
 
 def test_nand3_x1_refuses_other_fingering(rules):
-    # at 6 pitches the nfets need three fingers
-    with pytest.raises(ValueError, match='two fingers'):
+    # at 6 pitches the nfets take three chains under two pfet fingers for each input
+    with pytest.raises(ValueError, match='takes two chains in each row, the logic stage has 3 and 2'):
         sable_nand3_x1.draw(rules, rules.template(6))
 
 
 def test_nand3_x1_refuses_a_short_pfet_row(rules):
     # at 7 pitches the C loop over the pfet row does not fit under the top rail
-    with pytest.raises(ValueError, match='no room for the C loop'):
+    with pytest.raises(ValueError, match='no room for the loop over a pfet row'):
         sable_nand3_x1.draw(rules, rules.template(7))
 
 
-@pytest.mark.parametrize('leaf, pins', [(sable_inv_x2, 'A Y'), (sable_nand3_x1, 'A B C Y')])
+@pytest.mark.parametrize('leaf, pins', [(sable_inv_x2, 'A Y'), (sable_nand3_x1, 'A B C Y'),
+                                        (sable_nand3_x2, 'A B C Y'), (sable_nand3_x4, 'A B C Y')])
 def test_pins_on_column_centres(rules, leaf, pins):
     cell = leaf.draw(rules, rules.template(8))
     centres = {}

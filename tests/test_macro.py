@@ -6,9 +6,11 @@ from pathlib import Path
 import pytest
 from magic_drc import magic_drc
 
-from sable import macro, pins, xor
+from sable import gds, macro, mag, pins, xor
 from sable import rules as rule_file
 from sable.connect import antenna_areas
+from sable.geometry import Cell, Instance, Transform
+from sable.leaves import LEAVES
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / 'tests' / 'cases' / 'macro'
@@ -281,6 +283,17 @@ def test_small_macro_mag_matches_its_gds(small, tmp_path):
     assert problems == []
 
 
+@pytest.mark.xfail(strict=True, reason='Magic streams out a 10 nm P+ tab, and the same of N+ in the next row, at the '
+                                      'decap-to-tap junction over the pfet rows of sable_nand3_x4, which its bridge '
+                                      'rule joins across the shared VPWR rail; the GDS holds neither tab')
+def test_view_tab_macro_mag_matches_its_gds(rules, tmp_path):
+    description = macro.load(CASES / 'view_tab.toml')
+    macro.write(macro.draw(description, rules), description, tmp_path)
+    problems = xor.xor_cell('sable_view_tab', tmp_path, tmp_path, tmp_path / 'runs')
+    print(f'xor sable_view_tab: {problems or "clean"}')
+    assert problems == []
+
+
 def test_small_macro_passes_magic_drc(small):
     _, _, out = small
     found = magic_drc(out, ['sable_small'])
@@ -304,3 +317,35 @@ def test_tap_missing_from_a_mirrored_row_of_the_mag_fails_xor(small, tmp_path):
     problems = xor.xor_cell('sable_small', tmp_path, out, tmp_path / 'run')
     print(f'xor with {tap} gone from the .mag: {problems[:3]}')
     assert any('only in the package' in problem for problem in problems)
+
+
+def test_view_conflict_is_refused(rules):
+    with pytest.raises(macro.MacroError, match='row 0, column 7: sable_tielo right of sable_nand3_x1 is streamed '
+                                               'out by Magic with P'):
+        macro.draw(macro.load(CASES / 'view_conflict.toml'), rules)
+    print('view_conflict.toml: refused at its junction')
+
+
+def test_view_conflicts_are_the_pairs_that_differ(rules, tmp_path):
+    # stream every ordered pair of leaves out of Magic at the default height and XOR it with the GDS
+    template = rules.template(rules.default_height_pitches)
+    cells = macro.draw_leaves(LEAVES, rules, template)
+    differ = set()
+    for left in LEAVES:
+        for right in LEAVES:
+            a, b = cells[left], cells[right]
+            name = f'pair_{left[6:]}__{right[6:]}'
+            pair = Cell(name, a.width + b.width, a.height, site=None)
+            pair.add(Instance(a, 'left'))
+            pair.add(Instance(b, 'right', Transform(a.width, 0)))
+            gds.write(pair, tmp_path / f'{name}.gds')
+            mag.write_tree(pair, tmp_path)
+    for left in LEAVES:
+        for right in LEAVES:
+            name = f'pair_{left[6:]}__{right[6:]}'
+            problems = xor.xor_cell(name, tmp_path, tmp_path, tmp_path / 'runs')
+            if problems:
+                print(f'{left} then {right}: {problems[0]}')
+                differ.add((left, right))
+    print(f'{len(LEAVES) ** 2} pairs streamed, {len(differ)} differ')
+    assert differ == macro.VIEW_CONFLICTS

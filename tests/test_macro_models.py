@@ -359,16 +359,33 @@ def fake_char_result(cell, bases):
 
 
 def write_char_library(folder, cell, bases, corner=TT):
-    name = f'sable_char_{corner["name"]}'
+    name = f'{cell.name}_{corner["name"]}'
     path = folder / f'{name}.lib'
     path.write_text(liberty.render(name, corner, [fake_char_result(cell, bases)]))
     return path
 
 
+@pytest.fixture(scope='module')
+def arrays():
+    """Every characterisation array, drawn, with its macro cell."""
+    found = {}
+    for char in macro_models.CHARS:
+        drawn = macros.draw(char)
+        found[char] = (drawn, macro_cell(drawn.cell.name, drawn.pins))
+    return found
+
+
+def all_models(folder, arrays, bases):
+    """The models of every array from fake libraries with the given bases."""
+    models = {}
+    for drawn, cell in arrays.values():
+        models.update(macro_models.char_models(write_char_library(folder, cell, bases), drawn))
+    return models
+
+
 @pytest.mark.parametrize('bases', [{'R0': 1.0, 'MX': 2.0}, {'R0': 2.0, 'MX': 1.0}])
-def test_assembly_takes_each_orientation_from_its_own_instance(tmp_path, char_drawn, char_cell, small_drawn, bases):
-    path = write_char_library(tmp_path, char_cell, bases)
-    models = macro_models.char_models(path, char_drawn)
+def test_assembly_takes_each_orientation_from_its_own_instance(tmp_path, arrays, small_drawn, bases):
+    models = all_models(tmp_path, arrays, bases)
     result = macro_models.assemble(small_drawn, models, 'sable_char', 100.0, 5.0)
     checked = {'R0': 0, 'MX': 0}
     for arc in result['arcs']:
@@ -383,10 +400,8 @@ def test_assembly_takes_each_orientation_from_its_own_instance(tmp_path, char_dr
     assert checked['R0'] and checked['MX']
 
 
-def test_assembled_library_has_three_arcs_per_nand3_and_one_per_inverter(tmp_path, char_drawn, char_cell,
-                                                                          spare_drawn):
-    path = write_char_library(tmp_path, char_cell, {'R0': 1.0, 'MX': 2.0})
-    result = macro_models.assemble(spare_drawn, macro_models.char_models(path, char_drawn), 'sable_char',
+def test_assembled_library_has_three_arcs_per_nand3_and_one_per_inverter(tmp_path, arrays, spare_drawn):
+    result = macro_models.assemble(spare_drawn, all_models(tmp_path, arrays, {'R0': 1.0, 'MX': 2.0}), 'sable_char',
                                    942.1, 5.0)
     text = liberty.render('sable_spare_tt_025C_1v80', TT, [result], macro_models.ASSEMBLED)
     cell_group = liberty.children(liberty.parse(text), 'cell')[0]
@@ -402,15 +417,17 @@ def test_assembled_library_has_three_arcs_per_nand3_and_one_per_inverter(tmp_pat
             assert pin['attributes']['function'] == ('1' if leaves[prefix] == 'sable_tiehi' else '0')
     print(f'timing groups per output by leaf: { {leaf: sorted(set(found)) for leaf, found in counts.items()} }')
     assert set(counts['sable_nand3_x1']) == {3} and len(counts['sable_nand3_x1']) == 20
-    assert set(counts['sable_inv_x2']) == {1} and len(counts['sable_inv_x2']) == 20
+    assert set(counts['sable_inv_x2']) == {1} and len(counts['sable_inv_x2']) == 15
+    assert set(counts['sable_nand3_x2']) == {3} and len(counts['sable_nand3_x2']) == 5
+    assert set(counts['sable_nand3_x4']) == {3} and len(counts['sable_nand3_x4']) == 5
     assert set(counts['sable_tiehi'] + counts['sable_tielo']) == {0}
     assert cell_group['attributes']['cell_leakage_power'] == '5'
     assert not liberty.children(cell_group, 'leakage_power')
 
     # the model holds one assign per output and one specify line per arc
     model = verilog.render_cell(result['cell'], liberty.parse(text), macro_models.GENERATOR)
-    assert model.count('  assign ') == 20 + 20 + 15
-    assert model.count(' => ') == 80
+    assert model.count('  assign ') == 20 + 15 + 5 + 5 + 10
+    assert model.count(' => ') == 3 * 20 + 15 + 3 * 5 + 3 * 5
     assert "assign r01_c000_Y = ~(r01_c000_A&r01_c000_B&r01_c000_C);" in model
 
 
@@ -441,14 +458,15 @@ def test_unknown_macro_fails(tmp_path, capsys):
     assert code == 1 and 'sable_absent.toml: no such file' in error
 
 
-def test_assembly_writes_each_corner_and_the_model(tmp_path, monkeypatch, char_cell):
+def test_assembly_writes_each_corner_and_the_model(tmp_path, monkeypatch, arrays):
     folder = tmp_path / 'macro'
     folder.mkdir()
     for corner in (TT, SS):
-        write_char_library(folder, char_cell, {'R0': 1.0, 'MX': 2.0}, corner)
+        for _, cell in arrays.values():
+            write_char_library(folder, cell, {'R0': 1.0, 'MX': 2.0}, corner)
     (folder / 'sable_spare.lef').write_text('MACRO sable_spare\n  SIZE 30.820 BY 30.600 ;\nEND sable_spare\n')
     monkeypatch.setattr(macro_models, 'leakage', lambda cell, levels, corner, netlist, runs, config: 2e-12)
-    args = argparse.Namespace(macro_dir=str(folder), char='sable_char', leaf_liberty=str(ROOT / 'lib'),
+    args = argparse.Namespace(macro_dir=str(folder), char=list(macro_models.CHARS), leaf_liberty=str(ROOT / 'lib'),
                               extracted=str(tmp_path), runs=str(tmp_path / 'runs'), config=None)
     macro_models.build('sable_spare', args, [TT, SS])
     written = sorted(path.name for path in folder.iterdir() if path.name.startswith('sable_spare'))

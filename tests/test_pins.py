@@ -5,13 +5,17 @@ from magic_drc import magic_drc
 
 from sable import gds, mag, pins
 from sable.geometry import Box, Cell, Instance, Transform
-from sable.leaves import sable_decap_x4, sable_inv_x2, sable_nand3_x1, sable_tap, sable_tiehi, sable_tielo
+from sable.leaves import (sable_decap_x4, sable_inv_x2, sable_nand3_x1, sable_nand3_x2, sable_nand3_x4, sable_tap,
+                          sable_tiehi, sable_tielo)
+from sable.strategy import StrategyError
 
 # Heights at which each leaf draws; it refuses the others.
 LEAVES = {
     sable_tap: [6, 7, 8, 9, 10],
-    sable_inv_x2: [8, 9, 10],
+    sable_inv_x2: [6, 7, 8, 9, 10],
     sable_nand3_x1: [8, 9, 10],
+    sable_nand3_x2: [8, 9, 10],
+    sable_nand3_x4: [8, 9, 10],
     sable_tiehi: [6, 7, 8, 9, 10],
     sable_tielo: [6, 7, 8, 9, 10],
     sable_decap_x4: [7, 8, 9, 10],
@@ -22,7 +26,7 @@ def drawn(rules, leaf, height):
     """The leaf at a height, or None where it refuses the height."""
     try:
         return leaf.draw(rules, rules.template(height))
-    except ValueError:
+    except (ValueError, StrategyError):
         return None
 
 
@@ -93,9 +97,12 @@ def test_magic_finds_no_error_in_the_stubbed_leaves(rules, tmp_path):
         gds.write(top, tmp_path / f'{top.name}.gds')
         names.append(top.name)
 
-    # Move the nand3's stubs up until C's landing is 135 nm from the VPWR rail, which Magic must see
-    # (the mcons then also stick out of their pads, which gives li.3 as well).
-    _, moved = stubbed(rules, sable_nand3_x1, 8, shift=(0, 5))
+    # Move the nand3's stubs up until its highest landing is 135 nm from the VPWR rail, which Magic
+    # must see (the mcons then also stick out of their pads, which gives li.3 as well).
+    cell = drawn(rules, sable_nand3_x1, 8)
+    top = max(pins.landing(box).y2 for _, box in pins.signal_pins(cell))
+    shift = cell.height - rules.rail_nm // 2 - pins.MET1_SPACE + 5 - top
+    _, moved = stubbed(rules, sable_nand3_x1, 8, shift=(0, shift))
     gds.write(moved, tmp_path / f'{moved.name}.gds')
     found = magic_drc(tmp_path, names + [moved.name], from_gds=True)
     for name in names + [moved.name]:

@@ -41,7 +41,7 @@ def test_expected_outputs_follow_the_leaf_functions(small):
     for levels, expected in spare_bench.vectors(gate_list):
         for gate in gate_list:
             for output, pin in gate.outputs.items():
-                if gate.leaf == 'sable_nand3_x1':
+                if gate.leaf.startswith('sable_nand3_'):
                     want = 1 - (levels[gate.inputs['A']] & levels[gate.inputs['B']] & levels[gate.inputs['C']])
                 elif gate.leaf == 'sable_inv_x2':
                     want = 1 - levels[gate.inputs['A']]

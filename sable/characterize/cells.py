@@ -34,7 +34,9 @@ class Cell:
     loads: tuple = ()
     # A generous pull resistance in kohm, used only to size the simulated window.
     pull_kohm: float = 20.0
-    # Loads and pull resistance of each output where they differ from the cell's, as in a macro.
+    # Time in ns beyond the output's RC that the window allows, for the delay of inner stages.
+    inner_ns: float = 0.2
+    # Loads, pull resistance and inner time of each output where they differ from the cell's, as in a macro.
     drives: dict = field(default_factory=dict)
     # The inputs of each gate of a macro, and the level of each input at rest; a leaf has neither.
     gates: tuple = ()
@@ -45,6 +47,9 @@ class Cell:
 
     def pull_of(self, output):
         return self.drives[output][1] if output in self.drives else self.pull_kohm
+
+    def inner_of(self, output):
+        return self.drives[output][2] if output in self.drives else self.inner_ns
 
     def vectors(self):
         """Every input state, as dicts of pin to 0 or 1, in binary order."""
@@ -234,7 +239,7 @@ def macro_cell(name, pins, rest=None):
             if found[leaf_pin].direction != 'output':
                 raise CellError(f'{name}: pin {names[leaf_pin]} is not an output')
             outputs[names[leaf_pin]] = rename(function, names)
-            drives[names[leaf_pin]] = (cell.loads, cell.pull_kohm)
+            drives[names[leaf_pin]] = (cell.loads, cell.pull_kohm, cell.inner_ns)
 
     # check the rest state
     rest = {pin: 0 for pin in inputs} if rest is None else rest
@@ -254,7 +259,8 @@ CELLS = {
     'sable_inv_x2': Cell('sable_inv_x2', ('A',), {'Y': '!A'}, loads=LOADS_X2, pull_kohm=10.0),
     'sable_nand3_x1': Cell('sable_nand3_x1', ('A', 'B', 'C'), {'Y': '!(A&B&C)'}, loads=LOADS_X1),
     'sable_nand3_x2': Cell('sable_nand3_x2', ('A', 'B', 'C'), {'Y': '!(A&B&C)'}, loads=LOADS_X2, pull_kohm=10.0),
-    'sable_nand3_x4': Cell('sable_nand3_x4', ('A', 'B', 'C'), {'Y': '!(A&B&C)'}, loads=LOADS_X4, pull_kohm=5.0),
+    'sable_nand3_x4': Cell('sable_nand3_x4', ('A', 'B', 'C'), {'Y': '!(A&B&C)'}, loads=LOADS_X4, pull_kohm=5.0,
+                           inner_ns=1.0),
     'sable_tiehi': Cell('sable_tiehi', (), {'HI': '1'}),
     'sable_tielo': Cell('sable_tielo', (), {'LO': '0'}),
     'sable_decap_x4': Cell('sable_decap_x4'),

@@ -51,7 +51,7 @@ def points(cell, vdd):
                     for j, load in enumerate(cell.loads_of(output)):
                         ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
                         tau = cell.pull_of(output) * 1e3 * (load * 1e-12 + 2e-15)
-                        stop = EDGE_START + ramp + 0.2e-9 + 10 * tau
+                        stop = EDGE_START + ramp + cell.inner_of(output) * 1e-9 + 10 * tau
                         # Let the step grow to a thousandth of the window once the edge has passed,
                         # because a step held at ramp / 20 for ten time constants costs most of the run.
                         step = max(min(ramp / 20, tau / 10), 0.2e-12, stop / STEPS_PER_WINDOW)
