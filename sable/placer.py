@@ -919,15 +919,17 @@ SHIFT_STEP = 20
 
 
 def draw_with(name, decision, plans, renderers, rules, template):
+    """The first drawing with these renderers whose pins all find a place, moved across the slack of
+    its last column and then given one column more."""
     column = rules.column_nm
     # the first node must leave its diffusion, its loop contact and its npc inside the slice
     first = NODE_TO_DIFF_EDGE + EDGE_DIFF
     if renderers[0] is draw_nand_li:
         first = max(first, NPC_EDGE + NPC_ENCLOSURE + HALF_CUT - 10)
+    scratch = Drawing(slice_cell(name, 64, template, rules), rules, template)
+    needed = lay_stages(scratch, name, plans, renderers, first) + NODE_TO_DIFF_EDGE + EDGE_DIFF
     reasons = []
     for extra in range(2):
-        probe = trial(name, plans, renderers, rules, template, first, 1)
-        needed = probe + NODE_TO_DIFF_EDGE + EDGE_DIFF
         columns = math.ceil(needed / column) + extra
         slack = columns * column - needed
         for shift in range(0, slack + 1, SHIFT_STEP):
@@ -938,10 +940,8 @@ def draw_with(name, decision, plans, renderers, rules, template):
     raise PlacerError(reasons[-1])
 
 
-def trial(name, plans, renderers, rules, template, x0, columns):
-    """The last node's x of a drawing from x0, in a scratch cell wide enough for it."""
-    cell = slice_cell(name, 64, template, rules)
-    d = Drawing(cell, rules, template)
+def lay_stages(d, name, plans, renderers, x0):
+    """Draw the stages left to right from x0, each after a diffusion break; returns the last node's x."""
     right, link = x0, None
     for plan, renderer in zip(plans, renderers):
         start = right if not d.stages else right + BREAK
@@ -959,13 +959,7 @@ def trial(name, plans, renderers, rules, template, x0, columns):
 def build(name, decision, plans, renderers, rules, template, x0, columns):
     cell = slice_cell(name, columns, template, rules)
     d = Drawing(cell, rules, template)
-    right, link = x0, None
-    for plan, renderer in zip(plans, renderers):
-        start = right if not d.stages else right + BREAK
-        if renderer is draw_inverter:
-            right, link = renderer(d, plan, start, link)
-        else:
-            right, link = renderer(d, plan, start)
+    lay_stages(d, name, plans, renderers, x0)
     implants(d)
     body_ports(cell, template)
     wanted = [(net, 'input') for net in plans[0].input_names] + [(plans[-1].output, 'output')]

@@ -23,9 +23,9 @@ LEAF_TYPICAL = ROOT / 'lib' / 'sable_tt_025C_1v80.lib'
 
 # The default macro's leakage is one operating point of its flat extraction, and the leaf sum
 # adds the leaves' own operating points in the same states. Both run the same models on the
-# same devices, and the stubs and the joined wells carry no current at DC. 1% lies below the
-# share of any one gate at ss (an inverter, 1.2%), so a gate left out of either side fails.
-LEAKAGE_AGREEMENT = 0.01
+# same devices, and the stubs and the joined wells carry no current at DC. 0.6% lies below the
+# share of any one gate at ss (an inverter, 0.73% of 0.202 nW), so a gate left out of either side fails.
+LEAKAGE_AGREEMENT = 0.006
 
 
 @pytest.fixture(scope='module')
@@ -551,9 +551,10 @@ def test_leaf_sum_of_a_state_the_library_lacks_fails(tmp_path, spare_drawn):
 
 @pytest.mark.parametrize('corner', [
     pytest.param(TT, marks=pytest.mark.xfail(strict=True, reason=(
-        'at tt the flat operating point draws 0.42 pA more from VPWR than it returns through VGND, '
-        'whatever gmin, abstol, reltol or vntol, and with the extracted capacitors removed; the VGND '
-        'current alone agrees with the leaf sum within 0.1%, so the VPWR figure reads 29% high'))),
+        'at tt the flat operating point reads 17.86 pW against a leaf sum of 16.83 pW (6.1% high); in '
+        'the earlier macro without NAND3_X2 and NAND3_X4 it read 29% high, and there VPWR gave 0.42 pA '
+        'more than VGND took back, whatever gmin, abstol, reltol or vntol, while VGND alone agreed '
+        'within 0.1%'))),
     SS,
 ], ids=['tt', 'ss'])
 def test_default_state_leakage_agrees_with_the_leaf_sum(tmp_path, spare_drawn, corner):
