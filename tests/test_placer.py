@@ -23,8 +23,8 @@ MISSES = {
                            'bar over the pfet contacts comes within m1.2 of the VPWR rail',
     ('sable_nand3_x2', 6): 'the output-buffer logic stage has three nfet chains under two pfet fingers for each '
                            'input, as NAND3_X1 at 6 pitches',
-    ('sable_nand3_x2', 7): 'four chains need the looped drawing\'s two chains or the met1 drawing\'s loop over the '
-                           'pfet row, and neither fits in 2.38 um',
+    ('sable_nand3_x2', 7): 'four chains take only the met1 drawing, whose output bar over the pfet contacts comes '
+                           'within m1.2 of the VPWR rail in 2.38 um',
 }
 PAIRS = [pytest.param(leaf, height, id=f'{leaf.NAME}-{height}',
                       marks=[pytest.mark.xfail(strict=True, raises=PlacerError, reason=MISSES[leaf.NAME, height])]
