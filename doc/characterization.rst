@@ -30,6 +30,8 @@ Each cell is simulated at each corner in one ngspice start. The characteriser co
 
 The deck's control block first takes an operating point in each leakage state, which for a leaf is every input state, then steps through every table point of every arc. For each point it alters the input ramp, the side inputs and the load capacitor, runs a transient and writes the waveforms with ``wrdata``. The characteriser reads every waveform back and measures it in Python. A missing or garbled waveform file, an ngspice error, a deck that stops before its last line, an edge that never crosses a threshold and an output that has not settled within 1% of its rail by the end of the window each stop the run with an error. Two workers run at once, each in its own run folder, and every ngspice run uses one thread.
 
+A table point's window holds the input ramp, ten time constants of the load through a generous pull resistance, and a further time for the delay of inner stages. Both the resistance and that time come from the cell's entry in ``sable/characterize/cells.py``, whose field ``inner_ns`` gives the time and is 0.2 ns unless the entry sets another. sable_nand3_x4 sets 1.0 ns, because its inner stages outlast the default window at ss with the smallest load.
+
 Each transient's time step is the smaller of a twentieth of the input ramp and a tenth of the load's time constant, but never less than a thousandth of the point's window, so the step can grow once the edge has passed. Before that floor was set, on 2026-12-21, sable_nand3_x1 was characterised at tt twice on the same extracted netlist, once as before and once with the floor added to the step by a patch kept outside the project. The run with the floor took 32 s instead of 119 s, and no delay of its tables moved by more than 0.19% (1.3 ps), no slew by more than 0.02% and no energy by more than 0.06 fJ. The Liberty files were then rebuilt with the floor, and the point at an input slew of 0.1 ns and a load of 10 fF, where the step is not at the floor, kept every figure.
 
 Definitions
@@ -71,10 +73,12 @@ Every table is indexed by seven input slews and seven loads. The slews reach 1.5
      - 0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5
    * - Load (pF), sable_nand3_x1
      - 0.0005, 0.002, 0.005, 0.01, 0.025, 0.06, 0.15
-   * - Load (pF), sable_inv_x2
+   * - Load (pF), sable_inv_x2 and sable_nand3_x2
      - 0.0005, 0.002, 0.005, 0.01, 0.03, 0.1, 0.33
+   * - Load (pF), sable_nand3_x4
+     - 0.0005, 0.002, 0.005, 0.01, 0.05, 0.2, 0.66
 
-.. list-table:: ``max_capacitance`` from the run of ``make views`` on 2026-12-20
+.. list-table:: ``max_capacitance`` from the run of ``make views`` on 2026-12-21
    :header-rows: 1
 
    * - Output
@@ -86,6 +90,12 @@ Every table is indexed by seven input slews and seven loads. The slews reach 1.5
    * - sable_nand3_x1 Y
      - 0.117 pF
      - 0.075 pF
+   * - sable_nand3_x2 Y
+     - 0.231 pF
+     - 0.148 pF
+   * - sable_nand3_x4 Y
+     - 0.492 pF
+     - 0.355 pF
 
 The cells without inputs have no arcs. sable_tiehi and sable_tielo give their output function, and sable_tap and sable_decap_x4 only their supply pins, area and leakage.
 
@@ -97,12 +107,34 @@ Verilog models
 Macros
 ------
 
-The pin stubs of a macro add wire and capacitance to every arc, so a macro's timing is characterised with its stubs and never taken from the leaves' Liberty. The default macro's flat extraction is too large for a transient of every arc, so the characteriser runs the characterisation array ``macros/sable_char.toml`` instead: sable_nand3_x1 and sable_inv_x2 in an upright bottom row and again in a mirrored second row, with the taps and pin stubs of the default macro, 5.98 x 6.12 um with 12 signal pins. It has no tie, because a tie has no input and no arc, and its output is its constant function in every macro's Liberty::
+The pin stubs of a macro add wire and capacitance to every arc, so a macro's timing is characterised with its stubs and never taken from the leaves' Liberty. The default macro's flat extraction is too large for a transient of every arc, so the characteriser runs three characterisation arrays instead. Each array holds its gates in an upright bottom row and again in a mirrored second row, with the taps and pin stubs of the default macro. An array has no tie, because a tie has no input and no arc, and a tie's output is its constant function in every macro's Liberty.
+
+.. list-table:: Characterisation arrays, with the outlines of their LEF
+   :header-rows: 1
+
+   * - Array
+     - Gates in each row
+     - Outline
+     - Signal pins
+   * - ``macros/sable_char.toml``
+     - sable_nand3_x1 and sable_inv_x2
+     - 5.98 x 6.12 um
+     - 12
+   * - ``macros/sable_char_x2.toml``
+     - sable_nand3_x2
+     - 7.36 x 6.12 um
+     - 8
+   * - ``macros/sable_char_x4.toml``
+     - sable_nand3_x4
+     - 7.82 x 6.12 um
+     - 8
+
+Every table point simulates the whole flat array, so each gate that an array holds slows every point of every other gate. In runs on 2026-12-21, one array of all four spare gates upright and mirrored, eight gates in all, took 0.6 to 1.2 s a table point and about 28 minutes a corner, where an array of two gates took 0.16 s a point. NAND3_X2 and NAND3_X4 therefore each have an array of their own. ``make characterize`` runs the three arrays with the leaves, and the arrays' part of its command is::
 
     python3 -m sable.characterize --out build/lib --extracted build/extracted --lef build/lef \
-        --macro-dir build/macro --macro sable_char
+        --macro-dir build/macro --macro sable_char --macro sable_char_x2 --macro sable_char_x4
 
-The array is characterised as one cell in one ngspice start for each corner, on the netlist that ``signoff extract`` writes. Each output takes its leaf's function with the macro's pin names, and its leaf's loads and pull resistance. The array rests in its default tie state, in which each input is at the level of its gate's state of least leakage in the committed typical Liberty of the leaves, as in the default instance (Macro, section "Default instance"). Every input of the array is low at rest. The side states of an arc range only over the inputs of the output's own function, and every other input is held at its rest level at every point, also in the leakage that the energy tables subtract. The result is ``build/macro/sable_char_CORNER.lib``, committed as ``macros/sable_char_CORNER.lib``, and the sign-off's ``logic``, ``liberty`` and ``arcs`` checks judge it like a leaf.
+Each array is characterised as one cell in one ngspice start for each corner, on the netlist that ``signoff extract`` writes. Each output takes its leaf's function with the macro's pin names, and its leaf's loads, pull resistance and time for inner stages. The array rests in its default tie state, in which each input is at the level of its gate's state of least leakage in the committed typical Liberty of the leaves, as in the default instance (Macro, section "Default instance"). Every input of the three arrays is low at rest. The side states of an arc range only over the inputs of the output's own function, and every other input is held at its rest level at every point, also in the leakage that the energy tables subtract. The result is ``build/macro/NAME_CORNER.lib`` for each array, committed as ``macros/NAME_CORNER.lib``, and the sign-off's ``logic``, ``liberty`` and ``arcs`` checks judge each array like a leaf.
 
 Leakage is taken gate by gate. The array is taken at rest first, and then each gate in each state of its own inputs while every other input stays at rest. The rest state is listed once, so a gate of k inputs adds 2^k - 1 states, and the count grows with the sum of the gates' state counts, not with their product. Every ``leakage_power`` group still gives a ``when`` condition over all inputs of the array, and ``cell_leakage_power`` is the mean of the listed states. That mean weighs each gate's own states, not every state of the array, so it is not the leakage of an array with random inputs.
 
@@ -119,15 +151,40 @@ Leakage is taken gate by gate. The array is taken at rest first, and then each g
      - 8
      - 17
      - 256
+   * - sable_char_x2 or sable_char_x4, one NAND3 upright and mirrored
+     - 2
+     - 6
+     - 15
+     - 64
    * - Every spare gate upright and mirrored (INV_X2, NAND3_X1, NAND3_X2, NAND3_X4, NOR2_X1, AOI21_X1)
      - 12
      - 30
      - 65
      - 2^30
 
-The array was characterised twice at both corners on the same extracted netlist, with two workers, once taking all 256 states as the characteriser did before and once taking the 17 listed states. The 17 states kept every figure of the 256 that they share, and every table was unchanged.
+The three arrays are characterised together with their listed states. In the run of ``make all NUM_CORES=6`` on 2026-12-21, the characterisation step ran ``python3 -m sable.characterize`` with two workers (``--jobs 2``) on every leaf and the three arrays at both corners.
 
-.. list-table:: Runs of ``python3 -m sable.characterize --macro sable_char --jobs 2`` on 2026-12-21
+.. list-table:: Array characterisation in the run of ``make all NUM_CORES=6`` on 2026-12-21
+   :header-rows: 1
+
+   * - Array
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - sable_char
+     - 112.6 s
+     - 112.6 s
+   * - sable_char_x2
+     - 100.7 s
+     - 100.4 s
+   * - sable_char_x4
+     - 120.9 s
+     - 117.9 s
+
+In the same run sable_nand3_x2 took 22.3 s at tt and 21.5 s at ss, sable_nand3_x4 took 27.4 s and 27.2 s, and sable_nand3_x1 took 12.2 s. The whole characterisation step took 404 s.
+
+Before the two other arrays existed, sable_char was characterised twice at both corners on the same extracted netlist, with two workers, once taking all 256 states as the characteriser did before and once taking the 17 listed states. The 17 states kept every figure of the 256 that they share, and every table was unchanged.
+
+.. list-table:: Runs of ``python3 -m sable.characterize --macro sable_char --jobs 2`` on 2026-12-21, sable_char only
    :header-rows: 1
 
    * - Figure
@@ -149,7 +206,11 @@ The array was characterised twice at both corners on the same extracted netlist,
      - 0.269 pW
      - 11.96 pW
 
-``python3 -m sable.macro_models`` (``make macro-models``) then assembles the default macro's Liberty at each corner, instance by instance. Each gate of sable_spare takes the pin capacitances, arc tables and ``max_capacitance`` of the array's instance of the same leaf in the same orientation, with its pins renamed. Each tie output is its constant. The area is the LEF's outline. ``cell_leakage_power`` comes from one ngspice operating point of the macro's extracted netlist in its default tie state (Macro, section "Default instance"), and the same command prints the sum of its leaves' Liberty leakage in those states beside it. The command also writes each macro's Verilog model, with one ``assign`` for each output and ``specify`` delays from its typical Liberty, as the leaves' models have.
+``python3 -m sable.macro_models`` (``make macro-models``) then assembles the default macro's Liberty at each corner, instance by instance. Each gate of sable_spare takes the pin capacitances, arc tables and ``max_capacitance`` of the instance of the same leaf in the same orientation in the array that holds it, with its pins renamed. The command takes ``--char`` once for each array, all three by default (``sable.macro_models.CHARS``), and the Makefile's ``CHAR`` lists all three. It refuses an orientation of a leaf that two arrays hold. Each tie output is its constant. The area is the LEF's outline. ``cell_leakage_power`` comes from one ngspice operating point of the macro's extracted netlist in its default tie state (Macro, section "Default instance"), and the same command prints the sum of its leaves' Liberty leakage in those states beside it. The command also writes each macro's Verilog model, with one ``assign`` for each output and ``specify`` delays from its typical Liberty, as the leaves' models have. Every gate of the default macro sits in a mirrored row, so its Liberty uses only the arrays' mirrored tables.
+
+In the run of ``make all NUM_CORES=6`` on 2026-12-21 the default macro reads 17.86 pW at tt and 201.1 pW at ss in its operating point (``build/macro_models``), where its leaves' Liberty sums to 16.83 pW and 202.0 pW. At ss the two agree within 0.5%. At tt the operating point reads 6.1% high, because VPWR gives 0.57 pA more than VGND takes back, while the VGND current alone agrees with the leaf sum within 0.1%. ``python3 -m pytest -s tests/test_macro_models.py -k default_state_leakage`` on 2026-12-21 gives the same figures. The cause is not found, so ``tests/test_macro_models.py`` lists tt as a miss and ``signoff/pending`` holds the row ``project:macro:leakage_tt``.
+
+An earlier run, before NAND3_X2 and NAND3_X4 were added, compared sable_nand3_x1 as a leaf with its instance in sable_char.
 
 .. list-table:: Run of ``make views`` on two cores (``taskset -c 0,1``) on 2026-12-21
    :header-rows: 1
@@ -173,14 +234,14 @@ The array was characterised twice at both corners on the same extracted netlist,
      - 3.44 pW, 2.68 pW
      - 119.8 pW, 119.6 pW
 
-The whole characterisation step, leaves and array at both corners, took 409 s in that run, and the array alone 365 s at tt and 362 s at ss, when it still took its leakage in all 256 states. At ss the macro's leakage agrees with its leaf sum within 0.2%. At tt it reads 29% high: in the macro's operating point VPWR gives 0.42 pA more than VGND takes back, while the VGND current alone agrees with the leaf sum within 0.1%. The cause is not found, so ``tests/test_macro_models.py`` lists tt as a miss and ``signoff/pending`` holds the row ``project:macro:leakage_tt``. Every gate of the default macro sits in a mirrored row, so its Liberty uses only the array's mirrored tables.
+The whole characterisation step, leaves and array at both corners, took 409 s in that run, and the array alone 365 s at tt and 362 s at ss, when it still took its leakage in all 256 states. The table's leakage row is that of the default macro of that run, whose operating point at tt read 29% high with VPWR giving 0.42 pA more than VGND took back.
 
 Checks
 ------
 
 ``tests/test_characterize.py`` tests the measurements on waveforms whose answers are known: threshold crossings of rising and falling ramps, a table point measured from a synthetic waveform file, the charge and energy integrals, the slowest of two side states given in both orders, the load limit in both orders, a lookup just past each end of a table, and missing or garbled waveform files, leakage lines and Liberty text, which must fail.
 
-``tests/test_macro_models.py`` counts the leakage states of an array with every spare gate upright and mirrored, in which the four gates that are not built yet take their functions in the test only, and checks that each state differs from the rest state within one gate. It also lists the states of a rest state with inputs high, with the gates in both orders, and refuses a log that lacks a listed state and a table point that passes through a state that is not listed.
+``tests/test_macro_models.py`` counts the leakage states of an array with every spare gate upright and mirrored, in which NAND3_X2, NAND3_X4, NOR2_X1 and AOI21_X1 take stand-in cells with their functions in the test only, because NOR2_X1 and AOI21_X1 are not built yet, and checks that each state differs from the rest state within one gate. It also lists the states of a rest state with inputs high, with the gates in both orders, and refuses a log that lacks a listed state and a table point that passes through a state that is not listed.
 
 ``tests/test_characterize_check.py`` compares the typical Liberty of sable_inv_x2 with a second simulation. That deck, ``tests/cases/characterize/inv_x2_meas.sp``, shares nothing with the characteriser's deck writer and measures with ngspice's own ``.meas`` statements, at an input slew of 0.1 ns and a load of 10 fF. The two must agree within 2%. Rise and fall differ by 30% in delay and by 8% in capacitance, so a swapped edge fails as well as a factor of 2.
 
@@ -208,7 +269,7 @@ The leakage figures were also taken with ngspice's ``abstol`` set to 1e-18 A and
 Beside the kit
 --------------
 
-The table compares the two logic leaves with the kit's nearest cells at tt, at an input slew of 0.1 ns and a load of 10 fF. SABLE's figures are from the run of ``make views`` on 2026-12-20. The kit's are interpolated in its own ``sky130_fd_sc_hd__tt_025C_1v80.lib`` with the same lookup, so they come from the kit's extraction and characterisation, not from this project's.
+The tables compare the logic leaves with the kit's nearest cells at tt, at an input slew of 0.1 ns and a load of 10 fF. SABLE's figures are interpolated with ``sable.characterize.liberty.lookup`` in ``lib/sable_tt_025C_1v80.lib``, from the run of ``make views`` on 2026-12-21. The kit's are interpolated in its own ``sky130_fd_sc_hd__tt_025C_1v80.lib`` with the same lookup, so they come from the kit's extraction and characterisation, not from this project's.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +282,7 @@ The table compares the two logic leaves with the kit's nearest cells at tt, at a
    * - Input capacitance (fF)
      - 3.38
      - 4.46
-     - 2.70 to 3.06
+     - 2.70 to 3.07
      - 2.30 to 2.40
    * - Rise delay (ps)
      - 100.7
@@ -231,7 +292,7 @@ The table compares the two logic leaves with the kit's nearest cells at tt, at a
    * - Fall delay (ps)
      - 70.9
      - 54.9
-     - 106.4 to 114.4
+     - 106.5 to 114.4
      - 126.8 to 135.3
    * - Least leakage (pW)
      - 0.116 (A low)
@@ -239,4 +300,42 @@ The table compares the two logic leaves with the kit's nearest cells at tt, at a
      - 0.0178 (all low)
      - 0.0226 (all low)
 
-sable_inv_x2 has 0.42 um nfet fingers and 0.865 um pfet fingers where inv_2 has 0.65 um and 1.0 um, so it is slower and lighter. sable_nand3_x1's pfets are 0.435 um fingers, two for each input, where nand3_1 has one 1.0 um pfet for each input, so its rise is slower. Its nfet stack has two 0.495 um fingers for each input where nand3_1 has one 0.65 um device, so it falls faster. The full comparison of every spare gate with its kit counterpart comes with the kit comparison, which is not built yet.
+sable_inv_x2 has 0.42 um nfet fingers and 0.865 um pfet fingers where inv_2 has 0.65 um and 1.0 um, so it is slower and lighter. sable_nand3_x1's pfets are 0.435 um fingers, two for each input, where nand3_1 has one 1.0 um pfet for each input, so its rise is slower. Its nfet stack has two 0.495 um fingers for each input where nand3_1 has one 0.65 um device, so it falls faster.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sable_nand3_x2
+     - nand3_2
+     - sable_nand3_x4
+     - nand3_4
+   * - Input capacitance (fF)
+     - 5.89 to 6.27
+     - 4.34 to 4.50
+     - 2.75 to 3.31
+     - 8.59 to 8.78
+   * - Rise delay (ps)
+     - 123.4 to 156.5
+     - 100.0 to 112.7
+     - 229.6 to 267.1
+     - 84.9 to 109.0
+   * - Fall delay (ps)
+     - 80.3 to 88.6
+     - 94.3 to 105.5
+     - 218.5 to 227.4
+     - 77.8 to 87.4
+   * - Least leakage (pW)
+     - 0.0351 (all low)
+     - 0.0406 (all low)
+     - 2.91 (all low)
+     - 0.0995 (all low)
+   * - Area (um²)
+     - 16.2656
+     - 10.0096
+     - 17.5168
+     - 17.5168
+
+sable_nand3_x2's nfets are four 0.495 um fingers for each input where nand3_2's are two 0.65 um fingers, so it falls faster and presents more input capacitance. Its pfets are four 0.435 um fingers for each input against nand3_2's two 1.0 um fingers, so it rises slower. sable_nand3_x4 is three stages, the NAND3 at X1, the inner inverter and the X4 inverter, where nand3_4 is one stage. At light load its delay is therefore that of three stages, and its input capacitance is that of the X1 stage. Its output stage's pfets total 3.46 um. At a load of 100 fF, sable_nand3_x2 rises in 508.5 to 541.1 ps against 402.3 to 425.2 ps for nand3_2 and falls in 316.4 to 324.9 ps against 457.8 to 469.4 ps, and sable_nand3_x4 rises in 424.3 to 461.9 ps against 255.9 to 289.2 ps for nand3_4 and falls in 347.6 to 356.6 ps against 278.4 to 287.1 ps.
+
+The bench that measures every spare gate beside its kit counterpart comes with the next spare gates, NOR2_X1 and AOI21_X1.

@@ -7,15 +7,19 @@ The LEF abstract of a leaf gives each input pin the channel area of the gates th
 
 Each signal pin is a 0.17 um li1 box on a column centre, in a column of its own. The macro drops a stub on it: an mcon, a 0.32 x 0.26 um met1 landing, a via and a met2 stub. The box sits where that landing keeps 0.14 um (m1.2) from both met1 rails and from every other landing, so its centre lies at least 0.51 um from each rail's centre line. ``tests/test_pins.py`` checks this at every height that each leaf draws, and runs Magic's full rule set on each leaf at 8 pitches beside a tap slice, with a stub on every pin: Magic finds no error.
 
-.. list-table:: Pin box centres at 8 pitches, x by y in um (``pytest tests/test_pins.py -s``, 2026-12-20)
+.. list-table:: Pin box centres at 8 pitches, x by y in um (``python3 -m pytest tests/test_pins.py -s``, 2026-12-21)
    :header-rows: 1
 
    * - Cell
      - Pins
    * - sable_inv_x2
-     - A 0.23 by 1.16, Y 0.69 by 1.16
+     - A 0.23 by 1.24, Y 0.69 by 1.36
    * - sable_nand3_x1
-     - C 0.23 by 2.21, B 1.15 by 1.06, A 1.61 by 1.06, Y 2.07 by 1.40
+     - C 0.23 by 2.21, B 2.07 by 1.06, A 1.61 by 1.06, Y 0.69 by 1.40
+   * - sable_nand3_x2
+     - C 2.99 by 1.205, B 3.45 by 1.205, A 1.61 by 1.205, Y 5.75 by 0.525
+   * - sable_nand3_x4
+     - C 0.23 by 2.21, B 2.07 by 1.06, A 1.61 by 1.06, Y 4.83 by 1.33
    * - sable_tiehi
      - HI 0.69 by 2.21
    * - sable_tielo
@@ -25,7 +29,7 @@ The tap and the decap have no signal pin.
 
 The leaves use the general sky130 rules, not the relaxed rules that the kit's cells take inside their ``areaid.sc`` marker. You will therefore see a contact-to-gate space of 0.055 um (licon.11) where the kit's cells have 0.05 um, and diffusion kept 0.135 um from each slice edge, half of the 0.27 um diffusion space (difftap.3), so that any two leaves abut.
 
-.. list-table:: Leaves at 8 pitches (areas from ``signoff run signoff/sable.toml``, 2026-12-20)
+.. list-table:: Leaves at 8 pitches (areas from ``signoff run signoff/sable.toml``, 2026-12-21)
    :header-rows: 1
 
    * - Cell
@@ -48,6 +52,16 @@ The leaves use the general sky130 rules, not the relaxed rules that the kit's ce
      - 8.7584
      - nand3_1
      - 5.0048
+   * - sable_nand3_x2
+     - 13
+     - 16.2656
+     - nand3_2
+     - 10.0096
+   * - sable_nand3_x4
+     - 14
+     - 17.5168
+     - nand3_4
+     - 17.5168
    * - sable_tiehi
      - 3
      - 3.7536

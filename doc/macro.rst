@@ -34,7 +34,9 @@ A description names sequences of leaves and lists the rows, bottom row first, by
    * - ``rows``
      - Sequence names, bottom row first.
 
-Every row must come out equally long once its taps are in, and the generator refuses, in one line naming the file and the row, a description whose rows do not. It also refuses an unknown key, an unknown leaf, a listed tap, a row that names no sequence, and an array too narrow for one VPWR and one VGND strap (3.82 um).
+Every row must come out equally long once its taps are in, and the generator refuses, in one line naming the file and the row, a description whose rows do not. It also refuses an unknown key, an unknown leaf, a listed tap, a row that names no sequence, and an array too narrow for one VPWR and one VGND strap (3.82 um). The generator refuses sable_tielo right of sable_nand3_x1 or sable_nand3_x2 as well, naming the row and the column, because Magic streams that junction out with P+ that the GDS does not hold (Leaves, section "The placer").
+
+The ``.mag`` view of an arbitrary array can still differ from its GDS. At a decap-to-tap junction over the pfet rows of sable_nand3_x4, which Magic's bridge rule joins across the shared VPWR rail, Magic streams out a 10 nm P+ tab, and an N+ tab in the next row, that the GDS does not hold. ``tests/test_macro.py`` lists that array (``tests/cases/macro/view_tab.toml``) as a miss, while the default macro and the three characterisation arrays stream out equal to their GDS (``make xor``, 2026-12-21).
 
 Taps
 ----
@@ -50,14 +52,14 @@ Pins
 
 Every signal pin of a leaf has a 0.17 um li1 pin box on a column centre of its own. Over it the macro drops an mcon, a met1 landing of 0.32 x 0.26 um, a via and a met2 stub of 0.26 x 0.32 um, the shapes of the flow's M1M2_PR via. The via sits in a one-shape cell (``sable_pin_via``), because a plane of a Magic cell holds one contact type at a point. Each landing keeps 0.14 um (m1.2) from both rails and from every other landing, and ``sable.pins.pad_problems`` checks that rule for a leaf. Every column centre lies on a met2 track (offset 0.23 um, pitch 0.46 um) in the macro's own coordinates, mirrored rows included, so that the macro keeps its pins on tracks when you place it at a multiple of 0.46 um.
 
-A pin is named ``rRR_cCCC_PIN``: the row (two digits, bottom row 00), the column where the leaf starts (three digits, leftmost column 000, taps counted), and the leaf's pin name. ``r03_c017_A`` is input A of the leaf that starts in column 17 of the fourth row.
+A pin is named ``rRR_cCCC_PIN``: the row (two digits, bottom row 00), the column where the leaf starts (three digits, leftmost column 000, taps counted), and the leaf's pin name. ``r03_c013_A`` is input A of the leaf that starts in column 13 of the fourth row.
 
 .. list-table:: Pins of each leaf
    :header-rows: 1
 
    * - Leaf
      - Pins
-   * - sable_nand3_x1
+   * - sable_nand3_x1, sable_nand3_x2, sable_nand3_x4
      - A, B, C (inputs), Y (output)
    * - sable_inv_x2
      - A (input), Y (output)
@@ -89,7 +91,7 @@ Default instance
 
 The macro ties nothing inside, so each spare input must be held by the block. Beside the views of a macro that holds tie cells, ``sable build`` writes ``build/macro/NAME_inst.v`` (committed for the default macro as ``macros/sable_spare_inst.v``), a module that holds the macro (instance ``u_NAME``, marked ``keep``) with every spare input joined to one of the macro's own tie pins, and every spare gate output as a port of the module. You can instantiate the module as it is, or copy the instance into your own netlist. Each tie is then a routed wire of your block, and a metal-only fix can cut one input's branch and route a logic net to the pin without touching any other input.
 
-Each input is held in its gate's input state of least leakage, read from the leakage states of the leaf in the typical Liberty (``lib/sable_tt_025C_1v80.lib``), and joined to the nearest tie pin of that level, by the distance between the pin stubs. An equal leakage goes to the lower state in binary order. In the library of 2026-12-20, sable_nand3_x1 leaks least with A, B and C low (1.78e-05 nW) and sable_inv_x2 with A low (1.16e-04 nW against 5.32e-03 nW with A high), so every input of the default macro is joined to a sable_tielo pin, 16 inputs to each of the five. The sable_tiehi pins are left open for a fix.
+Each input is held in its gate's input state of least leakage, read from the leakage states of the leaf in the typical Liberty (``lib/sable_tt_025C_1v80.lib``), and joined to the nearest tie pin of that level, by the distance between the pin stubs. An equal leakage goes to the lower state in binary order. In the library of 2026-12-21, sable_nand3_x1 leaks least with A, B and C low (1.78e-05 nW) and sable_inv_x2 with A low (1.16e-04 nW against 5.32e-03 nW with A high), and sable_nand3_x2 and sable_nand3_x4 also leak least with all three inputs low (Characterisation, section "Beside the kit"). Every input of the default macro is therefore joined to a sable_tielo pin, 21 inputs to each of the five. The sable_tiehi pins are left open for a fix.
 
 To drive some inputs from your logic from the start, write a module of your own in which those inputs are ports::
 
@@ -100,7 +102,7 @@ To drive some inputs from your logic from the start, write a module of your own 
 Models
 ------
 
-The macro's Verilog model and its Liberty at each corner (``macros/NAME.v`` and ``macros/NAME_CORNER.lib``) give every spare gate's real function on its own pins, and every tie output as a constant. The timing comes from the characterisation array ``macros/sable_char.toml``, which holds each spare gate upright and mirrored with the same pin stubs, and the default macro's Liberty is assembled from the array's tables, instance by instance (Characterisation, section "Macros").
+The macro's Verilog model and its Liberty at each corner (``macros/NAME.v`` and ``macros/NAME_CORNER.lib``) give every spare gate's real function on its own pins, and every tie output as a constant. The timing comes from the three characterisation arrays ``macros/sable_char.toml``, ``macros/sable_char_x2.toml`` and ``macros/sable_char_x4.toml``, which between them hold each spare gate upright and mirrored with the same pin stubs, and the default macro's Liberty is assembled from the arrays' tables, instance by instance (Characterisation, section "Macros").
 
 DC bench
 --------
@@ -128,7 +130,7 @@ The default macro's flat extraction is too large for a transient of every arc, s
 Default macro
 -------------
 
-``macros/sable_spare.toml`` holds every leaf that exists, so it is also the tiled array of the specification, section 2.3, and it grows as leaves are added. The figures below are from ``python3 -m sable.cli build --out build sable_spare`` and ``signoff run signoff/sable.toml`` on 2026-12-20.
+``macros/sable_spare.toml`` holds every leaf that exists, so it is also the tiled array of the specification, section 2.3, and it grows as leaves are added. Each gate row holds sable_nand3_x1, sable_inv_x2, sable_tiehi, sable_nand3_x1, sable_nand3_x2, sable_inv_x2, sable_tielo, sable_nand3_x4, sable_nand3_x1, sable_inv_x2 and sable_nand3_x1, and each decap row ten sable_decap_x4. The figures below are from the macro that ``python3 -m sable.cli build`` wrote in the run of ``make all NUM_CORES=6`` on 2026-12-21, whose abstract and default instance are committed as ``macros/sable_spare.lef`` and ``macros/sable_spare_inst.v``, and the area is from ``signoff run signoff/sable.toml`` on 2026-12-21.
 
 .. list-table:: The default macro
    :header-rows: 1
@@ -138,21 +140,21 @@ Default macro
    * - Rows
      - 11, bottom row decap, then gate and decap rows in turn
    * - Row length
-     - 65 columns with 2 taps in each row (29.9 um)
+     - 72 columns with 2 taps in each row (33.12 um)
    * - Outline
-     - 30.82 x 30.60 um (943.09 um²)
+     - 34.04 x 30.60 um (1041.6 um²)
    * - Leaves
-     - 20 sable_nand3_x1, 20 sable_inv_x2, 10 sable_tiehi, 5 sable_tielo, 64 sable_decap_x4, 22 sable_tap
+     - 20 sable_nand3_x1, 5 sable_nand3_x2, 5 sable_nand3_x4, 15 sable_inv_x2, 5 sable_tiehi, 5 sable_tielo, 60 sable_decap_x4, 22 sable_tap
    * - Pins
-     - 135 signal pins, and VPWR and VGND
+     - 160 signal pins (105 spare inputs, 45 gate outputs and 10 tie outputs), and VPWR and VGND
    * - Straps
      - one VPWR and one VGND strap
 
-The kit's sky130_fd_sc_hd__macro_sparecell is a row cell of 13.34 x 2.72 um (36.28 um²). Its netlist holds two nand2_2, two nor2_2, two inv_2 and a conb_1, with every input tied inside and LO as its only pin. The default SABLE macro is 26 times its area. It gives 40 spare gates whose every input and output is a pin, 15 tie cells whose outputs are pins, and 64 decaps.
+The kit's sky130_fd_sc_hd__macro_sparecell is a row cell of 13.34 x 2.72 um (36.28 um²). Its netlist holds two nand2_2, two nor2_2, two inv_2 and a conb_1, with every input tied inside and LO as its only pin. The default SABLE macro is about 29 times its area. It gives 45 spare gates whose every input and output is a pin, 10 tie cells whose outputs are pins, and 60 decaps.
 
 Planted fault
 -------------
 
 The fault of the specification, section 2.4, is ``tests/faults/tap_removed.patch``. It makes the generator drop the first tap of the bottom row and close the row up, and the sign-off's ``faults`` check regenerates the macro with it and requires ``drc`` of sable_spare to fail. Only the bottom row can show this fault. A tap removed from an inner row is covered by the taps of the rows that share its wells (Tap spacing, section "Spacing between two taps").
 
-In a short bottom row the latch-up reach of the taps in the rows above passes around the end of the shared n-well. ``tests/test_tap_fault.py`` generates macros of three rows of decaps with the patch applied and runs Magic's full rule set on them. With four decaps and one tap in a row (29 columns, 13.34 um, and 28 columns once the fault closes the bottom row up), LU.2 fails. With three decaps (22 columns) the macro stays clean, and the four-decap macro without the patch is clean. The default macro's bottom row of 65 columns is more than twice that shortest failing row.
+In a short bottom row the latch-up reach of the taps in the rows above passes around the end of the shared n-well. ``tests/test_tap_fault.py`` generates macros of three rows of decaps with the patch applied and runs Magic's full rule set on them. With four decaps and one tap in a row (29 columns, 13.34 um, and 28 columns once the fault closes the bottom row up), LU.2 fails. With three decaps (22 columns) the macro stays clean, and the four-decap macro without the patch is clean. The default macro's bottom row of 72 columns is more than twice that shortest failing row.

@@ -10,6 +10,8 @@ The logic is an 8-bit LFSR, an 8-bit accumulator that adds the input to the LFSR
 |---|---|---|
 | u_nand3 | sable_nand3_x1 | A from `acc[0]`, B from `lfsr[3]`, C from the input `din[5]`; Y drives u_inv |
 | u_inv | sable_inv_x2 | Y feeds the flag register through an XOR with `acc[7]` |
+| u_nand3_x2 | sable_nand3_x2 | A from `acc[1]`, B from `lfsr[4]`, C from the input `din[6]`; Y into the flag register's XOR |
+| u_nand3_x4 | sable_nand3_x4 | A from `acc[2]`, B from `lfsr[5]`, C from the input `din[7]`; Y into the flag register's XOR |
 | u_tiehi | sable_tiehi | HI enables the LFSR step together with `din[0]` |
 | u_tielo | sable_tielo | LO is the accumulator's carry-in |
 | u_decap0, u_decap1 | sable_decap_x4 | supply pins only, placed among the logic |
@@ -24,7 +26,7 @@ The wrapper `sable_demo_spare` is the macro's default instance with one input ma
 python3 -m sable.cli instance sable_spare --module sable_demo_spare --driven r01_c007_A --out build/block/spare
 ```
 
-In that instance every spare input is tied in its gate's state of least leakage, which is low for every gate of the default macro, so the 79 inputs other than r01_c007_A sit on the five sable_tielo LO pins, one net for each row of gates. The nand3 that drives r01_c000_Y has all three inputs low, so the enable reads 1. The wrapper's other 38 outputs are left open in `sable_demo`.
+In that instance every spare input is tied in its gate's state of least leakage, which is low for every gate of the default macro, so the 104 inputs other than r01_c007_A sit on the five sable_tielo LO pins, one net for each row of gates. The nand3 that drives r01_c000_Y has all three inputs low, so the enable reads 1. The wrapper's other 43 outputs are left open in `sable_demo`.
 
 ## Running the flow
 
@@ -43,14 +45,14 @@ The flow reads SABLE only through the design's `config.mk`:
 | PRE_FLOORPLAN_TCL, POST_PDN_TCL | `keep_sable.tcl` | The floorplan step removes dead logic, which takes the decap because it drives no net. Every SABLE instance is marked dont_touch, which also keeps the spare gates' masters through resizing. |
 | PRE_PDN_TCL | `release_sable.tcl` | global_connect skips instances marked dont_touch, so the mark is cleared while the power grid step connects VPWR, VGND, VPB and VNB, and set again after it. |
 | MACRO_PLACEMENT_TCL | `place_spare.tcl` | The macro is placed FIXED in R0 with its lower-left corner on the core's, before the tapcell step. |
-| MACRO_PLACE_HALO | 2 2 | The flow runs its macro placer even when every macro is placed, and the placer stops with MPL-0006 when a macro and its halo do not fit the core. The platform's 40 um halo makes the macro 110.82 um wide. A 2 um halo equals the halo of the platform's macro power grid. |
+| MACRO_PLACE_HALO | 2 2 | The flow runs its macro placer even when every macro is placed, and the placer stops with MPL-0006 when a macro and its halo do not fit the core. The platform's 40 um halo makes the macro 114.04 um wide. A 2 um halo equals the halo of the platform's macro power grid. |
 | CORE_UTILIZATION, PLACE_DENSITY, OR_SEED | 40, 0.60, 1 | a small block with a fixed seed |
 
 No file of the platform is edited. The core area follows from CORE_UTILIZATION, and `place_spare.tcl` reads the core's corner from the floorplan, so the placement holds if the logic grows.
 
-The flow's tapcell step cuts every row that the macro and a 2 um halo cover and places taps 14 um apart in a checkerboard in each row piece, but none in a piece shorter than 14 um. The macro's left and bottom edges lie on the core's, so each cut row keeps only its piece to the right of the macro, which is 34.5 um long. The rows above the macro run the full core width. The outer rows get taps 13.8 um apart, and each inner row shares its wells with the rows above and below, whose taps reach it. Magic's full rule set, with its latch-up rules LU.2 and LU.3, runs on the routed block in the sign-off's `routed` check.
+The flow's tapcell step cuts every row that the macro and a 2 um halo cover and places taps 14 um apart in a checkerboard in each row piece, but none in a piece shorter than 14 um. The macro's left and bottom edges lie on the core's, so each cut row keeps only its piece to the right of the macro, which is 34.04 um long. The rows above the macro run the full core width. The outer rows get taps 13.8 um apart, and each inner row shares its wells with the rows above and below, whose taps reach it. Magic's full rule set, with its latch-up rules LU.2 and LU.3, runs on the routed block in the sign-off's `routed` check.
 
-The platform's power grid reaches the macro only through its met5 stripes, which run across the core at a 27.2 um pitch for each supply, the first VSS stripe centred 13.6 um above the core's bottom edge and the first VDD stripe 13.6 um above that. The macro is 30.60 um tall, so one stripe of each supply crosses both of its met4 straps, and the platform's macro grid drops a via4 where a stripe crosses the strap of its own supply. The core grid's met1 rails stop at the macro's halo. Two of the core grid's met4 stripes come down over the macro as far as the met5 stripe that they join, which the macro's abstract allows, because it obstructs no met4 outside its straps. The flow inserts no buffer on the tie nets, so no setting is needed to keep them whole, and the figures below check that each tie net holds only the macro's own pins.
+The platform's power grid reaches the macro only through its met5 stripes, which run across the core at a 27.2 um pitch for each supply, the first VSS stripe centred 13.6 um above the core's bottom edge and the first VDD stripe 13.6 um above that. The macro is 30.60 um tall, so one stripe of each supply crosses both of its met4 straps, and the platform's macro grid drops a via4 where a stripe crosses the strap of its own supply. The core grid's met1 rails stop at the macro's halo. One of the core grid's met4 stripes, the VSS stripe at x 14.95 um, comes down over the macro as far as the met5 stripe that it joins, which the macro's abstract allows, because it obstructs no met4 outside its straps. The flow inserts no buffer on the tie nets, so no setting is needed to keep them whole, and the figures below check that each tie net holds only the macro's own pins.
 
 ## Antennas
 
@@ -58,23 +60,25 @@ SABLE's LEF files give ANTENNAGATEAREA on every input and ANTENNADIFFAREA on eve
 
 ## Figures
 
-The figures come from `python3 -m sable.block build/block`, which reads the routed DEF and netlist, the flow's logs and its final reports, and writes `build/block/figures.json`. `tests/test_block.py` compares the cell area and utilisation with the flow's own area report and the worst slack with a second OpenSTA run on the routed netlist and its parasitics, with the Liberty files that the flow's final report read. The core area is the bounding box of the rows, which the flow cuts around the macro, so it equals the flow's core.
+The figures of this section and the next are from the run of `make block NUM_CORES=6` on 2026-12-21. They come from `python3 -m sable.block build/block`, which reads the routed DEF and netlist, the flow's logs and its final reports, and writes `build/block/figures.json`. `tests/test_block.py` compares the cell area and utilisation with the flow's own area report and the worst slack with a second OpenSTA run on the routed netlist and its parasitics, with the Liberty files that the flow's final report read. The core area is the bounding box of the rows, which the flow cuts around the macro, so it equals the flow's core.
 
 | Figure | Value |
 |---|---|
-| sable_tap | 41 |
+| sable_tap | 50 |
 | sable_inv_x2 | 1 |
 | sable_nand3_x1 | 1 |
+| sable_nand3_x2 | 1 |
+| sable_nand3_x4 | 1 |
 | sable_tiehi | 1 |
 | sable_tielo | 1 |
 | sable_decap_x4 | 2 |
 | sable_spare | 1 |
 | kit cells in the netlist | 81 |
-| kit fill cells | 321 |
-| core area | 4414.23 um² |
-| cell area, fill excluded, macro included | 2131.73 um² |
-| utilisation | 48.29% |
-| worst setup slack at tt (1.8 V, 25 C), 10 ns clock | 4.86 ns |
+| kit fill cells | 356 |
+| core area | 4785.84 um² |
+| cell area, fill excluded, macro included | 2274.06 um² |
+| utilisation | 47.52% |
+| worst setup slack at tt (1.8 V, 25 C), 10 ns clock | 4.79 ns |
 | antenna violations before repair, after repair, on the routed block | 0, 0, 0 |
 
 ## Macro figures
@@ -84,12 +88,14 @@ The macro's figures come from the routed DEF (`6_final.def`), which is the text 
 | Figure | Value |
 |---|---|
 | placement of u_spare.u_sable_spare | (1.38, 2.72) um, R0 (DEF N), FIXED, lower-left corner on the core's |
-| pins routed | 87 of 135 |
-| spare inputs routed | 80 of 80 (79 tie links and r01_c007_A) |
+| pins routed | 112 of 160 |
+| spare inputs routed | 105 of 105 (104 tie links and r01_c007_A) |
 | tie pins routed | 5 LO pins, no HI pin |
 | spare gate outputs routed | 2 (r01_c007_Y, r01_c000_Y) |
 | pins outside the macro on a tie net | none |
-| via4 cuts on the VPWR strap (x 8.51 to 10.11 um) | 1, from the VDD stripe at y 29.92 um |
-| via4 cuts on the VGND strap (x 23.46 to 25.06 um) | 1, from the VSS stripe at y 16.32 um |
+| via4 cuts on the VPWR strap (x 9.32 to 10.92 um) | 1, from the VDD stripe at y 29.92 um |
+| via4 cuts on the VGND strap (x 25.88 to 27.48 um) | 1, from the VSS stripe at y 16.32 um |
 
-Run: `taskset -c 0,1 make block NUM_CORES=2` on 2026-12-21 at commit "Drop the ties from the characterisation array, let each transient's step grow to a thousandth of its window, commit the default instance, and describe the macro models", in which the flow took 183 s on two cores with the macro's own typical Liberty. An earlier run at commit "Place the default spare macro in the demonstration block, route its tie links and three spare pins, and count the via4 cuts on its met4 straps", which read a Liberty assembled from the leaves' typical tables in place of the macro's own, gave the same placement, pins and via4 cuts, 329 fill cells and 4.87 ns, and the sign-off's `routed` check passed on it with 2010 devices matched in LVS. The last run without the macro, `make` on 2026-12-20 at commit "List the macro in the sign-off with its tap fault, and record the macro plan's review rows", gave 27 taps, 80 kit cells, 189 fill cells, a core of 2041.96 um², 55.51% utilisation and a worst slack of 4.93 ns.
+Run: `make block NUM_CORES=6` on 2026-12-21, with sable_nand3_x2 and sable_nand3_x4 in the block and in the default macro, in which the flow took 56 s on six cores. The sign-off's `routed` check passed on that block (`signoff run signoff/sable.toml`, 2026-12-21, 12 of 12 items, with 2237 devices matched in LVS).
+
+Earlier runs: `taskset -c 0,1 make block NUM_CORES=2` on 2026-12-21 at commit "Drop the ties from the characterisation array, let each transient's step grow to a thousandth of its window, commit the default instance, and describe the macro models", in which the flow took 183 s on two cores with the macro's own typical Liberty, gave 41 taps, 321 fill cells, a core of 4414.23 um², 48.29% utilisation and a worst slack of 4.86 ns, with the macro of 135 signal pins, 87 of them routed, and one via4 cut on each strap. An earlier run at commit "Place the default spare macro in the demonstration block, route its tie links and three spare pins, and count the via4 cuts on its met4 straps", which read a Liberty assembled from the leaves' typical tables in place of the macro's own, gave the same placement, pins and via4 cuts, 329 fill cells and 4.87 ns, and the sign-off's `routed` check passed on it with 2010 devices matched in LVS. The last run without the macro, `make` on 2026-12-20 at commit "List the macro in the sign-off with its tap fault, and record the macro plan's review rows", gave 27 taps, 80 kit cells, 189 fill cells, a core of 2041.96 um², 55.51% utilisation and a worst slack of 4.93 ns.
