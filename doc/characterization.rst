@@ -129,7 +129,7 @@ The pin stubs of a macro add wire and capacitance to every arc, so a macro's tim
      - 7.82 x 6.12 um
      - 8
 
-Every table point simulates the whole flat array, so each gate that an array holds slows every point of every other gate. In runs on 2026-12-21, one array of all four spare gates upright and mirrored, eight gates in all, took 0.6 to 1.2 s a table point and about 28 minutes a corner, where an array of two gates took 0.16 s a point. NAND3_X2 and NAND3_X4 therefore each have an array of their own. ``make characterize`` runs the three arrays with the leaves, and the arrays' part of its command is::
+Every table point simulates the whole flat array, so each gate that an array holds slows every point of every other gate. In the characterisation step of ``make all`` on 2026-12-21, stopped after 837 of its 1960 table points at tt, one array of all four spare gates upright and mirrored, eight gates in all, took 0.6 to 1.2 s a table point, from the times of its point files, which comes to about 28 minutes a corner. sable_char, with two gates, took 0.16 s a point in its earlier runs (123 s for 784 points). NAND3_X2 and NAND3_X4 therefore each have an array of their own. ``make characterize`` runs the three arrays with the leaves, and the arrays' part of its command is::
 
     python3 -m sable.characterize --out build/lib --extracted build/extracted --lef build/lef \
         --macro-dir build/macro --macro sable_char --macro sable_char_x2 --macro sable_char_x4

@@ -188,7 +188,7 @@ Each case below was read against the plan, and case 6.2 was also simulated. The 
    * - 6.1
      - Spare-gate inputs are tied inside the macro and have no pins, so a metal-only fix cannot drive a spare gate.
      - Yes, by reading the plan: only outputs and some tie outputs get met2 pins, and the LEF blocks li1, met1 and met2 elsewhere.
-     - Every spare-gate input gets its own met2 pin that the router can reach. Each input is tied by default through a removable met2 link outside the macro, from a tie output pin, so that one input can be freed without touching the others. The macro's Verilog and Liberty model each gate's real function. The pins are built: ``tests/test_macro.py`` checks that every signal pin of every leaf in the small test macro has a met2 stub on a met2 track and a LEF pin on met2 alone, and ``signoff run``, checks ``lvs`` and ``lef``, matches all 135 signal pins of sable_spare to its CDL and LEF. ``sable build`` writes the default instance ``build/macro/NAME_inst.v``, committed as ``macros/sable_spare_inst.v``, with each spare input joined to a tie pin of the macro in its gate's state of least leakage (``tests/test_instance.py``), and the demonstration block routes every tie link (``tests/test_block.py``). The macro's Verilog and Liberty give each gate's real function and each tie's constant (``signoff run``, check ``liberty``).
+     - Every spare-gate input gets its own met2 pin that the router can reach. Each input is tied by default through a removable met2 link outside the macro, from a tie output pin, so that one input can be freed without touching the others. The macro's Verilog and Liberty model each gate's real function. The pins are built: ``tests/test_macro.py`` checks that every signal pin of every leaf in the small test macro has a met2 stub on a met2 track and a LEF pin on met2 alone, and ``signoff run``, checks ``lvs`` and ``lef``, matches all 160 signal pins of sable_spare to its CDL and LEF (``signoff run``, 2026-12-21). ``sable build`` writes the default instance ``build/macro/NAME_inst.v``, committed as ``macros/sable_spare_inst.v``, with each spare input joined to a tie pin of the macro in its gate's state of least leakage (``tests/test_instance.py``), and the demonstration block routes every tie link (``tests/test_block.py``). The macro's Verilog and Liberty give each gate's real function and each tie's constant (``signoff run``, check ``liberty``).
    * - 6.2
      - The decap's tie pair can power up with both control devices off, leaving the capacitors' gates at their own rails, and no bench ramps the supply.
      - Yes, for the decap's two-device tie pair (a pfet driving HI gated by LO, an nfet driving LO gated by HI). In the schematic-level runs of the study "Tie and decap power-up" (``bash benches/powerup/run.sh``, 2026-12-20), that pair stays stuck about 10 us after VPWR reaches 90% at tt and 6 us at ss, with 0.44 fF between the rails against 12.8 fF when biased. The planned sable_tiehi and sable_tielo, each with its own internal node, settle within 130 ns at both corners.

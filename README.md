@@ -123,6 +123,8 @@ The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, 
 |---|---|---|
 | Each `.mag`, loaded in Magic with the sky130A technology and streamed out, equals the package's own GDS in every layer and label, the macro's mirrored rows included. | `python3 -m sable.xor --mag build/mag --gds build/gds`, and `--mag build/macro --gds build/macro` for the default macro and the three characterisation arrays | `make`, and pytest on its own cases and a small macro |
 | Every signal pin of every leaf admits a pin stub whose met1 landing keeps 0.14 um from both rails and every other landing, at every height that the leaf draws. | `sable.pins.pad_problems` | pytest (`tests/test_pins.py`) |
+| Every logic gate is drawn by the placer at every height from 6 to 10 pitches with its strategy's fingers, each input reaching exactly its own fingers' gates, and Magic's full rule set finds no error in any drawing; a gate that the strategy rule refuses ends in "does not fit", and the pairs that the placer cannot draw yet are listed misses. | `sable.placer.draw` | pytest (`tests/test_placer.py`, `tests/test_placer_units.py`) |
+| The leaf pairs whose `.mag` and GDS differ when they abut, streamed through Magic pair by pair, are exactly the junctions that the macro generator refuses. | `sable.macro.VIEW_CONFLICTS` | pytest (`tests/test_macro.py`) |
 | The macro's taps keep both conditions of the spacing, and removing a bottom-row tap fails LU.2 in the shortest bottom row that can show it. | `sable.macro.place_row` | pytest (`tests/test_macro.py`, `tests/test_tap_fault.py`) |
 | Cells with no device, which the sign-off's `original` check leaves out, differ from every kit cell in diffusion, tap, poly and met1. | `python3 -m sable.kitcompare build/gds sable_tap` | pytest |
 | The tap spacing follows from Magic's latch-up rules LU.2 and LU.3 and the drawn tap contacts (Tap spacing), and a Magic run of the full rule set on small arrays confirms it. | `python3 -m sable.cli tap-spacing` | pytest (`tests/test_tap_spacing.py`) |
