@@ -7,9 +7,9 @@ from sable import pins as pinrules
 from sable.geometry import Box, Rect, Transistor, contact
 from sable.strategy import fitting
 from sable.template import (CONTACT_END, CUT, LI_OVERLAP, LI_RAIL_HALF, LI_SPACE, NPC_EDGE, NPC_ENCLOSURE,
-                            NPC_SPACE, POLY_CONTACT_TO_NDIFF, POLY_CONTACT_TO_PDIFF, POLY_CONTACT_TO_PSDM,
+                            POLY_CONTACT_TO_NDIFF, POLY_CONTACT_TO_PDIFF, POLY_CONTACT_TO_PSDM,
                             POLY_END, POLY_ENDCAP, POLY_SIDE, POLY_SPACE, PSDM_ENCLOSURE, WELL_OVERHANG,
-                            body_ports, contact_span, slice_cell)
+                            body_ports, contact_npc, contact_span, slice_cell)
 
 LENGTH = 150
 HALF_CUT = CUT // 2
@@ -32,11 +32,10 @@ BREAK = 2 * NODE_TO_DIFF_EDGE + 270
 EDGE_DIFF = 135
 EDGE_POLY = POLY_SPACE // 2
 EDGE_LI = LI_SPACE // 2
-# m1.4 and m1.5: met1 over an mcon by 0.03 um, and 0.06 um on the strap's long sides
+# m1.4 and m1.5: met1 over an mcon by 0.03 um at its sides and 0.06 um at a strap's ends
 MET1_SIDE = 30
 MET1_END = 60
 MET1_SPACE = pinrules.MET1_SPACE
-POLY_TO_DIFF = 75
 # ct.2
 MCON_SPACE = 190
 # psd.2
@@ -725,29 +724,10 @@ def implants(d):
     bottoms = [t.psdm_bottom] + [b for _, _, bottom in cutouts for b in (bottom, t.psdm_bottom)]
     for (x1, x2), bottom in zip(zip(edges, edges[1:]), bottoms):
         cell.rect('psdm', x1, bottom, x2, cell.height + WELL_OVERHANG)
-    cell.rect('npc', 0, t.npc_bottom, width, t.npc_top)
-    local = []
-    for cut in sorted(d.gap_cuts + d.top_cuts, key=lambda cut: (cut.x1, cut.y1)):
-        box = cut.grown(NPC_ENCLOSURE)
-        if box.y1 >= t.npc_bottom and box.y2 <= t.npc_top:
-            continue
-        if box.x1 < NPC_EDGE or box.x2 > width - NPC_EDGE:
-            raise PlacerError(f'{cell.name}: the npc of a gate contact at x = {cut.x1} nm reaches the slice edge')
-        # merge with an npc box that would stand closer than npc.2 allows
-        for other in list(local):
-            gap_x = max(other.x1 - box.x2, box.x1 - other.x2)
-            gap_y = max(other.y1 - box.y2, box.y1 - other.y2)
-            if max(gap_x, gap_y) < NPC_SPACE:
-                local.remove(other)
-                box = Box(min(box.x1, other.x1), min(box.y1, other.y1), max(box.x2, other.x2),
-                          max(box.y2, other.y2))
-        local.append(box)
-    for box in local:
-        # reach into the band, so that no sliver of npc.2 opens between them
-        if box.y2 < t.npc_bottom or box.y1 > t.npc_top:
-            cell.rect('npc', box.x1, box.y1, box.x2, box.y2)
-        else:
-            cell.rect('npc', box.x1, min(box.y1, t.npc_bottom), box.x2, max(box.y2, t.npc_top))
+    try:
+        contact_npc(cell, t, d.gap_cuts + d.top_cuts)
+    except ValueError as error:
+        raise PlacerError(str(error)) from None
 
 
 def clearance(a, b):

@@ -52,17 +52,6 @@ def body_ports(cell, template):
     cell.pins.update({'VPB': ['nwell'], 'VNB': ['pwell']})
 
 
-def logic_implants(cell, template):
-    """N+ implant over the pull-down row and P+ over the pull-up row."""
-    width = cell.width
-    cell.rect('nsdm', 0, -WELL_OVERHANG, width, template.nsdm_top)
-    cell.rect('psdm', 0, template.psdm_bottom, width, cell.height + WELL_OVERHANG)
-
-
-def gate_npc(cell, template):
-    cell.rect('npc', 0, template.npc_bottom, cell.width, template.npc_top)
-
-
 def rect(layer_name, x1, y1, x2, y2, net=None):
     return Rect(layer_name, Box(x1, y1, x2, y2), net)
 
@@ -121,11 +110,8 @@ NPC_SPACE = 270
 def gap_implants(cell, template, cuts, pdiff_bottom):
     """Implant and npc bands for a leaf whose gate contacts sit anywhere in the row gap.
 
-    The npc band covers the template's band across the slice, so that it merges with
-    the neighbours' bands. A cut outside that band gets its own npc, kept half the npc
-    space (npc.2) from the slice edges, because a neighbour may have npc of its own
-    there. P+ starts at the template's edge or 0.11 um above the highest cut (licon.9),
-    whichever is higher, and must still enclose the pull-up row by 0.125 um.
+    P+ starts at the template's edge or 0.11 um above the highest cut (licon.9), whichever
+    is higher, and must still enclose the pull-up row by 0.125 um.
     """
     width = cell.width
     psdm_bottom = max(template.psdm_bottom, max(cut.y2 for cut in cuts) + POLY_CONTACT_TO_PSDM)
@@ -133,21 +119,32 @@ def gap_implants(cell, template, cuts, pdiff_bottom):
         raise ValueError(f'{cell.name}: P+ cannot clear the gate contacts and still enclose the pull-up row')
     cell.rect('nsdm', 0, -WELL_OVERHANG, width, template.nsdm_top)
     cell.rect('psdm', 0, psdm_bottom, width, cell.height + WELL_OVERHANG)
+    contact_npc(cell, template, cuts)
+
+
+def contact_npc(cell, template, cuts):
+    """The template's npc band across the slice, and npc over every gate contact outside it.
+
+    A contact's npc keeps half the npc space (npc.2) from the slice edges, because a
+    neighbour may have npc of its own there. Boxes that would stand closer than npc.2
+    merge, and a box that comes closer than npc.2 to the band runs into it.
+    """
+    width = cell.width
     cell.rect('npc', 0, template.npc_bottom, width, template.npc_top)
     local = []
-    for cut in sorted(cuts, key=lambda cut: cut.x1):
-        y1, y2 = cut.y1 - NPC_ENCLOSURE, cut.y2 + NPC_ENCLOSURE
-        if y1 >= template.npc_bottom and y2 <= template.npc_top:
+    for cut in sorted(cuts, key=lambda cut: (cut.x1, cut.y1)):
+        box = Box(cut.x1 - NPC_ENCLOSURE, cut.y1 - NPC_ENCLOSURE, cut.x2 + NPC_ENCLOSURE, cut.y2 + NPC_ENCLOSURE)
+        if box.y1 >= template.npc_bottom and box.y2 <= template.npc_top:
             continue
-        x1, x2 = cut.x1 - NPC_ENCLOSURE, cut.x2 + NPC_ENCLOSURE
-        if x1 < NPC_EDGE or x2 > width - NPC_EDGE:
+        if box.x1 < NPC_EDGE or box.x2 > width - NPC_EDGE:
             raise ValueError(f'{cell.name}: the npc of a gate contact at x = {cut.x1} nm reaches the slice edge')
-        box = Box(x1, min(y1, template.npc_bottom), x2, max(y2, template.npc_top))
-
-        # merge with the previous npc where they would stand closer than npc.2 allows
-        if local and box.x1 - local[-1].x2 < NPC_SPACE:
-            last = local.pop()
-            box = Box(last.x1, min(last.y1, box.y1), max(last.x2, box.x2), max(last.y2, box.y2))
+        for other in list(local):
+            if max(other.x1 - box.x2, box.x1 - other.x2, other.y1 - box.y2, box.y1 - other.y2) < NPC_SPACE:
+                local.remove(other)
+                box = Box(min(box.x1, other.x1), min(box.y1, other.y1), max(box.x2, other.x2), max(box.y2, other.y2))
         local.append(box)
     for box in local:
-        cell.rect('npc', box.x1, box.y1, box.x2, box.y2)
+        if template.npc_bottom - box.y2 >= NPC_SPACE or box.y1 - template.npc_top >= NPC_SPACE:
+            cell.rect('npc', box.x1, box.y1, box.x2, box.y2)
+        else:
+            cell.rect('npc', box.x1, min(box.y1, template.npc_bottom), box.x2, max(box.y2, template.npc_top))

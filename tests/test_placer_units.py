@@ -8,6 +8,7 @@ from sable import pins, placer
 from sable.geometry import Box, Cell
 from sable.placer import Drawing, PlacerError, Position, StagePlan, join_to, pin_candidates, place_pins
 from sable.strategy import strategy_for
+from sable.template import NPC_ENCLOSURE, contact_npc, slice_cell
 
 HEIGHT = 8
 # keep the one-column pin boxes clear of both rails
@@ -309,3 +310,17 @@ def test_place_pins_names_the_net_without_a_candidate(rules):
     with pytest.raises(PlacerError, match=r'\(C at 8 pitches\)') as error:
         place_pins(Drawing(cell, rules, rules.template(HEIGHT)), [('A', 'input'), ('C', 'output')])
     print(f'net C without a candidate: {error.value}')
+
+
+@pytest.mark.parametrize('gap, apart', [(265, False), (270, True)])
+def test_contact_npc_joins_the_band_within_npc_2(rules, gap, apart):
+    # a gate contact whose npc stands gap nm above the band: apart at npc.2's 0.27 um, joined below it
+    template = rules.template(8)
+    cell = slice_cell('npc_case', 3, template, rules)
+    y1 = template.npc_top + gap + NPC_ENCLOSURE
+    contact_npc(cell, template, [Box(605, y1, 775, y1 + 170)])
+    boxes = sorted((rect.box for rect in cell.rects if rect.layer == 'npc'), key=lambda box: (box.x1, box.y1))
+    print(f'npc {gap} nm above the band: {boxes}')
+    local = [box for box in boxes if box.x1 == 505]
+    assert len(local) == 1
+    assert (local[0].y1 > template.npc_top) == apart
