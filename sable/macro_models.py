@@ -14,7 +14,7 @@ from .instance import InstanceError, default_levels
 # simulates a whole array, so the larger gates have arrays of their own.
 CHARS = ('sable_char', 'sable_char_x2', 'sable_char_x4')
 GENERATOR = 'sable.macro_models'
-ASSEMBLED = 'sable.macro_models from the characterisation array\'s Liberty and an ngspice operating point'
+ASSEMBLED = 'sable.macro_models from the characterisation arrays\' Liberty and an ngspice operating point'
 TABLES = ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition', 'rise_power', 'fall_power')
 
 

@@ -392,3 +392,22 @@ def test_area_without_size_fails(tmp_path):
     (tmp_path / 'sable_inv_x2.lef').write_text('MACRO sable_inv_x2\nEND sable_inv_x2\n')
     with pytest.raises(run.CharacterizeError, match='no SIZE'):
         run.area(tmp_path, 'sable_inv_x2')
+
+
+@pytest.mark.parametrize('name, inner', [('sable_nand3_x1', 0.2), ('sable_nand3_x4', 1.0)])
+def test_window_allows_the_inner_stages(name, inner):
+    # each point's window is its ramp, the cell's inner time and ten time constants past the edge
+    cell = CELLS[name]
+    point = deck.points(cell, 1.8)[0]
+    tau = cell.pull_kohm * 1e3 * (point['load'] * 1e-12 + 2e-15)
+    expected = deck.EDGE_START + point['ramp'] + inner * 1e-9 + 10 * tau
+    print(f'{name}: window {point["stop"]:.4g} s, inner {inner} ns')
+    assert point['stop'] == pytest.approx(expected, rel=1e-12)
+
+
+def test_macro_outputs_keep_their_leaf_inner_time():
+    from sable.characterize import macros
+    cell = macros.cell('sable_char_x4')
+    inner = {output: cell.inner_of(output) for output in cell.outputs}
+    print(f'sable_char_x4 inner times: {inner}')
+    assert set(inner.values()) == {CELLS['sable_nand3_x4'].inner_ns}

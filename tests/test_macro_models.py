@@ -566,3 +566,26 @@ def test_default_state_leakage_agrees_with_the_leaf_sum(tmp_path, spare_drawn, c
     print(f'sable_spare at {corner["name"]}: {measured * 1e9:.4g} nW measured, {estimate * 1e9:.4g} nW leaf sum, '
           f'{(measured / estimate - 1) * 100:+.2f}%')
     assert measured == pytest.approx(estimate, rel=LEAKAGE_AGREEMENT, abs=0)
+
+
+def test_an_orientation_held_by_two_arrays_fails(tmp_path, monkeypatch, arrays):
+    # stand a second array, sable_char_again, in for sable_char, so that each of its leaves stands in two arrays
+    folder = tmp_path / 'macro'
+    folder.mkdir()
+    for corner in (TT, SS):
+        for _, cell in arrays.values():
+            write_char_library(folder, cell, {'R0': 1.0, 'MX': 2.0}, corner)
+        text = (folder / f'sable_char_{corner["name"]}.lib').read_text()
+        (folder / f'sable_char_again_{corner["name"]}.lib').write_text(text)
+    (folder / 'sable_spare.lef').write_text('MACRO sable_spare\n  SIZE 34.040 BY 30.600 ;\nEND sable_spare\n')
+    monkeypatch.setattr(macro_models, 'leakage', lambda cell, levels, corner, netlist, runs, config: 2e-12)
+    draw = macros.draw
+    monkeypatch.setattr(macros, 'draw', lambda name, *rest: draw('sable_char' if name == 'sable_char_again' else name,
+                                                                   *rest))
+    args = argparse.Namespace(macro_dir=str(folder), char=list(macro_models.CHARS) + ['sable_char_again'],
+                              leaf_liberty=str(ROOT / 'lib'), extracted=str(tmp_path), runs=str(tmp_path / 'runs'),
+                              config=None)
+    with pytest.raises(macro_models.ModelError, match='sable_char_again holds sable_inv_x2 in orientation MX, which '
+                                                      'another array holds'):
+        macro_models.build('sable_spare', args, [TT, SS])
+    print('sable_char_again beside sable_char: refused')
