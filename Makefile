@@ -3,9 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/sable.toml
-CELLS = sable_tap sable_inv_x2 sable_nand3_x1 sable_nand3_x2 sable_nand3_x4 sable_tiehi sable_tielo sable_decap_x4
-MACROS = sable_spare sable_char sable_char_x2 sable_char_x4
-CHAR = sable_char sable_char_x2 sable_char_x4
+CELLS = sable_tap sable_inv_x2 sable_nand3_x1 sable_nand3_x2 sable_nand3_x4 sable_nor2_x1 sable_aoi21_x1 sable_tiehi sable_tielo sable_decap_x4
+MACROS = sable_spare sable_char sable_char_x2 sable_char_x4 sable_char_nor
+CHAR = sable_char sable_char_x2 sable_char_x4 sable_char_nor
 
 # Run a recipe and report its time, so that CI prints the time of each step.
 timed = @start=$$(date +%s); $(1) && echo "make: $@ took $$(( $$(date +%s) - start )) s"

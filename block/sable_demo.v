@@ -13,6 +13,8 @@ module sable_demo (
     wire       nand_y;
     wire       nand_x2_y;
     wire       nand_x4_y;
+    wire       nor_y;
+    wire       aoi_y;
     wire       inv_y;
     wire       hi;
     wire       lo;
@@ -24,6 +26,8 @@ module sable_demo (
     (* keep *) sable_inv_x2   u_inv   (.A(nand_y), .Y(inv_y));
     (* keep *) sable_nand3_x2 u_nand3_x2 (.A(acc[1]), .B(lfsr[4]), .C(din[6]), .Y(nand_x2_y));
     (* keep *) sable_nand3_x4 u_nand3_x4 (.A(acc[2]), .B(lfsr[5]), .C(din[7]), .Y(nand_x4_y));
+    (* keep *) sable_nor2_x1  u_nor2  (.A(acc[3]), .B(lfsr[7]), .Y(nor_y));
+    (* keep *) sable_aoi21_x1 u_aoi21 (.A1(acc[4]), .A2(lfsr[0]), .B1(din[1]), .Y(aoi_y));
 
     // tie cells feeding live inputs
     (* keep *) sable_tiehi u_tiehi (.HI(hi));
@@ -47,7 +51,7 @@ module sable_demo (
             if (hi & spare_hi & din[0])
                 lfsr <= {lfsr[6:0], lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]};
             acc    <= acc + (din ^ lfsr) + {7'b0, lo};
-            flag_q <= inv_y ^ acc[7] ^ spare_y ^ nand_x2_y ^ nand_x4_y;
+            flag_q <= inv_y ^ acc[7] ^ spare_y ^ nand_x2_y ^ nand_x4_y ^ nor_y ^ aoi_y;
         end
     end
 

@@ -12,7 +12,7 @@ from .instance import InstanceError, default_levels
 
 # The characterisation arrays, each one gate type or a few in both orientations. Every table point
 # simulates a whole array, so the larger gates have arrays of their own.
-CHARS = ('sable_char', 'sable_char_x2', 'sable_char_x4')
+CHARS = ('sable_char', 'sable_char_x2', 'sable_char_x4', 'sable_char_nor')
 GENERATOR = 'sable.macro_models'
 ASSEMBLED = 'sable.macro_models from the characterisation arrays\' Liberty and an ngspice operating point'
 TABLES = ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition', 'rise_power', 'fall_power')

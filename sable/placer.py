@@ -136,8 +136,12 @@ def column_plan(decision, order, output='Y'):
     plans = []
     previous = None
     for index, stage in enumerate(decision.stages):
-        fn, n_width = stage_fingers(stage, 'nfet')
-        fp, p_width = stage_fingers(stage, 'pfet')
+        if stage.function in NETWORKS:
+            fn, n_width = row_fingers(stage, 'nfet')
+            fp, p_width = row_fingers(stage, 'pfet')
+        else:
+            fn, n_width = stage_fingers(stage, 'nfet')
+            fp, p_width = stage_fingers(stage, 'pfet')
         net_out = output if index == len(decision.stages) - 1 else f'X{index}'
         if stage.function == 'INV':
             net_in = previous if previous else order[0]
@@ -149,12 +153,183 @@ def column_plan(decision, order, output='Y'):
                                   f'which a series nfet row cannot hold under them')
             positions = nand_positions(fn, fp, order, net_out)
             inputs = tuple(order)
+        elif stage.function in NETWORKS:
+            positions = walked_positions(stage, order, net_out)
+            inputs = tuple(order)
         else:
             raise PlacerError(f'the placer does not draw {stage.function} stages yet')
         plans.append(StagePlan(stage.name, stage.function, inputs, net_out, n_width, p_width, fn, fp,
                                positions))
         previous = net_out
     return plans
+
+
+# walked stages: both rows as walks through their devices
+
+# The roles of a walked stage's inputs, each as the strategy's name of the input and the ends of its
+# nfets and its pfets. The leaf's order names the pin that takes each role. NOR2's first role is the
+# pfet next to the output; AOI21's are the nfet stack from the output end and then the lone input.
+# The pfets in series share one contacted middle net, MID, so that each input's pfets can lie side
+# by side; an nfet stack keeps its middle nodes uncontacted, one for each finger.
+MID = 'MID'
+NETWORKS = {
+    'NOR2': (('A', ('Y', 'VGND'), ('Y', MID)), ('B', ('Y', 'VGND'), (MID, 'VPWR'))),
+    'AOI21': (('A1', ('Y', '~'), (MID, 'VPWR')), ('A2', ('~', 'VGND'), (MID, 'VPWR')),
+              ('B1', ('Y', 'VGND'), ('Y', MID))),
+}
+# walks kept for each row, because a row of nine fingers has thousands
+WALK_LIMIT = 4000
+
+
+def row_fingers(stage, kind):
+    """Largest finger count and the one finger width of a row whose devices may differ in fingers."""
+    devices = [device for device in stage.devices if device.kind == kind]
+    widths = {device.finger_width_nm for device in devices}
+    if len(widths) != 1:
+        raise PlacerError(f'the {stage.name} stage has {kind}s of unequal finger widths ({sorted(widths)} nm), '
+                          f'which one diffusion row cannot hold')
+    return max(device.fingers for device in devices), widths.pop()
+
+
+def row_edges(stage, kind, order):
+    """One (pin, net, net) edge for each finger; the n-th finger of a stack takes middle node ~n."""
+    roles = NETWORKS[stage.function]
+    if len(order) != len(roles):
+        raise PlacerError(f'a {stage.function} stage takes {len(roles)} inputs, the order names {len(order)}')
+    ends = {role[0]: (pin, role[1] if kind == 'nfet' else role[2]) for role, pin in zip(roles, order)}
+    edges = []
+    for device in stage.devices:
+        if device.kind != kind:
+            continue
+        pin, (a, b) = ends[device.name.split('_', 1)[1]]
+        for finger in range(device.fingers):
+            edges.append((pin, a.replace('~', f'~{finger}'), b.replace('~', f'~{finger}')))
+    return edges
+
+
+def euler_walks(edges, limit=WALK_LIMIT):
+    """Walks that use every edge once, as (nodes, inputs), with no stack middle node at an end."""
+    remaining = {}
+    for edge in edges:
+        remaining[edge] = remaining.get(edge, 0) + 1
+    nets = sorted({net for _, a, b in edges for net in (a, b)})
+    found = []
+
+    def step(node, nodes, inputs, left):
+        if len(found) >= limit:
+            return
+        if left == 0:
+            if not node.startswith('~'):
+                found.append((tuple(nodes), tuple(inputs)))
+            return
+        for edge in sorted(remaining):
+            net, a, b = edge
+            if remaining[edge] == 0 or node not in (a, b):
+                continue
+            other = b if node == a else a
+            remaining[edge] -= 1
+            step(other, nodes + [other], inputs + [net], left - 1)
+            remaining[edge] += 1
+
+    for start in nets:
+        if not start.startswith('~'):
+            step(start, [start], [], len(edges))
+    return found
+
+
+def merged_rows(p_walk, n_walk, net_out):
+    """Positions with the nfet walk under a run of the pfet walk's lines, for each place it fits."""
+    p_nodes, p_lines = p_walk
+    n_nodes, n_lines = n_walk
+
+    def name(net):
+        return '' if net.startswith('~') else net_out if net == 'Y' else net
+
+    found = []
+    for offset in range(len(p_lines) - len(n_lines) + 1):
+        if tuple(p_lines[offset:offset + len(n_lines)]) != tuple(n_lines):
+            continue
+        positions = []
+        for k, net in enumerate(p_nodes):
+            inside = offset <= k <= offset + len(n_lines)
+            positions.append(Position('node', name(n_nodes[k - offset]) if inside else None, name(net)))
+            if k < len(p_lines):
+                in_n = offset <= k < offset + len(n_lines)
+                positions.append(Position('line', p_lines[k] if in_n else None, p_lines[k]))
+        found.append(positions)
+    return found
+
+
+def walked_positions(stage, order, net_out):
+    """The walked stage's positions that the bridged drawing takes, narrowest first."""
+    n_walks = euler_walks(row_edges(stage, 'nfet', order))
+    p_walks = euler_walks(row_edges(stage, 'pfet', order))
+    best = {}
+    reasons = []
+    for p_walk in p_walks:
+        for n_walk in n_walks:
+            for positions in merged_rows(p_walk, n_walk, net_out):
+                key = tuple(positions)
+                if key in best:
+                    continue
+                try:
+                    layout = bridged_contacts(positions, net_out)
+                except PlacerError as error:
+                    reasons.append(str(error))
+                    continue
+                probe = StagePlan('probe', stage.function, tuple(order), net_out, 0, 0, 0, 0, positions)
+                width = node_xs(probe, 0, layout['singles'])[-1]
+                best[key] = (len(layout['joined']), len(layout['singles']), width, len(best))
+    if not best:
+        raise PlacerError(f'no walk of the {stage.name} stage leaves its gate contacts room '
+                          f'({"; ".join(dict.fromkeys(reasons[:3])) or "no walk found"})')
+    return list(min(best, key=best.get))
+
+
+def bridged_contacts(positions, net_out):
+    """Gate contacts of a walked stage: each run of neighbouring lines of one input is bridged in the
+    gap and contacted over a node between them, and a lone line is contacted on itself. Columns of
+    pfet output nodes are taken by their straps down to the output bar. One input that needs joining
+    takes an li1 track, a second one met1."""
+    groups = []
+    for index, position in enumerate(positions):
+        if position.kind != 'line':
+            continue
+        net = position.p or position.n
+        if groups and groups[-1][0] == net and groups[-1][1][-1] == index - 2:
+            groups[-1][1].append(index)
+        else:
+            groups.append((net, [index]))
+    blocked = {index for index, position in enumerate(positions)
+               if position.kind == 'node' and position.p == net_out}
+    contacts = []
+    singles = []
+    for net, members in groups:
+        if len(members) > 1:
+            free = [member + 1 for member in members[:-1] if member + 1 not in blocked]
+            if not free:
+                raise PlacerError(f'every node between the {net} lines holds an output strap')
+            contacts.append((net, members, free[len(free) // 2]))
+        else:
+            line = members[0]
+            if {line - 1, line + 1} & blocked:
+                raise PlacerError(f'the lone {net} line stands beside an output strap')
+            contacts.append((net, members, line))
+            singles.append(line)
+    by_input = {}
+    for net, members, column in contacts:
+        by_input.setdefault(net, []).append(column)
+    joined = [net for net, columns in by_input.items() if len(columns) > 1]
+    # the li1 track crosses no output strap; the other joined input goes to met1
+    clear = [net for net in joined
+             if not any(min(by_input[net]) < column < max(by_input[net]) for column in blocked)]
+    if len(joined) > 2 or (joined and not clear):
+        raise PlacerError(f'inputs {", ".join(joined)} need joining, and the drawing joins one on li1 clear '
+                          f'of the output straps and one on met1')
+    tracked = clear[:1]
+    lifted = [net for net in joined if net not in tracked]
+    return dict(contacts=contacts, singles=singles, blocked=blocked, tracked=tracked, lifted=lifted,
+                joined=joined, by_input=by_input)
 
 
 # drawing
@@ -689,6 +864,135 @@ def draw_met1_layout(d, plan, layout):
     return max(xs[i] for i in nodes), None
 
 
+# walked stage with its gate runs bridged
+
+def draw_bridged(d, plan, x0):
+    """A walked stage: rails strapped out, the output on an li1 bar over the nfet row, MID on a met1 bar
+    over the pfet contacts, and each input's runs of lines bridged and contacted in the gap.
+
+    From the bottom up the gap holds the output bar, the li1 track of an input that needs joining,
+    the gate contacts, and the mcons of an input joined on met1 just above its contacts.
+    """
+    t = d.template
+    rules = d.rules
+    height = t.height_nm
+    out = plan.output
+    positions = plan.positions
+    layout = bridged_contacts(positions, out)
+    nodes = [i for i, position in enumerate(positions) if position.kind == 'node']
+    lines = [i for i, position in enumerate(positions) if position.kind == 'line']
+    xs = node_xs(plan, x0, layout['singles'])
+
+    # place the bands from the bottom rail up
+    n1 = t.ndiff_bottom
+    n2 = n1 + plan.n_width
+    ncut = (n1 + CONTACT_END, n1 + CONTACT_END + CUT)
+    if ncut[1] > n2 - CONTACT_END:
+        raise PlacerError(f'{d.cell.name}: an nfet row of {plan.n_width} nm holds no contact')
+    ybar = (ncut[1] + LI_SPACE, ncut[1] + LI_SPACE + CUT)
+    track = (ybar[1] + LI_SPACE, ybar[1] + LI_SPACE + CUT) if layout['tracked'] else None
+    gap = max((track or ybar)[1] + LI_SPACE, n2 + POLY_CONTACT_TO_NDIFF)
+    lift = (gap + CUT, gap + 2 * CUT) if layout['lifted'] else None
+    p2 = t.pdiff_top
+    p1 = p2 - plan.p_width
+    if gap + CUT + POLY_CONTACT_TO_PDIFF > p1:
+        raise PlacerError(f'{d.cell.name}: the gate contacts of the {plan.name} stage do not fit under a pfet '
+                          f'row starting at {p1} nm at {t.height_pitches} pitches')
+    # MID pads reach 0.08 um below their cuts
+    pcut0 = max(p1 + CONTACT_END, (lift or (gap, gap + CUT))[1] + LI_SPACE + LI_OVERLAP)
+    pcut = (pcut0, pcut0 + CUT)
+    if pcut[1] > p2 - CONTACT_END:
+        raise PlacerError(f'{d.cell.name}: the pfet contacts of the {plan.name} stage do not fit in its row')
+    if pcut[1] + 2 * CUT > height - LI_RAIL_HALF - LI_SPACE:
+        raise PlacerError(f'{d.cell.name}: the MID mcons over the pfet contacts reach the top rail\'s li1')
+    if pcut[1] + CUT + MET1_SIDE > height - rules.rail_nm // 2 - MET1_SPACE:
+        raise PlacerError(f'{d.cell.name}: the MID bar over the pfet contacts reaches the top rail')
+    levels = Levels((n1, n2), (p1, p2), ncut, pcut, (gap, gap + CUT), track=track, upper=lift, bar=ybar)
+    d.p_bottoms.append(p1)
+    diffusion(d, plan, xs, levels)
+
+    # keep different inputs' pads in the gap apart
+    placed = sorted((xs[column], net) for net, _, column in layout['contacts'])
+    for (xa, net_a), (xb, net_b) in zip(placed, placed[1:]):
+        if net_a != net_b and xb - xa < PADS_PITCH:
+            raise PlacerError(f'{d.cell.name}: the {net_a} and {net_b} contacts stand {xb - xa} nm apart')
+
+    # contact nodes: rails strap out, outputs strap to the output bar, MID takes an mcon above each cut
+    outputs = []
+    mids = []
+    for index in nodes:
+        position = positions[index]
+        x = xs[index]
+        if position.n:
+            # Raise an output cut so that its strap's end keeps li.3 from the ground rail.
+            raised = max(ncut[0], LI_RAIL_HALF + LI_SPACE + LI_OVERLAP) if position.n == out else ncut[0]
+            if raised + CUT > n2 - CONTACT_END:
+                raise PlacerError(f'{d.cell.name}: an nfet row of {plan.n_width} nm cannot hold an output '
+                                  f'contact clear of the ground rail')
+            cut = node_cut(x, raised)
+            d.cell.add(contact('ndiffc', cut, net=position.n))
+            if position.n == 'VGND':
+                d.li(Box(cut.x1 - LI_OVERLAP, -LI_RAIL_HALF, cut.x2 + LI_OVERLAP, cut.y2), 'VGND')
+            elif position.n == out:
+                d.li(Box(cut.x1, cut.y1 - LI_OVERLAP, cut.x2, ybar[1]), out)
+                outputs.append(x)
+            else:
+                raise PlacerError(f'{d.cell.name}: nfet node {index} holds {position.n}, which the drawing '
+                                  f'does not route')
+        if position.p:
+            cut = node_cut(x, pcut[0])
+            d.cell.add(contact('pdiffc', cut, net=position.p))
+            if position.p == 'VPWR':
+                d.li(Box(cut.x1 - LI_OVERLAP, cut.y1, cut.x2 + LI_OVERLAP, height + LI_RAIL_HALF), 'VPWR')
+            elif position.p == out:
+                d.li(Box(cut.x1, ybar[0], cut.x2, cut.y2 + LI_OVERLAP), out)
+                outputs.append(x)
+            elif position.p == MID:
+                d.li(Box(cut.x1, cut.y1 - LI_OVERLAP, cut.x2, cut.y2 + CUT), MID)
+                d.cell.add(contact('mcon', node_cut(x, cut.y2), net=MID))
+                mids.append(x)
+            else:
+                raise PlacerError(f'{d.cell.name}: pfet node {index} holds {position.p}, which the drawing '
+                                  f'does not route')
+    d.li(Box(min(outputs) - HALF_CUT, ybar[0], max(outputs) + HALF_CUT, ybar[1]), out)
+    if mids:
+        d.rect('met1', Box(min(mids) - HALF_CUT - MET1_END, pcut[1] - MET1_SIDE,
+                           max(mids) + HALF_CUT + MET1_END, pcut[1] + CUT + MET1_SIDE), MID)
+
+    # bridge each run of lines and contact it in the gap
+    made = {}
+    bottoms = {}
+    for net, members, column in layout['contacts']:
+        cut = node_cut(xs[column], gap)
+        if len(members) > 1:
+            d.rect('poly', Box(xs[members[0]] - HALF_GATE, gap - POLY_END, xs[members[-1]] + HALF_GATE,
+                               gap + CUT + POLY_END))
+            d.gate_contact(cut, net, pad=False, wide=True)
+        else:
+            d.gate_contact(cut, net, wide=True)
+        made.setdefault(net, []).append(cut)
+        for member in members:
+            if not positions[member].n:
+                bottoms[member] = gap - POLY_END
+    draw_lines(d, plan, xs, levels, bottoms=bottoms)
+
+    # join an input on the track below its contacts, another on met1 above them
+    for net in layout['tracked']:
+        cuts = made[net]
+        for cut in cuts:
+            d.li(Box(cut.x1, track[0], cut.x2, cut.y2), net)
+        d.li(Box(min(c.x1 for c in cuts), track[0], max(c.x2 for c in cuts), track[1]), net)
+    for net in layout['lifted']:
+        cuts = made[net]
+        for cut in cuts:
+            d.li(Box(cut.x1, cut.y1, cut.x2, cut.y2 + CUT), net)
+            d.cell.add(contact('mcon', node_cut(cut.x1 + HALF_CUT, cut.y2), net=net))
+        d.rect('met1', Box(min(c.x1 for c in cuts) - MET1_END, lift[0] - MET1_SIDE,
+                           max(c.x2 for c in cuts) + MET1_END, lift[1] + MET1_SIDE), net)
+    d.stages.append((plan, xs, levels))
+    return max(xs[i] for i in nodes), None
+
+
 # implants and pins
 
 def implants(d):
@@ -869,7 +1173,8 @@ def place_pins(d, wanted):
 
 # the placer
 
-RENDERERS = {'INV': (draw_inverter,), 'NAND3': (draw_nand_li, draw_nand_met1)}
+RENDERERS = {'INV': (draw_inverter,), 'NAND3': (draw_nand_li, draw_nand_met1), 'NOR2': (draw_bridged,),
+             'AOI21': (draw_bridged,)}
 
 
 def draw(name, gate, order, rules, template):

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / 'tests' / 'cases' / 'block'
 BUILD = ROOT / 'build' / 'block'
 PLATFORM = Path(os.environ.get('FLOW_HOME', '')) / 'platforms' / 'sky130hd'
-ROW_CELLS = ['sable_tap', 'sable_inv_x2', 'sable_nand3_x1', 'sable_nand3_x2', 'sable_nand3_x4', 'sable_tiehi', 'sable_tielo', 'sable_decap_x4']
+ROW_CELLS = ['sable_tap', 'sable_inv_x2', 'sable_nand3_x1', 'sable_nand3_x2', 'sable_nand3_x4', 'sable_nor2_x1',
+             'sable_aoi21_x1', 'sable_tiehi', 'sable_tielo', 'sable_decap_x4']
 
 
 def case(name):

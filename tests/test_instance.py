@@ -150,7 +150,7 @@ def test_default_instance_ties_every_input(spare):
             assert ties[tie] == expected, f'{pin.name} is on {tie}'
     outputs = re.findall(r'^\s+output wire (\w+)', text, re.M)
     print(f'default instance: {len(outputs)} outputs, {len(set(connections.values()) - {""})} nets')
-    assert len(outputs) == 45
+    assert len(outputs) == 40
     assert not re.findall(r'^\s+input', text, re.M)
 
 

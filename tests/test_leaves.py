@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from sable import lef, mag
-from sable.leaves import sable_inv_x2, sable_nand3_x1, sable_nand3_x2, sable_nand3_x4, sable_tap
+from sable.leaves import (sable_aoi21_x1, sable_inv_x2, sable_nand3_x1, sable_nand3_x2, sable_nand3_x4, sable_nor2_x1,
+                          sable_tap)
 from sable.strategy import strategy_for
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -80,8 +81,9 @@ def strategy_fingers(gate, template, rules, kind):
 
 
 @pytest.mark.parametrize('name, gate', [('sable_nand3_x1', 'NAND3_X1'), ('sable_nand3_x2', 'NAND3_X2'),
-                                        ('sable_nand3_x4', 'NAND3_X4')])
-def test_nand3_schematic_has_the_strategy_fingers(rules, cdl_devices, name, gate):
+                                        ('sable_nand3_x4', 'NAND3_X4'), ('sable_nor2_x1', 'NOR2_X1'),
+                                        ('sable_aoi21_x1', 'AOI21_X1')])
+def test_gate_schematic_has_the_strategy_fingers(rules, cdl_devices, name, gate):
     template = rules.template(8)
     expected = [('sky130_fd_pr__nfet_01v8', w) for w in strategy_fingers(gate, template, rules, 'nfet')]
     expected += [('sky130_fd_pr__pfet_01v8_hvt', w) for w in strategy_fingers(gate, template, rules, 'pfet')]
@@ -111,7 +113,8 @@ def test_nand3_x1_refuses_a_short_pfet_row(rules):
 
 
 @pytest.mark.parametrize('leaf, pins', [(sable_inv_x2, 'A Y'), (sable_nand3_x1, 'A B C Y'),
-                                        (sable_nand3_x2, 'A B C Y'), (sable_nand3_x4, 'A B C Y')])
+                                        (sable_nand3_x2, 'A B C Y'), (sable_nand3_x4, 'A B C Y'),
+                                        (sable_nor2_x1, 'A B Y'), (sable_aoi21_x1, 'A1 A2 B1 Y')])
 def test_pins_on_column_centres(rules, leaf, pins):
     cell = leaf.draw(rules, rules.template(8))
     centres = {}

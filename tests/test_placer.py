@@ -8,11 +8,12 @@ from magic_drc import magic_drc_boxes
 from sable import gds, pins
 from sable.connect import Connectivity
 from sable.geometry import Cell, Instance, Transform, check_cuts
-from sable.leaves import sable_inv_x2, sable_nand3_x1, sable_nand3_x2, sable_nand3_x4, sable_tap
+from sable.leaves import (sable_aoi21_x1, sable_inv_x2, sable_nand3_x1, sable_nand3_x2, sable_nand3_x4, sable_nor2_x1,
+                          sable_tap)
 from sable.placer import PlacerError
 from sable.strategy import Strategy, StrategyError, strategy_for
 
-GATES = [sable_inv_x2, sable_nand3_x1, sable_nand3_x2, sable_nand3_x4]
+GATES = [sable_inv_x2, sable_nand3_x1, sable_nand3_x2, sable_nand3_x4, sable_nor2_x1, sable_aoi21_x1]
 HEIGHTS = [6, 7, 8, 9, 10]
 
 # Pairs that the strategy rule lets through but the placer cannot draw yet, each a listed miss
@@ -25,6 +26,13 @@ MISSES = {
                            'input, as NAND3_X1 at 6 pitches',
     ('sable_nand3_x2', 7): 'four chains take only the met1 drawing, whose output bar over the pfet contacts comes '
                            'within m1.2 of the VPWR rail in 2.38 um',
+    ('sable_nor2_x1', 9): 'two pfet fingers for each input put the output node between the two B lines, whose '
+                          'contacts beside its strap the bridged drawing does not space out',
+    ('sable_nor2_x1', 10): 'as at 9 pitches',
+    ('sable_aoi21_x1', 7): 'the li1 track and the gate contacts do not fit under a pfet row starting at 1.38 um',
+    ('sable_aoi21_x1', 9): 'the A1 and A2 nfets are 0.675 um fingers and the B1 nfet 0.42 um, which one '
+                           'diffusion row of the bridged drawing cannot hold',
+    ('sable_aoi21_x1', 10): 'as at 9 pitches',
 }
 PAIRS = [pytest.param(leaf, height, id=f'{leaf.NAME}-{height}',
                       marks=[pytest.mark.xfail(strict=True, raises=PlacerError, reason=MISSES[leaf.NAME, height])]

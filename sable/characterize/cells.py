@@ -261,6 +261,8 @@ CELLS = {
     'sable_nand3_x2': Cell('sable_nand3_x2', ('A', 'B', 'C'), {'Y': '!(A&B&C)'}, loads=LOADS_X2, pull_kohm=10.0),
     'sable_nand3_x4': Cell('sable_nand3_x4', ('A', 'B', 'C'), {'Y': '!(A&B&C)'}, loads=LOADS_X4, pull_kohm=5.0,
                            inner_ns=1.0),
+    'sable_nor2_x1': Cell('sable_nor2_x1', ('A', 'B'), {'Y': '!(A|B)'}, loads=LOADS_X1),
+    'sable_aoi21_x1': Cell('sable_aoi21_x1', ('A1', 'A2', 'B1'), {'Y': '!((A1&A2)|B1)'}, loads=LOADS_X1),
     'sable_tiehi': Cell('sable_tiehi', (), {'HI': '1'}),
     'sable_tielo': Cell('sable_tielo', (), {'LO': '0'}),
     'sable_decap_x4': Cell('sable_decap_x4'),
