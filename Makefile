@@ -6,13 +6,16 @@ CONFIG = signoff/sable.toml
 CELLS = sable_tap sable_inv_x2 sable_nand3_x1 sable_nand3_x2 sable_nand3_x4 sable_tiehi sable_tielo sable_decap_x4
 MACROS = sable_spare sable_char sable_char_x2 sable_char_x4
 CHAR = sable_char sable_char_x2 sable_char_x4
+# the nearest sky130_fd_sc_hd cell of each spare gate, which the kit bench measures beside it
+KIT = sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nand3_2 sky130_fd_sc_hd__nand3_4 \
+      sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__a21oi_1
 
 # Run a recipe and report its time, so that CI prints the time of each step.
 timed = @start=$$(date +%s); $(1) && echo "make: $@ took $$(( $$(date +%s) - start )) s"
 
-.PHONY: all install layouts verilog xor extract characterize macro-models sizing block views test pytest signoff clean
+.PHONY: all install layouts verilog xor extract characterize macro-models sizing kit block views test pytest signoff clean
 
-all: characterize macro-models verilog sizing block
+all: characterize macro-models verilog sizing kit block
 
 # install the package and its test tools once
 install: build/.installed
@@ -33,9 +36,9 @@ xor: layouts
 	$(call timed,$(PYTHON) -m sable.xor --mag build/mag --gds build/gds $(CELLS) \
 	    && $(PYTHON) -m sable.xor --mag build/macro --gds build/macro $(MACROS))
 
-# write the extracted netlists that characterisation and the macros' leakage read
+# write the extracted netlists that characterisation, the macros' leakage and the kit bench read
 extract: xor
-	$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS) $(MACROS))
+	$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS) $(MACROS) $(KIT))
 
 # characterise the extracted netlists at both corners, the leaves into build/lib and the
 # characterisation array into build/macro
@@ -50,6 +53,10 @@ macro-models: characterize
 # rerun the sizing study into build/sizing; python3 -m sable.sizing alone renews the committed figures
 sizing: install
 	$(call timed,$(PYTHON) -m sable.sizing build/sizing/sizing.json)
+
+# measure each spare gate beside its nearest kit cell at both corners into build/kit
+kit: extract
+	$(call timed,$(PYTHON) -m sable.kit_bench --out build/kit --extracted build/extracted)
 
 # place and route the demonstration block into build/block with the stock sky130hd platform
 # The tap cell goes on the command line, because the platform's config.mk assigns its own after the design's.
