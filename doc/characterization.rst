@@ -269,7 +269,355 @@ The leakage figures were also taken with ngspice's ``abstol`` set to 1e-18 A and
 Beside the kit
 --------------
 
-The tables compare the logic leaves with the kit's nearest cells at tt, at an input slew of 0.1 ns and a load of 10 fF. SABLE's figures are interpolated with ``sable.characterize.liberty.lookup`` in ``lib/sable_tt_025C_1v80.lib``, from the run of ``make views`` on 2026-12-21. The kit's are interpolated in its own ``sky130_fd_sc_hd__tt_025C_1v80.lib`` with the same lookup, so they come from the kit's extraction and characterisation, not from this project's.
+Each spare gate is measured beside its nearest sky130_fd_sc_hd cell on both cells' extracted netlists, at tt and at ss. You run the bench with::
+
+    make kit        # python3 -m sable.kit_bench --out build/kit --extracted build/extracted
+
+``make extract`` also writes the kit cells' netlists into ``build/extracted`` with ``signoff extract``, and the Makefile's ``KIT`` lists them. The command takes the SABLE cells of the pairs to measure, all six by default: sable_inv_x2 beside inv_2, sable_nand3_x1, sable_nand3_x2 and sable_nand3_x4 beside nand3_1, nand3_2 and nand3_4, sable_nor2_x1 beside nor2_1, and sable_aoi21_x1 beside a21oi_1. A missing netlist stops the bench before its first run, with every missing file named, so ``make kit`` fails until NOR2_X1 and AOI21_X1 are extracted. The bench writes ``kit_bench.json`` and ``kit_bench.rst``, the tables below, into ``build/kit``, and keeps each run folder in ``build/kit/runs/CORNER/CELL``.
+
+The deck ``benches/kit_comparison/deck.sp`` holds both cells of a pair, each with its own supplies, input sources, load and output probe, on the corner's models and the ``[spice]`` options, as in the characteriser's runs. Its control block drives both cells alike. Each pair at each corner runs the deck twice, each run on one ngspice thread, two runs at once (``--jobs``). The first run takes the operating point of every input state, an AC run of the output in the two input states of the energy's arc, and a pulse on every arc at 10 fF. The second repeats the pulses at each cell's FO4 load. A pulse takes the arc's input from 0 to 1 and back, with ramps of 0.1 ns slew. Each half of it has the characteriser's window (section "Runs") for the slower cell of the pair. An output that has not settled within 1% of its rail by the end of each half, an ngspice error, a missing or garbled line of the log and a missing or garbled waveform each stop the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - Area
+     - The SIZE of the cell's LEF: ``lef/NAME.lef`` for SABLE, and the cell's MACRO in the kit's ``libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef``.
+   * - Input capacitance
+     - The charge that the input source gives over the whole half of the pulse, from the start of its ramp to the next edge, divided by vdd, at 10 fF. It is the change of the input's charge between two operating points, so it holds the Miller charge that flows after the ramp, and it is larger than the Liberty's ``capacitance``, which counts the ramp only. Each pin takes the larger of its two edges over every side state. The charges at 10 fF and at FO4 agree within 0.3%. The two edges of a NAND3 input agree within 2%, because the nodes of the nfet stack above an input that turns off charge through the stack's subthreshold current and have not reached their operating point by the next edge.
+   * - Rise and fall delay
+     - 50% of the input to 50% of the output, at an input slew of 0.1 ns, the 20% to 80% time of a straight ramp. Each is the largest over every arc, an input in one side state from ``Cell.arcs()``, and the table names that arc. The kit's typical and ss Liberty files use the same thresholds, 50% for delays and 20% and 80% for slews, with a ``slew_derate_from_library`` of 1.
+   * - FO4 load
+     - Four times the cell's own largest input capacitance, so each cell of a pair drives a load of its own.
+   * - Energy per output cycle
+     - Energy drawn from VPWR and VPB over the whole pulse, in which the output rises and falls once, at 10 fF, on the first arc of ``Cell.arcs()`` in its first side state. Neither the leakage nor the load's C·V² is taken off.
+   * - Least leakage
+     - Power drawn from VPWR and VPB at the operating point of each input state, the least over the states, with its state. An equal figure goes to the state lower in binary order.
+
+The last column names the cell with the smaller area or the shorter delay at each corner, as the figures are printed, and "equal" where they print alike. ``tests/test_kit_bench.py`` compares the inverters' delays at tt with each library's own Liberty and their energy with the C·V² of the load and of the output's AC capacitance.
+
+The tables come from the run of ``python3 -m sable.kit_bench --out build/kit --extracted build/extracted sable_inv_x2 sable_nand3_x1 sable_nand3_x2 sable_nand3_x4`` on 2026-12-21 with ngspice-45, on two cores (``taskset -c 0,1``), which took 7.7 s. NOR2_X1 and AOI21_X1 were not extracted yet.
+
+.. list-table:: sable_inv_x2 beside inv_2
+   :header-rows: 1
+
+   * - Figure
+     - sable_inv_x2 at tt_025C_1v80
+     - inv_2 at tt_025C_1v80
+     - sable_inv_x2 at ss_100C_1v60
+     - inv_2 at ss_100C_1v60
+     - Smaller or faster
+   * - Area (um²)
+     - 3.7536
+     - 3.7536
+     - 3.7536
+     - 3.7536
+     - equal
+   * - Input capacitance of A (fF)
+     - 3.74
+     - 4.70
+     - 3.65
+     - 4.60
+     -
+   * - Largest input capacitance (fF)
+     - 3.74 (A)
+     - 4.70 (A)
+     - 3.65 (A)
+     - 4.60 (A)
+     -
+   * - Rise delay at 10 fF (ps), worst arc
+     - 100.7 (A)
+     - 96.5 (A)
+     - 126.5 (A)
+     - 120.1 (A)
+     - inv_2
+   * - Fall delay at 10 fF (ps), worst arc
+     - 70.9 (A)
+     - 56.4 (A)
+     - 100.8 (A)
+     - 77.5 (A)
+     - inv_2
+   * - FO4 load (fF)
+     - 15.0
+     - 18.8
+     - 14.6
+     - 18.4
+     -
+   * - Rise delay at FO4 (ps), worst arc
+     - 122.0 (A)
+     - 129.3 (A)
+     - 154.1 (A)
+     - 163.7 (A)
+     - sable_inv_x2
+   * - Fall delay at FO4 (ps), worst arc
+     - 85.0 (A)
+     - 75.0 (A)
+     - 120.8 (A)
+     - 98.8 (A)
+     - inv_2
+   * - Energy per output cycle at 10 fF, arc A (fJ)
+     - 39.31
+     - 41.15
+     - 31.60
+     - 33.16
+     -
+   * - Least leakage (pW), state
+     - 0.116 (!A)
+     - 0.415 (!A)
+     - 1.46 (!A)
+     - 3.15 (A)
+     -
+
+.. list-table:: sable_nand3_x1 beside nand3_1
+   :header-rows: 1
+
+   * - Figure
+     - sable_nand3_x1 at tt_025C_1v80
+     - nand3_1 at tt_025C_1v80
+     - sable_nand3_x1 at ss_100C_1v60
+     - nand3_1 at ss_100C_1v60
+     - Smaller or faster
+   * - Area (um²)
+     - 8.7584
+     - 5.0048
+     - 8.7584
+     - 5.0048
+     - nand3_1
+   * - Input capacitance of A (fF)
+     - 3.00
+     - 2.50
+     - 2.90
+     - 2.44
+     -
+   * - Input capacitance of B (fF)
+     - 3.48
+     - 2.59
+     - 3.38
+     - 2.54
+     -
+   * - Input capacitance of C (fF)
+     - 3.61
+     - 2.47
+     - 3.51
+     - 2.42
+     -
+   * - Largest input capacitance (fF)
+     - 3.61 (C)
+     - 2.59 (B)
+     - 3.51 (C)
+     - 2.54 (B)
+     -
+   * - Rise delay at 10 fF (ps), worst arc
+     - 199.0 (A with B&C)
+     - 165.6 (C with A&B)
+     - 292.8 (A with B&C)
+     - 216.4 (C with A&B)
+     - nand3_1
+   * - Fall delay at 10 fF (ps), worst arc
+     - 114.5 (A with B&C)
+     - 145.3 (B with A&C)
+     - 189.4 (A with B&C)
+     - 237.8 (C with A&B)
+     - sable_nand3_x1
+   * - FO4 load (fF)
+     - 14.4
+     - 10.4
+     - 14.0
+     - 10.1
+     -
+   * - Rise delay at FO4 (ps), worst arc
+     - 237.2 (A with B&C)
+     - 168.3 (C with A&B)
+     - 347.7 (A with B&C)
+     - 217.9 (C with A&B)
+     - nand3_1
+   * - Fall delay at FO4 (ps), worst arc
+     - 137.8 (A with B&C)
+     - 148.1 (B with A&C)
+     - 226.8 (A with B&C)
+     - 239.7 (C with A&B)
+     - sable_nand3_x1
+   * - Energy per output cycle at 10 fF, arc A with B&C (fJ)
+     - 52.26
+     - 43.10
+     - 41.76
+     - 34.63
+     -
+   * - Least leakage (pW), state
+     - 0.018 (!A&!B&!C)
+     - 0.0137 (!A&!B&!C)
+     - 4.52 (!A&!B&!C)
+     - 3.47 (!A&!B&!C)
+     -
+
+.. list-table:: sable_nand3_x2 beside nand3_2
+   :header-rows: 1
+
+   * - Figure
+     - sable_nand3_x2 at tt_025C_1v80
+     - nand3_2 at tt_025C_1v80
+     - sable_nand3_x2 at ss_100C_1v60
+     - nand3_2 at ss_100C_1v60
+     - Smaller or faster
+   * - Area (um²)
+     - 16.2656
+     - 10.0096
+     - 16.2656
+     - 10.0096
+     - nand3_2
+   * - Input capacitance of A (fF)
+     - 6.48
+     - 4.73
+     - 6.28
+     - 4.63
+     -
+   * - Input capacitance of B (fF)
+     - 7.07
+     - 4.85
+     - 6.86
+     - 4.74
+     -
+   * - Input capacitance of C (fF)
+     - 6.97
+     - 4.76
+     - 6.78
+     - 4.65
+     -
+   * - Largest input capacitance (fF)
+     - 7.07 (B)
+     - 4.85 (B)
+     - 6.86 (B)
+     - 4.74 (B)
+     -
+   * - Rise delay at 10 fF (ps), worst arc
+     - 156.5 (A with B&C)
+     - 124.6 (C with A&B)
+     - 225.4 (A with B&C)
+     - 158.9 (C with A&B)
+     - nand3_2
+   * - Fall delay at 10 fF (ps), worst arc
+     - 88.6 (A with B&C)
+     - 103.9 (C with A&B)
+     - 144.0 (A with B&C)
+     - 166.1 (C with A&B)
+     - sable_nand3_x2
+   * - FO4 load (fF)
+     - 28.3
+     - 19.4
+     - 27.4
+     - 19.0
+     -
+   * - Rise delay at FO4 (ps), worst arc
+     - 235.8 (A with B&C)
+     - 160.4 (C with A&B)
+     - 344.8 (A with B&C)
+     - 206.2 (C with A&B)
+     - nand3_2
+   * - Fall delay at FO4 (ps), worst arc
+     - 136.9 (A with B&C)
+     - 140.1 (C with A&B)
+     - 224.9 (A with B&C)
+     - 225.3 (C with A&B)
+     - sable_nand3_x2
+   * - Energy per output cycle at 10 fF, arc A with B&C (fJ)
+     - 72.22
+     - 48.45
+     - 57.90
+     - 39.30
+     -
+   * - Least leakage (pW), state
+     - 0.0352 (!A&!B&!C)
+     - 0.0265 (!A&!B&!C)
+     - 6.87 (!A&!B&!C)
+     - 5.01 (!A&!B&!C)
+     -
+
+.. list-table:: sable_nand3_x4 beside nand3_4
+   :header-rows: 1
+
+   * - Figure
+     - sable_nand3_x4 at tt_025C_1v80
+     - nand3_4 at tt_025C_1v80
+     - sable_nand3_x4 at ss_100C_1v60
+     - nand3_4 at ss_100C_1v60
+     - Smaller or faster
+   * - Area (um²)
+     - 17.5168
+     - 17.5168
+     - 17.5168
+     - 17.5168
+     - equal
+   * - Input capacitance of A (fF)
+     - 3.00
+     - 9.60
+     - 2.90
+     - 9.40
+     -
+   * - Input capacitance of B (fF)
+     - 3.48
+     - 9.32
+     - 3.38
+     - 9.10
+     -
+   * - Input capacitance of C (fF)
+     - 3.64
+     - 9.47
+     - 3.54
+     - 9.24
+     -
+   * - Largest input capacitance (fF)
+     - 3.64 (C)
+     - 9.60 (A)
+     - 3.54 (C)
+     - 9.40 (A)
+     -
+   * - Rise delay at 10 fF (ps), worst arc
+     - 267.1 (A with B&C)
+     - 105.5 (C with A&B)
+     - 412.4 (A with B&C)
+     - 132.3 (C with A&B)
+     - nand3_4
+   * - Fall delay at 10 fF (ps), worst arc
+     - 227.4 (A with B&C)
+     - 84.6 (C with A&B)
+     - 361.2 (A with B&C)
+     - 133.3 (C with A&B)
+     - nand3_4
+   * - FO4 load (fF)
+     - 14.6
+     - 38.4
+     - 14.2
+     - 37.6
+     -
+   * - Rise delay at FO4 (ps), worst arc
+     - 278.1 (A with B&C)
+     - 160.1 (C with A&B)
+     - 427.1 (A with B&C)
+     - 205.9 (C with A&B)
+     - nand3_4
+   * - Fall delay at FO4 (ps), worst arc
+     - 236.5 (A with B&C)
+     - 139.8 (C with A&B)
+     - 374.3 (A with B&C)
+     - 224.9 (C with A&B)
+     - nand3_4
+   * - Energy per output cycle at 10 fF, arc A with B&C (fJ)
+     - 100.67
+     - 63.80
+     - 80.30
+     - 52.48
+     -
+   * - Least leakage (pW), state
+     - 2.91 (!A&!B&!C)
+     - 0.0526 (!A&!B&!C)
+     - 11.1 (!A&!B&!C)
+     - 9.16 (!A&!B&!C)
+     -
+
+sable_inv_x2 and inv_2 have the same outline. inv_2's 0.65 um nfets and 1.0 um pfets drive 10 fF faster than sable_inv_x2's 0.42 um and 0.865 um fingers, but at FO4 each drives four of its own inputs, and sable_inv_x2 rises faster into its lighter load. sable_nand3_x1 and sable_nand3_x2 fall faster than nand3_1 and nand3_2, with two or four 0.495 um nfet fingers an input against one or two 0.65 um devices, and present more input capacitance. They rise slower, with two or four 0.435 um pfet fingers an input against one or two of 1.0 um, and take 1.75 and 1.62 times the kit's area. sable_nand3_x4 has nand3_4's area, but it is three stages, the NAND3 at X1, the inner inverter and the X4 inverter, where nand3_4 is one. Its input is the X1 stage's, 3.64 fF against 9.60 fF at tt, and at light load its delay is that of the three stages.
+
+A timing run reads the kit's cells in the kit's own Liberty, from the kit's extraction and characterisation, and those figures differ from the bench's on the netlists that ``signoff extract`` writes. The tables below take both libraries' figures at tt, at an input slew of 0.1 ns and a load of 10 fF, with ``sable.characterize.liberty.lookup``: SABLE's from ``lib/sable_tt_025C_1v80.lib``, from the run of ``make views`` on 2026-12-21, and the kit's from its ``sky130_fd_sc_hd__tt_025C_1v80.lib``. Each delay is a range over the input pins, and the input capacitance is the Liberty's ``capacitance``.
 
 .. list-table::
    :header-rows: 1
@@ -299,8 +647,6 @@ The tables compare the logic leaves with the kit's nearest cells at tt, at an in
      - 0.554 (A low)
      - 0.0178 (all low)
      - 0.0226 (all low)
-
-sable_inv_x2 has 0.42 um nfet fingers and 0.865 um pfet fingers where inv_2 has 0.65 um and 1.0 um, so it is slower and lighter. sable_nand3_x1's pfets are 0.435 um fingers, two for each input, where nand3_1 has one 1.0 um pfet for each input, so its rise is slower. Its nfet stack has two 0.495 um fingers for each input where nand3_1 has one 0.65 um device, so it falls faster.
 
 .. list-table::
    :header-rows: 1
@@ -336,6 +682,4 @@ sable_inv_x2 has 0.42 um nfet fingers and 0.865 um pfet fingers where inv_2 has 
      - 17.5168
      - 17.5168
 
-sable_nand3_x2's nfets are four 0.495 um fingers for each input where nand3_2's are two 0.65 um fingers, so it falls faster and presents more input capacitance. Its pfets are four 0.435 um fingers for each input against nand3_2's two 1.0 um fingers, so it rises slower. sable_nand3_x4 is three stages, the NAND3 at X1, the inner inverter and the X4 inverter, where nand3_4 is one stage. At light load its delay is therefore that of three stages, and its input capacitance is that of the X1 stage. Its output stage's pfets total 3.46 um. At a load of 100 fF, sable_nand3_x2 rises in 508.5 to 541.1 ps against 402.3 to 425.2 ps for nand3_2 and falls in 316.4 to 324.9 ps against 457.8 to 469.4 ps, and sable_nand3_x4 rises in 424.3 to 461.9 ps against 255.9 to 289.2 ps for nand3_4 and falls in 347.6 to 356.6 ps against 278.4 to 287.1 ps.
-
-The bench that measures every spare gate beside its kit counterpart comes with the next spare gates, NOR2_X1 and AOI21_X1.
+In the two Liberty files at a load of 100 fF, sable_nand3_x2 rises in 508.5 to 541.1 ps against 402.3 to 425.2 ps for nand3_2 and falls in 316.4 to 324.9 ps against 457.8 to 469.4 ps, and sable_nand3_x4 rises in 424.3 to 461.9 ps against 255.9 to 289.2 ps for nand3_4 and falls in 347.6 to 356.6 ps against 278.4 to 287.1 ps.

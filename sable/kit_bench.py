@@ -513,7 +513,7 @@ def render(results, heading):
                         + [verdict(chosen, choose) if choose else ''])
         for row in [header] + body:
             lines.append(f'   * - {row[0]}')
-            lines += [f'     - {entry}' for entry in row[1:]]
+            lines += [f'     - {entry}'.rstrip() for entry in row[1:]]
         lines.append('')
     return '\n'.join(lines)
 

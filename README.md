@@ -12,7 +12,8 @@ Two commands do all the set-up on a fresh machine:
 
 ```sh
 make          # installs the package, draws every leaf, generates the default macro, checks each .mag against
-              # its GDS, extracts, characterises, and places and routes the demonstration block
+              # its GDS, extracts, characterises, measures the spare gates beside the kit's cells, and places
+              # and routes the demonstration block
 make test     # runs pytest, then signoff run signoff/sable.toml
 ```
 
@@ -133,6 +134,7 @@ The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, 
 | Every spare input of the default macro, set all at once, gives every output its expected level at DC, one operating point for each input vector, on the macro's extracted netlist. | `python3 -m sable.spare_bench macros/sable_spare.toml` | `signoff run` as the bench `spare_dc`, and pytest on the small test macro's schematic with and without a stuck input (`tests/test_spare_bench.py`) |
 | The default instance ties each spare input in its gate's state of least leakage, read from the typical Liberty. | `sable.instance.default_levels` | pytest (`tests/test_instance.py`) |
 | The assembled macro Liberty takes each gate's tables from the instance of the same leaf and orientation in its characterisation array, and its leakage agrees with the sum of its leaves' Liberty leakage at ss, while tt is a listed miss. | `python3 -m sable.macro_models` | `make`, and pytest (`tests/test_macro_models.py`) |
+| Each spare gate is measured beside its nearest sky130_fd_sc_hd cell, both in one deck at tt and ss (Characterisation, section "Beside the kit"). The inverters' delays agree with each library's own Liberty and their energy with the C·V² of the load and the output's AC capacitance, and a missing netlist or a garbled line of the ngspice log stops the bench. | `python3 -m sable.kit_bench` | `make kit` into build/kit, and pytest (`tests/test_kit_bench.py`) |
 | The sizing study finds the P/N ratio and the stack factors in ngspice (Sizing study). | `python3 -m sable.sizing` | `make` into build/sizing, and pytest compares that run with the committed figures |
 
 ## Open items
