@@ -1,6 +1,5 @@
 # Spare macro DC bench
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -135,7 +134,6 @@ def schematic(drawn, description, folder, fault=None):
     return netlist, header
 
 
-@pytest.mark.skipif(shutil.which('ngspice') is None, reason='ngspice is not on the path')
 def test_small_macro_schematic_passes_and_a_stuck_input_fails(small, tmp_path):
     description, drawn = small
     netlist, header = schematic(drawn, description, tmp_path / 'good')
