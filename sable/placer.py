@@ -1,5 +1,6 @@
 # Column-plan placer
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 
@@ -24,6 +25,10 @@ CLOSE_PITCH = POLY_SPACE + LENGTH
 PAD_HALF = HALF_CUT + POLY_SIDE
 PADS_PITCH = CUT + 2 * LI_OVERLAP + LI_SPACE
 PAD_LINE_PITCH = PAD_HALF + POLY_SPACE + HALF_GATE
+# A pad of 0.33 um keeps li.3 from a cut-wide strap.
+STRAP_TO_PAD = HALF_CUT + LI_SPACE + HALF_CUT + LI_OVERLAP
+# poly.7: diffusion reaches 0.25 um beyond a gate before the row steps to another width
+STEP_TO_LINE = HALF_GATE + 250
 DIFF_ENCLOSURE = 40
 NODE_TO_DIFF_EDGE = HALF_CUT + DIFF_ENCLOSURE
 # Contacted nodes either side of a diffusion break keep difftap.3's 0.27 um between the diffusions.
@@ -72,6 +77,10 @@ class StagePlan:
     n_fingers: int
     p_fingers: int
     positions: list = field(default_factory=list)
+    # other walks of a walked stage, narrowest first, for a drawing that cannot take the first
+    alternatives: list = field(default_factory=list)
+    # finger width of each pin's nfets in a walked stage, where they may differ
+    n_widths: dict = field(default_factory=dict)
 
     @property
     def lines(self):
@@ -139,6 +148,9 @@ def column_plan(decision, order, output='Y'):
         if stage.function in NETWORKS:
             fn, n_width = row_fingers(stage, 'nfet')
             fp, p_width = row_fingers(stage, 'pfet')
+            if len({device.finger_width_nm for device in stage.devices if device.kind == 'pfet'}) > 1:
+                raise PlacerError(f'the {stage.name} stage has pfets of unequal finger widths, which its '
+                                  f'pfet row cannot hold')
         else:
             fn, n_width = stage_fingers(stage, 'nfet')
             fp, p_width = stage_fingers(stage, 'pfet')
@@ -154,12 +166,14 @@ def column_plan(decision, order, output='Y'):
             positions = nand_positions(fn, fp, order, net_out)
             inputs = tuple(order)
         elif stage.function in NETWORKS:
-            positions = walked_positions(stage, order, net_out)
+            positions, *alternatives = walked_positions(stage, order, net_out)
             inputs = tuple(order)
         else:
             raise PlacerError(f'the placer does not draw {stage.function} stages yet')
+        walked = stage.function in NETWORKS
         plans.append(StagePlan(stage.name, stage.function, inputs, net_out, n_width, p_width, fn, fp,
-                               positions))
+                               positions, alternatives if walked else [],
+                               pin_widths(stage, 'nfet', order) if walked else {}))
         previous = net_out
     return plans
 
@@ -182,13 +196,16 @@ WALK_LIMIT = 4000
 
 
 def row_fingers(stage, kind):
-    """Largest finger count and the one finger width of a row whose devices may differ in fingers."""
+    """Largest finger count and widest finger of a row whose devices may differ in both."""
     devices = [device for device in stage.devices if device.kind == kind]
-    widths = {device.finger_width_nm for device in devices}
-    if len(widths) != 1:
-        raise PlacerError(f'the {stage.name} stage has {kind}s of unequal finger widths ({sorted(widths)} nm), '
-                          f'which one diffusion row cannot hold')
-    return max(device.fingers for device in devices), widths.pop()
+    return max(device.fingers for device in devices), max(device.finger_width_nm for device in devices)
+
+
+def pin_widths(stage, kind, order):
+    """Finger width of each pin's devices of one kind in a walked stage."""
+    roles = {role[0]: pin for role, pin in zip(NETWORKS[stage.function], order)}
+    return {roles[device.name.split('_', 1)[1]]: device.finger_width_nm
+            for device in stage.devices if device.kind == kind}
 
 
 def row_edges(stage, kind, order):
@@ -261,7 +278,8 @@ def merged_rows(p_walk, n_walk, net_out):
 
 
 def walked_positions(stage, order, net_out):
-    """The walked stage's positions that the bridged drawing takes, narrowest first."""
+    """Every walk of the stage whose gate contacts the bridged drawing can place, as positions, with the
+    fewest joined inputs, then the fewest lone lines, then the narrowest first."""
     n_walks = euler_walks(row_edges(stage, 'nfet', order))
     p_walks = euler_walks(row_edges(stage, 'pfet', order))
     best = {}
@@ -278,19 +296,19 @@ def walked_positions(stage, order, net_out):
                     reasons.append(str(error))
                     continue
                 probe = StagePlan('probe', stage.function, tuple(order), net_out, 0, 0, 0, 0, positions)
-                width = node_xs(probe, 0, layout['singles'])[-1]
+                width = node_xs(probe, 0, layout['singles'], layout['blocked'])[-1]
                 best[key] = (len(layout['joined']), len(layout['singles']), width, len(best))
     if not best:
         raise PlacerError(f'no walk of the {stage.name} stage leaves its gate contacts room '
                           f'({"; ".join(dict.fromkeys(reasons[:3])) or "no walk found"})')
-    return list(min(best, key=best.get))
+    return [list(key) for key in sorted(best, key=best.get)]
 
 
 def bridged_contacts(positions, net_out):
     """Gate contacts of a walked stage: each run of neighbouring lines of one input is bridged in the
-    gap and contacted over a node between them, and a lone line is contacted on itself. Columns of
-    pfet output nodes are taken by their straps down to the output bar. One input that needs joining
-    takes an li1 track, a second one met1."""
+    gap and contacted over a node between them, and a lone line, or a line of a run with no free node
+    between its lines, is contacted on itself, spaced from a neighbouring strap. Columns of pfet output nodes are taken by their straps down to the output
+    bar. One input that needs joining takes an li1 track, a second one met1."""
     groups = []
     for index, position in enumerate(positions):
         if position.kind != 'line':
@@ -305,16 +323,13 @@ def bridged_contacts(positions, net_out):
     contacts = []
     singles = []
     for net, members in groups:
-        if len(members) > 1:
-            free = [member + 1 for member in members[:-1] if member + 1 not in blocked]
-            if not free:
-                raise PlacerError(f'every node between the {net} lines holds an output strap')
+        free = [member + 1 for member in members[:-1] if member + 1 not in blocked]
+        if free:
             contacts.append((net, members, free[len(free) // 2]))
-        else:
-            line = members[0]
-            if {line - 1, line + 1} & blocked:
-                raise PlacerError(f'the lone {net} line stands beside an output strap')
-            contacts.append((net, members, line))
+            continue
+        # contact each line of a run whose every inner node holds a strap on itself
+        for line in members:
+            contacts.append((net, [line], line))
             singles.append(line)
     by_input = {}
     for net, members, column in contacts:
@@ -323,11 +338,11 @@ def bridged_contacts(positions, net_out):
     # the li1 track crosses no output strap; the other joined input goes to met1
     clear = [net for net in joined
              if not any(min(by_input[net]) < column < max(by_input[net]) for column in blocked)]
-    if len(joined) > 2 or (joined and not clear):
-        raise PlacerError(f'inputs {", ".join(joined)} need joining, and the drawing joins one on li1 clear '
-                          f'of the output straps and one on met1')
     tracked = clear[:1]
     lifted = [net for net in joined if net not in tracked]
+    if len(lifted) > 1:
+        raise PlacerError(f'inputs {", ".join(joined)} need joining, and the drawing joins one on li1 clear '
+                          f'of the output straps and one on met1')
     return dict(contacts=contacts, singles=singles, blocked=blocked, tracked=tracked, lifted=lifted,
                 joined=joined, by_input=by_input)
 
@@ -394,18 +409,19 @@ def line_box(x, y1, y2):
     return Box(x - HALF_GATE, y1, x + HALF_GATE, y2)
 
 
-def draw_lines(d, plan, xs, levels, tops=None, bottoms=None):
+def draw_lines(d, plan, xs, levels, tops=None, bottoms=None, n_tops=None):
     """Transistors where a line crosses a row, and poly for the rest of each line.
 
-    tops and bottoms give the y to which a line reaches where it leaves a row or ends in the gap.
+    tops and bottoms give the y to which a line reaches where it leaves a row or ends in the gap,
+    and n_tops the top of the nfet row under a line where it differs from the row's.
     """
-    n1, n2 = levels.ndiff
     p1, p2 = levels.pdiff
     tops = tops or {}
     bottoms = bottoms or {}
     for index, position in enumerate(plan.positions):
         if position.kind != 'line':
             continue
+        n1, n2 = levels.ndiff[0], (n_tops or {}).get(index, levels.ndiff[1])
         x = xs[index]
         low = bottoms.get(index, n1 - POLY_ENDCAP if position.n else None)
         high = tops.get(index, p2 + POLY_ENDCAP if position.p else None)
@@ -429,12 +445,20 @@ def draw_lines(d, plan, xs, levels, tops=None, bottoms=None):
                 d.rect('poly', line_box(x, y1, y2))
 
 
-def node_xs(plan, x0, contacts_on_lines=()):
+def node_xs(plan, x0, contacts_on_lines=(), strapped=(), stepped=()):
     """x of every position, from the first node at x0.
 
     Lines beside a contacted node keep the contacted pitch; lines that each carry a
-    gate contact keep the pads apart, and a pad keeps poly.2 from a plain line.
+    gate contact keep the pads apart, and a pad keeps poly.2 from a plain line. A line
+    with a contact beside a strapped node, whose li1 strap crosses the contact row,
+    keeps its pad li.3 from the strap. A stepped node, where the nfet row changes its
+    width, stands poly.7's 0.25 um of diffusion off the gates beside it.
     """
+    def side(line, node):
+        if node in stepped:
+            return max(STEP_TO_LINE, STRAP_TO_PAD if line in contacts_on_lines and node in strapped else 0)
+        return STRAP_TO_PAD if line in contacts_on_lines and node in strapped else NODE_TO_LINE
+
     xs = [x0]
     last_line = None
     for index in range(1, len(plan.positions)):
@@ -442,7 +466,7 @@ def node_xs(plan, x0, contacts_on_lines=()):
         previous = plan.positions[index - 1]
         if position.kind == 'line':
             if last_line is None:
-                xs.append(xs[-1] + NODE_TO_LINE)
+                xs.append(xs[-1] + side(index, index - 1))
             else:
                 node = previous
                 contacted = bool(node.n) or bool(node.p)
@@ -452,11 +476,13 @@ def node_xs(plan, x0, contacts_on_lines=()):
                     pitch = max(pitch, PADS_PITCH)
                 elif any(pair):
                     pitch = max(pitch, PAD_LINE_PITCH)
+                if index - 1 in strapped or index - 1 in stepped:
+                    pitch = max(pitch, 2 * max(side(last_line, index - 1), side(index, index - 1)))
                 xs.append(xs[last_line] + pitch)
                 xs[index - 1] = xs[last_line] + pitch // 2
             last_line = index
         else:
-            xs.append(xs[-1] + NODE_TO_LINE)
+            xs.append(xs[-1] + side(index - 1, index))
     return xs
 
 
@@ -871,17 +897,38 @@ def draw_bridged(d, plan, x0):
     over the pfet contacts, and each input's runs of lines bridged and contacted in the gap.
 
     From the bottom up the gap holds the output bar, the li1 track of an input that needs joining,
-    the gate contacts, and the mcons of an input joined on met1 just above its contacts.
+    the gate contacts, and the mcons of an input joined on met1 just above its contacts. The plan's
+    walks are tried in turn, and the first that fits the height is drawn.
     """
+    reasons = []
+    for positions in [plan.positions] + plan.alternatives:
+        walked = dataclasses.replace(plan, positions=positions, alternatives=[])
+        try:
+            bands = bridged_bands(d, walked, x0)
+        except PlacerError as error:
+            reasons.append(str(error))
+            continue
+        return draw_bridged_bands(d, walked, *bands)
+    raise PlacerError('; '.join(dict.fromkeys(reasons)))
+
+
+def stepped_nodes(plan):
+    """Nodes between two nfet lines of different widths."""
+    positions = plan.positions
+    return {index for index in range(1, len(positions) - 1)
+            if positions[index].kind == 'node' and positions[index - 1].n and positions[index + 1].n
+            and plan.n_widths.get(positions[index - 1].n) != plan.n_widths.get(positions[index + 1].n)}
+
+
+def bridged_bands(d, plan, x0):
+    """Contacts, x positions and bands of a walked stage, or PlacerError where they do not fit."""
     t = d.template
     rules = d.rules
     height = t.height_nm
     out = plan.output
     positions = plan.positions
     layout = bridged_contacts(positions, out)
-    nodes = [i for i, position in enumerate(positions) if position.kind == 'node']
-    lines = [i for i, position in enumerate(positions) if position.kind == 'line']
-    xs = node_xs(plan, x0, layout['singles'])
+    xs = node_xs(plan, x0, layout['singles'], layout['blocked'], stepped_nodes(plan))
 
     # place the bands from the bottom rail up
     n1 = t.ndiff_bottom
@@ -889,8 +936,22 @@ def draw_bridged(d, plan, x0):
     ncut = (n1 + CONTACT_END, n1 + CONTACT_END + CUT)
     if ncut[1] > n2 - CONTACT_END:
         raise PlacerError(f'{d.cell.name}: an nfet row of {plan.n_width} nm holds no contact')
+    # Raise an output cut so that its strap's end keeps li.3 from the ground rail.
+    raised = max(ncut[0], LI_RAIL_HALF + LI_SPACE + LI_OVERLAP)
+    if raised + CUT > n2 - CONTACT_END:
+        raise PlacerError(f'{d.cell.name}: an nfet row of {plan.n_width} nm cannot hold an output '
+                          f'contact clear of the ground rail')
     ybar = (ncut[1] + LI_SPACE, ncut[1] + LI_SPACE + CUT)
     track = (ybar[1] + LI_SPACE, ybar[1] + LI_SPACE + CUT) if layout['tracked'] else None
+    if track:
+        # share the output bar's band where the track stays li.3 clear of the bar in x
+        outputs = [xs[i] for i, position in enumerate(positions)
+                   if position.kind == 'node' and out in (position.n, position.p)]
+        columns = [xs[column] for column in layout['by_input'][layout['tracked'][0]]]
+        bar = (min(outputs) - HALF_CUT, max(outputs) + HALF_CUT)
+        span = (min(columns) - HALF_CUT, max(columns) + HALF_CUT)
+        if span[1] + LI_SPACE <= bar[0] or bar[1] + LI_SPACE <= span[0]:
+            track = ybar
     gap = max((track or ybar)[1] + LI_SPACE, n2 + POLY_CONTACT_TO_NDIFF)
     lift = (gap + CUT, gap + 2 * CUT) if layout['lifted'] else None
     p2 = t.pdiff_top
@@ -907,15 +968,39 @@ def draw_bridged(d, plan, x0):
         raise PlacerError(f'{d.cell.name}: the MID mcons over the pfet contacts reach the top rail\'s li1')
     if pcut[1] + CUT + MET1_SIDE > height - rules.rail_nm // 2 - MET1_SPACE:
         raise PlacerError(f'{d.cell.name}: the MID bar over the pfet contacts reaches the top rail')
-    levels = Levels((n1, n2), (p1, p2), ncut, pcut, (gap, gap + CUT), track=track, upper=lift, bar=ybar)
-    d.p_bottoms.append(p1)
-    diffusion(d, plan, xs, levels)
 
     # keep different inputs' pads in the gap apart
     placed = sorted((xs[column], net) for net, _, column in layout['contacts'])
     for (xa, net_a), (xb, net_b) in zip(placed, placed[1:]):
         if net_a != net_b and xb - xa < PADS_PITCH:
             raise PlacerError(f'{d.cell.name}: the {net_a} and {net_b} contacts stand {xb - xa} nm apart')
+    levels = Levels((n1, n2), (p1, p2), ncut, pcut, (gap, gap + CUT), track=track, upper=lift, bar=ybar)
+    return layout, xs, levels, raised
+
+
+def draw_bridged_bands(d, plan, layout, xs, levels, raised):
+    height = d.template.height_nm
+    out = plan.output
+    positions = plan.positions
+    nodes = [i for i, position in enumerate(positions) if position.kind == 'node']
+    ncut, pcut, ybar, track, lift = levels.ncut, levels.pcut, levels.bar, levels.track, levels.upper
+    gap = levels.gap_cut[0]
+    n2 = levels.ndiff[1]
+    d.p_bottoms.append(levels.pdiff[0])
+    n_tops = {}
+    if len(set(plan.n_widths.values())) > 1:
+        # draw the nfet row line by line, each as wide as its device, stepping at the nodes
+        n1 = levels.ndiff[0]
+        n_lines = [i for i, position in enumerate(positions) if position.kind == 'line' and position.n]
+        for index in n_lines:
+            n_tops[index] = n1 + plan.n_widths[positions[index].n]
+            left = xs[index - 1] - (NODE_TO_DIFF_EDGE if index == n_lines[0] else 0)
+            right = xs[index + 1] + (NODE_TO_DIFF_EDGE if index == n_lines[-1] else 0)
+            d.rect('ndiff', Box(left, n1, right, n_tops[index]))
+        run = [xs[i] for i in nodes if positions[i].p is not None]
+        d.diffusion_row('p', run, *levels.pdiff)
+    else:
+        diffusion(d, plan, xs, levels)
 
     # contact nodes: rails strap out, outputs strap to the output bar, MID takes an mcon above each cut
     outputs = []
@@ -924,12 +1009,7 @@ def draw_bridged(d, plan, x0):
         position = positions[index]
         x = xs[index]
         if position.n:
-            # Raise an output cut so that its strap's end keeps li.3 from the ground rail.
-            raised = max(ncut[0], LI_RAIL_HALF + LI_SPACE + LI_OVERLAP) if position.n == out else ncut[0]
-            if raised + CUT > n2 - CONTACT_END:
-                raise PlacerError(f'{d.cell.name}: an nfet row of {plan.n_width} nm cannot hold an output '
-                                  f'contact clear of the ground rail')
-            cut = node_cut(x, raised)
+            cut = node_cut(x, raised if position.n == out else ncut[0])
             d.cell.add(contact('ndiffc', cut, net=position.n))
             if position.n == 'VGND':
                 d.li(Box(cut.x1 - LI_OVERLAP, -LI_RAIL_HALF, cut.x2 + LI_OVERLAP, cut.y2), 'VGND')
@@ -974,7 +1054,7 @@ def draw_bridged(d, plan, x0):
         for member in members:
             if not positions[member].n:
                 bottoms[member] = gap - POLY_END
-    draw_lines(d, plan, xs, levels, bottoms=bottoms)
+    draw_lines(d, plan, xs, levels, bottoms=bottoms, n_tops=n_tops)
 
     # join an input on the track below its contacts, another on met1 above them
     for net in layout['tracked']:
@@ -1110,9 +1190,9 @@ def pin_candidates(cell, rules, net, taken_li):
         for y in heights:
             box = Box(x - HALF_CUT, y, x + HALF_CUT, y + CUT)
             landing = pinrules.landing(box)
-            # m1.2 holds within a net too, unless the shapes overlap
-            if any(clearance(landing, other) < MET1_SPACE and (other_net != net or clearance(landing, other) > 0)
-                   for other, other_net in met1):
+            # Keep m1.2 from the leaf's own met1 of every net, because the LEF gives it as an obstruction
+            # and a router reaching the pin must clear it.
+            if any(clearance(landing, other) < MET1_SPACE for other, _ in met1):
                 continue
             # the stub's mcon lands on the box: it must be one of the leaf's mcons or keep ct.2 from them
             if any(other != box and clearance(box, other) < MCON_SPACE for other in mcons):

@@ -124,7 +124,8 @@ def test_garbled_shape_fails(shape):
 
 # leaves that their generators refuse to draw at a height, each with its own error
 UNDRAWN = {(6, 'sable_nand3_x1'), (7, 'sable_nand3_x1'), (6, 'sable_nand3_x2'), (7, 'sable_nand3_x2'),
-           (6, 'sable_nand3_x4'), (7, 'sable_nand3_x4'), (6, 'sable_decap_x4')}
+           (6, 'sable_nand3_x4'), (7, 'sable_nand3_x4'), (6, 'sable_nor2_x1'), (6, 'sable_aoi21_x1'),
+           (7, 'sable_aoi21_x1'), (9, 'sable_aoi21_x1'), (6, 'sable_decap_x4')}
 
 
 def test_every_landed_leaf_passes_at_every_height(rules):

@@ -63,7 +63,7 @@ def test_nand3_default_is_its_least_state_in_the_liberty(spare):
     # every NAND3 input of the default macro is tied to that state
     levels = instance.default_levels(spare, TYPICAL)
     nand3 = [pin for pin in spare.pins if pin.leaf == 'sable_nand3_x1' and pin.direction == 'input']
-    assert len(nand3) == 60
+    assert len(nand3) == 30
     for pin in nand3:
         assert levels[pin.name] == least[0][pin.leaf_pin]
 

@@ -188,7 +188,7 @@ def test_every_spare_pin_has_a_stub_on_a_met2_track(small, rules):
     assert len(result.pins) == expected
     assert len({pin.name for pin in result.pins}) == expected
     for pin in result.pins:
-        assert re.fullmatch(r'r\d\d_c\d\d\d_(A|B|C|Y|HI|LO)', pin.name)
+        assert re.fullmatch(r'r\d\d_c\d\d\d_(A|B|C|A1|A2|B1|Y|HI|LO)', pin.name)
         x = (pin.box.x1 + pin.box.x2) // 2
         assert (x - rules.met2_offset_nm) % rules.column_nm == 0, pin.name
         assert pin.box.width == 2 * pins.STUB_HALF_X
@@ -291,6 +291,17 @@ def test_view_tab_macro_mag_matches_its_gds(rules, tmp_path):
     macro.write(macro.draw(description, rules), description, tmp_path)
     problems = xor.xor_cell('sable_view_tab', tmp_path, tmp_path, tmp_path / 'runs')
     print(f'xor sable_view_tab: {problems or "clean"}')
+    assert problems == []
+
+
+@pytest.mark.xfail(strict=True, reason='Magic streams out P+ across the shared VGND rail where sable_nand3_x2 meets '
+                                      'a decap in the mirrored row under the tap and the tie-high of the row above; '
+                                      'the GDS does not hold it')
+def test_view_tab_x2_macro_mag_matches_its_gds(rules, tmp_path):
+    description = macro.load(CASES / 'view_tab_x2.toml')
+    macro.write(macro.draw(description, rules), description, tmp_path)
+    problems = xor.xor_cell('sable_view_tab_x2', tmp_path, tmp_path, tmp_path / 'runs')
+    print(f'xor sable_view_tab_x2: {problems or "clean"}')
     assert problems == []
 
 

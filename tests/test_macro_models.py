@@ -400,7 +400,7 @@ def test_assembly_takes_each_orientation_from_its_own_instance(tmp_path, arrays,
     assert checked['R0'] and checked['MX']
 
 
-def test_assembled_library_has_three_arcs_per_nand3_and_one_per_inverter(tmp_path, arrays, spare_drawn):
+def test_assembled_library_has_an_arc_per_input_of_every_gate(tmp_path, arrays, spare_drawn):
     result = macro_models.assemble(spare_drawn, all_models(tmp_path, arrays, {'R0': 1.0, 'MX': 2.0}), 'sable_char',
                                    942.1, 5.0)
     text = liberty.render('sable_spare_tt_025C_1v80', TT, [result], macro_models.ASSEMBLED)
@@ -416,18 +416,20 @@ def test_assembled_library_has_three_arcs_per_nand3_and_one_per_inverter(tmp_pat
         if leaves[prefix] in ('sable_tiehi', 'sable_tielo'):
             assert pin['attributes']['function'] == ('1' if leaves[prefix] == 'sable_tiehi' else '0')
     print(f'timing groups per output by leaf: { {leaf: sorted(set(found)) for leaf, found in counts.items()} }')
-    assert set(counts['sable_nand3_x1']) == {3} and len(counts['sable_nand3_x1']) == 20
-    assert set(counts['sable_inv_x2']) == {1} and len(counts['sable_inv_x2']) == 15
+    assert set(counts['sable_nand3_x1']) == {3} and len(counts['sable_nand3_x1']) == 10
+    assert set(counts['sable_inv_x2']) == {1} and len(counts['sable_inv_x2']) == 10
     assert set(counts['sable_nand3_x2']) == {3} and len(counts['sable_nand3_x2']) == 5
     assert set(counts['sable_nand3_x4']) == {3} and len(counts['sable_nand3_x4']) == 5
+    assert set(counts['sable_nor2_x1']) == {2} and len(counts['sable_nor2_x1']) == 5
+    assert set(counts['sable_aoi21_x1']) == {3} and len(counts['sable_aoi21_x1']) == 5
     assert set(counts['sable_tiehi'] + counts['sable_tielo']) == {0}
     assert cell_group['attributes']['cell_leakage_power'] == '5'
     assert not liberty.children(cell_group, 'leakage_power')
 
     # the model holds one assign per output and one specify line per arc
     model = verilog.render_cell(result['cell'], liberty.parse(text), macro_models.GENERATOR)
-    assert model.count('  assign ') == 20 + 15 + 5 + 5 + 10
-    assert model.count(' => ') == 3 * 20 + 15 + 3 * 5 + 3 * 5
+    assert model.count('  assign ') == 10 + 10 + 5 + 5 + 5 + 5 + 10
+    assert model.count(' => ') == 3 * 10 + 10 + 3 * 5 + 3 * 5 + 2 * 5 + 3 * 5
     assert "assign r01_c000_Y = ~(r01_c000_A&r01_c000_B&r01_c000_C);" in model
 
 
@@ -551,7 +553,7 @@ def test_leaf_sum_of_a_state_the_library_lacks_fails(tmp_path, spare_drawn):
 
 @pytest.mark.parametrize('corner', [
     pytest.param(TT, marks=pytest.mark.xfail(strict=True, reason=(
-        'at tt the flat operating point reads 17.86 pW against a leaf sum of 16.83 pW (6.1% high); in '
+        'at tt the flat operating point reads 18.25 pW against a leaf sum of 17.02 pW (7.2% high); in '
         'the earlier macro without NAND3_X2 and NAND3_X4 it read 29% high, and there VPWR gave 0.42 pA '
         'more than VGND took back, whatever gmin, abstol, reltol or vntol, while VGND alone agreed '
         'within 0.1%'))),

@@ -5,8 +5,8 @@ from magic_drc import magic_drc
 
 from sable import gds, mag, pins
 from sable.geometry import Box, Cell, Instance, Transform
-from sable.leaves import (sable_decap_x4, sable_inv_x2, sable_nand3_x1, sable_nand3_x2, sable_nand3_x4, sable_tap,
-                          sable_tiehi, sable_tielo)
+from sable.leaves import (sable_aoi21_x1, sable_decap_x4, sable_inv_x2, sable_nand3_x1, sable_nand3_x2, sable_nand3_x4,
+                          sable_nor2_x1, sable_tap, sable_tiehi, sable_tielo)
 from sable.strategy import StrategyError
 
 # Heights at which each leaf draws; it refuses the others.
@@ -16,6 +16,8 @@ LEAVES = {
     sable_nand3_x1: [8, 9, 10],
     sable_nand3_x2: [8, 9, 10],
     sable_nand3_x4: [8, 9, 10],
+    sable_nor2_x1: [7, 8, 9, 10],
+    sable_aoi21_x1: [8, 10],
     sable_tiehi: [6, 7, 8, 9, 10],
     sable_tielo: [6, 7, 8, 9, 10],
     sable_decap_x4: [7, 8, 9, 10],

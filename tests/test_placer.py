@@ -26,13 +26,9 @@ MISSES = {
                            'input, as NAND3_X1 at 6 pitches',
     ('sable_nand3_x2', 7): 'four chains take only the met1 drawing, whose output bar over the pfet contacts comes '
                            'within m1.2 of the VPWR rail in 2.38 um',
-    ('sable_nor2_x1', 9): 'two pfet fingers for each input put the output node between the two B lines, whose '
-                          'contacts beside its strap the bridged drawing does not space out',
-    ('sable_nor2_x1', 10): 'as at 9 pitches',
     ('sable_aoi21_x1', 7): 'the li1 track and the gate contacts do not fit under a pfet row starting at 1.38 um',
-    ('sable_aoi21_x1', 9): 'the A1 and A2 nfets are 0.675 um fingers and the B1 nfet 0.42 um, which one '
-                           'diffusion row of the bridged drawing cannot hold',
-    ('sable_aoi21_x1', 10): 'as at 9 pitches',
+    ('sable_aoi21_x1', 9): 'the 0.675 um A1 and A2 nfets leave the gate contacts, over the output bar and the li1 '
+                           'track, too little room under a pfet row starting at 1.68 um',
 }
 PAIRS = [pytest.param(leaf, height, id=f'{leaf.NAME}-{height}',
                       marks=[pytest.mark.xfail(strict=True, raises=PlacerError, reason=MISSES[leaf.NAME, height])]

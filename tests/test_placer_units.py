@@ -57,6 +57,107 @@ def test_inverter_plan_with_more_pfet_fingers():
     assert [node.p for node in nodes(positions)] == ['VPWR', 'Y', 'VPWR', 'Y', 'VPWR']
 
 
+def walk_edges(walk):
+    nodes, inputs = walk
+    return sorted((net, *sorted((a, b))) for net, a, b in zip(inputs, nodes, nodes[1:]))
+
+
+def test_walks_use_every_finger_once_and_end_on_no_stack_node():
+    # two A1-A2 stacks and a lone B1, as AOI21's nfet row at 8 pitches
+    edges = [('A1', 'Y', '~0'), ('A2', '~0', 'VGND'), ('A1', 'Y', '~1'), ('A2', '~1', 'VGND'), ('B1', 'Y', 'VGND')]
+    walks = placer.euler_walks(edges)
+    print(f'{len(walks)} walks, first {walks[0]}')
+    assert walks
+    for walk in walks:
+        assert walk_edges(walk) == sorted((net, *sorted((a, b))) for net, a, b in edges)
+        assert not walk[0][0].startswith('~') and not walk[0][-1].startswith('~')
+
+
+def test_walks_of_a_star_are_none():
+    # three devices from one net to three others cannot lie in one diffusion strip
+    walks = placer.euler_walks([('A', 'Y', 'P'), ('B', 'Y', 'Q'), ('C', 'Y', 'R')])
+    print(f'star: {len(walks)} walks')
+    assert walks == []
+
+
+def test_walk_limit_stops_the_search():
+    edges = [('A', 'M', 'VPWR')] * 3 + [('B', 'M', 'VPWR')] * 3 + [('C', 'Y', 'M')] * 3
+    assert len(placer.euler_walks(edges, limit=5)) == 5
+    print(f'limit 5 of {len(placer.euler_walks(edges))} walks')
+
+
+def test_nfet_walk_goes_only_under_lines_of_its_inputs():
+    p_walk = (('Y', 'MID', 'Y', 'MID', 'VPWR', 'MID', 'VPWR'), ('B', 'B', 'B', 'A', 'A', 'A'))
+    n_walk = (('VGND', 'Y', 'VGND'), ('B', 'A'))
+    rows = placer.merged_rows(p_walk, n_walk, 'Y')
+    print(f'{len(rows)} places for B A under B B B A A A')
+    assert len(rows) == 1
+    assert [(position.n, position.p) for position in rows[0] if position.kind == 'node'] == [
+        (None, 'Y'), (None, 'MID'), ('VGND', 'Y'), ('Y', 'MID'), ('VGND', 'VPWR'), (None, 'MID'), (None, 'VPWR')]
+    assert placer.merged_rows(p_walk, (('VGND', 'Y', 'VGND'), ('A', 'C')), 'Y') == []
+
+
+def walked(nodes, inputs):
+    """Positions of one row's walk, with the nfet row empty."""
+    positions = []
+    for k, net in enumerate(nodes):
+        positions.append(Position('node', None, net))
+        if k < len(inputs):
+            positions.append(Position('line', None, inputs[k]))
+    return positions
+
+
+def test_run_around_an_output_strap_is_contacted_line_by_line():
+    # the B lines stand either side of the pfet output node, whose strap takes its column
+    positions = walked(('MID', 'Y', 'MID', 'VPWR', 'MID'), ('B', 'B', 'A', 'A'))
+    layout = placer.bridged_contacts(positions, 'Y')
+    print(f'contacts {layout["contacts"]}, tracked {layout["tracked"]}, lifted {layout["lifted"]}')
+    assert layout['contacts'] == [('B', [1], 1), ('B', [3], 3), ('A', [5, 7], 6)]
+    assert layout['singles'] == [1, 3] and layout['blocked'] == {2}
+    assert layout['tracked'] == [] and layout['lifted'] == ['B']
+
+
+def test_joined_inputs_take_the_track_then_met1_and_refuse_a_third():
+    positions = walked(('VPWR', 'MID', 'VPWR', 'MID', 'VPWR', 'MID', 'VPWR'), ('A', 'B', 'A', 'B', 'C', 'C'))
+    layout = placer.bridged_contacts(positions, 'Y')
+    print(f'two joined inputs: tracked {layout["tracked"]}, lifted {layout["lifted"]}')
+    assert layout['tracked'] == ['A'] and layout['lifted'] == ['B']
+    positions = walked(('VPWR', 'MID', 'VPWR', 'MID', 'VPWR', 'MID', 'VPWR'), ('A', 'B', 'C', 'A', 'B', 'C'))
+    with pytest.raises(PlacerError, match='inputs A, B, C need joining') as error:
+        placer.bridged_contacts(positions, 'Y')
+    print(f'three joined inputs: {error.value}')
+
+
+def test_contacted_line_keeps_its_pad_off_a_strap():
+    plan = StagePlan('probe', 'NOR2', ('A',), 'Y', 0, 0, 0, 0, walked(('MID', 'Y', 'MID'), ('A', 'A')))
+    plain = placer.node_xs(plan, 0, (), {2})
+    spaced = placer.node_xs(plan, 0, (1, 3), {2})
+    print(f'plain {plain}, spaced {spaced}')
+    assert plain == [0, 215, 430, 645, 860]
+    assert spaced[2] - spaced[1] == placer.STRAP_TO_PAD == 420 and spaced[3] - spaced[2] == 420
+    # a pad 420 nm from a strap's centre keeps li.3: half a cut, 0.17 um and half a wide pad
+    assert placer.STRAP_TO_PAD - placer.HALF_CUT - (placer.HALF_CUT + placer.LI_OVERLAP) == placer.LI_SPACE
+
+
+def test_walked_plans_give_every_device_its_fingers(rules):
+    for gate, order in (('NOR2_X1', ('B', 'A')), ('AOI21_X1', ('A1', 'A2', 'B1'))):
+        plan = placer.column_plan(decision(rules, gate), order)[0]
+        counts = {}
+        for line in lines(plan.positions):
+            for kind, net in (('nfet', line.n), ('pfet', line.p)):
+                if net:
+                    counts[kind, net] = counts.get((kind, net), 0) + 1
+        expected = {(device.kind, device.name.split('_', 1)[1]): device.fingers
+                    for device in decision(rules, gate).stages[0].devices}
+        print(f'{gate}: {len(plan.alternatives) + 1} walks, fingers {counts}')
+        assert counts == expected
+
+
+def test_walked_plan_refuses_a_wrong_order(rules):
+    with pytest.raises(PlacerError, match='a AOI21 stage takes 3 inputs, the order names 2'):
+        placer.column_plan(decision(rules, 'AOI21_X1'), ('A1', 'B1'))
+
+
 def test_buffered_nand_plan_chains_its_stages(rules):
     plans = placer.column_plan(decision(rules, 'NAND3_X4'), ('C', 'B', 'A'))
     for plan in plans:
@@ -72,10 +173,10 @@ def test_buffered_nand_plan_chains_its_stages(rules):
 
 def test_column_plan_refuses_other_functions(rules):
     real = decision(rules, 'INV_X1')
-    stage = dataclasses.replace(real.stages[0], function='NOR2')
-    with pytest.raises(PlacerError, match='does not draw NOR2 stages') as error:
+    stage = dataclasses.replace(real.stages[0], function='XOR2')
+    with pytest.raises(PlacerError, match='does not draw XOR2 stages') as error:
         placer.column_plan(dataclasses.replace(real, stages=(stage,)), ('A', 'B'))
-    print(f'NOR2 stage: {error.value}')
+    print(f'XOR2 stage: {error.value}')
 
 
 def test_column_plan_refuses_more_pfet_than_nfet_fingers(rules):
@@ -233,7 +334,8 @@ def test_landing_keeps_met1_spacing_from_other_nets(rules, gap, boxes):
     assert pin_boxes(cell, rules) == boxes
 
 
-@pytest.mark.parametrize('gap, boxes', [(140, kept()), (135, []), (-50, kept())])
+# The LEF gives a leaf's met1 as an obstruction, so a router reaching the pin must clear its own net's too.
+@pytest.mark.parametrize('gap, boxes', [(140, kept()), (135, []), (-50, [])])
 def test_landing_keeps_met1_spacing_from_its_own_net(rules, gap, boxes):
     cell = one_column(rules)
     landing = pins.landing(kept()[0])

@@ -44,6 +44,10 @@ def test_expected_outputs_follow_the_leaf_functions(small):
                     want = 1 - (levels[gate.inputs['A']] & levels[gate.inputs['B']] & levels[gate.inputs['C']])
                 elif gate.leaf == 'sable_inv_x2':
                     want = 1 - levels[gate.inputs['A']]
+                elif gate.leaf == 'sable_nor2_x1':
+                    want = 1 - (levels[gate.inputs['A']] | levels[gate.inputs['B']])
+                elif gate.leaf == 'sable_aoi21_x1':
+                    want = 1 - ((levels[gate.inputs['A1']] & levels[gate.inputs['A2']]) | levels[gate.inputs['B1']])
                 else:
                     want = 1 if gate.leaf == 'sable_tiehi' else 0
                 assert expected[pin] == want, pin

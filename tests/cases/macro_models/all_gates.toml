@@ -1,5 +1,5 @@
 # Characterisation array with every spare gate, upright and mirrored, for the count of its
-# leakage states; four of its gates are not built yet, so it is never drawn
+# leakage states; the count needs only its pins, so it is never drawn
 name = "sable_all_gates"
 rows = ["gates", "gates"]
 
