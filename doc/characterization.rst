@@ -107,7 +107,7 @@ Verilog models
 Macros
 ------
 
-The pin stubs of a macro add wire and capacitance to every arc, so a macro's timing is characterised with its stubs and never taken from the leaves' Liberty. The default macro's flat extraction is too large for a transient of every arc, so the characteriser runs three characterisation arrays instead. Each array holds its gates in an upright bottom row and again in a mirrored second row, with the taps and pin stubs of the default macro. An array has no tie, because a tie has no input and no arc, and a tie's output is its constant function in every macro's Liberty.
+The pin stubs of a macro add wire and capacitance to every arc, so a macro's timing is characterised with its stubs and never taken from the leaves' Liberty. The default macro's flat extraction is too large for a transient of every arc, so the characteriser runs four characterisation arrays instead. Each array holds its gates in an upright bottom row and again in a mirrored second row, with the taps and pin stubs of the default macro. An array has no tie, because a tie has no input and no arc, and a tie's output is its constant function in every macro's Liberty.
 
 .. list-table:: Characterisation arrays, with the outlines of their LEF
    :header-rows: 1
@@ -128,13 +128,18 @@ The pin stubs of a macro add wire and capacitance to every arc, so a macro's tim
      - sable_nand3_x4
      - 7.82 x 6.12 um
      - 8
+   * - ``macros/sable_char_nor.toml``
+     - sable_nor2_x1 and sable_aoi21_x1
+     - 9.20 x 6.12 um
+     - 14
 
-Every table point simulates the whole flat array, so each gate that an array holds slows every point of every other gate. In the characterisation step of ``make all`` on 2026-12-21, stopped after 837 of its 1960 table points at tt, one array of all four spare gates upright and mirrored, eight gates in all, took 0.6 to 1.2 s a table point, from the times of its point files, which comes to about 28 minutes a corner. sable_char, with two gates, took 0.16 s a point in its earlier runs (123 s for 784 points). NAND3_X2 and NAND3_X4 therefore each have an array of their own. ``make characterize`` runs the three arrays with the leaves, and the arrays' part of its command is::
+Every table point simulates the whole flat array, so each gate that an array holds slows every point of every other gate. In the characterisation step of ``make all`` on 2026-12-21, stopped after 837 of its 1960 table points at tt, one array of all four spare gates upright and mirrored, eight gates in all, took 0.6 to 1.2 s a table point, from the times of its point files, which comes to about 28 minutes a corner. sable_char, with two gates, took 0.16 s a point in its earlier runs (123 s for 784 points). NAND3_X2 and NAND3_X4 therefore each have an array of their own, and NOR2_X1 and AOI21_X1 share a fourth. ``make characterize`` runs the four arrays with the leaves, and the arrays' part of its command is::
 
     python3 -m sable.characterize --out build/lib --extracted build/extracted --lef build/lef \
-        --macro-dir build/macro --macro sable_char --macro sable_char_x2 --macro sable_char_x4
+        --macro-dir build/macro --macro sable_char --macro sable_char_x2 --macro sable_char_x4 \
+        --macro sable_char_nor
 
-Each array is characterised as one cell in one ngspice start for each corner, on the netlist that ``signoff extract`` writes. Each output takes its leaf's function with the macro's pin names, and its leaf's loads, pull resistance and time for inner stages. The array rests in its default tie state, in which each input is at the level of its gate's state of least leakage in the committed typical Liberty of the leaves, as in the default instance (Macro, section "Default instance"). Every input of the three arrays is low at rest. The side states of an arc range only over the inputs of the output's own function, and every other input is held at its rest level at every point, also in the leakage that the energy tables subtract. The result is ``build/macro/NAME_CORNER.lib`` for each array, committed as ``macros/NAME_CORNER.lib``, and the sign-off's ``logic``, ``liberty`` and ``arcs`` checks judge each array like a leaf.
+Each array is characterised as one cell in one ngspice start for each corner, on the netlist that ``signoff extract`` writes. Each output takes its leaf's function with the macro's pin names, and its leaf's loads, pull resistance and time for inner stages. The array rests in its default tie state, in which each input is at the level of its gate's state of least leakage in the committed typical Liberty of the leaves, as in the default instance (Macro, section "Default instance"). Every input of the four arrays is low at rest. The side states of an arc range only over the inputs of the output's own function, and every other input is held at its rest level at every point, also in the leakage that the energy tables subtract. The result is ``build/macro/NAME_CORNER.lib`` for each array, committed as ``macros/NAME_CORNER.lib``, and the sign-off's ``logic``, ``liberty`` and ``arcs`` checks judge each array like a leaf.
 
 Leakage is taken gate by gate. The array is taken at rest first, and then each gate in each state of its own inputs while every other input stays at rest. The rest state is listed once, so a gate of k inputs adds 2^k - 1 states, and the count grows with the sum of the gates' state counts, not with their product. Every ``leakage_power`` group still gives a ``when`` condition over all inputs of the array, and ``cell_leakage_power`` is the mean of the listed states. That mean weighs each gate's own states, not every state of the array, so it is not the leakage of an array with random inputs.
 
@@ -156,31 +161,39 @@ Leakage is taken gate by gate. The array is taken at rest first, and then each g
      - 6
      - 15
      - 64
+   * - sable_char_nor, sable_nor2_x1 and sable_aoi21_x1 upright and mirrored
+     - 4
+     - 10
+     - 21
+     - 1024
    * - Every spare gate upright and mirrored (INV_X2, NAND3_X1, NAND3_X2, NAND3_X4, NOR2_X1, AOI21_X1)
      - 12
      - 30
      - 65
      - 2^30
 
-The three arrays are characterised together with their listed states. In the run of ``make all NUM_CORES=6`` on 2026-12-21, the characterisation step ran ``python3 -m sable.characterize`` with two workers (``--jobs 2``) on every leaf and the three arrays at both corners.
+The four arrays are characterised together with their listed states. In the run of ``make views`` on 2026-12-21, the characterisation step ran ``python3 -m sable.characterize`` with its default of two workers on every leaf and the four arrays at both corners.
 
-.. list-table:: Array characterisation in the run of ``make all NUM_CORES=6`` on 2026-12-21
+.. list-table:: Array characterisation in the run of ``make views`` on 2026-12-21
    :header-rows: 1
 
    * - Array
      - tt_025C_1v80
      - ss_100C_1v60
    * - sable_char
-     - 112.6 s
-     - 112.6 s
+     - 170.7 s
+     - 166.1 s
    * - sable_char_x2
-     - 100.7 s
-     - 100.4 s
+     - 148.9 s
+     - 139.7 s
    * - sable_char_x4
-     - 120.9 s
-     - 117.9 s
+     - 171.4 s
+     - 156.9 s
+   * - sable_char_nor
+     - 525.7 s
+     - 516.5 s
 
-In the same run sable_nand3_x2 took 22.3 s at tt and 21.5 s at ss, sable_nand3_x4 took 27.4 s and 27.2 s, and sable_nand3_x1 took 12.2 s. The whole characterisation step took 404 s.
+In the same run sable_nand3_x2 took 25.5 s at tt and 28.7 s at ss, sable_nand3_x4 took 34.0 s and 32.8 s, sable_aoi21_x1 took 28.1 s and 28.3 s, and sable_nand3_x1 took 15.5 s and 15.1 s. The whole characterisation step took 1114 s. sable_char_nor takes the longest, because AOI21_X1 has five arcs and side states, so the array has 14 arcs and side states, seven in each orientation, each simulated on the whole array.
 
 Before the two other arrays existed, sable_char was characterised twice at both corners on the same extracted netlist, with two workers, once taking all 256 states as the characteriser did before and once taking the 17 listed states. The 17 states kept every figure of the 256 that they share, and every table was unchanged.
 
@@ -206,9 +219,9 @@ Before the two other arrays existed, sable_char was characterised twice at both 
      - 0.269 pW
      - 11.96 pW
 
-``python3 -m sable.macro_models`` (``make macro-models``) then assembles the default macro's Liberty at each corner, instance by instance. Each gate of sable_spare takes the pin capacitances, arc tables and ``max_capacitance`` of the instance of the same leaf in the same orientation in the array that holds it, with its pins renamed. The command takes ``--char`` once for each array, all three by default (``sable.macro_models.CHARS``), and the Makefile's ``CHAR`` lists all three. It refuses an orientation of a leaf that two arrays hold. Each tie output is its constant. The area is the LEF's outline. ``cell_leakage_power`` comes from one ngspice operating point of the macro's extracted netlist in its default tie state (Macro, section "Default instance"), and the same command prints the sum of its leaves' Liberty leakage in those states beside it. The command also writes each macro's Verilog model, with one ``assign`` for each output and ``specify`` delays from its typical Liberty, as the leaves' models have. Every gate of the default macro sits in a mirrored row, so its Liberty uses only the arrays' mirrored tables.
+``python3 -m sable.macro_models`` (``make macro-models``) then assembles the default macro's Liberty at each corner, instance by instance. Each gate of sable_spare takes the pin capacitances, arc tables and ``max_capacitance`` of the instance of the same leaf in the same orientation in the array that holds it, with its pins renamed. The command takes ``--char`` once for each array, all four by default (``sable.macro_models.CHARS``), and the Makefile's ``CHAR`` lists all four. It refuses an orientation of a leaf that two arrays hold. Each tie output is its constant. The area is the LEF's outline. ``cell_leakage_power`` comes from one ngspice operating point of the macro's extracted netlist in its default tie state (Macro, section "Default instance"), and the same command prints the sum of its leaves' Liberty leakage in those states beside it. The command also writes each macro's Verilog model, with one ``assign`` for each output and ``specify`` delays from its typical Liberty, as the leaves' models have. Every gate of the default macro sits in a mirrored row, so its Liberty uses only the arrays' mirrored tables.
 
-In the run of ``make all NUM_CORES=6`` on 2026-12-21 the default macro reads 17.86 pW at tt and 201.1 pW at ss in its operating point (``build/macro_models``), where its leaves' Liberty sums to 16.83 pW and 202.0 pW. At ss the two agree within 0.5%. At tt the operating point reads 6.1% high, because VPWR gives 0.57 pA more than VGND takes back, while the VGND current alone agrees with the leaf sum within 0.1%. ``python3 -m pytest -s tests/test_macro_models.py -k default_state_leakage`` on 2026-12-21 gives the same figures. The cause is not found, so ``tests/test_macro_models.py`` lists tt as a miss and ``signoff/pending`` holds the row ``project:macro:leakage_tt``.
+In the run of ``python3 -m sable.macro_models`` on 2026-12-21, after NOR2_X1 and AOI21_X1 joined the macro, the default macro reads 18.25 pW at tt and 171.6 pW at ss in its operating point (``build/macro_models``), where its leaves' Liberty sums to 17.02 pW and 172.4 pW. At ss the two agree within 0.5%. At tt the operating point reads 7.2% high, because VPWR gives 0.68 pA more than VGND takes back, while the VGND current alone gives 17.02 pW, the leaf sum to the four digits printed. ``python3 -m pytest -s tests/test_macro_models.py -k default_state_leakage`` on 2026-12-21 gives the same figures. The cause is not found, so ``tests/test_macro_models.py`` lists tt as a miss and ``signoff/pending`` holds the row ``project:macro:leakage_tt``.
 
 An earlier run, before NAND3_X2 and NAND3_X4 were added, compared sable_nand3_x1 as a leaf with its instance in sable_char.
 
@@ -273,7 +286,7 @@ Each spare gate is measured beside its nearest sky130_fd_sc_hd cell on both cell
 
     make kit        # python3 -m sable.kit_bench --out build/kit --extracted build/extracted
 
-``make extract`` also writes the kit cells' netlists into ``build/extracted`` with ``signoff extract``, and the Makefile's ``KIT`` lists them. The command takes the SABLE cells of the pairs to measure, all six by default: sable_inv_x2 beside inv_2, sable_nand3_x1, sable_nand3_x2 and sable_nand3_x4 beside nand3_1, nand3_2 and nand3_4, sable_nor2_x1 beside nor2_1, and sable_aoi21_x1 beside a21oi_1. A missing netlist stops the bench before its first run, with every missing file named, so ``make kit`` fails until NOR2_X1 and AOI21_X1 are extracted. The bench writes ``kit_bench.json`` and ``kit_bench.rst``, the tables below, into ``build/kit``, and keeps each run folder in ``build/kit/runs/CORNER/CELL``.
+``make extract`` also writes the kit cells' netlists into ``build/extracted`` with ``signoff extract``, and the Makefile's ``KIT`` lists them. The command takes the SABLE cells of the pairs to measure, all six by default: sable_inv_x2 beside inv_2, sable_nand3_x1, sable_nand3_x2 and sable_nand3_x4 beside nand3_1, nand3_2 and nand3_4, sable_nor2_x1 beside nor2_1, and sable_aoi21_x1 beside a21oi_1. A missing netlist stops the bench before its first run, with every missing file named. The bench writes ``kit_bench.json`` and ``kit_bench.rst``, the tables below, into ``build/kit``, and keeps each run folder in ``build/kit/runs/CORNER/CELL``.
 
 The deck ``benches/kit_comparison/deck.sp`` holds both cells of a pair, each with its own supplies, input sources, load and output probe, on the corner's models and the ``[spice]`` options, as in the characteriser's runs. Its control block drives both cells alike. Each pair at each corner runs the deck twice, each run on one ngspice thread, two runs at once (``--jobs``). The first run takes the operating point of every input state, an AC run of the output in the two input states of the energy's arc, and a pulse on every arc at 10 fF. The second repeats the pulses at each cell's FO4 load. A pulse takes the arc's input from 0 to 1 and back, with ramps of 0.1 ns slew. Each half of it has the characteriser's window (section "Runs") for the slower cell of the pair. An output that has not settled within 1% of its rail by the end of each half, an ngspice error, a missing or garbled line of the log and a missing or garbled waveform each stop the bench.
 
@@ -297,7 +310,7 @@ The deck ``benches/kit_comparison/deck.sp`` holds both cells of a pair, each wit
 
 The last column names the cell with the smaller area or the shorter delay at each corner, as the figures are printed, and "equal" where they print alike. ``tests/test_kit_bench.py`` compares the inverters' delays at tt with each library's own Liberty and their energy with the C·V² of the load and of the output's AC capacitance.
 
-The tables come from the run of ``python3 -m sable.kit_bench --out build/kit --extracted build/extracted sable_inv_x2 sable_nand3_x1 sable_nand3_x2 sable_nand3_x4`` on 2026-12-21 with ngspice-45, on two cores (``taskset -c 0,1``), which took 7.7 s. NOR2_X1 and AOI21_X1 were not extracted yet.
+The tables come from the run of ``make kit`` (``python3 -m sable.kit_bench --out build/kit --extracted build/extracted``) on 2026-12-21 with ngspice-45, on two cores (``taskset -c 6,7``), which took 10 s.
 
 .. list-table:: sable_inv_x2 beside inv_2
    :header-rows: 1
@@ -615,71 +628,166 @@ The tables come from the run of ``python3 -m sable.kit_bench --out build/kit --e
      - 9.16 (!A&!B&!C)
      -
 
+.. list-table:: sable_nor2_x1 beside nor2_1
+   :header-rows: 1
+
+   * - Figure
+     - sable_nor2_x1 at tt_025C_1v80
+     - nor2_1 at tt_025C_1v80
+     - sable_nor2_x1 at ss_100C_1v60
+     - nor2_1 at ss_100C_1v60
+     - Smaller or faster
+   * - Area (um²)
+     - 8.7584
+     - 3.7536
+     - 8.7584
+     - 3.7536
+     - nor2_1
+   * - Input capacitance of A (fF)
+     - 3.68
+     - 2.44
+     - 3.61
+     - 2.39
+     -
+   * - Input capacitance of B (fF)
+     - 3.94
+     - 2.50
+     - 3.87
+     - 2.45
+     -
+   * - Largest input capacitance (fF)
+     - 3.94 (B)
+     - 2.50 (B)
+     - 3.87 (B)
+     - 2.45 (B)
+     -
+   * - Rise delay at 10 fF (ps), worst arc
+     - 142.4 (A with !B)
+     - 244.1 (A with !B)
+     - 194.6 (A with !B)
+     - 343.5 (A with !B)
+     - sable_nor2_x1
+   * - Fall delay at 10 fF (ps), worst arc
+     - 129.6 (A with !B)
+     - 84.6 (A with !B)
+     - 197.9 (A with !B)
+     - 113.8 (A with !B)
+     - nor2_1
+   * - FO4 load (fF)
+     - 15.8
+     - 10.0
+     - 15.5
+     - 9.8
+     -
+   * - Rise delay at FO4 (ps), worst arc
+     - 180.7 (A with !B)
+     - 244.4 (A with !B)
+     - 247.9 (A with !B)
+     - 339.3 (A with !B)
+     - sable_nor2_x1
+   * - Fall delay at FO4 (ps), worst arc
+     - 160.2 (A with !B)
+     - 84.6 (A with !B)
+     - 246.1 (A with !B)
+     - 112.8 (A with !B)
+     - nor2_1
+   * - Energy per output cycle at 10 fF, arc A with !B (fJ)
+     - 50.77
+     - 43.13
+     - 40.61
+     - 34.52
+     -
+   * - Least leakage (pW), state
+     - 0.115 (!A&!B)
+     - 0.133 (A&!B)
+     - 1.47 (!A&!B)
+     - 3.48 (A&B)
+     -
+
+.. list-table:: sable_aoi21_x1 beside a21oi_1
+   :header-rows: 1
+
+   * - Figure
+     - sable_aoi21_x1 at tt_025C_1v80
+     - a21oi_1 at tt_025C_1v80
+     - sable_aoi21_x1 at ss_100C_1v60
+     - a21oi_1 at ss_100C_1v60
+     - Smaller or faster
+   * - Area (um²)
+     - 12.5120
+     - 5.0048
+     - 12.5120
+     - 5.0048
+     - a21oi_1
+   * - Input capacitance of A1 (fF)
+     - 4.73
+     - 2.60
+     - 4.63
+     - 2.55
+     -
+   * - Input capacitance of A2 (fF)
+     - 5.02
+     - 2.38
+     - 4.90
+     - 2.32
+     -
+   * - Input capacitance of B1 (fF)
+     - 3.86
+     - 2.57
+     - 3.78
+     - 2.52
+     -
+   * - Largest input capacitance (fF)
+     - 5.02 (A2)
+     - 2.60 (A1)
+     - 4.90 (A2)
+     - 2.55 (A1)
+     -
+   * - Rise delay at 10 fF (ps), worst arc
+     - 166.1 (A2 with A1&!B1)
+     - 272.8 (A2 with A1&!B1)
+     - 228.8 (A2 with A1&!B1)
+     - 383.9 (A2 with A1&!B1)
+     - sable_aoi21_x1
+   * - Fall delay at 10 fF (ps), worst arc
+     - 121.7 (A2 with A1&!B1)
+     - 116.2 (A2 with A1&!B1)
+     - 205.2 (A2 with A1&!B1)
+     - 178.0 (A2 with A1&!B1)
+     - a21oi_1
+   * - FO4 load (fF)
+     - 20.1
+     - 10.4
+     - 19.6
+     - 10.2
+     -
+   * - Rise delay at FO4 (ps), worst arc
+     - 233.3 (A2 with A1&!B1)
+     - 279.5 (A2 with A1&!B1)
+     - 323.3 (A2 with A1&!B1)
+     - 389.2 (A2 with A1&!B1)
+     - sable_aoi21_x1
+   * - Fall delay at FO4 (ps), worst arc
+     - 167.2 (A2 with A1&!B1)
+     - 118.4 (A2 with A1&!B1)
+     - 283.5 (A2 with A1&!B1)
+     - 179.8 (A2 with A1&!B1)
+     - a21oi_1
+   * - Energy per output cycle at 10 fF, arc A1 with A2&!B1 (fJ)
+     - 55.89
+     - 44.99
+     - 44.92
+     - 36.07
+     -
+   * - Least leakage (pW), state
+     - 0.0734 (!A1&!A2&!B1)
+     - 0.227 (A1&A2&!B1)
+     - 3.11 (!A1&!A2&!B1)
+     - 3.69 (A1&A2&B1)
+     -
+
 sable_inv_x2 and inv_2 have the same outline. inv_2's 0.65 um nfets and 1.0 um pfets drive 10 fF faster than sable_inv_x2's 0.42 um and 0.865 um fingers, but at FO4 each drives four of its own inputs, and sable_inv_x2 rises faster into its lighter load. sable_nand3_x1 and sable_nand3_x2 fall faster than nand3_1 and nand3_2, with two or four 0.495 um nfet fingers an input against one or two 0.65 um devices, and present more input capacitance. They rise slower, with two or four 0.435 um pfet fingers an input against one or two of 1.0 um, and take 1.75 and 1.62 times the kit's area. sable_nand3_x4 has nand3_4's area, but it is three stages, the NAND3 at X1, the inner inverter and the X4 inverter, where nand3_4 is one. Its input is the X1 stage's, 3.64 fF against 9.60 fF at tt, and at light load its delay is that of the three stages.
 
-A timing run reads the kit's cells in the kit's own Liberty, from the kit's extraction and characterisation, and those figures differ from the bench's on the netlists that ``signoff extract`` writes. The tables below take both libraries' figures at tt, at an input slew of 0.1 ns and a load of 10 fF, with ``sable.characterize.liberty.lookup``: SABLE's from ``lib/sable_tt_025C_1v80.lib``, from the run of ``make views`` on 2026-12-21, and the kit's from its ``sky130_fd_sc_hd__tt_025C_1v80.lib``. Each delay is a range over the input pins, and the input capacitance is the Liberty's ``capacitance``.
+sable_nor2_x1 and sable_aoi21_x1 rise much faster than nor2_1 and a21oi_1, because each of their series pfets is three 0.765 um fingers, 2.29 um, where the kit's are single 1.0 um devices. The price is area, 2.33 and 2.5 times the kit's, and input capacitance, 3.94 fF against 2.50 fF and 5.02 fF against 2.60 fF at tt. Their 0.42 um nfets fall slower than the kit's 0.65 um ones.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - sable_inv_x2
-     - inv_2
-     - sable_nand3_x1
-     - nand3_1
-   * - Input capacitance (fF)
-     - 3.38
-     - 4.46
-     - 2.70 to 3.07
-     - 2.30 to 2.40
-   * - Rise delay (ps)
-     - 100.7
-     - 87.0
-     - 166.5 to 199.0
-     - 134.8 to 151.0
-   * - Fall delay (ps)
-     - 70.9
-     - 54.9
-     - 106.5 to 114.4
-     - 126.8 to 135.3
-   * - Least leakage (pW)
-     - 0.116 (A low)
-     - 0.554 (A low)
-     - 0.0178 (all low)
-     - 0.0226 (all low)
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - sable_nand3_x2
-     - nand3_2
-     - sable_nand3_x4
-     - nand3_4
-   * - Input capacitance (fF)
-     - 5.89 to 6.27
-     - 4.34 to 4.50
-     - 2.75 to 3.31
-     - 8.59 to 8.78
-   * - Rise delay (ps)
-     - 123.4 to 156.5
-     - 100.0 to 112.7
-     - 229.6 to 267.1
-     - 84.9 to 109.0
-   * - Fall delay (ps)
-     - 80.3 to 88.6
-     - 94.3 to 105.5
-     - 218.5 to 227.4
-     - 77.8 to 87.4
-   * - Least leakage (pW)
-     - 0.0351 (all low)
-     - 0.0406 (all low)
-     - 2.91 (all low)
-     - 0.0995 (all low)
-   * - Area (um²)
-     - 16.2656
-     - 10.0096
-     - 17.5168
-     - 17.5168
-
-In the two Liberty files at a load of 100 fF, sable_nand3_x2 rises in 508.5 to 541.1 ps against 402.3 to 425.2 ps for nand3_2 and falls in 316.4 to 324.9 ps against 457.8 to 469.4 ps, and sable_nand3_x4 rises in 424.3 to 461.9 ps against 255.9 to 289.2 ps for nand3_4 and falls in 347.6 to 356.6 ps against 278.4 to 287.1 ps.
+A timing run reads the kit's cells in the kit's own Liberty, from the kit's extraction and characterisation, not from the netlists that ``signoff extract`` writes. ``tests/test_kit_bench.py`` finds inv_2's rise on the bench 11% slower than its Liberty at 0.1 ns and 10 fF, and its fall 3% slower.

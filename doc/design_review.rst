@@ -112,7 +112,7 @@ Findings of the review of the macro plan
      - Characterising the default macro on its flat extraction takes hours for each gate type and corner, and the sign-off's arcs check would simulate every arc of every instance.
      - high
      - Characterisation arrays that hold one instance of each gate type in each orientation with the same stubs are listed with their own Liberty, the default macro's Liberty is assembled from their tables, and a stated bench sets every gate's inputs together at DC in place of logic and arcs.
-     - ``macros/sable_char.toml`` holds sable_nand3_x1 and sable_inv_x2 upright and mirrored, and ``macros/sable_char_x2.toml`` and ``macros/sable_char_x4.toml`` hold sable_nand3_x2 and sable_nand3_x4, each upright and mirrored in an array of its own, because every table point simulates the whole array (Characterisation, section "Macros"). ``signoff run``, checks ``logic``, ``liberty`` and ``arcs``, judges each array. ``python3 -m sable.macro_models`` assembles the default macro's Liberty from the three arrays' tables (``tests/test_macro_models.py``) and refuses an orientation of a leaf that two arrays hold, and ``signoff run``, check ``liberty``, passes it at both corners. The DC bench ``spare_dc`` (``python3 -m sable.spare_bench``, ``tests/test_spare_bench.py``) stands in for ``logic`` and ``arcs`` of sable_spare, with spec rows that fail on one wrong output. ``.ci/run`` prints the time of the characterisation step, and the sign-off prints the time of its ``spec`` check, which runs the bench.
+     - ``macros/sable_char.toml`` holds sable_nand3_x1 and sable_inv_x2 upright and mirrored, ``macros/sable_char_x2.toml`` and ``macros/sable_char_x4.toml`` hold sable_nand3_x2 and sable_nand3_x4, each upright and mirrored in an array of its own, and ``macros/sable_char_nor.toml`` holds sable_nor2_x1 and sable_aoi21_x1, because every table point simulates the whole array (Characterisation, section "Macros"). ``signoff run``, checks ``logic``, ``liberty`` and ``arcs``, judges each array. ``python3 -m sable.macro_models`` assembles the default macro's Liberty from the four arrays' tables (``tests/test_macro_models.py``) and refuses an orientation of a leaf that two arrays hold, and ``signoff run``, check ``liberty``, passes it at both corners. The DC bench ``spare_dc`` (``python3 -m sable.spare_bench``, ``tests/test_spare_bench.py``) stands in for ``logic`` and ``arcs`` of sable_spare, with spec rows that fail on one wrong output. ``.ci/run`` prints the time of the characterisation step, and the sign-off prints the time of its ``spec`` check, which runs the bench.
    * - 17
      - The tap fault replaced a tap with sable_fill1, which does not exist before the fill slices, so the patched build would crash, and a crash is no catch.
      - medium
@@ -170,7 +170,7 @@ Findings of the review of the bench, fill and study plan
      - The characteriser takes leakage in every input state, so the characterisation array would hold 2^14 states with NAND3_X2 and NAND3_X4 and 2^30 with every spare gate.
      - high
      - The array's leakage is taken gate by gate, each gate in each of its own input states with every other input in the default tie state.
-     - ``sable.characterize`` takes each array at rest in its default tie state and then each gate in each of its own states, 17 states for sable_char in place of 256, and 15 for each of sable_char_x2 and sable_char_x4 in place of 64 (Characterisation, section "Macros"). ``tests/test_macro_models.py`` builds the state list of an array with every spare gate upright and mirrored (``tests/cases/macro_models/all_gates.toml``) and checks its 65 states against the 76 of the gates' state counts less the rest state that 11 of them share, where every state would be 2^30. ``tests/test_characterize.py`` fails a log that lacks a listed state and a table point outside the listed states. ``signoff run``, checks ``liberty`` and ``arcs``, passes the three arrays and the assembled sable_spare at both corners, and ``.ci/run`` prints the time of the characterisation step.
+     - ``sable.characterize`` takes each array at rest in its default tie state and then each gate in each of its own states, 17 states for sable_char in place of 256, 15 for each of sable_char_x2 and sable_char_x4 in place of 64, and 21 for sable_char_nor in place of 1024 (Characterisation, section "Macros"). ``tests/test_macro_models.py`` builds the state list of an array with every spare gate upright and mirrored (``tests/cases/macro_models/all_gates.toml``) and checks its 65 states against the 76 of the gates' state counts less the rest state that 11 of them share, where every state would be 2^30. ``tests/test_characterize.py`` fails a log that lacks a listed state and a table point outside the listed states. ``signoff run``, checks ``liberty`` and ``arcs``, passes the four arrays and the assembled sable_spare at both corners, and ``.ci/run`` prints the time of the characterisation step.
 
 Cases of the second review
 --------------------------

@@ -20,6 +20,10 @@ Each signal pin is a 0.17 um li1 box on a column centre, in a column of its own.
      - C 2.99 by 1.205, B 3.45 by 1.205, A 1.61 by 1.205, Y 5.75 by 0.525
    * - sable_nand3_x4
      - C 0.23 by 2.21, B 2.07 by 1.06, A 1.61 by 1.06, Y 4.83 by 1.33
+   * - sable_nor2_x1
+     - B 2.53 by 1.06, A 1.15 by 1.06, Y 2.99 by 1.36
+   * - sable_aoi21_x1
+     - A1 0.69 by 1.40, A2 1.61 by 1.40, B1 3.91 by 1.40, Y 4.37 by 1.36
    * - sable_tiehi
      - HI 0.69 by 2.21
    * - sable_tielo
@@ -92,6 +96,8 @@ Every logic leaf is drawn by one placer (``sable/placer.py``) from the strategy 
 
 The placer first makes a column plan for each stage: a left-to-right list of positions, alternately a diffusion node and a poly line, each holding what the nfet row and the pfet row have there. An inverter stage has its fingers side by side in both rows, with rail nodes and output nodes alternating. A NAND3 stage has one series chain for each nfet finger, each chain mirrored on the one before, so that neighbouring chains share their ground or output node and the inner nodes of a chain stay uncontacted. The pfet fingers sit over the first lines, with output and VPWR nodes alternating. Where one row has fewer fingers than the other, its lines end in the row gap. Stages follow each other left to right across a diffusion break, and the output strap of each stage is joined in li1 to the gate contact of the next.
 
+A NOR2 or AOI21 stage is planned from walks instead. Each row is a graph whose edges are the fingers, from net to net, and a walk that takes every edge once is one diffusion strip. The pfets in series meet on one contacted net, MID, so that each input's pfets can stand side by side, and an nfet stack keeps one uncontacted middle node for each finger. The placer lists every walk of each row, lays the nfet walk under a run of the pfet walk's lines that carry the same inputs, and keeps the layouts whose gate contacts it can place. It tries them with the fewest inputs that need joining first, then the fewest lone lines, then the narrowest.
+
 Each stage is then drawn in one of the following ways, tried in this order. The first that fits the height is kept, and the placer refuses the gate where none fits.
 
 .. list-table:: Drawings of a stage
@@ -109,8 +115,11 @@ Each stage is then drawn in one of the following ways, tried in this order. The 
    * - Met1 output
      - NAND3 with as many nfet chains as pfet fingers for each input
      - Every output node carries an mcon, and the output runs on met1: a strap from each nfet output node to a bar over the pfet contacts. With the output off li1, every line can be contacted in the gap. Neighbouring lines of one input share a bridge, each input's contacts are joined by an li1 track under or over the contact row, and a third input that needs joining loops over the pfet row and keeps one contact. Each nfet strap slides along its node's li1 away from an input's only contact, so that the macro's landing on that input keeps m1.2 from it.
+   * - Bridged
+     - NOR2 and AOI21, from walks
+     - The output runs on an li1 bar just over the nfet contacts, with straps up from the nfet output nodes and down from the pfet output nodes, and MID on a met1 bar over the pfet contacts. Each run of neighbouring lines of one input is bridged in poly and contacted in the gap over a node between them whose column no output strap takes. A lone line is contacted on itself, 0.42 um from a strap beside it. One input that needs joining takes an li1 track between the output bar and the contacts, or shares the output bar's band where the two stay apart in x, and a second takes met1 over mcons just above its contacts. Where the nfet fingers differ in width, the row steps at a node that stands 0.25 um of diffusion off each gate (poly.7).
 
-Two rules hold in every drawing. Two gate contacts on neighbouring lines are never side by side: their lines are bridged where they carry one input, and kept 0.50 um apart otherwise, so that both the 0.27 um poly pads (poly.2) and the 0.33 um li1 pads (li.3) keep their spacing. Every pin box is placed by one search, which tries each column centre and height for a straight li1 join to the pin's net that keeps li.3 from every other net, puts the macro's landing 0.14 um from the rails and every other net's met1, and keeps the stub's mcon 0.19 um from the leaf's own mcons. Where P+ must rise over a gate contact (licon.9), it rises only over that contact, in a cut-out at least 0.38 um wide and as far from the slice's sides, because Magic's stream-out fills a smaller step where a neighbour's P+ meets it.
+Two rules hold in every drawing. Two gate contacts on neighbouring lines are never side by side: their lines are bridged where they carry one input, and kept 0.50 um apart otherwise, so that both the 0.27 um poly pads (poly.2) and the 0.33 um li1 pads (li.3) keep their spacing. Every pin box is placed by one search, which tries each column centre and height for a straight li1 join to the pin's net that keeps li.3 from every other net, puts the macro's landing 0.14 um from the rails and from all of the leaf's met1, its own net's too, because the LEF gives that met1 as an obstruction that a router reaching the pin must clear, and keeps the stub's mcon 0.19 um from the leaf's own mcons. Where P+ must rise over a gate contact (licon.9), it rises only over that contact, in a cut-out at least 0.38 um wide and as far from the slice's sides, because Magic's stream-out fills a smaller step where a neighbour's P+ meets it.
 
 .. list-table:: Logic leaves drawn at every height (``pytest tests/test_placer.py -s``, 2026-12-21)
    :header-rows: 1
@@ -145,8 +154,20 @@ Two rules hold in every drawing. Two gate contacts on neighbouring lines are nev
      - 14 columns, looped, with two inverters
      - 13 columns, looped, with two inverters
      - 13 columns, looped, with two inverters
+   * - NOR2_X1
+     - does not fit (strategy rule)
+     - 7 columns, bridged
+     - 7 columns, bridged
+     - 7 columns, bridged
+     - 7 columns, bridged
+   * - AOI21_X1
+     - does not fit (strategy rule)
+     - not drawn (placer)
+     - 10 columns, bridged
+     - not drawn (placer)
+     - 9 columns, bridged
 
-``tests/test_placer.py`` draws each pair, checks its cuts and pin pads, counts its drawn fingers against the strategy rule, traces each input to exactly its own fingers' gates, and runs Magic's full rule set on every drawing beside a tap slice with the macro's stubs on its pins. The four pairs that the placer cannot draw are listed misses of that test. At 6 pitches NAND3_X1 and the logic stage of NAND3_X2 have three nfet chains under two pfet fingers for each input, which neither NAND3 drawing takes. At 7 pitches the loop over the pfet row does not fit under the top rail, and the met1 output's bar comes within m1.2 of the VPWR rail. The hand-written schematic of each leaf is that of its strategy at 8 pitches.
+``tests/test_placer.py`` draws each pair, checks its cuts and pin pads, counts its drawn fingers against the strategy rule, traces each input to exactly its own fingers' gates, and runs Magic's full rule set on every drawing beside a tap slice with the macro's stubs on its pins. The six pairs that the placer cannot draw are listed misses of that test. At 6 pitches NAND3_X1 and the logic stage of NAND3_X2 have three nfet chains under two pfet fingers for each input, which neither NAND3 drawing takes. At 7 pitches the loop over the pfet row does not fit under the top rail, and the met1 output's bar comes within m1.2 of the VPWR rail. AOI21_X1 at 7 and 9 pitches needs the output bar, the li1 track and the gate contacts between its rows, and they do not fit under the pfet row, which starts at 1.38 um and 1.68 um. The hand-written schematic of each leaf is that of its strategy at 8 pitches.
 
 Two junctions are left out of macros: sable_tielo right of sable_nand3_x1 or sable_nand3_x2. Their low pfet rows and the tie's high one leave a corner in the P+ that Magic derives from diffusion, and Magic's stream-out fills it, so the macro's .mag and GDS would differ there. Both views pass DRC, and the sign-off's abutment check passes every pair. The macro generator refuses such a junction, and ``tests/test_macro.py`` streams every pair of leaves at 8 pitches and checks that exactly these two differ.
 
@@ -261,6 +282,60 @@ The gate takes 14 columns, as nand3_4 does.
    * - VPB, VNB
      - body
      - n-well, substrate
+
+sable_nor2_x1
+-------------
+
+NOR2_X1 has one 0.42 um nfet for each input and a series pair of pfets, each 2.29 um (0.42 um times the two-device stack factor of 2.65 and the P/N ratio of 2.05), which the strategy rule folds into three fingers of 0.765 um. The three B fingers join Y to MID and the three A fingers join MID to VPWR, so the pfet row walks VPWR-A-MID-A-VPWR-A-MID-B-Y-B-MID-B-Y on six lines, and the two nfets sit under the last A line and the first B line. The A lines share one bridge and the B lines another, so no input needs joining. The output joins the two pfet output nodes and the nfet drain on the li1 bar over the nfet row, and MID runs on met1.
+
+The gate takes 7 columns against the 3 of nor2_1, whose pfets are single 1.0 um fingers. The leaf file gives B as the pfet next to the output.
+
+.. list-table:: Ports of sable_nor2_x1
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+   * - A, B
+     - input
+     - li1, over the bridge contact of each
+   * - Y
+     - output
+     - li1, on a pfet output strap
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+   * - VPB, VNB
+     - body
+     - n-well, substrate
+
+sable_aoi21_x1
+--------------
+
+AOI21_X1 pulls Y down through two A1-A2 stacks and a B1 nfet, and up through B1 in series with A1 and A2 in parallel. The stacked nfets are 0.675 um each (0.42 um times the factor of 1.6 for two devices, on the 5 nm grid), more than the 0.655 um that the row holds at 8 pitches, so the strategy rule folds them into two fingers each, widened to 0.42 um. Every pfet is 2.29 um, three fingers of 0.765 um. The placer's walk puts the pfet lines in the order A1 A2 A2 A1 A1 A2 B1 B1 B1 and the nfet row VGND-A2-A1-Y-A1-A2-VGND-B1-Y under the third to seventh lines, so the two stacks are mirrored about an output node. A1 keeps a lone contact and a bridge, joined by an li1 track, A2 a bridge and a lone contact, joined on met1, and B1 one bridge over its three lines. MID runs on met1 over the pfet contacts.
+
+The gate takes 10 columns against the 4 of a21oi_1. The leaf file gives the pins of the nfet stack from the output end, then the lone input, so swapping A1 and B1 there swaps their devices, which is the planted fault below.
+
+.. list-table:: Ports of sable_aoi21_x1
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+   * - A1, A2, B1
+     - input
+     - li1, over a gate contact of each
+   * - Y
+     - output
+     - li1, on the output bar
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+   * - VPB, VNB
+     - body
+     - n-well, substrate
+
+The planted fault of the specification's section 3.5 is ``tests/faults/aoi21_swap.patch``. It swaps A1 and B1 in the leaf file, so the drawn cell computes !((B1 & A2) | A1), and the sign-off's two ``[[fault]]`` entries, ``aoi21_swap_lvs`` and ``aoi21_swap_logic``, each require that LVS and the logic check of sable_aoi21_x1 fail on it.
 
 sable_tiehi
 -----------

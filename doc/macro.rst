@@ -36,7 +36,7 @@ A description names sequences of leaves and lists the rows, bottom row first, by
 
 Every row must come out equally long once its taps are in, and the generator refuses, in one line naming the file and the row, a description whose rows do not. It also refuses an unknown key, an unknown leaf, a listed tap, a row that names no sequence, and an array too narrow for one VPWR and one VGND strap (3.82 um). The generator refuses sable_tielo right of sable_nand3_x1 or sable_nand3_x2 as well, naming the row and the column, because Magic streams that junction out with P+ that the GDS does not hold (Leaves, section "The placer").
 
-The ``.mag`` view of an arbitrary array can still differ from its GDS. At a decap-to-tap junction over the pfet rows of sable_nand3_x4, which Magic's bridge rule joins across the shared VPWR rail, Magic streams out a 10 nm P+ tab, and an N+ tab in the next row, that the GDS does not hold. ``tests/test_macro.py`` lists that array (``tests/cases/macro/view_tab.toml``) as a miss, while the default macro and the three characterisation arrays stream out equal to their GDS (``make xor``, 2026-12-21).
+The ``.mag`` view of an arbitrary array can still differ from its GDS. At a decap-to-tap junction over the pfet rows of sable_nand3_x4, which Magic's bridge rule joins across the shared VPWR rail, Magic streams out a 10 nm P+ tab, and an N+ tab in the next row, that the GDS does not hold. Where sable_nand3_x2 meets a decap in a mirrored row under a tap and a tie-high of the row above, Magic streams out P+ across the shared VGND rail that the GDS does not hold either. ``tests/test_macro.py`` lists both arrays (``tests/cases/macro/view_tab.toml`` and ``tests/cases/macro/view_tab_x2.toml``) as misses, while the default macro and the four characterisation arrays stream out equal to their GDS (``make xor``, 2026-12-21).
 
 Taps
 ----
@@ -91,7 +91,7 @@ Default instance
 
 The macro ties nothing inside, so each spare input must be held by the block. Beside the views of a macro that holds tie cells, ``sable build`` writes ``build/macro/NAME_inst.v`` (committed for the default macro as ``macros/sable_spare_inst.v``), a module that holds the macro (instance ``u_NAME``, marked ``keep``) with every spare input joined to one of the macro's own tie pins, and every spare gate output as a port of the module. You can instantiate the module as it is, or copy the instance into your own netlist. Each tie is then a routed wire of your block, and a metal-only fix can cut one input's branch and route a logic net to the pin without touching any other input.
 
-Each input is held in its gate's input state of least leakage, read from the leakage states of the leaf in the typical Liberty (``lib/sable_tt_025C_1v80.lib``), and joined to the nearest tie pin of that level, by the distance between the pin stubs. An equal leakage goes to the lower state in binary order. In the library of 2026-12-21, sable_nand3_x1 leaks least with A, B and C low (1.78e-05 nW) and sable_inv_x2 with A low (1.16e-04 nW against 5.32e-03 nW with A high), and sable_nand3_x2 and sable_nand3_x4 also leak least with all three inputs low (Characterisation, section "Beside the kit"). Every input of the default macro is therefore joined to a sable_tielo pin, 21 inputs to each of the five. The sable_tiehi pins are left open for a fix.
+Each input is held in its gate's input state of least leakage, read from the leakage states of the leaf in the typical Liberty (``lib/sable_tt_025C_1v80.lib``), and joined to the nearest tie pin of that level, by the distance between the pin stubs. An equal leakage goes to the lower state in binary order. In the library of 2026-12-21, sable_nand3_x1 leaks least with A, B and C low (1.78e-05 nW) and sable_inv_x2 with A low (1.16e-04 nW against 5.32e-03 nW with A high), and sable_nand3_x2, sable_nand3_x4, sable_nor2_x1 (1.16e-04 nW) and sable_aoi21_x1 (7.39e-05 nW) also leak least with all their inputs low. Every input of the default macro is therefore joined to a sable_tielo pin, 19 inputs to each of the five. The sable_tiehi pins are left open for a fix.
 
 To drive some inputs from your logic from the start, write a module of your own in which those inputs are ports::
 
@@ -102,7 +102,7 @@ To drive some inputs from your logic from the start, write a module of your own 
 Models
 ------
 
-The macro's Verilog model and its Liberty at each corner (``macros/NAME.v`` and ``macros/NAME_CORNER.lib``) give every spare gate's real function on its own pins, and every tie output as a constant. The timing comes from the three characterisation arrays ``macros/sable_char.toml``, ``macros/sable_char_x2.toml`` and ``macros/sable_char_x4.toml``, which between them hold each spare gate upright and mirrored with the same pin stubs, and the default macro's Liberty is assembled from the arrays' tables, instance by instance (Characterisation, section "Macros").
+The macro's Verilog model and its Liberty at each corner (``macros/NAME.v`` and ``macros/NAME_CORNER.lib``) give every spare gate's real function on its own pins, and every tie output as a constant. The timing comes from the four characterisation arrays ``macros/sable_char.toml``, ``macros/sable_char_x2.toml``, ``macros/sable_char_x4.toml`` and ``macros/sable_char_nor.toml``, which between them hold each spare gate upright and mirrored with the same pin stubs, and the default macro's Liberty is assembled from the arrays' tables, instance by instance (Characterisation, section "Macros").
 
 DC bench
 --------
@@ -122,15 +122,15 @@ The default macro's flat extraction is too large for a transient of every arc, s
      - worst output level, as a share of vdd toward the expected rail
      - at least 0.9
    * - ``spare_dc_checked``
-     - outputs judged: 55 gate and tie outputs at each of 8 vectors
-     - exactly 440
+     - outputs judged: 50 gate and tie outputs at each of 8 vectors
+     - exactly 400
 
 ``tests/test_spare_bench.py`` runs the bench on the schematic of the small test macro (``tests/cases/macro/small.toml``), which passes, and on a copy in which one inverter's input is tied to VPWR, which gives four wrong outputs. It also checks the 10% limit from both sides for each rail, and that a missing or garbled output line fails the bench.
 
 Default macro
 -------------
 
-``macros/sable_spare.toml`` holds every leaf that exists, so it is also the tiled array of the specification, section 2.3, and it grows as leaves are added. Each gate row holds sable_nand3_x1, sable_inv_x2, sable_tiehi, sable_nand3_x1, sable_nand3_x2, sable_inv_x2, sable_tielo, sable_nand3_x4, sable_nand3_x1, sable_inv_x2 and sable_nand3_x1, and each decap row ten sable_decap_x4. The figures below are from the macro that ``python3 -m sable.cli build`` wrote in the run of ``make all NUM_CORES=6`` on 2026-12-21, whose abstract and default instance are committed as ``macros/sable_spare.lef`` and ``macros/sable_spare_inst.v``, and the area is from ``signoff run signoff/sable.toml`` on 2026-12-21.
+``macros/sable_spare.toml`` holds every leaf that exists, so it is also the tiled array of the specification, section 2.3, and it grows as leaves are added. Each gate row holds sable_nand3_x1, sable_inv_x2, sable_tiehi, sable_nor2_x1, sable_nand3_x2, sable_inv_x2, sable_tielo, sable_nand3_x4, sable_nand3_x1 and sable_aoi21_x1, and each decap row ten sable_decap_x4. NOR2_X1 and AOI21_X1 took the place of a NAND3_X1 and of a NAND3_X1 and an inverter, so the rows kept their length. The figures below are from the macro that ``python3 -m sable.cli build`` wrote in the run of ``make all NUM_CORES=6`` on 2026-12-21, whose abstract and default instance are committed as ``macros/sable_spare.lef`` and ``macros/sable_spare_inst.v``, and the area is from ``signoff run signoff/sable.toml`` on 2026-12-21.
 
 .. list-table:: The default macro
    :header-rows: 1
@@ -144,13 +144,13 @@ Default macro
    * - Outline
      - 34.04 x 30.60 um (1041.6 um²)
    * - Leaves
-     - 20 sable_nand3_x1, 5 sable_nand3_x2, 5 sable_nand3_x4, 15 sable_inv_x2, 5 sable_tiehi, 5 sable_tielo, 60 sable_decap_x4, 22 sable_tap
+     - 10 sable_nand3_x1, 5 sable_nand3_x2, 5 sable_nand3_x4, 5 sable_nor2_x1, 5 sable_aoi21_x1, 10 sable_inv_x2, 5 sable_tiehi, 5 sable_tielo, 60 sable_decap_x4, 22 sable_tap
    * - Pins
-     - 160 signal pins (105 spare inputs, 45 gate outputs and 10 tie outputs), and VPWR and VGND
+     - 145 signal pins (95 spare inputs, 40 gate outputs and 10 tie outputs), and VPWR and VGND
    * - Straps
      - one VPWR and one VGND strap
 
-The kit's sky130_fd_sc_hd__macro_sparecell is a row cell of 13.34 x 2.72 um (36.28 um²). Its netlist holds two nand2_2, two nor2_2, two inv_2 and a conb_1, with every input tied inside and LO as its only pin. The default SABLE macro is about 29 times its area. It gives 45 spare gates whose every input and output is a pin, 10 tie cells whose outputs are pins, and 60 decaps.
+The kit's sky130_fd_sc_hd__macro_sparecell is a row cell of 13.34 x 2.72 um (36.28 um²). Its netlist holds two nand2_2, two nor2_2, two inv_2 and a conb_1, with every input tied inside and LO as its only pin. The default SABLE macro is about 29 times its area. It gives 40 spare gates whose every input and output is a pin, 10 tie cells whose outputs are pins, and 60 decaps.
 
 Planted fault
 -------------

@@ -11,7 +11,6 @@ module sable_spare (
     input r01_c007_A,
     input r01_c013_A,
     input r01_c013_B,
-    input r01_c013_C,
     input r01_c021_A,
     input r01_c021_B,
     input r01_c021_C,
@@ -22,17 +21,15 @@ module sable_spare (
     input r01_c055_A,
     input r01_c055_B,
     input r01_c055_C,
-    input r01_c062_A,
-    input r01_c065_A,
-    input r01_c065_B,
-    input r01_c065_C,
+    input r01_c062_A1,
+    input r01_c062_A2,
+    input r01_c062_B1,
     input r03_c000_A,
     input r03_c000_B,
     input r03_c000_C,
     input r03_c007_A,
     input r03_c013_A,
     input r03_c013_B,
-    input r03_c013_C,
     input r03_c021_A,
     input r03_c021_B,
     input r03_c021_C,
@@ -43,17 +40,15 @@ module sable_spare (
     input r03_c055_A,
     input r03_c055_B,
     input r03_c055_C,
-    input r03_c062_A,
-    input r03_c065_A,
-    input r03_c065_B,
-    input r03_c065_C,
+    input r03_c062_A1,
+    input r03_c062_A2,
+    input r03_c062_B1,
     input r05_c000_A,
     input r05_c000_B,
     input r05_c000_C,
     input r05_c007_A,
     input r05_c013_A,
     input r05_c013_B,
-    input r05_c013_C,
     input r05_c021_A,
     input r05_c021_B,
     input r05_c021_C,
@@ -64,17 +59,15 @@ module sable_spare (
     input r05_c055_A,
     input r05_c055_B,
     input r05_c055_C,
-    input r05_c062_A,
-    input r05_c065_A,
-    input r05_c065_B,
-    input r05_c065_C,
+    input r05_c062_A1,
+    input r05_c062_A2,
+    input r05_c062_B1,
     input r07_c000_A,
     input r07_c000_B,
     input r07_c000_C,
     input r07_c007_A,
     input r07_c013_A,
     input r07_c013_B,
-    input r07_c013_C,
     input r07_c021_A,
     input r07_c021_B,
     input r07_c021_C,
@@ -85,17 +78,15 @@ module sable_spare (
     input r07_c055_A,
     input r07_c055_B,
     input r07_c055_C,
-    input r07_c062_A,
-    input r07_c065_A,
-    input r07_c065_B,
-    input r07_c065_C,
+    input r07_c062_A1,
+    input r07_c062_A2,
+    input r07_c062_B1,
     input r09_c000_A,
     input r09_c000_B,
     input r09_c000_C,
     input r09_c007_A,
     input r09_c013_A,
     input r09_c013_B,
-    input r09_c013_C,
     input r09_c021_A,
     input r09_c021_B,
     input r09_c021_C,
@@ -106,10 +97,9 @@ module sable_spare (
     input r09_c055_A,
     input r09_c055_B,
     input r09_c055_C,
-    input r09_c062_A,
-    input r09_c065_A,
-    input r09_c065_B,
-    input r09_c065_C,
+    input r09_c062_A1,
+    input r09_c062_A2,
+    input r09_c062_B1,
     output r01_c000_Y,
     output r01_c007_Y,
     output r01_c010_HI,
@@ -120,7 +110,6 @@ module sable_spare (
     output r01_c040_Y,
     output r01_c055_Y,
     output r01_c062_Y,
-    output r01_c065_Y,
     output r03_c000_Y,
     output r03_c007_Y,
     output r03_c010_HI,
@@ -131,7 +120,6 @@ module sable_spare (
     output r03_c040_Y,
     output r03_c055_Y,
     output r03_c062_Y,
-    output r03_c065_Y,
     output r05_c000_Y,
     output r05_c007_Y,
     output r05_c010_HI,
@@ -142,7 +130,6 @@ module sable_spare (
     output r05_c040_Y,
     output r05_c055_Y,
     output r05_c062_Y,
-    output r05_c065_Y,
     output r07_c000_Y,
     output r07_c007_Y,
     output r07_c010_HI,
@@ -153,7 +140,6 @@ module sable_spare (
     output r07_c040_Y,
     output r07_c055_Y,
     output r07_c062_Y,
-    output r07_c065_Y,
     output r09_c000_Y,
     output r09_c007_Y,
     output r09_c010_HI,
@@ -163,72 +149,65 @@ module sable_spare (
     output r09_c037_LO,
     output r09_c040_Y,
     output r09_c055_Y,
-    output r09_c062_Y,
-    output r09_c065_Y
+    output r09_c062_Y
 );
   assign r01_c000_Y = ~(r01_c000_A&r01_c000_B&r01_c000_C);
   assign r01_c007_Y = ~r01_c007_A;
   assign r01_c010_HI = 1'b1;
-  assign r01_c013_Y = ~(r01_c013_A&r01_c013_B&r01_c013_C);
+  assign r01_c013_Y = ~(r01_c013_A|r01_c013_B);
   assign r01_c021_Y = ~(r01_c021_A&r01_c021_B&r01_c021_C);
   assign r01_c034_Y = ~r01_c034_A;
   assign r01_c037_LO = 1'b0;
   assign r01_c040_Y = ~(r01_c040_A&r01_c040_B&r01_c040_C);
   assign r01_c055_Y = ~(r01_c055_A&r01_c055_B&r01_c055_C);
-  assign r01_c062_Y = ~r01_c062_A;
-  assign r01_c065_Y = ~(r01_c065_A&r01_c065_B&r01_c065_C);
+  assign r01_c062_Y = ~((r01_c062_A1&r01_c062_A2)|r01_c062_B1);
   assign r03_c000_Y = ~(r03_c000_A&r03_c000_B&r03_c000_C);
   assign r03_c007_Y = ~r03_c007_A;
   assign r03_c010_HI = 1'b1;
-  assign r03_c013_Y = ~(r03_c013_A&r03_c013_B&r03_c013_C);
+  assign r03_c013_Y = ~(r03_c013_A|r03_c013_B);
   assign r03_c021_Y = ~(r03_c021_A&r03_c021_B&r03_c021_C);
   assign r03_c034_Y = ~r03_c034_A;
   assign r03_c037_LO = 1'b0;
   assign r03_c040_Y = ~(r03_c040_A&r03_c040_B&r03_c040_C);
   assign r03_c055_Y = ~(r03_c055_A&r03_c055_B&r03_c055_C);
-  assign r03_c062_Y = ~r03_c062_A;
-  assign r03_c065_Y = ~(r03_c065_A&r03_c065_B&r03_c065_C);
+  assign r03_c062_Y = ~((r03_c062_A1&r03_c062_A2)|r03_c062_B1);
   assign r05_c000_Y = ~(r05_c000_A&r05_c000_B&r05_c000_C);
   assign r05_c007_Y = ~r05_c007_A;
   assign r05_c010_HI = 1'b1;
-  assign r05_c013_Y = ~(r05_c013_A&r05_c013_B&r05_c013_C);
+  assign r05_c013_Y = ~(r05_c013_A|r05_c013_B);
   assign r05_c021_Y = ~(r05_c021_A&r05_c021_B&r05_c021_C);
   assign r05_c034_Y = ~r05_c034_A;
   assign r05_c037_LO = 1'b0;
   assign r05_c040_Y = ~(r05_c040_A&r05_c040_B&r05_c040_C);
   assign r05_c055_Y = ~(r05_c055_A&r05_c055_B&r05_c055_C);
-  assign r05_c062_Y = ~r05_c062_A;
-  assign r05_c065_Y = ~(r05_c065_A&r05_c065_B&r05_c065_C);
+  assign r05_c062_Y = ~((r05_c062_A1&r05_c062_A2)|r05_c062_B1);
   assign r07_c000_Y = ~(r07_c000_A&r07_c000_B&r07_c000_C);
   assign r07_c007_Y = ~r07_c007_A;
   assign r07_c010_HI = 1'b1;
-  assign r07_c013_Y = ~(r07_c013_A&r07_c013_B&r07_c013_C);
+  assign r07_c013_Y = ~(r07_c013_A|r07_c013_B);
   assign r07_c021_Y = ~(r07_c021_A&r07_c021_B&r07_c021_C);
   assign r07_c034_Y = ~r07_c034_A;
   assign r07_c037_LO = 1'b0;
   assign r07_c040_Y = ~(r07_c040_A&r07_c040_B&r07_c040_C);
   assign r07_c055_Y = ~(r07_c055_A&r07_c055_B&r07_c055_C);
-  assign r07_c062_Y = ~r07_c062_A;
-  assign r07_c065_Y = ~(r07_c065_A&r07_c065_B&r07_c065_C);
+  assign r07_c062_Y = ~((r07_c062_A1&r07_c062_A2)|r07_c062_B1);
   assign r09_c000_Y = ~(r09_c000_A&r09_c000_B&r09_c000_C);
   assign r09_c007_Y = ~r09_c007_A;
   assign r09_c010_HI = 1'b1;
-  assign r09_c013_Y = ~(r09_c013_A&r09_c013_B&r09_c013_C);
+  assign r09_c013_Y = ~(r09_c013_A|r09_c013_B);
   assign r09_c021_Y = ~(r09_c021_A&r09_c021_B&r09_c021_C);
   assign r09_c034_Y = ~r09_c034_A;
   assign r09_c037_LO = 1'b0;
   assign r09_c040_Y = ~(r09_c040_A&r09_c040_B&r09_c040_C);
   assign r09_c055_Y = ~(r09_c055_A&r09_c055_B&r09_c055_C);
-  assign r09_c062_Y = ~r09_c062_A;
-  assign r09_c065_Y = ~(r09_c065_A&r09_c065_B&r09_c065_C);
+  assign r09_c062_Y = ~((r09_c062_A1&r09_c062_A2)|r09_c062_B1);
   specify
     (r01_c000_A => r01_c000_Y) = (0.201, 0.116);
     (r01_c000_B => r01_c000_Y) = (0.187, 0.115);
     (r01_c000_C => r01_c000_Y) = (0.168, 0.108);
     (r01_c007_A => r01_c007_Y) = (0.102, 0.072);
-    (r01_c013_A => r01_c013_Y) = (0.201, 0.116);
-    (r01_c013_B => r01_c013_Y) = (0.187, 0.115);
-    (r01_c013_C => r01_c013_Y) = (0.168, 0.108);
+    (r01_c013_A => r01_c013_Y) = (0.148, 0.131);
+    (r01_c013_B => r01_c013_Y) = (0.130, 0.112);
     (r01_c021_A => r01_c021_Y) = (0.158, 0.090);
     (r01_c021_B => r01_c021_Y) = (0.144, 0.089);
     (r01_c021_C => r01_c021_Y) = (0.125, 0.081);
@@ -239,17 +218,15 @@ module sable_spare (
     (r01_c055_A => r01_c055_Y) = (0.201, 0.116);
     (r01_c055_B => r01_c055_Y) = (0.187, 0.115);
     (r01_c055_C => r01_c055_Y) = (0.168, 0.108);
-    (r01_c062_A => r01_c062_Y) = (0.102, 0.072);
-    (r01_c065_A => r01_c065_Y) = (0.201, 0.116);
-    (r01_c065_B => r01_c065_Y) = (0.187, 0.115);
-    (r01_c065_C => r01_c065_Y) = (0.168, 0.108);
+    (r01_c062_A1 => r01_c062_Y) = (0.161, 0.121);
+    (r01_c062_A2 => r01_c062_Y) = (0.174, 0.123);
+    (r01_c062_B1 => r01_c062_Y) = (0.144, 0.115);
     (r03_c000_A => r03_c000_Y) = (0.201, 0.116);
     (r03_c000_B => r03_c000_Y) = (0.187, 0.115);
     (r03_c000_C => r03_c000_Y) = (0.168, 0.108);
     (r03_c007_A => r03_c007_Y) = (0.102, 0.072);
-    (r03_c013_A => r03_c013_Y) = (0.201, 0.116);
-    (r03_c013_B => r03_c013_Y) = (0.187, 0.115);
-    (r03_c013_C => r03_c013_Y) = (0.168, 0.108);
+    (r03_c013_A => r03_c013_Y) = (0.148, 0.131);
+    (r03_c013_B => r03_c013_Y) = (0.130, 0.112);
     (r03_c021_A => r03_c021_Y) = (0.158, 0.090);
     (r03_c021_B => r03_c021_Y) = (0.144, 0.089);
     (r03_c021_C => r03_c021_Y) = (0.125, 0.081);
@@ -260,17 +237,15 @@ module sable_spare (
     (r03_c055_A => r03_c055_Y) = (0.201, 0.116);
     (r03_c055_B => r03_c055_Y) = (0.187, 0.115);
     (r03_c055_C => r03_c055_Y) = (0.168, 0.108);
-    (r03_c062_A => r03_c062_Y) = (0.102, 0.072);
-    (r03_c065_A => r03_c065_Y) = (0.201, 0.116);
-    (r03_c065_B => r03_c065_Y) = (0.187, 0.115);
-    (r03_c065_C => r03_c065_Y) = (0.168, 0.108);
+    (r03_c062_A1 => r03_c062_Y) = (0.161, 0.121);
+    (r03_c062_A2 => r03_c062_Y) = (0.174, 0.123);
+    (r03_c062_B1 => r03_c062_Y) = (0.144, 0.115);
     (r05_c000_A => r05_c000_Y) = (0.201, 0.116);
     (r05_c000_B => r05_c000_Y) = (0.187, 0.115);
     (r05_c000_C => r05_c000_Y) = (0.168, 0.108);
     (r05_c007_A => r05_c007_Y) = (0.102, 0.072);
-    (r05_c013_A => r05_c013_Y) = (0.201, 0.116);
-    (r05_c013_B => r05_c013_Y) = (0.187, 0.115);
-    (r05_c013_C => r05_c013_Y) = (0.168, 0.108);
+    (r05_c013_A => r05_c013_Y) = (0.148, 0.131);
+    (r05_c013_B => r05_c013_Y) = (0.130, 0.112);
     (r05_c021_A => r05_c021_Y) = (0.158, 0.090);
     (r05_c021_B => r05_c021_Y) = (0.144, 0.089);
     (r05_c021_C => r05_c021_Y) = (0.125, 0.081);
@@ -281,17 +256,15 @@ module sable_spare (
     (r05_c055_A => r05_c055_Y) = (0.201, 0.116);
     (r05_c055_B => r05_c055_Y) = (0.187, 0.115);
     (r05_c055_C => r05_c055_Y) = (0.168, 0.108);
-    (r05_c062_A => r05_c062_Y) = (0.102, 0.072);
-    (r05_c065_A => r05_c065_Y) = (0.201, 0.116);
-    (r05_c065_B => r05_c065_Y) = (0.187, 0.115);
-    (r05_c065_C => r05_c065_Y) = (0.168, 0.108);
+    (r05_c062_A1 => r05_c062_Y) = (0.161, 0.121);
+    (r05_c062_A2 => r05_c062_Y) = (0.174, 0.123);
+    (r05_c062_B1 => r05_c062_Y) = (0.144, 0.115);
     (r07_c000_A => r07_c000_Y) = (0.201, 0.116);
     (r07_c000_B => r07_c000_Y) = (0.187, 0.115);
     (r07_c000_C => r07_c000_Y) = (0.168, 0.108);
     (r07_c007_A => r07_c007_Y) = (0.102, 0.072);
-    (r07_c013_A => r07_c013_Y) = (0.201, 0.116);
-    (r07_c013_B => r07_c013_Y) = (0.187, 0.115);
-    (r07_c013_C => r07_c013_Y) = (0.168, 0.108);
+    (r07_c013_A => r07_c013_Y) = (0.148, 0.131);
+    (r07_c013_B => r07_c013_Y) = (0.130, 0.112);
     (r07_c021_A => r07_c021_Y) = (0.158, 0.090);
     (r07_c021_B => r07_c021_Y) = (0.144, 0.089);
     (r07_c021_C => r07_c021_Y) = (0.125, 0.081);
@@ -302,17 +275,15 @@ module sable_spare (
     (r07_c055_A => r07_c055_Y) = (0.201, 0.116);
     (r07_c055_B => r07_c055_Y) = (0.187, 0.115);
     (r07_c055_C => r07_c055_Y) = (0.168, 0.108);
-    (r07_c062_A => r07_c062_Y) = (0.102, 0.072);
-    (r07_c065_A => r07_c065_Y) = (0.201, 0.116);
-    (r07_c065_B => r07_c065_Y) = (0.187, 0.115);
-    (r07_c065_C => r07_c065_Y) = (0.168, 0.108);
+    (r07_c062_A1 => r07_c062_Y) = (0.161, 0.121);
+    (r07_c062_A2 => r07_c062_Y) = (0.174, 0.123);
+    (r07_c062_B1 => r07_c062_Y) = (0.144, 0.115);
     (r09_c000_A => r09_c000_Y) = (0.201, 0.116);
     (r09_c000_B => r09_c000_Y) = (0.187, 0.115);
     (r09_c000_C => r09_c000_Y) = (0.168, 0.108);
     (r09_c007_A => r09_c007_Y) = (0.102, 0.072);
-    (r09_c013_A => r09_c013_Y) = (0.201, 0.116);
-    (r09_c013_B => r09_c013_Y) = (0.187, 0.115);
-    (r09_c013_C => r09_c013_Y) = (0.168, 0.108);
+    (r09_c013_A => r09_c013_Y) = (0.148, 0.131);
+    (r09_c013_B => r09_c013_Y) = (0.130, 0.112);
     (r09_c021_A => r09_c021_Y) = (0.158, 0.090);
     (r09_c021_B => r09_c021_Y) = (0.144, 0.089);
     (r09_c021_C => r09_c021_Y) = (0.125, 0.081);
@@ -323,9 +294,8 @@ module sable_spare (
     (r09_c055_A => r09_c055_Y) = (0.201, 0.116);
     (r09_c055_B => r09_c055_Y) = (0.187, 0.115);
     (r09_c055_C => r09_c055_Y) = (0.168, 0.108);
-    (r09_c062_A => r09_c062_Y) = (0.102, 0.072);
-    (r09_c065_A => r09_c065_Y) = (0.201, 0.116);
-    (r09_c065_B => r09_c065_Y) = (0.187, 0.115);
-    (r09_c065_C => r09_c065_Y) = (0.168, 0.108);
+    (r09_c062_A1 => r09_c062_Y) = (0.161, 0.121);
+    (r09_c062_A2 => r09_c062_Y) = (0.174, 0.123);
+    (r09_c062_B1 => r09_c062_Y) = (0.144, 0.115);
   endspecify
 endmodule

@@ -48,6 +48,8 @@ The gate length is not a key. Every generator draws L = 0.15 um, the least lengt
 | sable_nand3_x1 | Y = !(A & B & C), folded | 7 | nand3_1 |
 | sable_nand3_x2 | Y = !(A & B & C), folded, output on met1 | 13 | nand3_2 |
 | sable_nand3_x4 | Y = !(A & B & C), a NAND3 stage at X1 buffered by an X1 and an X4 inverter | 14 | nand3_4 |
+| sable_nor2_x1 | Y = !(A \| B), pfets folded | 7 | nor2_1 |
+| sable_aoi21_x1 | Y = !((A1 & A2) \| B1), folded | 10 | a21oi_1 |
 | sable_tiehi | HI = 1 | 3 | conb_1 (HI) |
 | sable_tielo | LO = 0 | 3 | conb_1 (LO) |
 | sable_decap_x4 | gate capacitors held by a tie-high and a tie-low circuit of its own | 7 | decap_4 |
@@ -58,9 +60,9 @@ Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilo
 
 The macro is what you place in a block: leaves in mirrored rows with sable_tap slices inserted at the tap spacing, a met2 pin on every input and output of every spare gate and on every tie output, and met4 straps for VPWR and VGND. It ties nothing inside. `macros/sable_spare.toml` describes the default macro, and `python3 -m sable.cli build --out build sable_spare` (part of `make`) writes `build/macro/sable_spare.{gds,mag,lef,cdl}`. The LEF is `CLASS BLOCK` and is committed as `macros/sable_spare.lef`.
 
-A pin is named `rRR_cCCC_PIN`: the row from the bottom (00), the column where its leaf starts, counted from the left (000) with the taps, and the leaf's pin. For example `r03_c013_A` is input A of the leaf that starts in column 13 of the fourth row. The default macro is 11 rows of 72 columns, 34.04 x 30.60 um with its margins, with 160 signal pins. It is 11 rows tall so that the stock sky130hd power grid reaches its straps wherever you place it, as the next section explains. The document Macro describes the array description, the tap placement, the pins, the supplies, the abstract, the default instance, the DC bench and the planted tap fault.
+A pin is named `rRR_cCCC_PIN`: the row from the bottom (00), the column where its leaf starts, counted from the left (000) with the taps, and the leaf's pin. For example `r03_c013_A` is input A of the leaf that starts in column 13 of the fourth row. The default macro is 11 rows of 72 columns, 34.04 x 30.60 um with its margins, with 145 signal pins. It is 11 rows tall so that the stock sky130hd power grid reaches its straps wherever you place it, as the next section explains. The document Macro describes the array description, the tap placement, the pins, the supplies, the abstract, the default instance, the DC bench and the planted tap fault.
 
-The macro's Verilog model and its Liberty at both corners (`macros/sable_spare.v`, `macros/sable_spare_tt_025C_1v80.lib`, `macros/sable_spare_ss_100C_1v60.lib`) give every spare gate's real function on its own pins and every tie output as a constant. The pin stubs add wire to every arc, so the timing comes from three characterisation arrays, small macros with the same stubs that between them hold each spare gate upright and mirrored: `macros/sable_char.toml` (sable_nand3_x1 and sable_inv_x2), `macros/sable_char_x2.toml` (sable_nand3_x2) and `macros/sable_char_x4.toml` (sable_nand3_x4). Every table point simulates a whole array, so the two larger gates each have an array of their own. `make` characterises the three arrays on their extracted netlists, and `make macro-models` (part of `make`) then assembles the default macro's Liberty from their tables, instance by instance, and takes its leakage from one ngspice operating point of the macro in its default tie state. The sign-off judges each array by its `logic`, `liberty` and `arcs` checks, and the default macro by `liberty` and by a DC bench (`python3 -m sable.spare_bench`) that sets every spare input at once and checks every output, one operating point for each input vector. Characterisation, section "Macros", and Macro, section "DC bench", describe both.
+The macro's Verilog model and its Liberty at both corners (`macros/sable_spare.v`, `macros/sable_spare_tt_025C_1v80.lib`, `macros/sable_spare_ss_100C_1v60.lib`) give every spare gate's real function on its own pins and every tie output as a constant. The pin stubs add wire to every arc, so the timing comes from four characterisation arrays, small macros with the same stubs that between them hold each spare gate upright and mirrored: `macros/sable_char.toml` (sable_nand3_x1 and sable_inv_x2), `macros/sable_char_x2.toml` (sable_nand3_x2), `macros/sable_char_x4.toml` (sable_nand3_x4) and `macros/sable_char_nor.toml` (sable_nor2_x1 and sable_aoi21_x1). Every table point simulates a whole array, so the larger gates have arrays of their own. `make` characterises the four arrays on their extracted netlists, and `make macro-models` (part of `make`) then assembles the default macro's Liberty from their tables, instance by instance, and takes its leakage from one ngspice operating point of the macro in its default tie state. The sign-off judges each array by its `logic`, `liberty` and `arcs` checks, and the default macro by `liberty` and by a DC bench (`python3 -m sable.spare_bench`) that sets every spare input at once and checks every output, one operating point for each input vector. Characterisation, section "Macros", and Macro, section "DC bench", describe both.
 
 ## Placing the macro in your block
 
@@ -122,7 +124,7 @@ The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, 
 
 | Check | Command | Run by |
 |---|---|---|
-| Each `.mag`, loaded in Magic with the sky130A technology and streamed out, equals the package's own GDS in every layer and label, the macro's mirrored rows included. | `python3 -m sable.xor --mag build/mag --gds build/gds`, and `--mag build/macro --gds build/macro` for the default macro and the three characterisation arrays | `make`, and pytest on its own cases and a small macro |
+| Each `.mag`, loaded in Magic with the sky130A technology and streamed out, equals the package's own GDS in every layer and label, the macro's mirrored rows included. | `python3 -m sable.xor --mag build/mag --gds build/gds`, and `--mag build/macro --gds build/macro` for the default macro and the four characterisation arrays | `make`, and pytest on its own cases and a small macro |
 | Every signal pin of every leaf admits a pin stub whose met1 landing keeps 0.14 um from both rails and every other landing, at every height that the leaf draws. | `sable.pins.pad_problems` | pytest (`tests/test_pins.py`) |
 | Every logic gate is drawn by the placer at every height from 6 to 10 pitches with its strategy's fingers, each input reaching exactly its own fingers' gates, and Magic's full rule set finds no error in any drawing; a gate that the strategy rule refuses ends in "does not fit", and the pairs that the placer cannot draw yet are listed misses. | `sable.placer.draw` | pytest (`tests/test_placer.py`, `tests/test_placer_units.py`) |
 | The leaf pairs whose `.mag` and GDS differ when they abut, streamed through Magic pair by pair, are exactly the junctions that the macro generator refuses. | `sable.macro.VIEW_CONFLICTS` | pytest (`tests/test_macro.py`) |

@@ -12,6 +12,8 @@ The logic is an 8-bit LFSR, an 8-bit accumulator that adds the input to the LFSR
 | u_inv | sable_inv_x2 | Y feeds the flag register through an XOR with `acc[7]` |
 | u_nand3_x2 | sable_nand3_x2 | A from `acc[1]`, B from `lfsr[4]`, C from the input `din[6]`; Y into the flag register's XOR |
 | u_nand3_x4 | sable_nand3_x4 | A from `acc[2]`, B from `lfsr[5]`, C from the input `din[7]`; Y into the flag register's XOR |
+| u_nor2 | sable_nor2_x1 | A from `acc[3]`, B from `lfsr[7]`; Y into the flag register's XOR |
+| u_aoi21 | sable_aoi21_x1 | A1 from `acc[4]`, A2 from `lfsr[0]`, B1 from the input `din[1]`; Y into the flag register's XOR |
 | u_tiehi | sable_tiehi | HI enables the LFSR step together with `din[0]` |
 | u_tielo | sable_tielo | LO is the accumulator's carry-in |
 | u_decap0, u_decap1 | sable_decap_x4 | supply pins only, placed among the logic |
@@ -60,7 +62,7 @@ SABLE's LEF files give ANTENNAGATEAREA on every input and ANTENNADIFFAREA on eve
 
 ## Figures
 
-The figures of this section and the next are from the run of `make block NUM_CORES=6` on 2026-12-21. They come from `python3 -m sable.block build/block`, which reads the routed DEF and netlist, the flow's logs and its final reports, and writes `build/block/figures.json`. `tests/test_block.py` compares the cell area and utilisation with the flow's own area report and the worst slack with a second OpenSTA run on the routed netlist and its parasitics, with the Liberty files that the flow's final report read. The core area is the bounding box of the rows, which the flow cuts around the macro, so it equals the flow's core.
+The figures of this section and the next are from the run of `make block NUM_CORES=3` on 2026-12-21. They come from `python3 -m sable.block build/block`, which reads the routed DEF and netlist, the flow's logs and its final reports, and writes `build/block/figures.json`. `tests/test_block.py` compares the cell area and utilisation with the flow's own area report and the worst slack with a second OpenSTA run on the routed netlist and its parasitics, with the Liberty files that the flow's final report read. The core area is the bounding box of the rows, which the flow cuts around the macro, so it equals the flow's core.
 
 | Figure | Value |
 |---|---|
@@ -69,15 +71,17 @@ The figures of this section and the next are from the run of `make block NUM_COR
 | sable_nand3_x1 | 1 |
 | sable_nand3_x2 | 1 |
 | sable_nand3_x4 | 1 |
+| sable_nor2_x1 | 1 |
+| sable_aoi21_x1 | 1 |
 | sable_tiehi | 1 |
 | sable_tielo | 1 |
 | sable_decap_x4 | 2 |
 | sable_spare | 1 |
-| kit cells in the netlist | 81 |
-| kit fill cells | 356 |
-| core area | 4785.84 um² |
-| cell area, fill excluded, macro included | 2274.06 um² |
-| utilisation | 47.52% |
+| kit cells in the netlist | 82 |
+| kit fill cells | 379 |
+| core area | 4817.12 um² |
+| cell area, fill excluded, macro included | 2302.83 um² |
+| utilisation | 47.81% |
 | worst setup slack at tt (1.8 V, 25 C), 10 ns clock | 4.79 ns |
 | antenna violations before repair, after repair, on the routed block | 0, 0, 0 |
 
@@ -88,14 +92,14 @@ The macro's figures come from the routed DEF (`6_final.def`), which is the text 
 | Figure | Value |
 |---|---|
 | placement of u_spare.u_sable_spare | (1.38, 2.72) um, R0 (DEF N), FIXED, lower-left corner on the core's |
-| pins routed | 112 of 160 |
-| spare inputs routed | 105 of 105 (104 tie links and r01_c007_A) |
+| pins routed | 102 of 145 |
+| spare inputs routed | 95 of 95 (94 tie links and r01_c007_A) |
 | tie pins routed | 5 LO pins, no HI pin |
 | spare gate outputs routed | 2 (r01_c007_Y, r01_c000_Y) |
 | pins outside the macro on a tie net | none |
 | via4 cuts on the VPWR strap (x 9.32 to 10.92 um) | 1, from the VDD stripe at y 29.92 um |
 | via4 cuts on the VGND strap (x 25.88 to 27.48 um) | 1, from the VSS stripe at y 16.32 um |
 
-Run: `make block NUM_CORES=6` on 2026-12-21, with sable_nand3_x2 and sable_nand3_x4 in the block and in the default macro, in which the flow took 56 s on six cores. The sign-off's `routed` check passed on that block (`signoff run signoff/sable.toml`, 2026-12-21, 12 of 12 items, with 2237 devices matched in LVS).
+Run: `make block NUM_CORES=3` on 2026-12-21, with sable_nor2_x1 and sable_aoi21_x1 in the block and in the default macro, in which the flow took 65 s on three cores.
 
 Earlier runs: `taskset -c 0,1 make block NUM_CORES=2` on 2026-12-21 at commit "Drop the ties from the characterisation array, let each transient's step grow to a thousandth of its window, commit the default instance, and describe the macro models", in which the flow took 183 s on two cores with the macro's own typical Liberty, gave 41 taps, 321 fill cells, a core of 4414.23 um², 48.29% utilisation and a worst slack of 4.86 ns, with the macro of 135 signal pins, 87 of them routed, and one via4 cut on each strap. An earlier run at commit "Place the default spare macro in the demonstration block, route its tie links and three spare pins, and count the via4 cuts on its met4 straps", which read a Liberty assembled from the leaves' typical tables in place of the macro's own, gave the same placement, pins and via4 cuts, 329 fill cells and 4.87 ns, and the sign-off's `routed` check passed on it with 2010 devices matched in LVS. The last run without the macro, `make` on 2026-12-20 at commit "List the macro in the sign-off with its tap fault, and record the macro plan's review rows", gave 27 taps, 80 kit cells, 189 fill cells, a core of 2041.96 um², 55.51% utilisation and a worst slack of 4.93 ns.
