@@ -79,7 +79,7 @@ Findings of the design review
      - A placer with one list of poly gates for both rows gives NOR2_X1 too many nfet fingers, and a folded NAND3 in the order A B C C B A cannot contact every line in the row gap.
      - high
      - Each row of the column plan holds its own gates, a poly line may end in the gap, the strategy rule equalises finger counts where every finger stays at least 0.42 um, and neighbouring lines are never contacted side by side.
-     - The equalisation is tested in ``tests/test_strategy.py``. The column plan holds each row's gate separately (``tests/test_placer_units.py``), and ``tests/test_placer.py`` draws every logic gate at every height: each drawing carries its strategy's fingers, every input reaches exactly its fingers' gates, and Magic's full rule set finds no error in it beside a tap with the macro's stubs. The contacts of neighbouring single lines keep 0.50 um, which ``tests/test_placer_units.py`` checks at the limit. The placer cannot draw NAND3_X1 and NAND3_X2 at 6 and 7 pitches, which that test lists as misses (pending row ``project:placer:heights``). DRC and LVS of the drawings at heights other than 8 pitches in the study's sign-off configuration come with the study.
+     - The equalisation is tested in ``tests/test_strategy.py``. The column plan holds each row's gate separately (``tests/test_placer_units.py``), and ``tests/test_placer.py`` draws every logic gate at every height: each drawing carries its strategy's fingers, every input reaches exactly its fingers' gates, and Magic's full rule set finds no error in it beside a tap with the macro's stubs. The contacts of neighbouring single lines keep 0.50 um, which ``tests/test_placer_units.py`` checks at the limit. NOR2_X1's two nfets stand under two of its six pfet lines, and each walked plan gives every device exactly its fingers in each row (``tests/test_placer_units.py``). The placer cannot draw NAND3_X1 and NAND3_X2 at 6 and 7 pitches, or AOI21_X1 at 7 and 9, which that test lists as misses (pending row ``project:placer:heights``). DRC and LVS of the drawings at heights other than 8 pitches in the study's sign-off configuration come with the study.
    * - 13
      - ``TAP_CELL_NAME = sable_tap`` in the block's config.mk is overwritten by the platform's, so the block holds no sable_tap.
      - high

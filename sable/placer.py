@@ -307,8 +307,9 @@ def walked_positions(stage, order, net_out):
 def bridged_contacts(positions, net_out):
     """Gate contacts of a walked stage: each run of neighbouring lines of one input is bridged in the
     gap and contacted over a node between them, and a lone line, or a line of a run with no free node
-    between its lines, is contacted on itself, spaced from a neighbouring strap. Columns of pfet output nodes are taken by their straps down to the output
-    bar. One input that needs joining takes an li1 track, a second one met1."""
+    between its lines, is contacted on itself, spaced from a neighbouring strap. Columns of pfet output
+    nodes are taken by their straps down to the output bar. One input that needs joining takes an li1
+    track, a second one met1."""
     groups = []
     for index, position in enumerate(positions):
         if position.kind != 'line':

@@ -71,6 +71,7 @@ def test_folder_as_rule_file_gives_one_line(capsys, tmp_path):
     ('sable_nand3_x1', 7, 'no room for the loop over a pfet row'),
     ('sable_nand3_x2', 7, 'the placer cannot draw NAND3_X2 at 7 pitches'),
     ('sable_nand3_x4', 6, 'NAND3_X4 does not fit at 6 pitches (strategy rule)'),
+    ('sable_aoi21_x1', 7, 'the placer cannot draw AOI21_X1 at 7 pitches'),
     ('sable_decap_x4', 6, 'sable_decap_x4 needs 1645 nm between its diffusion edges'),
 ])
 def test_height_a_leaf_cannot_draw_names_its_generator(capsys, tmp_path, name, height, fault):

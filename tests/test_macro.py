@@ -283,25 +283,24 @@ def test_small_macro_mag_matches_its_gds(small, tmp_path):
     assert problems == []
 
 
-@pytest.mark.xfail(strict=True, reason='Magic streams out a 10 nm P+ tab, and the same of N+ in the next row, at the '
-                                      'decap-to-tap junction over the pfet rows of sable_nand3_x4, which its bridge '
-                                      'rule joins across the shared VPWR rail; the GDS holds neither tab')
-def test_view_tab_macro_mag_matches_its_gds(rules, tmp_path):
-    description = macro.load(CASES / 'view_tab.toml')
-    macro.write(macro.draw(description, rules), description, tmp_path)
-    problems = xor.xor_cell('sable_view_tab', tmp_path, tmp_path, tmp_path / 'runs')
-    print(f'xor sable_view_tab: {problems or "clean"}')
-    assert problems == []
+# arrays whose .mag view Magic streams out with shapes that the GDS does not hold, each a listed miss
+VIEW_TABS = [
+    pytest.param('view_tab', marks=pytest.mark.xfail(strict=True, reason=(
+        'Magic streams out a 10 nm P+ tab, and the same of N+ in the next row, at the decap-to-tap junction over '
+        'the pfet rows of sable_nand3_x4, which its bridge rule joins across the shared VPWR rail; the GDS holds '
+        'neither tab'))),
+    pytest.param('view_tab_x2', marks=pytest.mark.xfail(strict=True, reason=(
+        'Magic streams out P+ across the shared VGND rail where sable_nand3_x2 meets a decap in the mirrored row '
+        'under the tap and the tie-high of the row above; the GDS does not hold it'))),
+]
 
 
-@pytest.mark.xfail(strict=True, reason='Magic streams out P+ across the shared VGND rail where sable_nand3_x2 meets '
-                                      'a decap in the mirrored row under the tap and the tie-high of the row above; '
-                                      'the GDS does not hold it')
-def test_view_tab_x2_macro_mag_matches_its_gds(rules, tmp_path):
-    description = macro.load(CASES / 'view_tab_x2.toml')
+@pytest.mark.parametrize('case', VIEW_TABS)
+def test_view_tab_macro_mag_matches_its_gds(rules, tmp_path, case):
+    description = macro.load(CASES / f'{case}.toml')
     macro.write(macro.draw(description, rules), description, tmp_path)
-    problems = xor.xor_cell('sable_view_tab_x2', tmp_path, tmp_path, tmp_path / 'runs')
-    print(f'xor sable_view_tab_x2: {problems or "clean"}')
+    problems = xor.xor_cell(description.name, tmp_path, tmp_path, tmp_path / 'runs')
+    print(f'xor {description.name}: {problems or "clean"}')
     assert problems == []
 
 
