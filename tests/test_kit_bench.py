@@ -50,7 +50,7 @@ def test_missing_kit_netlist_alone_is_named(tmp_path):
         kit_bench.check_netlists([INVERTERS], tmp_path)
 
 
-def test_default_pairs_name_the_pending_gates(capsys):
+def test_default_pairs_name_every_missing_netlist(capsys):
     assert kit_bench.main(['--extracted', str(STUBS)]) == 1
     message = capsys.readouterr().err
     for name in ('sable_nor2_x1', 'sable_aoi21_x1', 'sky130_fd_sc_hd__nor2_1', 'sky130_fd_sc_hd__a21oi_1'):
