@@ -310,7 +310,7 @@ The deck ``benches/kit_comparison/deck.sp`` holds both cells of a pair, each wit
 
 The last column names the cell with the smaller area or the shorter delay at each corner, as the figures are printed, and "equal" where they print alike. ``tests/test_kit_bench.py`` compares the inverters' delays at tt with each library's own Liberty and their energy with the C·V² of the load and of the output's AC capacitance.
 
-The tables come from the run of ``make kit`` (``python3 -m sable.kit_bench --out build/kit --extracted build/extracted``) on 2026-12-21 with ngspice-45, on two cores (``taskset -c 6,7``), which took 10 s.
+The tables come from the run of ``python3 -m sable.kit_bench --out build/kit --extracted build/extracted`` on 2026-12-21 with ngspice-45, on two cores (``taskset -c 6,7``), which took 7 s.
 
 .. list-table:: sable_inv_x2 beside inv_2
    :header-rows: 1
@@ -720,57 +720,57 @@ The tables come from the run of ``make kit`` (``python3 -m sable.kit_bench --out
      - 5.0048
      - a21oi_1
    * - Input capacitance of A1 (fF)
-     - 4.73
+     - 4.71
      - 2.60
-     - 4.63
+     - 4.61
      - 2.55
      -
    * - Input capacitance of A2 (fF)
-     - 5.02
+     - 5.04
      - 2.38
-     - 4.90
+     - 4.93
      - 2.32
      -
    * - Input capacitance of B1 (fF)
      - 3.86
      - 2.57
-     - 3.78
+     - 3.79
      - 2.52
      -
    * - Largest input capacitance (fF)
-     - 5.02 (A2)
+     - 5.04 (A2)
      - 2.60 (A1)
-     - 4.90 (A2)
+     - 4.93 (A2)
      - 2.55 (A1)
      -
    * - Rise delay at 10 fF (ps), worst arc
-     - 166.1 (A2 with A1&!B1)
+     - 166.3 (A2 with A1&!B1)
      - 272.8 (A2 with A1&!B1)
-     - 228.8 (A2 with A1&!B1)
+     - 229.2 (A2 with A1&!B1)
      - 383.9 (A2 with A1&!B1)
      - sable_aoi21_x1
    * - Fall delay at 10 fF (ps), worst arc
-     - 121.7 (A2 with A1&!B1)
+     - 121.9 (A2 with A1&!B1)
      - 116.2 (A2 with A1&!B1)
-     - 205.2 (A2 with A1&!B1)
+     - 205.5 (A2 with A1&!B1)
      - 178.0 (A2 with A1&!B1)
      - a21oi_1
    * - FO4 load (fF)
-     - 20.1
+     - 20.2
      - 10.4
-     - 19.6
+     - 19.7
      - 10.2
      -
    * - Rise delay at FO4 (ps), worst arc
-     - 233.3 (A2 with A1&!B1)
+     - 234.3 (A2 with A1&!B1)
      - 279.5 (A2 with A1&!B1)
-     - 323.3 (A2 with A1&!B1)
+     - 324.8 (A2 with A1&!B1)
      - 389.2 (A2 with A1&!B1)
      - sable_aoi21_x1
    * - Fall delay at FO4 (ps), worst arc
-     - 167.2 (A2 with A1&!B1)
+     - 167.9 (A2 with A1&!B1)
      - 118.4 (A2 with A1&!B1)
-     - 283.5 (A2 with A1&!B1)
+     - 284.7 (A2 with A1&!B1)
      - 179.8 (A2 with A1&!B1)
      - a21oi_1
    * - Energy per output cycle at 10 fF, arc A1 with A2&!B1 (fJ)
@@ -780,7 +780,7 @@ The tables come from the run of ``make kit`` (``python3 -m sable.kit_bench --out
      - 36.07
      -
    * - Least leakage (pW), state
-     - 0.0734 (!A1&!A2&!B1)
+     - 0.0735 (!A1&!A2&!B1)
      - 0.227 (A1&A2&!B1)
      - 3.11 (!A1&!A2&!B1)
      - 3.69 (A1&A2&B1)
@@ -788,6 +788,6 @@ The tables come from the run of ``make kit`` (``python3 -m sable.kit_bench --out
 
 sable_inv_x2 and inv_2 have the same outline. inv_2's 0.65 um nfets and 1.0 um pfets drive 10 fF faster than sable_inv_x2's 0.42 um and 0.865 um fingers, but at FO4 each drives four of its own inputs, and sable_inv_x2 rises faster into its lighter load. sable_nand3_x1 and sable_nand3_x2 fall faster than nand3_1 and nand3_2, with two or four 0.495 um nfet fingers an input against one or two 0.65 um devices, and present more input capacitance. They rise slower, with two or four 0.435 um pfet fingers an input against one or two of 1.0 um, and take 1.75 and 1.62 times the kit's area. sable_nand3_x4 has nand3_4's area, but it is three stages, the NAND3 at X1, the inner inverter and the X4 inverter, where nand3_4 is one. Its input is the X1 stage's, 3.64 fF against 9.60 fF at tt, and at light load its delay is that of the three stages.
 
-sable_nor2_x1 and sable_aoi21_x1 rise much faster than nor2_1 and a21oi_1, because each of their series pfets is three 0.765 um fingers, 2.29 um, where the kit's are single 1.0 um devices. The price is area, 2.33 and 2.5 times the kit's, and input capacitance, 3.94 fF against 2.50 fF and 5.02 fF against 2.60 fF at tt. Their 0.42 um nfets fall slower than the kit's 0.65 um ones.
+sable_nor2_x1 and sable_aoi21_x1 rise much faster than nor2_1 and a21oi_1, because each of their series pfets is three 0.765 um fingers, 2.29 um, where the kit's are single 1.0 um devices. The price is area, 2.33 and 2.5 times the kit's, and input capacitance, 3.94 fF against 2.50 fF and 5.04 fF against 2.60 fF at tt. Their 0.42 um nfets fall slower than the kit's 0.65 um ones.
 
 A timing run reads the kit's cells in the kit's own Liberty, from the kit's extraction and characterisation, not from the netlists that ``signoff extract`` writes. ``tests/test_kit_bench.py`` finds inv_2's rise on the bench 11% slower than its Liberty at 0.1 ns and 10 fF, and its fall 3% slower.

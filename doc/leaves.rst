@@ -23,7 +23,7 @@ Each signal pin is a 0.17 um li1 box on a column centre, in a column of its own.
    * - sable_nor2_x1
      - B 2.53 by 1.06, A 1.15 by 1.06, Y 2.99 by 1.36
    * - sable_aoi21_x1
-     - A1 0.69 by 1.40, A2 1.61 by 1.40, B1 3.91 by 1.40, Y 4.37 by 1.36
+     - A1 0.69 by 1.40, A2 2.99 by 1.18, B1 3.91 by 1.40, Y 3.45 by 1.36
    * - sable_tiehi
      - HI 0.69 by 2.21
    * - sable_tielo
@@ -324,7 +324,7 @@ The gate takes 10 columns against the 4 of a21oi_1. The leaf file gives the pins
      - Layer
    * - A1, A2, B1
      - input
-     - li1, over a gate contact of each
+     - li1, on or joined to a gate contact's pad of each
    * - Y
      - output
      - li1, on the output bar
