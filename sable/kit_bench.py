@@ -115,16 +115,20 @@ def kit_area(name, lef):
     path = Path(lef)
     if not path.is_file():
         raise KitBenchError(f'{path} is missing')
-    inside = False
+    # keep the lines of the cell's MACRO
+    block, inside = [], False
     for line in path.read_text().splitlines():
         words = line.split()
         if words[:2] == ['MACRO', name]:
             inside = True
         elif inside and words[:2] == ['END', name]:
             break
-        elif inside and len(words) >= 4 and words[0] == 'SIZE' and words[2] == 'BY':
-            return round(float(words[1]) * float(words[3].rstrip(';')), 6)
-    raise KitBenchError(f'{path} has no SIZE for MACRO {name}')
+        elif inside:
+            block.append(line)
+    try:
+        return run.size_area(block, f'{path} MACRO {name}')
+    except run.CharacterizeError:
+        raise KitBenchError(f'{path} has no SIZE for MACRO {name}') from None
 
 
 def areas(pair, lef, kit):

@@ -45,11 +45,16 @@ def area(lef, name):
     path = Path(lef) / f'{name}.lef'
     if not path.is_file():
         raise CharacterizeError(f'{path} is missing')
-    for line in path.read_text().splitlines():
+    return size_area(path.read_text().splitlines(), path)
+
+
+def size_area(lines, where):
+    """Area in um² from the SIZE line among the lines of one LEF macro."""
+    for line in lines:
         words = line.split()
         if len(words) >= 4 and words[0] == 'SIZE' and words[2] == 'BY':
             return round(float(words[1]) * float(words[3].rstrip(';')), 6)
-    raise CharacterizeError(f'{path} has no SIZE')
+    raise CharacterizeError(f'{where} has no SIZE')
 
 
 def simulate(cell, corner, netlist, folder, config=spice.CONFIG):
