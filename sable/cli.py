@@ -6,13 +6,13 @@ import sys
 from pathlib import Path
 
 from sable import gds, instance, lef, mag, macro as macro_file, rules as rule_file
+from sable.characterize.rest import TYPICAL, RestError
 from sable.geometry import check_cuts
 from sable.leaves import LEAVES
 from sable.strategy import StrategyError
 
 PACKAGE_PARENT = Path(__file__).resolve().parent.parent
 MACROS = PACKAGE_PARENT / 'macros'
-TYPICAL = instance.TYPICAL
 
 
 class BuildError(Exception):
@@ -76,7 +76,7 @@ def build_macro(path, rules, build, liberty=TYPICAL):
         macro_file.write(result, description, build / 'macro')
         if instance.has_ties(result):
             instance.write(result, liberty, build / 'macro')
-    except (macro_file.MacroError, instance.InstanceError) as error:
+    except (macro_file.MacroError, RestError) as error:
         raise BuildError(str(error)) from None
     except (ValueError, rule_file.RuleError, StrategyError) as error:
         raise BuildError(f'{path}: {error}') from None
@@ -117,7 +117,7 @@ def instance_command(args):
         description = macro_file.load(path)
         result = macro_file.draw(description, rule_file.load(args.rules))
         written = instance.write(result, args.liberty, args.out, args.driven, args.module, 'sable instance')
-    except (macro_file.MacroError, instance.InstanceError) as error:
+    except (macro_file.MacroError, RestError) as error:
         raise BuildError(str(error)) from None
     except OSError as error:
         raise BuildError(f'{error.filename}: {error.strerror}') from None

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import spice
 from .characterize import deck, liberty, macros, measure, run, verilog
 from .characterize.cells import CELLS, SLEWS, CellError, macro_cell
-from .instance import InstanceError, default_levels
+from .characterize.rest import RestError, default_levels
 
 # The characterisation arrays, each one gate type or a few in both orientations. Every table point
 # simulates a whole array, so the larger gates have arrays of their own.
@@ -295,7 +295,7 @@ def main(argv=None):
         corners = run.corners(args.config)
         for name in args.macros:
             build(name, args, corners)
-    except (ModelError, InstanceError, CellError, run.CharacterizeError, spice.SpiceError,
+    except (ModelError, RestError, CellError, run.CharacterizeError, spice.SpiceError,
             measure.MeasureError) as error:
         print(f'macro models: {error}', file=sys.stderr)
         return 1

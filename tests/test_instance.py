@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 
 from sable import instance, macro, rules
-from sable.characterize import liberty
+from sable.characterize import liberty, rest
 from sable.cli import main
 from sable.geometry import Box
 
@@ -37,31 +37,31 @@ def test_least_state_either_order():
     low, high = ({'A': 1}, 0.5), ({'A': 0}, 2.0)
     for states in ([low, high], [high, low]):
         print(f'least of {[value for _, value in states]}')
-        assert instance.least_state(states) == {'A': 1}
+        assert rest.least_state(states) == {'A': 1}
 
 
 def test_least_state_equal_goes_to_lower_state():
     for states in ([({'A': 1}, 1.0), ({'A': 0}, 1.0)], [({'A': 0}, 1.0), ({'A': 1}, 1.0)]):
         print(f'equal leakage, order {[vector["A"] for vector, _ in states]}')
-        assert instance.least_state(states) == {'A': 0}
+        assert rest.least_state(states) == {'A': 0}
 
 
 def test_least_state_of_nothing_fails():
-    with pytest.raises(instance.InstanceError, match='no leakage states'):
-        instance.least_state([])
+    with pytest.raises(rest.RestError, match='no leakage states'):
+        rest.least_state([])
 
 
 def test_nand3_default_is_its_least_state_in_the_liberty(spare):
     # read the typical Liberty's leakage states of the NAND3 and take the least by hand
-    states = instance.leaf_states(liberty.read(TYPICAL), 'sable_nand3_x1')
+    states = rest.leaf_states(liberty.read(TYPICAL), 'sable_nand3_x1')
     assert len(states) == 8
     least = min(states, key=lambda item: item[1])
     print(f'sable_nand3_x1 least leakage {least[1]:.4g} nW in state {least[0]}')
     for ordered in (states, list(reversed(states))):
-        assert instance.least_state(ordered) == least[0]
+        assert rest.least_state(ordered) == least[0]
 
     # every NAND3 input of the default macro is tied to that state
-    levels = instance.default_levels(spare, TYPICAL)
+    levels = rest.default_levels(spare, TYPICAL)
     nand3 = [pin for pin in spare.pins if pin.leaf == 'sable_nand3_x1' and pin.direction == 'input']
     assert len(nand3) == 30
     for pin in nand3:
@@ -69,9 +69,9 @@ def test_nand3_default_is_its_least_state_in_the_liberty(spare):
 
 
 def test_inverter_default_is_its_least_state(spare):
-    states = instance.leaf_states(liberty.read(TYPICAL), 'sable_inv_x2')
+    states = rest.leaf_states(liberty.read(TYPICAL), 'sable_inv_x2')
     least = min(states, key=lambda item: item[1])[0]['A']
-    levels = instance.default_levels(spare, TYPICAL)
+    levels = rest.default_levels(spare, TYPICAL)
     inputs = [pin for pin in spare.pins if pin.leaf == 'sable_inv_x2']
     print(f'sable_inv_x2 ties A to {least} in {len([p for p in inputs if p.direction == "input"])} instances')
     assert all(levels[pin.name] == least for pin in inputs if pin.direction == 'input')
@@ -80,9 +80,9 @@ def test_inverter_default_is_its_least_state(spare):
 def test_liberty_state_reading_follows_the_text():
     # a case whose least state is A&B&!C, which no real NAND3 gives, shows the choice reads the values
     lines = [(when, 0.25 if when == 'A&B&!C' else 9.0) for when, _ in nand3_states()]
-    states = instance.leaf_states(liberty.parse(library_text(lines)), 'sable_nand3_x1')
-    print(f'least state of the case: {instance.least_state(states)}')
-    assert instance.least_state(states) == {'A': 1, 'B': 1, 'C': 0}
+    states = rest.leaf_states(liberty.parse(library_text(lines)), 'sable_nand3_x1')
+    print(f'least state of the case: {rest.least_state(states)}')
+    assert rest.least_state(states) == {'A': 1, 'B': 1, 'C': 0}
 
 
 @pytest.mark.parametrize('case, message', [
@@ -106,13 +106,13 @@ def test_bad_liberty_fails(case, message):
     elif case == 'no_cell':
         text = text.replace('sable_nand3_x1', 'sable_other')
     print(f'{case}: expect {message!r}')
-    with pytest.raises(instance.InstanceError, match=message):
-        instance.leaf_states(liberty.parse(text), 'sable_nand3_x1')
+    with pytest.raises(rest.RestError, match=message):
+        rest.leaf_states(liberty.parse(text), 'sable_nand3_x1')
 
 
 def test_missing_liberty_fails(spare, tmp_path):
-    with pytest.raises(instance.InstanceError, match='is missing'):
-        instance.default_levels(spare, tmp_path / 'none.lib')
+    with pytest.raises(rest.RestError, match='is missing'):
+        rest.default_levels(spare, tmp_path / 'none.lib')
 
 
 def stand_in(pins):
@@ -138,7 +138,7 @@ def test_links_need_a_tie_of_the_level():
 
 
 def test_default_instance_ties_every_input(spare):
-    levels = instance.default_levels(spare, TYPICAL)
+    levels = rest.default_levels(spare, TYPICAL)
     text = instance.verilog(spare, levels, 'sable_spare_inst')
     connections = dict(re.findall(r'^\s+\.(\w+)\((\w*)\)', text, re.M))
     assert len(connections) == len(spare.pins)
@@ -155,7 +155,7 @@ def test_default_instance_ties_every_input(spare):
 
 
 def test_driven_input_becomes_a_port(spare):
-    levels = instance.default_levels(spare, TYPICAL)
+    levels = rest.default_levels(spare, TYPICAL)
     text = instance.verilog(spare, levels, 'demo', driven=['r01_c000_A'])
     assert re.search(r'^\s+input  wire r01_c000_A,$', text, re.M)
     assert re.search(r'^\s+\.r01_c000_A\(r01_c000_A\)', text, re.M)

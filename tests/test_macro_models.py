@@ -9,8 +9,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from sable import instance, macro as macro_file, macro_models
-from sable.characterize import cells, deck, liberty, macros, run, verilog
+from sable import macro as macro_file, macro_models
+from sable.characterize import cells, deck, liberty, macros, rest, run, verilog
 from sable.characterize.cells import CELLS, Cell, CellError, macro_cell
 from sable.leaves import LEAVES
 
@@ -284,7 +284,7 @@ def test_bad_rest_state_fails(char_drawn, case, message):
 
 def test_array_rests_in_its_default_tie_state(char_drawn):
     cell = macros.cell('sable_char')
-    levels = instance.default_levels(char_drawn, LEAF_TYPICAL)
+    levels = rest.default_levels(char_drawn, LEAF_TYPICAL)
     print(f'sable_char rests at {cell.rest}')
     assert cell.rest == levels
     assert cell.full({}) == levels and cell.leakage_states()[0] == levels
@@ -435,22 +435,46 @@ def test_assembled_library_has_an_arc_per_input_of_every_gate(tmp_path, arrays, 
 
 # the characteriser's command
 def test_macro_option_writes_one_library_per_corner(tmp_path, monkeypatch, capsys):
-    def characterize(cell, corner, netlist, folder, lef, config):
-        assert netlist == tmp_path / 'sable_char.spice' and lef == str(tmp_path / 'macro')
-        return fake_char_result(cell, {'R0': 1.0, 'MX': 2.0})
+    def cut_parts(cell, netlist, folder):
+        assert netlist == tmp_path / 'sable_char.spice'
+        return [(piece, Path(folder) / f'{piece.name}.spice', None) for piece in cell.parts()]
 
-    monkeypatch.setattr(run, 'characterize', characterize)
+    def run_all(jobs, count, config):
+        results = {}
+        for job in jobs:
+            fake = fake_char_result(job.cell, {'R0': 1.0, 'MX': 2.0})
+            if job.kind == 'leakage':
+                results[job] = [({pin: 0 for pin in job.cell.inputs}, 5.0)]
+            else:
+                results[job] = {kind: fake[kind] for kind in ('pins', 'arcs', 'max_capacitance')}
+            print(f'characterize {job.label}: 0.0 s')
+        return results
+
+    monkeypatch.setattr(run, 'cut_parts', cut_parts)
+    monkeypatch.setattr(run, 'run_all', run_all)
+    (tmp_path / 'macro').mkdir()
+    (tmp_path / 'macro' / 'sable_char.lef').write_text('MACRO sable_char\n  SIZE 5.980 BY 6.120 ;\nEND sable_char\n')
     code = run.main(['--macro', 'sable_char', '--macro-dir', str(tmp_path / 'macro'), '--out', str(tmp_path / 'lib'),
-                     '--runs', str(tmp_path / 'runs'), '--extracted', str(tmp_path)])
+                     '--runs', str(tmp_path / 'runs'), '--extracted', str(tmp_path), '--jobs', '1'])
     printed = capsys.readouterr().out
     print(printed)
     assert code == 0
-    written = sorted(path.name for path in (tmp_path / 'macro').iterdir())
+    written = sorted(path.name for path in (tmp_path / 'macro').iterdir() if path.suffix == '.lib')
     assert written == ['sable_char_ss_100C_1v60.lib', 'sable_char_tt_025C_1v80.lib']
     assert not (tmp_path / 'lib').exists()
-    assert 'characterize sable_char at tt_025C_1v80:' in printed and 'characterize sable_char at ss_100C_1v60:' in printed
-    library = liberty.read(tmp_path / 'macro' / 'sable_char_tt_025C_1v80.lib')
-    assert library['args'] == ['sable_char_tt_025C_1v80']
+    for corner in ('tt_025C_1v80', 'ss_100C_1v60'):
+        assert f'characterize sable_char leakage at {corner}:' in printed
+        for prefix in ('r00_c000', 'r00_c008', 'r01_c000', 'r01_c008'):
+            assert f'characterize sable_char__{prefix} at {corner}:' in printed
+
+    # the array's Liberty holds every part's pins and arcs, and the whole array's leakage
+    cell_group = macro_models.library_cell(tmp_path / 'macro' / 'sable_char_tt_025C_1v80.lib', 'sable_char')
+    assert cell_group['attributes']['area'] == '36.5976'
+    assert cell_group['attributes']['cell_leakage_power'] == '5'
+    pins = {group['args'][0]: group for group in liberty.children(cell_group, 'pin')}
+    assert len(pins) == 12
+    assert pins['r01_c008_A']['attributes']['capacitance'] == '0.003'
+    assert len(liberty.children(pins['r00_c000_Y'], 'timing')) == 3
 
 
 def test_unknown_macro_fails(tmp_path, capsys):
@@ -562,7 +586,7 @@ def test_leaf_sum_of_a_state_the_library_lacks_fails(tmp_path, spare_drawn):
 def test_default_state_leakage_agrees_with_the_leaf_sum(tmp_path, spare_drawn, corner):
     assert SPARE_NETLIST.is_file(), f'{SPARE_NETLIST} is missing: run make first'
     cell = macro_cell(spare_drawn.cell.name, spare_drawn.pins)
-    levels = instance.default_levels(spare_drawn, LEAF_TYPICAL)
+    levels = rest.default_levels(spare_drawn, LEAF_TYPICAL)
     measured = macro_models.leakage(cell, levels, corner, SPARE_NETLIST, tmp_path)
     estimate = macro_models.leaf_sum(spare_drawn, levels, ROOT / 'lib' / f'sable_{corner["name"]}.lib')
     print(f'sable_spare at {corner["name"]}: {measured * 1e9:.4g} nW measured, {estimate * 1e9:.4g} nW leaf sum, '

@@ -87,6 +87,38 @@ class Cell:
                     states.append(state)
         return states
 
+    def parts(self):
+        """Each gate of a macro as a cell of its own, named after the array and the gate's rRR_cCCC prefix.
+
+        A part takes the gate's inputs, every output whose function reads them, the macro's
+        supplies and loads, and the rest level of each of its inputs.
+        """
+        found = []
+        claimed = {}
+        for gate in self.gates:
+            prefixes = {pin.rsplit('_', 1)[0] for pin in gate}
+            if len(prefixes) != 1 or '_' not in gate[0]:
+                raise CellError(f'{self.name}: the gate of {", ".join(gate)} has no one instance prefix')
+            prefix = prefixes.pop()
+            outputs = {}
+            for output, function in self.outputs.items():
+                read = set(tokenize(function)) & set(self.inputs)
+                if not read & set(gate):
+                    continue
+                if not read <= set(gate):
+                    raise CellError(f'{self.name}: output {output} reads inputs of more than one gate')
+                if output in claimed:
+                    raise CellError(f'{self.name}: output {output} belongs to {claimed[output]} and {prefix}')
+                claimed[output] = prefix
+                outputs[output] = function
+            if not outputs:
+                raise CellError(f'{self.name}: the gate {prefix} drives no output')
+            drives = {output: self.drives[output] for output in outputs if output in self.drives}
+            found.append(Cell(f'{self.name}__{prefix}', tuple(gate), outputs, supplies=self.supplies,
+                              loads=self.loads, pull_kohm=self.pull_kohm, inner_ns=self.inner_ns, drives=drives,
+                              gates=(tuple(gate),), rest={pin: self.rest.get(pin, 0) for pin in gate}))
+        return found
+
     def support(self, output):
         """The inputs that the output depends on, in input order."""
         named = set(tokenize(self.outputs[output]))

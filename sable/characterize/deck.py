@@ -14,8 +14,14 @@ EDGE_START = 10e-12
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 DELAY_LEVEL = 0.5
 
-# Fewest time steps in a table point's window.
+# Fewest time steps in a table point's edge span, which holds the input ramp, the inner stages and
+# SPAN_TAUS time constants of the output's generous pull resistance.
 STEPS_PER_WINDOW = 1000
+SPAN_TAUS = 10
+
+# Time constants of the generous pull resistance after the ramp and the inner stages at which a
+# table point's window ends.
+SETTLE_TAUS = 10
 
 # Load on an output while another output is measured, as ngspice reads it.
 REST_LOAD = '1f'
@@ -51,10 +57,11 @@ def points(cell, vdd):
                     for j, load in enumerate(cell.loads_of(output)):
                         ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
                         tau = cell.pull_of(output) * 1e3 * (load * 1e-12 + 2e-15)
-                        stop = EDGE_START + ramp + cell.inner_of(output) * 1e-9 + 10 * tau
-                        # Let the step grow to a thousandth of the window once the edge has passed,
+                        edge = EDGE_START + ramp + cell.inner_of(output) * 1e-9
+                        stop = edge + SETTLE_TAUS * tau
+                        # Let the step grow to a thousandth of the edge span once the edge has passed,
                         # because a step held at ramp / 20 for ten time constants costs most of the run.
-                        step = max(min(ramp / 20, tau / 10), 0.2e-12, stop / STEPS_PER_WINDOW)
+                        step = max(min(ramp / 20, tau / 10), 0.2e-12, (edge + SPAN_TAUS * tau) / STEPS_PER_WINDOW)
                         result.append({
                             'index': len(result), 'pin': pin, 'output': output, 'sense': sense,
                             'side': side, 'output_edge': output_edge, 'rising_input': rising_input,
@@ -86,15 +93,18 @@ def constant(value):
     return f'[ 0 {value:.6g} 1 {value:.6g} ]'
 
 
-def write(cell, corner, netlist, folder):
-    """Write deck.sp for one cell at one corner into folder; return its table points."""
+def write(cell, corner, netlist, folder, select=None):
+    """Write deck.sp for one cell at one corner into folder; return its table points.
+
+    select, where given, keeps only the table points for which it is true, under their own indices.
+    """
     folder = Path(folder)
     vdd = corner['vdd']
     order = ports(netlist, cell.name)
     expected = set(cell.inputs) | set(cell.outputs) | set(cell.supplies)
     if set(order) != expected:
         raise CellError(f'{netlist}: ports {order} are not the cell\'s {sorted(expected)}')
-    table = points(cell, vdd)
+    table = [point for point in points(cell, vdd) if select is None or select(point)]
     states = cell.leakage_states()
     check_states(cell, table, states)
 
@@ -139,6 +149,8 @@ def write(cell, corner, netlist, folder):
         vectors += [f'i(v{supply.lower()})' for supply in cell.supplies]
         vectors.append(f'i(vin_{point["pin"].lower()})')
         lines.append(f'wrdata point{point["index"]}.txt ' + ' '.join(vectors))
+        # Drop the transient's vectors once written, because every plot would stay in memory to the end.
+        lines.append('destroy all')
     lines += ['echo "sable done"', '.endc', '.end']
     (folder / 'deck.sp').write_text('\n'.join(lines) + '\n')
     return table

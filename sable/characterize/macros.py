@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .. import macro as macro_file
 from .. import rules as rule_file
-from ..instance import TYPICAL, InstanceError, default_levels
+from .rest import TYPICAL, RestError, default_levels
 from .cells import CellError, macro_cell
 
 MACROS = Path(__file__).resolve().parent.parent.parent / 'macros'
@@ -29,7 +29,7 @@ def cell(name, folder=MACROS, library=TYPICAL):
     drawn = draw(name, folder)
     try:
         rest = default_levels(drawn, library)
-    except InstanceError as error:
+    except RestError as error:
         raise CellError(f'macro {name}: no default tie state: {error}') from None
     return macro_cell(drawn.cell.name, drawn.pins, rest)
 

@@ -22,13 +22,10 @@ def read_data(path, columns):
     names = lines[0].split()
     if names != ['time', *columns]:
         raise MeasureError(f'{path}: columns {names} are not time and {columns}')
-    data = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        values = numbers(line, len(names), f'{path} line {number}')
-        for name, value in zip(names, values):
-            data[name].append(value)
-    if len(data['time']) < 3:
+    rows = [numbers(line, len(names), f'{path} line {number}') for number, line in enumerate(lines[1:], start=2)]
+    if len(rows) < 3:
         raise MeasureError(f'{path} holds fewer than three time points')
+    data = {name: list(column) for name, column in zip(names, zip(*rows))}
     times = data['time']
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError(f'{path}: time runs backwards')
@@ -44,7 +41,8 @@ def numbers(text, count, where):
         values = [float(word) for word in words]
     except ValueError:
         raise MeasureError(f'{where} cannot be read: {text.strip()!r}') from None
-    if not all(math.isfinite(value) for value in values):
+    # A sum is finite only when every term is, short of an overflow that a garbled line may also cause.
+    if not math.isfinite(sum(values)):
         raise MeasureError(f'{where} holds a value that is not finite: {text.strip()!r}')
     return values
 

@@ -1,16 +1,18 @@
 # Characterisation runs
 
 import argparse
+import os
 import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spice
-from . import deck, liberty, macros, measure
-from .cells import CELLS, NOMINAL_LOAD, NOMINAL_SLEW, SLEWS, CellError
+from . import deck, liberty, macros, measure, partition
+from .cells import CELLS, NOMINAL_LOAD, NOMINAL_SLEW, SLEWS, Cell, CellError
 
 LIBRARY = 'sable'
 
@@ -57,13 +59,13 @@ def size_area(lines, where):
     raise CharacterizeError(f'{where} has no SIZE')
 
 
-def simulate(cell, corner, netlist, folder, config=spice.CONFIG):
+def simulate(cell, corner, netlist, folder, config=spice.CONFIG, select=None):
     """Write and run one cell's deck at one corner; return its table points and log."""
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob('point*.txt'):
         old.unlink()
     spice.prepare(folder, corner['process'], config=config)
-    table = deck.write(cell, corner, netlist, folder)
+    table = deck.write(cell, corner, netlist, folder, select)
     return table, ngspice(folder, f'{cell.name} at {corner["name"]}')
 
 
@@ -129,8 +131,9 @@ def measure_point(cell, point, folder, leakages):
         raise CharacterizeError(f'{where}: the output has not settled by {times[-1]:.3g} s')
 
     # supply energy less leakage, and less the load's charge on a rising output
-    draw = [power(cell, [data[f'i(v{supply.lower()})'][k] for supply in cell.supplies], vdd)
-            for k in range(len(times))]
+    levels = [deck.supply_level(supply, vdd) for supply in cell.supplies]
+    draw = [-sum(current * level for current, level in zip(currents, levels))
+            for currents in zip(*(data[f'i(v{supply.lower()})'] for supply in cell.supplies))]
     before, after = deck.point_states(cell, point)
     for state in (before, after):
         if key(cell, state) not in leakages:
@@ -152,26 +155,33 @@ def key(cell, vector):
     return tuple(vector[pin] for pin in cell.inputs)
 
 
-def characterize(cell, corner, netlist, folder, lef, config=spice.CONFIG):
-    """Every figure of one cell at one corner, in Liberty units."""
-    vdd = corner['vdd']
-    table, log = simulate(cell, corner, netlist, folder, config)
-
-    # leakage of each listed state
-    listed = cell.leakage_states()
+def leakages_of(cell, corner, log):
+    """Power in W drawn in each listed leakage state, keyed by the state's input levels."""
     currents = deck.leakage(log, cell)
-    leakages = {key(cell, vector): power(cell, currents[k], vdd) for k, vector in enumerate(listed)}
+    return {key(cell, vector): power(cell, currents[k], corner['vdd'])
+            for k, vector in enumerate(cell.leakage_states())}
+
+
+def leakage_table(cell, corner, leakages):
+    """Each listed state with its leakage in nW, as Liberty gives it."""
     states = []
-    for vector in listed:
+    for vector in cell.leakage_states():
         where = f'{cell.name} at {corner["name"]} in state {liberty.when(vector) or "at rest"}'
         states.append((vector, leakage_figure(leakages[key(cell, vector)], where) * 1e9))
-    result = {'cell': cell, 'area': area(lef, cell.name), 'leakage': states, 'pins': {}, 'arcs': [],
-              'max_capacitance': {}}
+    return states
 
-    # measure every point, then drop its waveform
+
+def measure_table(cell, table, folder, leakages):
+    """Every table point measured, each waveform dropped once it is read."""
     measured = [(point, measure_point(cell, point, folder, leakages)) for point in table]
     for point in table:
         (folder / f'point{point["index"]}.txt').unlink()
+    return measured
+
+
+def tables(cell, corner, measured):
+    """Pin capacitances, arc tables and load limits from the measured table points."""
+    result = {'pins': {}, 'arcs': [], 'max_capacitance': {}}
 
     # keep the slowest side state of each point
     sides = {}
@@ -179,7 +189,7 @@ def characterize(cell, corner, netlist, folder, lef, config=spice.CONFIG):
         place = (point['pin'], point['output'], point['output_edge'], point['i'], point['j'])
         sides.setdefault(place, []).append(figures)
     for pin, output, sense, _ in cell.arcs():
-        tables = {}
+        arc_tables = {}
         for edge in ('rise', 'fall'):
             delays, slews, energies = [], [], []
             for i in range(len(SLEWS)):
@@ -192,10 +202,10 @@ def characterize(cell, corner, netlist, folder, lef, config=spice.CONFIG):
                 delays.append(delay_row)
                 slews.append(slew_row)
                 energies.append(energy_row)
-            tables[f'cell_{edge}'] = delays
-            tables[f'{edge}_transition'] = slews
-            tables[f'{edge}_power'] = energies
-        result['arcs'].append({'pin': pin, 'output': output, 'sense': sense, 'tables': tables})
+            arc_tables[f'cell_{edge}'] = delays
+            arc_tables[f'{edge}_transition'] = slews
+            arc_tables[f'{edge}_power'] = energies
+        result['arcs'].append({'pin': pin, 'output': output, 'sense': sense, 'tables': arc_tables})
 
     # Limit each output's load so that it never drives a slew past the tables' last index.
     for output in cell.outputs:
@@ -223,8 +233,188 @@ def characterize(cell, corner, netlist, folder, lef, config=spice.CONFIG):
     return result
 
 
+def characterize(cell, corner, netlist, folder, area_um2, config=spice.CONFIG):
+    """Every figure of one leaf at one corner, in Liberty units."""
+    table, log = simulate(cell, corner, netlist, folder, config)
+    leakages = leakages_of(cell, corner, log)
+    result = tables(cell, corner, measure_table(cell, table, folder, leakages))
+    result.update({'cell': cell, 'area': area_um2, 'leakage': leakage_table(cell, corner, leakages)})
+    return result
+
+
+def characterize_part(cell, corner, netlist, folder, config=spice.CONFIG):
+    """The tables of one gate of an array on its part of the netlist.
+
+    The part's own states give only the leakage that its energy tables leave out, because a
+    part holds no other gate of the array.
+    """
+    table, log = simulate(cell, corner, netlist, folder, config)
+    return tables(cell, corner, measure_table(cell, table, folder, leakages_of(cell, corner, log)))
+
+
+def array_leakage(cell, corner, netlist, folder, config=spice.CONFIG):
+    """The listed leakage states of a whole array, from its operating points alone."""
+    _, log = simulate(cell, corner, netlist, folder, config, select=lambda point: False)
+    return leakage_table(cell, corner, leakages_of(cell, corner, log))
+
+
+def assemble(cell, area_um2, leakage, parts):
+    """An array's result from its whole-array leakage and the tables of its parts."""
+    result = {'cell': cell, 'area': area_um2, 'leakage': leakage, 'pins': {}, 'arcs': [], 'max_capacitance': {}}
+    arcs = {}
+    for part in parts:
+        for kind in ('pins', 'max_capacitance'):
+            for name, value in part[kind].items():
+                if name in result[kind]:
+                    raise CharacterizeError(f'{cell.name}: pin {name} comes from two parts')
+                result[kind][name] = value
+        for arc in part['arcs']:
+            arcs[(arc['pin'], arc['output'])] = arc
+    missing = [pin for pin in cell.inputs if pin not in result['pins']]
+    if missing:
+        raise CharacterizeError(f'{cell.name}: no part measured input {missing[0]}')
+    for pin, output, sense, _ in cell.arcs():
+        if (pin, output) not in arcs:
+            raise CharacterizeError(f'{cell.name}: no part measured the arc {pin} to {output}')
+        if arcs[(pin, output)]['sense'] != sense:
+            raise CharacterizeError(f'{cell.name}: the arc {pin} to {output} is {sense} in the array '
+                                    f'but {arcs[(pin, output)]["sense"]} in its part')
+        result['arcs'].append(arcs.pop((pin, output)))
+    if arcs:
+        raise CharacterizeError(f'{cell.name}: a part measured the arc {next(iter(arcs))}, which the array lacks')
+    return result
+
+
+def cut_parts(cell, netlist, folder):
+    """Write each gate's part of an array's extracted netlist into folder.
+
+    Returns (part cell, path, circuit) for each gate, where circuit is the part's text that
+    names no net of the array, or None.
+    """
+    pieces = cell.parts()
+    gates = [(piece.name, (*piece.inputs, *piece.outputs)) for piece in pieces]
+    cut = partition.partition(partition.read(netlist, cell.name), gates, cell.supplies)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    found = []
+    for piece, part in zip(pieces, cut):
+        path = folder / f'{piece.name}.spice'
+        ports = (*piece.inputs, *piece.outputs, *piece.supplies)
+        path.write_text(partition.subcircuit(part, ports, piece.supplies))
+        found.append((piece, path, partition.signature(part, instance_of(piece), piece.supplies)))
+    return found
+
+
+def instance_of(piece):
+    """The rRR_cCCC prefix of a part cell, named ARRAY__PREFIX."""
+    return piece.name.split('__', 1)[1]
+
+
+def renamed(result, source, target):
+    """A part's tables under the pin names of another instance of the same circuit."""
+    old, new = instance_of(source), instance_of(target)
+
+    def name(pin):
+        if not pin.startswith(f'{old}_'):
+            raise CharacterizeError(f'{source.name}: pin {pin} lies outside its instance')
+        return f'{new}_{pin[len(old) + 1:]}'
+
+    return {'pins': {name(pin): value for pin, value in result['pins'].items()},
+            'max_capacitance': {name(pin): value for pin, value in result['max_capacitance'].items()},
+            'arcs': [{**arc, 'pin': name(arc['pin']), 'output': name(arc['output'])} for arc in result['arcs']]}
+
+
 def library_name(corner, prefix=LIBRARY):
     return f'{prefix}_{corner["name"]}'
+
+
+@dataclass(frozen=True, eq=False)
+class Job:
+    kind: str
+    corner: dict
+    cell: Cell
+    netlist: Path
+    folder: Path
+    area: float = 0.0
+    array: str = ''
+    twins: tuple = ()
+
+    @property
+    def label(self):
+        twins = f' (and {", ".join(instance_of(twin) for twin in self.twins)})' if self.twins else ''
+        return f'{self.cell.name}{twins}{" leakage" if self.kind == "leakage" else ""} at {self.corner["name"]}'
+
+    def size(self):
+        """Table points, then leakage states, so that the largest decks start first."""
+        points = 0 if self.kind == 'leakage' else len(deck.points(self.cell, self.corner['vdd']))
+        return (points, len(self.cell.leakage_states()))
+
+
+def run_job(job, config):
+    """One deck's figures and its time in s."""
+    begun = time.time()
+    if job.kind == 'leaf':
+        result = characterize(job.cell, job.corner, job.netlist, job.folder, job.area, config)
+    elif job.kind == 'part':
+        result = characterize_part(job.cell, job.corner, job.netlist, job.folder, config)
+    else:
+        result = array_leakage(job.cell, job.corner, job.netlist, job.folder, config)
+    return result, time.time() - begun
+
+
+def plan(names, arrays, chosen, extracted, areas, runs):
+    """Every deck: each leaf, each gate's part of each array, and each array's whole leakage, at each corner."""
+    cut = {}
+    for cell in arrays:
+        cut[cell.name] = cut_parts(cell, Path(extracted) / f'{cell.name}.spice', Path(runs) / 'parts' / cell.name)
+    jobs = []
+    for corner in chosen:
+        folder = Path(runs) / corner['name']
+        for name in names:
+            jobs.append(Job('leaf', corner, CELLS[name], Path(extracted) / f'{name}.spice', folder / name,
+                            areas[name]))
+        for cell in arrays:
+            jobs.append(Job('leakage', corner, cell, Path(extracted) / f'{cell.name}.spice',
+                            folder / cell.name / 'whole', array=cell.name))
+            # A gate whose part is the same circuit as an earlier gate's takes that part's tables.
+            circuits = {}
+            for piece, path, circuit in cut[cell.name]:
+                key = piece.name if circuit is None else circuit
+                if key in circuits:
+                    circuits[key].append(piece)
+                else:
+                    circuits[key] = [piece, path]
+            for piece, path, *twins in circuits.values():
+                jobs.append(Job('part', corner, piece, path, folder / cell.name / piece.name, array=cell.name,
+                                twins=tuple(twins)))
+    jobs.sort(key=lambda job: job.size(), reverse=True)
+    return jobs
+
+
+def workers():
+    """The cores that this process may use."""
+    return len(os.sched_getaffinity(0))
+
+
+def run_all(jobs, count, config=spice.CONFIG, work=run_job):
+    """Run every deck on count workers, printing each as it ends; return each job's result."""
+    results = {}
+    with ProcessPoolExecutor(max_workers=max(1, count)) as pool:
+        pending = {pool.submit(work, job, config): job for job in jobs}
+        try:
+            for future in as_completed(pending):
+                job = pending[future]
+                result, seconds = future.result()
+                results[job] = result
+                left = len(jobs) - len(results)
+                running = min(left, count)
+                print(f'characterize {job.label}: {seconds:.1f} s, {len(results)} of {len(jobs)} done, '
+                      f'{running} running, {left - running} waiting', flush=True)
+        except BaseException:
+            for future in pending:
+                future.cancel()
+            raise
+    return results
 
 
 def main(argv=None):
@@ -235,52 +425,54 @@ def main(argv=None):
     parser.add_argument('--lef', default='build/lef', help='folder of the LEF abstracts, for the areas')
     parser.add_argument('--runs', default='build/characterize', help='folder for the run folders')
     parser.add_argument('--config', default=str(spice.CONFIG), help='sign-off configuration')
-    parser.add_argument('--jobs', type=int, default=2, help='ngspice runs at once')
+    parser.add_argument('--jobs', type=int, default=None,
+                        help='ngspice runs at once (default: the cores that this process may use)')
     parser.add_argument('--macro', action='append', default=[],
-                        help='a macro described in macros/, characterised whole into its own library')
+                        help='a macro described in macros/, characterised gate by gate into its own library')
     parser.add_argument('--macro-dir', default='build/macro',
                         help='folder of the macros\' LEF abstracts and of their Liberty files')
     parser.add_argument('cells', nargs='*', default=None)
     args = parser.parse_args(argv)
     names = args.cells or ([] if args.macro else list(CELLS))
+    count = args.jobs or workers()
     started = time.time()
     try:
         unknown = [name for name in names if name not in CELLS]
         if unknown:
             raise CharacterizeError(f'unknown cells {unknown}')
         chosen = corners(args.config)
+        arrays = [macros.cell(name) for name in args.macro]
 
-        # one run folder a job, largest cells first
-        targets = [(CELLS[name], args.lef) for name in names]
-        targets += [(macros.cell(name), args.macro_dir) for name in args.macro]
-        jobs = [(corner, cell, lef) for corner in chosen for cell, lef in targets]
-        jobs.sort(key=lambda job: -len(deck.points(job[1], job[0]['vdd'])))
+        # read every area first, so that a missing abstract stops the run before its decks
+        areas = {name: area(args.lef, name) for name in names}
+        areas.update({cell.name: area(args.macro_dir, cell.name) for cell in arrays})
+        jobs = plan(names, arrays, chosen, args.extracted, areas, args.runs)
+        print(f'characterize: {len(jobs)} decks on {count} workers', flush=True)
+        results = run_all(jobs, count, args.config)
 
-        def work(job):
-            corner, cell, lef = job
-            folder = Path(args.runs) / corner['name'] / cell.name
-            begun = time.time()
-            result = characterize(cell, corner, Path(args.extracted) / f'{cell.name}.spice', folder,
-                                  lef, args.config)
-            print(f'characterize {cell.name} at {corner["name"]}: {time.time() - begun:.1f} s', flush=True)
-            return corner['name'], cell.name, result
-
-        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            results = list(pool.map(work, jobs))
-
-        # write one library a corner for the leaves, and one a corner for each macro
-        libraries = [(Path(args.out), LIBRARY, names)] if names else []
-        libraries += [(Path(args.macro_dir), cell.name, [cell.name]) for cell, _ in targets[len(names):]]
+        # write one library a corner for the leaves, and one a corner for each array
         for corner in chosen:
-            found = {cell: result for name, cell, result in results if name == corner['name']}
+            found = {job.cell.name: result for job, result in results.items()
+                     if job.corner is corner and job.kind == 'leaf'}
+            libraries = [(Path(args.out), LIBRARY, [found[name] for name in names])] if names else []
+            for cell in arrays:
+                parts = []
+                for job, result in results.items():
+                    if job.corner is corner and job.kind == 'part' and job.array == cell.name:
+                        parts += [result, *(renamed(result, job.cell, twin) for twin in job.twins)]
+                leakage = [result for job, result in results.items()
+                           if job.corner is corner and job.kind == 'leakage' and job.array == cell.name]
+                whole = assemble(cell, areas[cell.name], leakage[0], parts)
+                libraries.append((Path(args.macro_dir), cell.name, [whole]))
             for folder, prefix, members in libraries:
                 folder.mkdir(parents=True, exist_ok=True)
                 name = library_name(corner, prefix)
                 path = folder / f'{name}.lib'
-                path.write_text(liberty.render(name, corner, [found[member] for member in members]))
+                path.write_text(liberty.render(name, corner, members))
                 print(f'characterize: wrote {path}')
     except (CharacterizeError, CellError, spice.SpiceError, liberty.LibertyError) as error:
         print(f'characterize: {error}', file=sys.stderr)
         return 1
-    print(f'characterize: {len(targets)} cells at {len(chosen)} corners in {time.time() - started:.0f} s')
+    print(f'characterize: {len(names) + len(arrays)} cells in {len(jobs)} decks at {len(chosen)} corners '
+          f'in {time.time() - started:.0f} s on {count} workers')
     return 0
