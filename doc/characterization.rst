@@ -28,7 +28,13 @@ Each cell is simulated at each corner in one ngspice start. The characteriser co
      - 1.6 V
      - 100 C
 
-The deck's control block first takes an operating point in each leakage state, which for a leaf is every input state, then steps through every table point of every arc. For each point it alters the input ramp, the side inputs and the load capacitor, runs a transient and writes the waveforms with ``wrdata``. The characteriser reads every waveform back and measures it in Python. A missing or garbled waveform file, an ngspice error, a deck that stops before its last line, an edge that never crosses a threshold and an output that has not settled within 1% of its rail by the end of the window each stop the run with an error. Two workers run at once, each in its own run folder, and every ngspice run uses one thread.
+The deck's control block first takes an operating point in each leakage state, which for a leaf is every input state, then steps through every table point of every arc. For each point it alters the input ramp, the side inputs and the load capacitor, runs a transient, writes the waveforms with ``wrdata`` and drops the transient's vectors, so that ngspice does not keep every plot in memory to the end. The characteriser reads every waveform back and measures it in Python. A missing or garbled waveform file, an ngspice error, a deck that stops before its last line, an edge that never crosses a threshold and an output that has not settled within 1% of its rail by the end of the window each stop the run with an error.
+
+The decks run in as many worker processes as the cores that the process may use (``os.sched_getaffinity``), each in its own run folder, and every ngspice run uses one thread. ``--jobs N`` sets another count. The decks with the most table points start first, so that a long deck does not start last and leave a core idle. Each deck prints a line as it ends, with its name, corner and time and the count of decks still running and waiting, for example::
+
+    characterize sable_char_nor__r00_c008 (and r01_c008) at tt_025C_1v80: 57.3 s, 1 of 40 done, 2 running, 37 waiting
+
+The characteriser reads every LEF area before the first deck starts, so a missing abstract stops the run at once.
 
 A table point's window holds the input ramp, ten time constants of the load through a generous pull resistance, and a further time for the delay of inner stages. Both the resistance and that time come from the cell's entry in ``sable/characterize/cells.py``, whose field ``inner_ns`` gives the time and is 0.2 ns unless the entry sets another. sable_nand3_x4 sets 1.0 ns, because its inner stages outlast the default window at ss with the smallest load.
 
@@ -133,13 +139,24 @@ The pin stubs of a macro add wire and capacitance to every arc, so a macro's tim
      - 9.20 x 6.12 um
      - 14
 
-Every table point simulates the whole flat array, so each gate that an array holds slows every point of every other gate. In the characterisation step of ``make all`` on 2026-12-21, stopped after 837 of its 1960 table points at tt, one array of all four spare gates upright and mirrored, eight gates in all, took 0.6 to 1.2 s a table point, from the times of its point files, which comes to about 28 minutes a corner. sable_char, with two gates, took 0.16 s a point in its earlier runs (123 s for 784 points). NAND3_X2 and NAND3_X4 therefore each have an array of their own, and NOR2_X1 and AOI21_X1 share a fourth. ``make characterize`` runs the four arrays with the leaves, and the arrays' part of its command is::
+Each array holds one or two gate types because, before the partition below, every table point simulated the whole flat array, and each gate slowed every point of every other gate. In the characterisation step of ``make all`` on 2026-12-21, stopped after 837 of its 1960 table points at tt, one array of all four spare gates upright and mirrored took 0.6 to 1.2 s a table point, which comes to about 28 minutes a corner. NAND3_X2 and NAND3_X4 therefore each have an array of their own, and NOR2_X1 and AOI21_X1 share a fourth. ``make characterize`` runs the four arrays with the leaves, and the arrays' part of its command is::
 
     python3 -m sable.characterize --out build/lib --extracted build/extracted --lef build/lef \
         --macro-dir build/macro --macro sable_char --macro sable_char_x2 --macro sable_char_x4 \
         --macro sable_char_nor
 
-Each array is characterised as one cell in one ngspice start for each corner, on the netlist that ``signoff extract`` writes. Each output takes its leaf's function with the macro's pin names, and its leaf's loads, pull resistance and time for inner stages. The array rests in its default tie state, in which each input is at the level of its gate's state of least leakage in the committed typical Liberty of the leaves, as in the default instance (Macro, section "Default instance"). Every input of the four arrays is low at rest. The side states of an arc range only over the inputs of the output's own function, and every other input is held at its rest level at every point, also in the leakage that the energy tables subtract. The result is ``build/macro/NAME_CORNER.lib`` for each array, committed as ``macros/NAME_CORNER.lib``, and the sign-off's ``logic``, ``liberty`` and ``arcs`` checks judge each array like a leaf.
+Each output of an array takes its leaf's function with the macro's pin names, and its leaf's loads, pull resistance and time for inner stages. The array rests in its default tie state, in which each input is at the level of its gate's state of least leakage in the committed typical Liberty of the leaves, as in the default instance (Macro, section "Default instance"). Every input of the four arrays is low at rest. The result is ``build/macro/NAME_CORNER.lib`` for each array, committed as ``macros/NAME_CORNER.lib``, and the sign-off's ``logic``, ``liberty`` and ``arcs`` checks judge each array like a leaf. The sign-off's ``arcs`` check simulates the whole array, never a part.
+
+Partition
+~~~~~~~~~
+
+A table point of one gate needs only the devices that its arcs reach, so each gate is simulated on its own part of the array's netlist that ``signoff extract`` writes. The part is cut from that netlist by ``sable.characterize.partition`` and is never extracted again. It holds every device with a terminal on one of the gate's nets, which are its pins with their stubs, its output and its inner nodes, and it grows through those devices until it reaches only VPWR and VGND. It holds every capacitance on those nets. The far end of a coupling capacitance to a net of another gate goes to ground, because that net is held at DC by its idle gate or by an ideal source. The part is written as a subcircuit ``ARRAY__rRR_cCCC`` (for example ``sable_char__r00_c000``) in ``build/characterize/parts/ARRAY``, and its deck is that of a cell with the gate's inputs and output, the array's supplies, and the leaf's loads. The cut fails, naming the nets and devices, where a part reaches a pin or inner net of another gate, where a device or capacitance on one of its nets is left out, and where the netlist holds a line that it cannot read.
+
+A part holds no other gate, so it cannot give the array's leakage, which every gate's idle devices add to. One whole-array deck for each array and corner therefore runs only the operating points of the listed leakage states below, and the Liberty's leakage comes from it. A part's deck takes the states of its own inputs only to subtract leakage from its energy tables.
+
+A mirrored gate and its upright twin are the same circuit once their stubs' couplings to other gates go to ground. Before a part's deck is written, the part is written again as text that names no net of the array: the pins take their leaf names, and each inner net is named by the devices and capacitances around it until every inner net differs from every other. A gate whose text equals an earlier gate's takes that gate's tables under its own pin names, and its deck is not run. In each of the four arrays every mirrored gate is the same circuit as its upright twin (``tests/test_partition.py``), so each array runs one part deck for each gate type. A part whose inner nets cannot all be told apart by their neighbours gets no text and a deck of its own.
+
+``python3 -m sable.characterize.compare ARRAY`` simulates every gate's part and the whole array at one table point of every arc at tt (an input slew of 0.1 ns and a load of 10 fF, each arc in its slowest side state) and prints both. Delay, slew and input capacitance must agree within 0.5%. Energy must agree on the rise and fall pair within 0.5%, or on each edge within 0.1 fJ, because a coupling capacitance to an idle neighbour's output is recharged from VPWR in the whole array and from ground in the part. ``tests/test_partition.py`` runs it on the four arrays. In its run of 2026-12-21 every figure of the four arrays agreed within 0.001%, and every energy edge within 0.07 fJ.
 
 Leakage is taken gate by gate. The array is taken at rest first, and then each gate in each state of its own inputs while every other input stays at rest. The rest state is listed once, so a gate of k inputs adds 2^k - 1 states, and the count grows with the sum of the gates' state counts, not with their product. Every ``leakage_power`` group still gives a ``when`` condition over all inputs of the array, and ``cell_leakage_power`` is the mean of the listed states. That mean weighs each gate's own states, not every state of the array, so it is not the leakage of an array with random inputs.
 
@@ -172,28 +189,45 @@ Leakage is taken gate by gate. The array is taken at rest first, and then each g
      - 65
      - 2^30
 
-The four arrays are characterised together with their listed states. In the run of ``make views`` on 2026-12-21, the characterisation step ran ``python3 -m sable.characterize`` with its default of two workers on every leaf and the four arrays at both corners.
+The four arrays are characterised together with the leaves. Each run below took ``python3 -m sable.characterize`` on every leaf and the four arrays at both corners, held to two cores by ``taskset -c 0,1`` or ``taskset -c 6,7``, on the extracted netlists of commit 1d0a011. The whole-array runs are those of the characteriser at 1d0a011, two workers in threads, and the partitioned runs those of this change. The machine is a virtual one whose speed moved by up to half between runs of the same deck on 2026-12-21, so two runs of one deck may differ by that much.
 
-.. list-table:: Array characterisation in the run of ``make views`` on 2026-12-21
+.. list-table:: Array characterisation on two cores, 2026-12-21
    :header-rows: 1
 
    * - Array
-     - tt_025C_1v80
-     - ss_100C_1v60
+     - Whole array, tt_025C_1v80
+     - Whole array, ss_100C_1v60
+     - Partitioned, tt_025C_1v80
+     - Partitioned, ss_100C_1v60
    * - sable_char
-     - 170.7 s
-     - 166.1 s
+     - 236.8 s
+     - 235.9 s
+     - 28.4 s
+     - 20.1 s
    * - sable_char_x2
-     - 148.9 s
-     - 139.7 s
+     - 181.7 s
+     - 211.6 s
+     - 40.5 s
+     - 33.5 s
    * - sable_char_x4
-     - 171.4 s
-     - 156.9 s
+     - 213.3 s
+     - 296.5 s
+     - 48.4 s
+     - 40.8 s
    * - sable_char_nor
-     - 525.7 s
-     - 516.5 s
+     - 921.4 s
+     - 921.2 s
+     - 66.2 s
+     - 61.6 s
+   * - Whole characterisation step, leaves included
+     - 1886 s
+     -
+     - 364 s
+     -
 
-In the same run sable_nand3_x2 took 25.5 s at tt and 28.7 s at ss, sable_nand3_x4 took 34.0 s and 32.8 s, sable_aoi21_x1 took 28.1 s and 28.3 s, and sable_nand3_x1 took 15.5 s and 15.1 s. The whole characterisation step took 1114 s. sable_char_nor takes the longest, because AOI21_X1 has five arcs and side states, so the array has 14 arcs and side states, seven in each orientation, each simulated on the whole array.
+A partitioned array's time is the sum of its decks: one part deck for each gate type and the whole-array leakage deck, which takes 0.4 s. sable_char_nor's AOI21_X1 part took 57.3 s at tt against 60.1 s for the sable_aoi21_x1 leaf in the same run, so a part costs what its leaf costs. In a run of the partition that gave every gate a deck of its own, before twins shared their tables, the whole step took 569 s on two cores (``taskset -c 0,1``, 2026-12-21), and its tables agreed with those of the run of ``make views`` below, in which twins shared their tables, within 0.0002% in every delay, slew and capacitance, within 0.0001 fJ in every energy entry and exactly in leakage (``python3 -m sable.characterize.compare --liberty``). The leaves' Liberty files were unchanged by the partition, as no leaf deck changed but for dropping its vectors once written.
+
+The run of ``make views`` on 2026-12-21 rebuilt every committed Liberty file with the partition, on all eight cores of the machine, where the characterisation step took 86 s. ``python3 -m sable.characterize.compare --liberty`` of the files of 1d0a011 against the rebuilt ones found the leaves' files unchanged, and the four arrays and sable_spare moved by at most 0.0073% in slew (sable_char_x4 at tt), 0.0016% in delay, 0.0007% in pin capacitance and 0.068 fJ in any energy entry, with their leakage unchanged.
 
 Before the two other arrays existed, sable_char was characterised twice at both corners on the same extracted netlist, with two workers, once taking all 256 states as the characteriser did before and once taking the 17 listed states. The 17 states kept every figure of the 256 that they share, and every table was unchanged.
 

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the SABLE design review, of the review of the macro plan and of the review of the bench, fill and study plan, and every case of the second review of the plan. Each row gives the failing case in a line, its severity, the fix that the design takes, and the test or run that covers it. A row whose part is not built yet names that part, and stands in ``signoff/pending`` as a row of the project's own until the part and its test exist.
+This table follows every finding of the SABLE design review, of the review of the macro plan, of the review of the bench, fill and study plan and of the review of the characterisation partition, diode, fill and order-of-work plan, and every case of the second review of the plan. Each row gives the failing case in a line, its severity, the fix that the design takes, and the test or run that covers it. A row whose part is not built yet names that part, and stands in ``signoff/pending`` as a row of the project's own until the part and its test exist.
 
 Findings of the design review
 -----------------------------
@@ -69,7 +69,7 @@ Findings of the design review
      - An ngspice start for each table point spends most of the characterisation time loading models.
      - medium
      - One ngspice start covers a whole cell at one corner.
-     - ``sable.characterize`` writes one deck for each cell and corner and steps every table point inside its control block. ``make characterize`` prints its time, which ``.ci/run`` shows (``doc/characterization.rst``).
+     - ``sable.characterize`` writes one deck for each cell and corner, and for each gate's part of a characterisation array, and steps every table point inside its control block. ``make characterize`` prints its time, which ``.ci/run`` shows (``doc/characterization.rst``).
    * - note
      - Gate contacts at a 0.46 um pitch leave 0.19 um of poly space against the 0.21 um rule.
      - unstated
@@ -112,7 +112,7 @@ Findings of the review of the macro plan
      - Characterising the default macro on its flat extraction takes hours for each gate type and corner, and the sign-off's arcs check would simulate every arc of every instance.
      - high
      - Characterisation arrays that hold one instance of each gate type in each orientation with the same stubs are listed with their own Liberty, the default macro's Liberty is assembled from their tables, and a stated bench sets every gate's inputs together at DC in place of logic and arcs.
-     - ``macros/sable_char.toml`` holds sable_nand3_x1 and sable_inv_x2 upright and mirrored, ``macros/sable_char_x2.toml`` and ``macros/sable_char_x4.toml`` hold sable_nand3_x2 and sable_nand3_x4, each upright and mirrored in an array of its own, and ``macros/sable_char_nor.toml`` holds sable_nor2_x1 and sable_aoi21_x1, because every table point simulates the whole array (Characterisation, section "Macros"). ``signoff run``, checks ``logic``, ``liberty`` and ``arcs``, judges each array. ``python3 -m sable.macro_models`` assembles the default macro's Liberty from the four arrays' tables (``tests/test_macro_models.py``) and refuses an orientation of a leaf that two arrays hold, and ``signoff run``, check ``liberty``, passes it at both corners. The DC bench ``spare_dc`` (``python3 -m sable.spare_bench``, ``tests/test_spare_bench.py``) stands in for ``logic`` and ``arcs`` of sable_spare, with spec rows that fail on one wrong output. ``.ci/run`` prints the time of the characterisation step, and the sign-off prints the time of its ``spec`` check, which runs the bench.
+     - ``macros/sable_char.toml`` holds sable_nand3_x1 and sable_inv_x2 upright and mirrored, ``macros/sable_char_x2.toml`` and ``macros/sable_char_x4.toml`` hold sable_nand3_x2 and sable_nand3_x4, each upright and mirrored in an array of its own, and ``macros/sable_char_nor.toml`` holds sable_nor2_x1 and sable_aoi21_x1 (Characterisation, section "Macros"). Each gate is characterised on its own part of its array's netlist (rows 27 to 29). ``signoff run``, checks ``logic``, ``liberty`` and ``arcs``, judges each array. ``python3 -m sable.macro_models`` assembles the default macro's Liberty from the four arrays' tables (``tests/test_macro_models.py``) and refuses an orientation of a leaf that two arrays hold, and ``signoff run``, check ``liberty``, passes it at both corners. The DC bench ``spare_dc`` (``python3 -m sable.spare_bench``, ``tests/test_spare_bench.py``) stands in for ``logic`` and ``arcs`` of sable_spare, with spec rows that fail on one wrong output. ``.ci/run`` prints the time of the characterisation step, and the sign-off prints the time of its ``spec`` check, which runs the bench.
    * - 17
      - The tap fault replaced a tap with sable_fill1, which does not exist before the fill slices, so the patched build would crash, and a crash is no catch.
      - medium
@@ -171,6 +171,44 @@ Findings of the review of the bench, fill and study plan
      - high
      - The array's leakage is taken gate by gate, each gate in each of its own input states with every other input in the default tie state.
      - ``sable.characterize`` takes each array at rest in its default tie state and then each gate in each of its own states, 17 states for sable_char in place of 256, 15 for each of sable_char_x2 and sable_char_x4 in place of 64, and 21 for sable_char_nor in place of 1024 (Characterisation, section "Macros"). ``tests/test_macro_models.py`` builds the state list of an array with every spare gate upright and mirrored (``tests/cases/macro_models/all_gates.toml``) and checks its 65 states against the 76 of the gates' state counts less the rest state that 11 of them share, where every state would be 2^30. ``tests/test_characterize.py`` fails a log that lacks a listed state and a table point outside the listed states. ``signoff run``, checks ``liberty`` and ``arcs``, passes the four arrays and the assembled sable_spare at both corners, and ``.ci/run`` prints the time of the characterisation step.
+
+Findings of the review of the characterisation partition, diode, fill and order-of-work plan
+--------------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The study's own sign-off configuration cannot pass a whole run: a lone study gate listed with ``row = false`` has no tap and fails LU.2 and LU.3, no unithd block can hold the study cells, and Liberty for 21 cells at both corners has no budget.
+     - high
+     - One study array per height, holding that height's gates between its own taps, listed with ``row = false`` with a DC bench and a reason in place of logic and arcs; the recount reads each array's extraction, and the study gets a CI budget row.
+     - Not built yet: the study arrays, their configuration and the recount (pending row ``project:study:height``), and the tap slice below 8 pitches that the arrays at 6 and 7 pitches need (pending row ``project:cell:sable_tap:heights``).
+   * - 27
+     - A deck of one gate's part holds no other gate, so it cannot give the array's leakage, which is 1.6 to 8.2 times the part's in the listed states.
+     - high
+     - One whole-array deck for each array and corner runs only the listed operating points, and the Liberty's leakage comes from it; a part's deck takes its own states only to subtract leakage from its energy.
+     - ``sable.characterize.run.array_leakage`` and ``run.assemble`` (Characterisation, section "Partition"). ``tests/test_macro_models.py`` runs the command on sable_char with stand-in decks and finds the whole-array deck's leakage in the array's Liberty and every part's pins and arcs beside it. ``python3 -m sable.characterize.compare --liberty`` found the leakage of the four arrays' Liberty unchanged from the whole-array runs (run of 2026-12-21), and ``signoff run``, check ``arcs``, which compares three leakage states with a simulation of the whole array, passes every array at both corners.
+   * - 28
+     - A gate's part costs what its leaf costs, so two corners fit the characterisation budget, but the kit's remaining corners would take the budget table to about 56 minutes.
+     - medium
+     - The budget table gets a column for five corners from a timed run after the partition lands, the block row its measured time and a row for the study, and the corners of the next release wait until that column fits 60 minutes.
+     - The partition's times, a part against its leaf and each array before and after, are in Characterisation, section "Macros", from runs on two cores, and the CI step times are in the closing note of this change. No run of five corners was made: the characteriser takes its corners from the locked limits, which hold tt and ss, so the five-corner column waits for the corners of the next release.
+   * - 29
+     - A partition test held to 0.5% on every energy edge fails for a correct partition, because a coupling capacitance to an idle neighbour's output is recharged from VPWR in the whole array and from ground in the part.
+     - medium
+     - Delay, slew and input capacitance agree within 0.5%, and energy on the rise and fall pair within 0.5% or on each edge within 0.1 fJ.
+     - ``tests/test_partition.py`` runs ``sable.characterize.compare`` on the four arrays at tt, one table point of every arc, and holds each figure to those limits. Its own cases pass a delay 0.49% apart and fail one 0.51% apart, pass a pair 0.48% apart and fail one 0.52% apart, pass a pair 0.72% apart whose edges lie within 0.09 fJ and fail one whose rise edge lies 0.11 fJ apart, and take the slowest side state and the largest charge given in both orders. A part that leaves out a device or a capacitance on its nets, a net shared by two gates and a garbled netlist each fail with their own case.
+   * - 30
+     - The DIODE pin gets no capacitance, because pin capacitance is measured only at arc points and the arrays hold no cell without an arc, while the sign-off's liberty check requires one on every input.
+     - low
+     - The characteriser measures the pin capacitance of a cell with no arc from a charge run, and sable_antdiode stands in a characterisation array so that its macro pin is measured with its stub.
+     - Not built yet: sable_antdiode, its charge run and its place in a characterisation array (pending row ``project:cell:sable_antdiode``).
 
 Cases of the second review
 --------------------------

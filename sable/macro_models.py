@@ -10,8 +10,7 @@ from .characterize import deck, liberty, macros, measure, run, verilog
 from .characterize.cells import CELLS, SLEWS, CellError, macro_cell
 from .characterize.rest import RestError, default_levels
 
-# The characterisation arrays, each one gate type or a few in both orientations. Every table point
-# simulates a whole array, so the larger gates have arrays of their own.
+# The characterisation arrays, each one gate type or a few in both orientations
 CHARS = ('sable_char', 'sable_char_x2', 'sable_char_x4', 'sable_char_nor')
 GENERATOR = 'sable.macro_models'
 ASSEMBLED = 'sable.macro_models from the characterisation arrays\' Liberty and an ngspice operating point'

@@ -62,7 +62,7 @@ The macro is what you place in a block: leaves in mirrored rows with sable_tap s
 
 A pin is named `rRR_cCCC_PIN`: the row from the bottom (00), the column where its leaf starts, counted from the left (000) with the taps, and the leaf's pin. For example `r03_c013_A` is input A of the leaf that starts in column 13 of the fourth row. The default macro is 11 rows of 72 columns, 34.04 x 30.60 um with its margins, with 145 signal pins. It is 11 rows tall so that the stock sky130hd power grid reaches its straps wherever you place it, as the next section explains. The document Macro describes the array description, the tap placement, the pins, the supplies, the abstract, the default instance, the DC bench and the planted tap fault.
 
-The macro's Verilog model and its Liberty at both corners (`macros/sable_spare.v`, `macros/sable_spare_tt_025C_1v80.lib`, `macros/sable_spare_ss_100C_1v60.lib`) give every spare gate's real function on its own pins and every tie output as a constant. The pin stubs add wire to every arc, so the timing comes from four characterisation arrays, small macros with the same stubs that between them hold each spare gate upright and mirrored: `macros/sable_char.toml` (sable_nand3_x1 and sable_inv_x2), `macros/sable_char_x2.toml` (sable_nand3_x2), `macros/sable_char_x4.toml` (sable_nand3_x4) and `macros/sable_char_nor.toml` (sable_nor2_x1 and sable_aoi21_x1). Every table point simulates a whole array, so the larger gates have arrays of their own. `make` characterises the four arrays on their extracted netlists, and `make macro-models` (part of `make`) then assembles the default macro's Liberty from their tables, instance by instance, and takes its leakage from one ngspice operating point of the macro in its default tie state. The sign-off judges each array by its `logic`, `liberty` and `arcs` checks, and the default macro by `liberty` and by a DC bench (`python3 -m sable.spare_bench`) that sets every spare input at once and checks every output, one operating point for each input vector. Characterisation, section "Macros", and Macro, section "DC bench", describe both.
+The macro's Verilog model and its Liberty at both corners (`macros/sable_spare.v`, `macros/sable_spare_tt_025C_1v80.lib`, `macros/sable_spare_ss_100C_1v60.lib`) give every spare gate's real function on its own pins and every tie output as a constant. The pin stubs add wire to every arc, so the timing comes from four characterisation arrays, small macros with the same stubs that between them hold each spare gate upright and mirrored: `macros/sable_char.toml` (sable_nand3_x1 and sable_inv_x2), `macros/sable_char_x2.toml` (sable_nand3_x2), `macros/sable_char_x4.toml` (sable_nand3_x4) and `macros/sable_char_nor.toml` (sable_nor2_x1 and sable_aoi21_x1). `make` characterises the four arrays on their extracted netlists, each gate on its own part of its array's netlist and the array's leakage on the whole netlist, and `make macro-models` (part of `make`) then assembles the default macro's Liberty from their tables, instance by instance, and takes its leakage from one ngspice operating point of the macro in its default tie state. The sign-off judges each array by its `logic`, `liberty` and `arcs` checks, and the default macro by `liberty` and by a DC bench (`python3 -m sable.spare_bench`) that sets every spare input at once and checks every output, one operating point for each input vector. Characterisation, section "Macros", and Macro, section "DC bench", describe both.
 
 ## Placing the macro in your block
 
@@ -116,7 +116,7 @@ Each input pin of an abstract carries the gate area (ANTENNAGATEAREA) and each o
 
 The committed views are compared with the rebuilt ones by the sign-off's `rebuilt` check. After you change a generator, run `make views` and commit the new LEF, Liberty and Verilog files.
 
-The Liberty files come from ngspice runs of the extracted netlists at the two corners of the specification, tt (1.8 V, 25 C) and ss (1.6 V, 100 C), one ngspice start for each cell and corner. The document Characterisation gives the thresholds, the tables and how each figure is measured, and compares each logic leaf with its nearest kit cell.
+The Liberty files come from ngspice runs of the extracted netlists at the two corners of the specification, tt (1.8 V, 25 C) and ss (1.6 V, 100 C), one ngspice start for each cell and corner, and for each gate of a characterisation array. The runs take as many cores as the process may use, the largest first, and each prints a line as it ends. The document Characterisation gives the thresholds, the tables and how each figure is measured, and compares each logic leaf with its nearest kit cell.
 
 ## Checks of the project's own
 
@@ -132,6 +132,7 @@ The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, 
 | Cells with no device, which the sign-off's `original` check leaves out, differ from every kit cell in diffusion, tap, poly and met1. | `python3 -m sable.kitcompare build/gds sable_tap` | pytest |
 | The tap spacing follows from Magic's latch-up rules LU.2 and LU.3 and the drawn tap contacts (Tap spacing), and a Magic run of the full rule set on small arrays confirms it. | `python3 -m sable.cli tap-spacing` | pytest (`tests/test_tap_spacing.py`) |
 | The characteriser's measurements give the known answers of synthetic waveforms, and a separate `.meas` deck (`tests/cases/characterize/inv_x2_meas.sp`) gives sable_inv_x2's delays and input capacitance within 2% of the typical Liberty. | `python3 -m pytest tests/test_characterize.py tests/test_characterize_check.py` | pytest |
+| Each gate's part of a characterisation array holds every device and capacitance on its nets and no net of another gate, and the parts agree with the whole array within 0.5% in delay, slew and input capacitance, and in energy on the rise and fall pair or within 0.1 fJ on each edge, at one table point of every arc at tt. | `python3 -m sable.characterize.compare ARRAY` | pytest (`tests/test_partition.py`) |
 | The block's cell counts, core area, utilisation, worst slack and antenna counts are read from the flow's DEF, netlist, logs and reports, and agree with the flow's own area report and a second OpenSTA run. Every met4 strap of the macro has a via4 cut from the power grid, and every spare input of the macro is routed. | `python3 -m sable.block build/block` | `make block`, and pytest (`tests/test_block.py`) |
 | Every spare input of the default macro, set all at once, gives every output its expected level at DC, one operating point for each input vector, on the macro's extracted netlist. | `python3 -m sable.spare_bench macros/sable_spare.toml` | `signoff run` as the bench `spare_dc`, and pytest on the small test macro's schematic with and without a stuck input (`tests/test_spare_bench.py`) |
 | The default instance ties each spare input in its gate's state of least leakage, read from the typical Liberty. | `sable.instance.default_levels` | pytest (`tests/test_instance.py`) |
