@@ -41,7 +41,7 @@ extract: xor
 	$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS) $(MACROS) $(KIT))
 
 # characterise the extracted netlists at both corners, the leaves into build/lib and the
-# characterisation array into build/macro
+# characterisation arrays, gate by gate on their parts, into build/macro, on every core the process may use
 characterize: extract
 	$(call timed,$(PYTHON) -m sable.characterize --out build/lib --extracted build/extracted --lef build/lef \
 	    --macro-dir build/macro $(addprefix --macro ,$(CHAR)) $(CELLS))

@@ -156,7 +156,7 @@ A part holds no other gate, so it cannot give the array's leakage, which every g
 
 A mirrored gate and its upright twin are the same circuit once their stubs' couplings to other gates go to ground. Before a part's deck is written, the part is written again as text that names no net of the array: the pins take their leaf names, and each inner net is named by the devices and capacitances around it until every inner net differs from every other. A gate whose text equals an earlier gate's takes that gate's tables under its own pin names, and its deck is not run. In each of the four arrays every mirrored gate is the same circuit as its upright twin (``tests/test_partition.py``), so each array runs one part deck for each gate type. A part whose inner nets cannot all be told apart by their neighbours gets no text and a deck of its own.
 
-``python3 -m sable.characterize.compare ARRAY`` simulates every gate's part and the whole array at one table point of every arc at tt (an input slew of 0.1 ns and a load of 10 fF, each arc in its slowest side state) and prints both. Delay, slew and input capacitance must agree within 0.5%. Energy must agree on the rise and fall pair within 0.5%, or on each edge within 0.1 fJ, because a coupling capacitance to an idle neighbour's output is recharged from VPWR in the whole array and from ground in the part. ``tests/test_partition.py`` runs it on the four arrays. In its run of 2026-12-21 every figure of the four arrays agreed within 0.001%, and every energy edge within 0.07 fJ.
+``python3 -m sable.characterize.compare ARRAY`` simulates every gate's part and the whole array at one table point of every arc at tt (an input slew of 0.1 ns and a load of 10 fF, each arc in its slowest side state) and prints both. Delay, slew and input capacitance must agree within 0.5%. Energy must agree on the rise and fall pair within 0.5%, or on each edge within 0.1 fJ, because a coupling capacitance to an idle neighbour's output is recharged from VPWR in the whole array and from ground in the part. ``tests/test_partition.py`` runs it on the four arrays. In the run of ``python3 -m sable.characterize.compare sable_char sable_char_x2 sable_char_x4 sable_char_nor`` on 2026-12-21, every delay, slew and input capacitance of the four arrays agreed within 0.001%, every energy pair within 0.014% and every energy edge within 0.067 fJ. The four comparisons took 21 s on eight cores.
 
 Leakage is taken gate by gate. The array is taken at rest first, and then each gate in each state of its own inputs while every other input stays at rest. The rest state is listed once, so a gate of k inputs adds 2^k - 1 states, and the count grows with the sum of the gates' state counts, not with their product. Every ``leakage_power`` group still gives a ``when`` condition over all inputs of the array, and ``cell_leakage_power`` is the mean of the listed states. That mean weighs each gate's own states, not every state of the array, so it is not the leakage of an array with random inputs.
 

@@ -129,6 +129,14 @@ def test_every_mirrored_gate_of_the_arrays_is_its_upright_twin(tmp_path):
                 assert circuit is not None and circuit == texts[f'r00_{prefix[4:]}']
 
 
+def test_equal_circuits_share_one_deck_and_none_shares_nothing():
+    pieces = macros.cell('sable_char').parts()
+    found = run.twins([(pieces[0], 'a', 'nand'), (pieces[1], 'b', None), (pieces[2], 'c', 'nand'), (pieces[3], 'd', None)])
+    assert [(piece.name, path, [twin.name for twin in others]) for piece, path, others in found] == [
+        ('sable_char__r00_c000', 'a', ['sable_char__r01_c000']), ('sable_char__r00_c008', 'b', []),
+        ('sable_char__r01_c008', 'd', [])]
+
+
 def test_twin_takes_the_tables_under_its_own_pins():
     cell = macros.cell('sable_char')
     upright, mirrored = cell.parts()[1], cell.parts()[3]

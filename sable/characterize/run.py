@@ -363,10 +363,9 @@ def run_job(job, config):
 
 
 def plan(names, arrays, chosen, extracted, areas, runs):
-    """Every deck: each leaf, each gate's part of each array, and each array's whole leakage, at each corner."""
-    cut = {}
-    for cell in arrays:
-        cut[cell.name] = cut_parts(cell, Path(extracted) / f'{cell.name}.spice', Path(runs) / 'parts' / cell.name)
+    """Every deck: each leaf, each distinct part of each array, and each array's whole leakage, at each corner."""
+    distinct = {cell.name: twins(cut_parts(cell, Path(extracted) / f'{cell.name}.spice',
+                                           Path(runs) / 'parts' / cell.name)) for cell in arrays}
     jobs = []
     for corner in chosen:
         folder = Path(runs) / corner['name']
@@ -376,19 +375,23 @@ def plan(names, arrays, chosen, extracted, areas, runs):
         for cell in arrays:
             jobs.append(Job('leakage', corner, cell, Path(extracted) / f'{cell.name}.spice',
                             folder / cell.name / 'whole', array=cell.name))
-            # A gate whose part is the same circuit as an earlier gate's takes that part's tables.
-            circuits = {}
-            for piece, path, circuit in cut[cell.name]:
-                key = piece.name if circuit is None else circuit
-                if key in circuits:
-                    circuits[key].append(piece)
-                else:
-                    circuits[key] = [piece, path]
-            for piece, path, *twins in circuits.values():
+            for piece, path, others in distinct[cell.name]:
                 jobs.append(Job('part', corner, piece, path, folder / cell.name / piece.name, array=cell.name,
-                                twins=tuple(twins)))
+                                twins=others))
     jobs.sort(key=lambda job: job.size(), reverse=True)
     return jobs
+
+
+def twins(parts):
+    """Each distinct part as (part cell, path, the later parts that are the same circuit)."""
+    groups = {}
+    for piece, path, circuit in parts:
+        key = piece.name if circuit is None else circuit
+        if key in groups:
+            groups[key][2].append(piece)
+        else:
+            groups[key] = (piece, path, [])
+    return [(piece, path, tuple(others)) for piece, path, others in groups.values()]
 
 
 def workers():
