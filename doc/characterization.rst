@@ -229,6 +229,40 @@ A partitioned array's time is the sum of its decks: one part deck for each gate 
 
 The run of ``make views`` on 2026-12-21 rebuilt every committed Liberty file with the partition, on all eight cores of the machine, where the characterisation step took 86 s. ``python3 -m sable.characterize.compare --liberty`` of the files of 1d0a011 against the rebuilt ones found the leaves' files unchanged, and the four arrays and sable_spare moved by at most 0.0073% in slew (sable_char_x4 at tt), 0.0016% in delay, 0.0007% in pin capacitance and 0.068 fJ in any energy entry, with their leakage unchanged.
 
+In a clean clone of commit a31e3ce, run as ``.ci/run`` with an empty HOME and held to two cores (``taskset -c 0,1``) on 2026-12-21, the characterisation step took 402 s of the run's 1433 s. That run ended in ``SIGNOFF PASS``, with the sign-off's ``arcs`` and ``liberty`` checks passing every array and sable_spare at both corners.
+
+.. list-table:: CI steps of the clean-clone run of a31e3ce on two cores, 2026-12-21
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - install
+     - 11 s
+   * - layouts
+     - 13 s
+   * - xor
+     - 12 s
+   * - extract
+     - 10 s
+   * - characterize
+     - 402 s
+   * - macro-models
+     - 21 s
+   * - verilog
+     - 0 s
+   * - sizing
+     - 37 s
+   * - kit
+     - 18 s
+   * - block
+     - 179 s
+   * - pytest
+     - 397 s
+   * - signoff
+     - 320 s
+   * - whole run
+     - 1433 s
+
 Before the two other arrays existed, sable_char was characterised twice at both corners on the same extracted netlist, with two workers, once taking all 256 states as the characteriser did before and once taking the 17 listed states. The 17 states kept every figure of the 256 that they share, and every table was unchanged.
 
 .. list-table:: Runs of ``python3 -m sable.characterize --macro sable_char --jobs 2`` on 2026-12-21, sable_char only
