@@ -14,14 +14,8 @@ EDGE_START = 10e-12
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 DELAY_LEVEL = 0.5
 
-# Fewest time steps in a table point's edge span, which holds the input ramp, the inner stages and
-# SPAN_TAUS time constants of the output's generous pull resistance.
+# Fewest time steps in a table point's window.
 STEPS_PER_WINDOW = 1000
-SPAN_TAUS = 10
-
-# Time constants of the generous pull resistance after the ramp and the inner stages at which a
-# table point's window ends.
-SETTLE_TAUS = 10
 
 # Load on an output while another output is measured, as ngspice reads it.
 REST_LOAD = '1f'
@@ -57,11 +51,10 @@ def points(cell, vdd):
                     for j, load in enumerate(cell.loads_of(output)):
                         ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
                         tau = cell.pull_of(output) * 1e3 * (load * 1e-12 + 2e-15)
-                        edge = EDGE_START + ramp + cell.inner_of(output) * 1e-9
-                        stop = edge + SETTLE_TAUS * tau
-                        # Let the step grow to a thousandth of the edge span once the edge has passed,
+                        stop = EDGE_START + ramp + cell.inner_of(output) * 1e-9 + 10 * tau
+                        # Let the step grow to a thousandth of the window once the edge has passed,
                         # because a step held at ramp / 20 for ten time constants costs most of the run.
-                        step = max(min(ramp / 20, tau / 10), 0.2e-12, (edge + SPAN_TAUS * tau) / STEPS_PER_WINDOW)
+                        step = max(min(ramp / 20, tau / 10), 0.2e-12, stop / STEPS_PER_WINDOW)
                         result.append({
                             'index': len(result), 'pin': pin, 'output': output, 'sense': sense,
                             'side': side, 'output_edge': output_edge, 'rising_input': rising_input,
