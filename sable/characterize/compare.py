@@ -38,12 +38,6 @@ def figures(points):
     return arcs, {place: max(found) for place, found in charges.items()}
 
 
-def relative(whole, part):
-    if whole == 0:
-        raise CellError('a whole-array figure of 0 cannot be compared')
-    return part / whole - 1
-
-
 def judge(whole, part):
     """Rows of (figure, whole, part, difference, passed) for one array, and whether all passed.
 
@@ -58,17 +52,17 @@ def judge(whole, part):
         pin, output, edge = place
         for kind, scale, unit in (('delay', 1e12, 'ps'), ('slew', 1e12, 'ps')):
             a, b = whole_arcs[place][kind] * scale, part_arcs[place][kind] * scale
-            share = relative(a, b)
+            share = move(a, b)
             rows.append((f'{pin} to {output} {edge} {kind} ({unit})', a, b, f'{share:+.3%}', abs(share) <= SHARE))
     for place in sorted(whole_pins):
         pin, edge = place
         a, b = whole_pins[place] * 1e15, part_pins[place] * 1e15
-        share = relative(a, b)
+        share = move(a, b)
         rows.append((f'{pin} {edge} capacitance (fF)', a, b, f'{share:+.3%}', abs(share) <= SHARE))
     for pin, output in sorted({(pin, output) for pin, output, _ in whole_arcs}):
         edges = [(whole_arcs[(pin, output, edge)]['energy'] * 1e15, part_arcs[(pin, output, edge)]['energy'] * 1e15)
                  for edge in ('rise', 'fall')]
-        pair = relative(sum(a for a, _ in edges), sum(b for _, b in edges))
+        pair = move(sum(a for a, _ in edges), sum(b for _, b in edges))
         apart = max(abs(a - b) for a, b in edges)
         passed = abs(pair) <= SHARE or apart <= EDGE_FJ
         rows.append((f'{pin} to {output} energy, rise and fall (fJ)', sum(a for a, _ in edges),
@@ -96,7 +90,7 @@ def moves(old, new):
         raise CellError(f'{old} and {new} hold other cells')
     for name, old_cell in old_cells.items():
         new_cell = new_cells[name]
-        note('leakage', share(number(old_cell, 'cell_leakage_power'), number(new_cell, 'cell_leakage_power')),
+        note('leakage', move(number(old_cell, 'cell_leakage_power'), number(new_cell, 'cell_leakage_power')),
              f'{name} cell_leakage_power')
         old_pins, new_pins = pins_of(old_cell, name), pins_of(new_cell, name)
         if set(old_pins) != set(new_pins):
@@ -105,7 +99,7 @@ def moves(old, new):
             new_pin = new_pins[pin]
             for key in ('capacitance', 'rise_capacitance', 'fall_capacitance'):
                 if key in old_pin['attributes']:
-                    note('capacitance', share(number(old_pin, key), number(new_pin, key)), f'{name} {pin} {key}')
+                    note('capacitance', move(number(old_pin, key), number(new_pin, key)), f'{name} {pin} {key}')
             for kind, keys in (('timing', ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition')),
                                ('internal_power', ('rise_power', 'fall_power'))):
                 old_groups, new_groups = arcs_of(old_pin, kind), arcs_of(new_pin, kind)
@@ -117,19 +111,20 @@ def moves(old, new):
                     if kind == 'timing':
                         for key, (before, after) in tables.items():
                             for a, b in zip(before, after):
-                                note('delay' if key.startswith('cell') else 'slew', share(a, b), f'{where} {key}')
+                                note('delay' if key.startswith('cell') else 'slew', move(a, b), f'{where} {key}')
                         continue
                     rises, falls = tables['rise_power'], tables['fall_power']
                     for (a_rise, b_rise), (a_fall, b_fall) in zip(zip(*rises), zip(*falls)):
                         if max(abs(a_rise - b_rise), abs(a_fall - b_fall)) * 1e3 <= EDGE_FJ:
                             continue
-                        note('energy', share(a_rise + a_fall, b_rise + b_fall), f'{where} energy pair')
-    limits = {'delay': SHARE, 'slew': SHARE, 'capacitance': SHARE, 'energy': SHARE, 'leakage': SHARE}
-    return [(kind, worst[kind][0], worst[kind][1], abs(worst[kind][0]) <= limits[kind]) if kind in worst
-            else (kind, 0.0, 'every entry within its limit', True) for kind in limits]
+                        note('energy', move(a_rise + a_fall, b_rise + b_fall), f'{where} energy pair')
+    return [(kind, worst[kind][0], worst[kind][1], abs(worst[kind][0]) <= SHARE) if kind in worst
+            else (kind, 0.0, 'every entry within its limit', True)
+            for kind in ('delay', 'slew', 'capacitance', 'energy', 'leakage')]
 
 
-def share(old, new):
+def move(old, new):
+    """The share by which new lies from old; a figure that leaves 0 moves without bound."""
     if old == 0:
         return 0.0 if new == 0 else float('inf')
     return new / old - 1

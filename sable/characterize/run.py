@@ -131,8 +131,7 @@ def measure_point(cell, point, folder, leakages):
         raise CharacterizeError(f'{where}: the output has not settled by {times[-1]:.3g} s')
 
     # supply energy less leakage, and less the load's charge on a rising output
-    levels = [deck.supply_level(supply, vdd) for supply in cell.supplies]
-    draw = [-sum(current * level for current, level in zip(currents, levels))
+    draw = [power(cell, currents, vdd)
             for currents in zip(*(data[f'i(v{supply.lower()})'] for supply in cell.supplies))]
     before, after = deck.point_states(cell, point)
     for state in (before, after):
