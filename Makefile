@@ -13,9 +13,9 @@ KIT = sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nand3_2 s
 # Run a recipe and report its time, so that CI prints the time of each step.
 timed = @start=$$(date +%s); $(1) && echo "make: $@ took $$(( $$(date +%s) - start )) s"
 
-.PHONY: all install layouts verilog xor extract characterize macro-models sizing kit block views test pytest signoff clean
+.PHONY: all install layouts verilog xor extract characterize leakage macro-models sizing kit block views test pytest signoff clean
 
-all: characterize macro-models verilog sizing kit block
+all: characterize leakage macro-models verilog sizing kit block
 
 # install the package and its test tools once
 install: build/.installed
@@ -46,8 +46,14 @@ characterize: extract
 	$(call timed,$(PYTHON) -m sable.characterize --out build/lib --extracted build/extracted --lef build/lef \
 	    --macro-dir build/macro $(addprefix --macro ,$(CHAR)) $(CELLS))
 
-# assemble each macro's Liberty from the characterisation array's, and write the macros' Verilog into build/macro
-macro-models: characterize
+# run the leakage bench on the extracted leaves at both corners with its estimate from single-device
+# sweeps and its sensitivity run, into build/leakage; the default macro's leakage is read from it
+leakage: extract
+	$(call timed,$(PYTHON) -m sable.leakage run --out build/leakage --extracted build/extracted)
+
+# assemble each macro's Liberty from the characterisation array's and its leakage from the leakage
+# bench's leaves, and write the macros' Verilog into build/macro
+macro-models: characterize leakage
 	$(call timed,$(PYTHON) -m sable.macro_models $(addprefix --char ,$(CHAR)) --macro-dir build/macro $(MACROS))
 
 # rerun the sizing study into build/sizing; python3 -m sable.sizing alone renews the committed figures
@@ -72,7 +78,7 @@ block: layouts
 	$(PYTHON) -m sable.block build/block
 
 # copy rebuilt abstracts, Liberty and models over the committed ones
-views: layouts characterize macro-models
+views: layouts characterize leakage macro-models
 	cp build/lef/*.lef lef/
 	cp $(MACROS:%=build/macro/%.lef) macros/
 	cp build/lib/*.lib lib/

@@ -287,9 +287,9 @@ Before the two other arrays existed, sable_char was characterised twice at both 
      - 0.269 pW
      - 11.96 pW
 
-``python3 -m sable.macro_models`` (``make macro-models``) then assembles the default macro's Liberty at each corner, instance by instance. Each gate of sable_spare takes the pin capacitances, arc tables and ``max_capacitance`` of the instance of the same leaf in the same orientation in the array that holds it, with its pins renamed. The command takes ``--char`` once for each array, all four by default (``sable.macro_models.CHARS``), and the Makefile's ``CHAR`` lists all four. It refuses an orientation of a leaf that two arrays hold. Each tie output is its constant. The area is the LEF's outline. ``cell_leakage_power`` comes from one ngspice operating point of the macro's extracted netlist in its default tie state (Macro, section "Default instance"), and the same command prints the sum of its leaves' Liberty leakage in those states beside it. The command also writes each macro's Verilog model, with one ``assign`` for each output and ``specify`` delays from its typical Liberty, as the leaves' models have. Every gate of the default macro sits in a mirrored row, so its Liberty uses only the arrays' mirrored tables.
+``python3 -m sable.macro_models`` (``make macro-models``) then assembles the default macro's Liberty at each corner, instance by instance. Each gate of sable_spare takes the pin capacitances, arc tables and ``max_capacitance`` of the instance of the same leaf in the same orientation in the array that holds it, with its pins renamed. The command takes ``--char`` once for each array, all four by default (``sable.macro_models.CHARS``), and the Makefile's ``CHAR`` lists all four. It refuses an orientation of a leaf that two arrays hold. Each tie output is its constant. The area is the LEF's outline. ``cell_leakage_power`` is the sum of its leaves' tie-held leakage in its default tie state (Macro, section "Default instance"), read from the leakage bench's run of ``make leakage``, with the leaves' own n-well junctions taken as the macro's one (Idle and switching energy, section "Default macro"). The same command prints beside it one ngspice operating point of the macro's extracted netlist in that state, with its Kirchhoff imbalance, and the sum of the leaves' Liberty leakage. The command also writes each macro's Verilog model, with one ``assign`` for each output and ``specify`` delays from its typical Liberty, as the leaves' models have. Every gate of the default macro sits in a mirrored row, so its Liberty uses only the arrays' mirrored tables.
 
-In the run of ``python3 -m sable.macro_models`` on 2026-12-21, after NOR2_X1 and AOI21_X1 joined the macro, the default macro reads 18.25 pW at tt and 171.6 pW at ss in its operating point (``build/macro_models``), where its leaves' Liberty sums to 17.02 pW and 172.4 pW. At ss the two agree within 0.5%. At tt the operating point reads 7.2% high, because VPWR gives 0.68 pA more than VGND takes back, while the VGND current alone gives 17.02 pW, the leaf sum to the four digits printed. ``python3 -m pytest -s tests/test_macro_models.py -k default_state_leakage`` on 2026-12-21 gives the same figures. The cause is not found, so ``tests/test_macro_models.py`` lists tt as a miss and ``signoff/pending`` holds the row ``project:macro:leakage_tt``.
+In the run of ``python3 -m sable.macro_models`` on 2026-12-21, after NOR2_X1 and AOI21_X1 joined the macro, the default macro reads 18.25 pW at tt and 171.6 pW at ss in its operating point (``build/macro_models``), where its leaves' Liberty sums to 17.02 pW and 172.4 pW. At ss the two agree within 0.5%. At tt the operating point reads 7.2% high, because VPWR gives 0.68 pA more than VGND takes back, while the VGND current alone gives 17.02 pW, the leaf sum to the four digits printed. ``python3 -m pytest -s tests/test_macro_models.py -k default_state_leakage`` on 2026-12-21 gives the same figures, and ``tests/test_macro_models.py`` keeps tt as a listed miss. The Liberty no longer takes this operating point, and the leakage bench shows where such an imbalance comes from (Idle and switching energy, section "Kirchhoff imbalance").
 
 An earlier run, before NAND3_X2 and NAND3_X4 were added, compared sable_nand3_x1 as a leaf with its instance in sable_char.
 

@@ -44,7 +44,7 @@ Findings of the design review
      - ngspice's default gmin of 1e-12 S passes 1.8 pA through every junction, a hundred times the leakage of a stacked NAND3.
      - high
      - gmin of 1e-15 S in the ``[spice]`` options of the sign-off configuration, which the characteriser and benches read. The leakage estimate counts each off path once.
-     - ``signoff/sable.toml`` sets ``gmin=1e-15``, and the characteriser reads it with every other ``[spice]`` option (``tests/test_spice.py``). The sign-off's ``arcs`` check simulates each Liberty leakage state again at the configured gmin and at 1e-15, and passes for sable_inv_x2 and sable_nand3_x1 at both corners. The test in which the diode's reverse figure fails with the default gmin comes with the diode bench (pending row ``project:bench:antdiode``).
+     - ``signoff/sable.toml`` sets ``gmin=1e-15``, and the characteriser reads it with every other ``[spice]`` option (``tests/test_spice.py``). The sign-off's ``arcs`` check simulates each Liberty leakage state again at the configured gmin and at 1e-15, and passes for sable_inv_x2 and sable_nand3_x1 at both corners. The leakage bench runs at gmin 1e-20 S and counts each off path once by solving each stack's inner nodes from single-device sweeps, and its estimate agrees with every figure within 2.8% at both corners (Idle and switching energy, section "Figures"; ``leakage_LEAF`` rows of ``signoff run``). The test in which the diode's reverse figure fails with the default gmin comes with the diode bench (pending row ``project:bench:antdiode``).
    * - 7
      - C·V² from the extracted netlist misses the device capacitance, and the falling edge draws almost nothing from VPWR.
      - high
@@ -89,7 +89,7 @@ Findings of the design review
      - In the tie, decap, tap and fill leaves no channel has a voltage across it, so their supply current is rounding noise, and the default abstol of 1 pA is far above a stacked NAND3's leakage.
      - high
      - The bench and the estimate both include the n-well to substrate junction, and the ``[spice]`` options set abstol well below the smallest leakage, with a run at ten times smaller abstol.
-     - The characteriser writes leakage below 1e-16 W as 0 and fails on a state that returns more than that to the supplies (``tests/test_characterize.py``). Operating points of sable_nand3_x1 and sable_tiehi at tt with abstol of 1e-18 A and 1e-20 A moved no supply current of sable_nand3_x1 by more than 0.05% (``doc/characterization.rst``). Not built yet: the leakage bench with the n-well junction, and abstol in the ``[spice]`` options (pending row ``project:bench:leakage``).
+     - The characteriser writes leakage below 1e-16 W as 0 and fails on a state that returns more than that to the supplies (``tests/test_characterize.py``). Operating points of sable_nand3_x1 and sable_tiehi at tt with abstol of 1e-18 A and 1e-20 A moved no supply current of sable_nand3_x1 by more than 0.05% (``doc/characterization.rst``). The leakage bench and its estimate both hold the n-well junction of each cell, and the tap, ties and decap agree with their estimates within 0.2% at both corners (``tests/test_leakage.py``, ``leakage_LEAF`` rows of ``signoff run``). The ``[spice]`` options keep the default abstol, against the planned fix: the bench's operating point gave the same figures to six digits at abstol 1e-12, 1e-14 and 1e-16 A, failed to converge at 1e-18 A, and the sensitivity run at ten times smaller gmin and abstol moved no figure by more than 0.175% (Idle and switching energy, section "Sensitivity"; ``tests/test_leakage.py``).
 
 Findings of the review of the macro plan
 ----------------------------------------
@@ -145,7 +145,7 @@ Findings of the review of the bench, fill and study plan
      - At gmin 1e-15 S a junction reverse-biased at 1.8 V passes 1.8 fA, about 90 times a tie leaf's n-well junction current and 2.2 times the diode's estimated reverse current, and a 1.8 V source's current is resolved only to about 3e-17 A.
      - high
      - The leakage and diode benches run at gmin 1e-19 S, take each figure as VDD times the current returned at the 0 V pins, judge the Kirchhoff imbalance, vary gmin and abstol in a sensitivity run, and reach the n-well diode model through the ``[spice]`` include list.
-     - Not built yet: the leakage bench with its sensitivity run (pending row ``project:bench:leakage``) and the diode bench (pending row ``project:bench:antdiode``).
+     - The leakage bench takes each figure at the 0 V pins, reaches the n-well diode through the ``[spice]`` include list and runs at gmin 1e-20 S, because at 1e-19 S the sensitivity run moved the tap's figure by 1.71%. The imbalance row fails at four points at tt (pending row ``sable:spec:leakage_imbalance``), because the 1.8 V sources' currents carry the rounding of the models' 50 ohm body resistors (Idle and switching energy, section "Kirchhoff imbalance"). Not built yet: the diode bench (pending row ``project:bench:antdiode``).
    * - 21
      - VPWR supplies the input's gate-to-supply charge on the rising output edge and takes it back on the falling edge, so a single edge of sable_inv_x2 lies 10 to 20% from C·V², and the output capacitance differs by 37% between output low and output high.
      - high
@@ -234,7 +234,7 @@ Each case below was read against the plan, and case 6.2 was also simulated. The 
    * - 6.3
      - The leakage estimate sums the rail-end device currents of the same operating point, which by Kirchhoff's current law is the measured supply current, so it can never disagree.
      - Yes, by reasoning about the planned estimate.
-     - The estimate is built from separate single-device current sweeps at the widths of the hand-written CDL, with the stack nodes solved outside the leaf's simulation, plus junction currents from drawn area and perimeter. Pending row ``project:bench:leakage``.
+     - The estimate is built from separate single-device current sweeps at the widths of the hand-written CDL, with the stack nodes solved outside the leaf's simulation, plus junction currents from drawn area and perimeter. ``sable.leakage.estimate`` does so, the bench's post step prints it, and ``tests/test_leakage.py`` tests its solver on stacks whose nodes are known by hand (Idle and switching energy, section "Estimate").
 
 Misses of random fault draws
 ----------------------------

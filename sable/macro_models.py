@@ -1,6 +1,7 @@
 # Macro Liberty and Verilog
 
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -9,11 +10,15 @@ from . import spice
 from .characterize import deck, liberty, macros, measure, run, verilog
 from .characterize.cells import CELLS, SLEWS, CellError, macro_cell
 from .characterize.rest import RestError, default_levels
+from .leakage import estimate
+from .leakage.drawn import drawn as drawn_leaf, nwell
+from .leakage.run import RunError, diode_model
 
 # The characterisation arrays, each one gate type or a few in both orientations
 CHARS = ('sable_char', 'sable_char_x2', 'sable_char_x4', 'sable_char_nor')
 GENERATOR = 'sable.macro_models'
-ASSEMBLED = 'sable.macro_models from the characterisation arrays\' Liberty and an ngspice operating point'
+ASSEMBLED = ('sable.macro_models from the characterisation arrays\' Liberty and the leakage bench\'s figures '
+             '(python3 -m sable.leakage run)')
 TABLES = ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition', 'rise_power', 'fall_power')
 
 
@@ -190,15 +195,61 @@ def leakage(cell, levels, corner, netlist, folder, config=spice.CONFIG):
 
 
 def leakage_of_log(log, cell, vdd, where):
-    """Leakage in W from the supply currents that the operating point's log holds."""
+    """Leakage in W from the supply currents that the operating point's log holds, and the
+    point's Kirchhoff imbalance in A, the sum of the supplies' currents."""
     try:
         currents = deck.leakage(log, cell, states=1)[0]
     except CellError as error:
         raise ModelError(f'{where}: {error}') from None
     try:
-        return run.leakage_figure(run.power(cell, currents, vdd), where)
+        return run.leakage_figure(run.power(cell, currents, vdd), where), sum(currents)
     except run.CharacterizeError as error:
         raise ModelError(str(error)) from None
+
+
+def bench_figures(path):
+    """Each leaf's tie-held leakage in W by (leaf, input state), from a leakage bench run's report."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f'{path} is missing: run python3 -m sable.leakage run first')
+    try:
+        report = json.loads(path.read_text())
+        figures = {}
+        for tag, point in report['points'].items():
+            key = (point['leaf'], tuple(sorted((pin, int(level)) for pin, level in point['state'].items())))
+            figures[key] = float(point['leak']) * 1e-12
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ModelError(f'{path} cannot be read: {error!r}') from None
+    return figures
+
+
+def bench_sum(drawn, levels, figures, where):
+    """Sum over every leaf of a macro of its tie-held leakage in W, each in the state that the levels give."""
+    total = 0.0
+    for prefix, leaf in drawn.instances:
+        inputs = CELLS[leaf].inputs if leaf in CELLS else ()
+        state = tuple(sorted((pin, levels[f'{prefix}_{pin}']) for pin in inputs))
+        if (leaf, state) not in figures:
+            raise ModelError(f'{where}: the leakage bench has no figure of {leaf} in state {dict(state)}, '
+                             f'which {prefix} takes')
+        total += figures[(leaf, state)]
+    return total
+
+
+def nwell_correction(drawn, corner, card):
+    """W to add to the sum of a macro's leaves for its n-well: the junction of the macro's one drawn
+    n-well less the leaves' own, each drawn alone, whose edges at the abutments and the shared rails
+    the macro does not have."""
+    vdd, temp = corner['vdd'], corner['temp']
+    alone = 0.0
+    leaves = {}
+    for _, leaf in drawn.instances:
+        if leaf not in leaves:
+            leaves[leaf] = estimate.nwell_figure(card, drawn_leaf(leaf), vdd, temp)
+        alone += leaves[leaf]
+    area, perimeter = nwell(drawn.cell)
+    merged = vdd * -estimate.diode_current(card, area, perimeter, -vdd, temp)
+    return merged - alone, merged, alone
 
 
 def leaf_sum(drawn, levels, path):
@@ -263,16 +314,24 @@ def build(name, args, corners, levels_of=default_levels):
             if twice:
                 raise ModelError(f'{char} holds {twice[0][0]} in orientation {twice[0][1]}, which another array holds')
             models.update(found)
+        # The leakage is the sum of the leaves' tie-held figures of the leakage bench; the flat
+        # operating point and the leaves' Liberty sum are printed beside it.
+        report = Path(args.leakage) / f'{corner["name"]}.json'
+        leaves = bench_sum(drawn, levels, bench_figures(report), f'{name} at {corner["name"]}')
+        correction, merged, alone = nwell_correction(drawn, corner, diode_model(args.config))
+        watts = leaves + correction
         netlist = Path(args.extracted) / f'{name}.spice'
-        watts = leakage(cell, levels, corner, netlist, Path(args.runs) / corner['name'] / name, args.config)
+        flat, imbalance = leakage(cell, levels, corner, netlist, Path(args.runs) / corner['name'] / name, args.config)
         result = assemble(drawn, models, ', '.join(args.char), area, watts * 1e9)
         library = run.library_name(corner, name)
         path = folder / f'{library}.lib'
         path.write_text(liberty.render(library, corner, [result], ASSEMBLED))
-        estimate = leaf_sum(drawn, levels, Path(args.leaf_liberty) / f'{run.library_name(corner)}.lib')
+        leaf_liberty = leaf_sum(drawn, levels, Path(args.leaf_liberty) / f'{run.library_name(corner)}.lib')
         print(f'macro models: {name} at {corner["name"]}: {len(result["arcs"])} arcs, leakage '
-              f'{watts * 1e9:.4g} nW in the default state (leaf sum {estimate * 1e9:.4g} nW), '
-              f'{time.time() - begun:.1f} s')
+              f'{watts * 1e12:.5g} pW in the default state: the leakage bench\'s leaves {leaves * 1e12:.5g} pW, '
+              f'with their n-wells alone ({alone * 1e12:.4g} pW) taken as the macro\'s one ({merged * 1e12:.4g} pW); '
+              f'flat operating point {flat * 1e12:.5g} pW with {imbalance:.3g} A unbalanced; leaves\' Liberty sum '
+              f'{leaf_liberty * 1e12:.5g} pW; {time.time() - begun:.1f} s')
         print(f'macro models: wrote {path}')
     write_verilog(cell, folder / f'{name}.v', folder / f'{run.library_name(tt, name)}.lib')
 
@@ -287,6 +346,7 @@ def main(argv=None):
     parser.add_argument('--extracted', default='build/extracted', help='folder of the extracted netlists')
     parser.add_argument('--leaf-liberty', default='lib', help='folder of the leaves\' Liberty files')
     parser.add_argument('--runs', default='build/macro_models', help='folder for the run folders')
+    parser.add_argument('--leakage', default='build/leakage', help='folder of the leakage bench\'s reports')
     parser.add_argument('--config', default=str(spice.CONFIG), help='sign-off configuration')
     args = parser.parse_args(argv)
     args.char = args.char or list(CHARS)
@@ -295,7 +355,7 @@ def main(argv=None):
         for name in args.macros:
             build(name, args, corners)
     except (ModelError, RestError, CellError, run.CharacterizeError, spice.SpiceError,
-            measure.MeasureError) as error:
+            measure.MeasureError, RunError, estimate.EstimateError) as error:
         print(f'macro models: {error}', file=sys.stderr)
         return 1
     return 0

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = ROOT / 'sable'
 # Each subpackage is one floor, so a module inside it may import its neighbours.
-FLOORS = ('sable.characterize', 'sable.leaves')
+FLOORS = ('sable.characterize', 'sable.leakage', 'sable.leaves')
 
 
 def floor(module):

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from sable import macro as macro_file, macro_models
+from sable import macro as macro_file, macro_models, spice
 from sable.characterize import cells, deck, liberty, macros, rest, run, verilog
 from sable.characterize.cells import CELLS, Cell, CellError, macro_cell
 from sable.leaves import LEAVES
@@ -491,9 +491,13 @@ def test_assembly_writes_each_corner_and_the_model(tmp_path, monkeypatch, arrays
         for _, cell in arrays.values():
             write_char_library(folder, cell, {'R0': 1.0, 'MX': 2.0}, corner)
     (folder / 'sable_spare.lef').write_text('MACRO sable_spare\n  SIZE 30.820 BY 30.600 ;\nEND sable_spare\n')
-    monkeypatch.setattr(macro_models, 'leakage', lambda cell, levels, corner, netlist, runs, config: 2e-12)
+    monkeypatch.setattr(macro_models, 'leakage', lambda cell, levels, corner, netlist, runs, config: (2.5e-12, 1e-16))
+    monkeypatch.setattr(macro_models, 'bench_figures', lambda path: {})
+    monkeypatch.setattr(macro_models, 'bench_sum', lambda drawn, levels, figures, where: 2.5e-12)
+    monkeypatch.setattr(macro_models, 'nwell_correction', lambda drawn, corner, card: (-0.5e-12, 0.5e-12, 1e-12))
     args = argparse.Namespace(macro_dir=str(folder), char=list(macro_models.CHARS), leaf_liberty=str(ROOT / 'lib'),
-                              extracted=str(tmp_path), runs=str(tmp_path / 'runs'), config=None)
+                              extracted=str(tmp_path), runs=str(tmp_path / 'runs'), config=str(spice.CONFIG),
+                              leakage=str(tmp_path))
     macro_models.build('sable_spare', args, [TT, SS])
     written = sorted(path.name for path in folder.iterdir() if path.name.startswith('sable_spare'))
     print(f'wrote {written}')
@@ -552,8 +556,8 @@ def test_garbled_leakage_fails(char_cell, case, message):
 
 def test_leakage_of_a_clean_log(char_cell):
     log = (CASES / 'leakage_clean.txt').read_text()
-    watts = macro_models.leakage_of_log(log, char_cell, 1.8, 'case')
-    print(f'leakage_clean.txt: {watts:.4g} W')
+    watts, imbalance = macro_models.leakage_of_log(log, char_cell, 1.8, 'case')
+    print(f'leakage_clean.txt: {watts:.4g} W, {imbalance:.3g} A unbalanced')
     assert watts == pytest.approx(1.8 * 2.5e-11, rel=1e-9, abs=0)
 
 
@@ -587,7 +591,7 @@ def test_default_state_leakage_agrees_with_the_leaf_sum(tmp_path, spare_drawn, c
     assert SPARE_NETLIST.is_file(), f'{SPARE_NETLIST} is missing: run make first'
     cell = macro_cell(spare_drawn.cell.name, spare_drawn.pins)
     levels = rest.default_levels(spare_drawn, LEAF_TYPICAL)
-    measured = macro_models.leakage(cell, levels, corner, SPARE_NETLIST, tmp_path)
+    measured, _ = macro_models.leakage(cell, levels, corner, SPARE_NETLIST, tmp_path)
     estimate = macro_models.leaf_sum(spare_drawn, levels, ROOT / 'lib' / f'sable_{corner["name"]}.lib')
     print(f'sable_spare at {corner["name"]}: {measured * 1e9:.4g} nW measured, {estimate * 1e9:.4g} nW leaf sum, '
           f'{(measured / estimate - 1) * 100:+.2f}%')
@@ -604,13 +608,16 @@ def test_an_orientation_held_by_two_arrays_fails(tmp_path, monkeypatch, arrays):
         text = (folder / f'sable_char_{corner["name"]}.lib').read_text()
         (folder / f'sable_char_again_{corner["name"]}.lib').write_text(text)
     (folder / 'sable_spare.lef').write_text('MACRO sable_spare\n  SIZE 34.040 BY 30.600 ;\nEND sable_spare\n')
-    monkeypatch.setattr(macro_models, 'leakage', lambda cell, levels, corner, netlist, runs, config: 2e-12)
+    monkeypatch.setattr(macro_models, 'leakage', lambda cell, levels, corner, netlist, runs, config: (2.5e-12, 1e-16))
+    monkeypatch.setattr(macro_models, 'bench_figures', lambda path: {})
+    monkeypatch.setattr(macro_models, 'bench_sum', lambda drawn, levels, figures, where: 2.5e-12)
+    monkeypatch.setattr(macro_models, 'nwell_correction', lambda drawn, corner, card: (-0.5e-12, 0.5e-12, 1e-12))
     draw = macros.draw
     monkeypatch.setattr(macros, 'draw', lambda name, *rest: draw('sable_char' if name == 'sable_char_again' else name,
                                                                    *rest))
     args = argparse.Namespace(macro_dir=str(folder), char=list(macro_models.CHARS) + ['sable_char_again'],
                               leaf_liberty=str(ROOT / 'lib'), extracted=str(tmp_path), runs=str(tmp_path / 'runs'),
-                              config=None)
+                              config=str(spice.CONFIG), leakage=str(tmp_path))
     with pytest.raises(macro_models.ModelError, match='sable_char_again holds sable_inv_x2 in orientation MX, which '
                                                       'another array holds'):
         macro_models.build('sable_spare', args, [TT, SS])

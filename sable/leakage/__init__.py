@@ -1,0 +1,1 @@
+# Leakage bench and its independent estimate

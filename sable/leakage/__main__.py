@@ -1,0 +1,7 @@
+# Leakage bench entry point
+
+import sys
+
+from .run import main
+
+sys.exit(main())

@@ -62,7 +62,7 @@ The macro is what you place in a block: leaves in mirrored rows with sable_tap s
 
 A pin is named `rRR_cCCC_PIN`: the row from the bottom (00), the column where its leaf starts, counted from the left (000) with the taps, and the leaf's pin. For example `r03_c013_A` is input A of the leaf that starts in column 13 of the fourth row. The default macro is 11 rows of 72 columns, 34.04 x 30.60 um with its margins, with 145 signal pins. It is 11 rows tall so that the stock sky130hd power grid reaches its straps wherever you place it, as the next section explains. The document Macro describes the array description, the tap placement, the pins, the supplies, the abstract, the default instance, the DC bench and the planted tap fault.
 
-The macro's Verilog model and its Liberty at both corners (`macros/sable_spare.v`, `macros/sable_spare_tt_025C_1v80.lib`, `macros/sable_spare_ss_100C_1v60.lib`) give every spare gate's real function on its own pins and every tie output as a constant. The pin stubs add wire to every arc, so the timing comes from four characterisation arrays, small macros with the same stubs that between them hold each spare gate upright and mirrored: `macros/sable_char.toml` (sable_nand3_x1 and sable_inv_x2), `macros/sable_char_x2.toml` (sable_nand3_x2), `macros/sable_char_x4.toml` (sable_nand3_x4) and `macros/sable_char_nor.toml` (sable_nor2_x1 and sable_aoi21_x1). `make` characterises the four arrays on their extracted netlists, each gate on its own part of its array's netlist and the array's leakage on the whole netlist, and `make macro-models` (part of `make`) then assembles the default macro's Liberty from their tables, instance by instance, and takes its leakage from one ngspice operating point of the macro in its default tie state. The sign-off judges each array by its `logic`, `liberty` and `arcs` checks, and the default macro by `liberty` and by a DC bench (`python3 -m sable.spare_bench`) that sets every spare input at once and checks every output, one operating point for each input vector. Characterisation, section "Macros", and Macro, section "DC bench", describe both.
+The macro's Verilog model and its Liberty at both corners (`macros/sable_spare.v`, `macros/sable_spare_tt_025C_1v80.lib`, `macros/sable_spare_ss_100C_1v60.lib`) give every spare gate's real function on its own pins and every tie output as a constant. The pin stubs add wire to every arc, so the timing comes from four characterisation arrays, small macros with the same stubs that between them hold each spare gate upright and mirrored: `macros/sable_char.toml` (sable_nand3_x1 and sable_inv_x2), `macros/sable_char_x2.toml` (sable_nand3_x2), `macros/sable_char_x4.toml` (sable_nand3_x4) and `macros/sable_char_nor.toml` (sable_nor2_x1 and sable_aoi21_x1). `make` characterises the four arrays on their extracted netlists, each gate on its own part of its array's netlist and the array's leakage on the whole netlist, and `make macro-models` (part of `make`) then assembles the default macro's Liberty from their tables, instance by instance, and takes its leakage from the leakage bench's figures of its leaves in its default tie state. The sign-off judges each array by its `logic`, `liberty` and `arcs` checks, and the default macro by `liberty` and by a DC bench (`python3 -m sable.spare_bench`) that sets every spare input at once and checks every output, one operating point for each input vector. Characterisation, section "Macros", and Macro, section "DC bench", describe both.
 
 ## Placing the macro in your block
 
@@ -136,7 +136,8 @@ The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, 
 | The block's cell counts, core area, utilisation, worst slack and antenna counts are read from the flow's DEF, netlist, logs and reports, and agree with the flow's own area report and a second OpenSTA run. Every met4 strap of the macro has a via4 cut from the power grid, and every spare input of the macro is routed. | `python3 -m sable.block build/block` | `make block`, and pytest (`tests/test_block.py`) |
 | Every spare input of the default macro, set all at once, gives every output its expected level at DC, one operating point for each input vector, on the macro's extracted netlist. | `python3 -m sable.spare_bench macros/sable_spare.toml` | `signoff run` as the bench `spare_dc`, and pytest on the small test macro's schematic with and without a stuck input (`tests/test_spare_bench.py`) |
 | The default instance ties each spare input in its gate's state of least leakage, read from the typical Liberty. | `sable.instance.default_levels` | pytest (`tests/test_instance.py`) |
-| The assembled macro Liberty takes each gate's tables from the instance of the same leaf and orientation in its characterisation array, and its leakage agrees with the sum of its leaves' Liberty leakage at ss, while tt is a listed miss. | `python3 -m sable.macro_models` | `make`, and pytest (`tests/test_macro_models.py`) |
+| The assembled macro Liberty takes each gate's tables from the instance of the same leaf and orientation in its characterisation array, and its leakage is the sum of its leaves' figures from the leakage bench in its default tie state. Its flat operating point agrees with the sum of the leaves' Liberty leakage at ss, while tt is a listed miss. | `python3 -m sable.macro_models` | `make`, and pytest (`tests/test_macro_models.py`, `tests/test_leakage.py`) |
+| Each leaf's tie-held leakage lies within 10% of an estimate from single-device sweeps at the CDL widths, the drawn junctions and the n-well diode, at tt and ss, and a run with gmin and abstol ten times smaller moves no figure by more than 1% (Idle and switching energy). | `python3 -m sable.leakage run`, and the bench's post step `python3 -m sable.leakage post` | `signoff run` as the bench `leakage`, `make leakage` into build/leakage, and pytest (`tests/test_leakage.py`) |
 | Each spare gate is measured beside its nearest sky130_fd_sc_hd cell, both in one deck at tt and ss (Characterisation, section "Beside the kit"). The inverters' delays agree with each library's own Liberty and their energy with the C·V² of the load and the output's AC capacitance, and a missing netlist or a garbled line of the ngspice log stops the bench. | `python3 -m sable.kit_bench` | `make kit` into build/kit, and pytest (`tests/test_kit_bench.py`) |
 | The sizing study finds the P/N ratio and the stack factors in ngspice (Sizing study). | `python3 -m sable.sizing` | `make` into build/sizing, and pytest compares that run with the committed figures |
 
