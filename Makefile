@@ -9,13 +9,15 @@ CHAR = sable_char sable_char_x2 sable_char_x4 sable_char_nor
 # the nearest sky130_fd_sc_hd cell of each spare gate, which the kit bench measures beside it
 KIT = sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nand3_2 sky130_fd_sc_hd__nand3_4 \
       sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__a21oi_1
+# the kit's decaps, which the decap bench measures beside sable_decap_x4
+KIT_DECAPS = sky130_fd_sc_hd__decap_4 sky130_fd_sc_hd__decap_8
 
 # Run a recipe and report its time, so that CI prints the time of each step.
 timed = @start=$$(date +%s); $(1) && echo "make: $@ took $$(( $$(date +%s) - start )) s"
 
-.PHONY: all install layouts verilog xor extract characterize leakage macro-models sizing kit block views test pytest signoff clean
+.PHONY: all install layouts verilog xor extract characterize leakage energy macro-models sizing kit block views test pytest signoff clean
 
-all: characterize leakage macro-models verilog sizing kit block
+all: characterize leakage energy macro-models verilog sizing kit block
 
 # install the package and its test tools once
 install: build/.installed
@@ -36,9 +38,9 @@ xor: layouts
 	$(call timed,$(PYTHON) -m sable.xor --mag build/mag --gds build/gds $(CELLS) \
 	    && $(PYTHON) -m sable.xor --mag build/macro --gds build/macro $(MACROS))
 
-# write the extracted netlists that characterisation, the macros' leakage and the kit bench read
+# write the extracted netlists that characterisation, the benches and the kit bench read
 extract: xor
-	$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS) $(MACROS) $(KIT))
+	$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS) $(MACROS) $(KIT) $(KIT_DECAPS))
 
 # characterise the extracted netlists at both corners, the leaves into build/lib and the
 # characterisation arrays, gate by gate on their parts, into build/macro, on every core the process may use
@@ -50,6 +52,12 @@ characterize: extract
 # sweeps and its sensitivity run, into build/leakage; the default macro's leakage is read from it
 leakage: extract
 	$(call timed,$(PYTHON) -m sable.leakage run --out build/leakage --extracted build/extracted)
+
+# measure the switching energy of every logic leaf into build/switching, and sable_decap_x4 with the
+# kit's decap_4 and decap_8 into build/decap, at both corners
+energy: extract
+	$(call timed,$(PYTHON) -m sable.switching --out build/switching --extracted build/extracted \
+	    && $(PYTHON) -m sable.decap_bench --out build/decap --extracted build/extracted)
 
 # assemble each macro's Liberty from the characterisation array's and its leakage from the leakage
 # bench's leaves, and write the macros' Verilog into build/macro

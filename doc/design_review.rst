@@ -49,12 +49,12 @@ Findings of the design review
      - C·V² from the extracted netlist misses the device capacitance, and the falling edge draws almost nothing from VPWR.
      - high
      - C from an AC run on the extracted netlist plus the load; the rising edge and the rise and fall pair are checked against C·V².
-     - Not built yet: the switching bench (pending row ``project:bench:switching``).
+     - The switching bench checks each rise and fall pair against C·V² from AC runs on the extracted netlist, at 10 fF and at a fanout of four, at both corners (``switching_LEAF`` rows of ``signoff run``; ``tests/test_switching.py``). sable_inv_x2 holds within 1.3%. Five leaves fail by 12 to 113%, because their arcs also charge inner nodes or inner stages that the output's capacitance leaves out (pending rows ``sable:spec:switching_*``; Idle and switching energy, section "Switching energy").
    * - 8
      - A decap charged from 0 V reads 22 to 38% below its capacitance at VDD.
      - high
      - The decap transient uses a small step about VDD.
-     - Not built yet: the decap bench (pending row ``project:bench:decap``).
+     - The decap bench takes a 20 mV step about VDD, and its capacitance lies within 0.02% of an AC run at VDD at both corners (``decap_transient_ac`` row of ``signoff run``; ``tests/test_decap_bench.py``).
    * - 9
      - A gate can change topology with the height, study extractions overwrite the library's, and some devices fit no fingering at 6 pitches.
      - high
@@ -64,7 +64,7 @@ Findings of the design review
      - A fault that patches a generator leaves the built layout unchanged unless it is rebuilt.
      - medium
      - Each ``[[fault]]`` has a ``build`` line that regenerates what its patch touches.
-     - The ``[[fault]]`` entry ``tap_removed`` has the build line ``python3 -m sable.cli build --out build sable_spare``, and ``signoff run``, check ``faults``, finds ``drc`` of sable_spare failing. Not built yet: the other two faults (pending rows ``project:fault:aoi21_swap`` and ``project:fault:decap_half``).
+     - The ``[[fault]]`` entry ``tap_removed`` has the build line ``python3 -m sable.cli build --out build sable_spare``, and ``signoff run``, check ``faults``, finds ``drc`` of sable_spare failing. The entries ``aoi21_swap_lvs`` and ``aoi21_swap_logic`` rebuild sable_aoi21_x1, and ``decap_half`` rebuilds sable_decap_x4 with its plates half as long, which the decap bench's row ``decap_capacitance`` must fail (``signoff run``, check ``faults``).
    * - 11
      - An ngspice start for each table point spends most of the characterisation time loading models.
      - medium
@@ -150,7 +150,7 @@ Findings of the review of the bench, fill and study plan
      - VPWR supplies the input's gate-to-supply charge on the rising output edge and takes it back on the falling edge, so a single edge of sable_inv_x2 lies 10 to 20% from C·V², and the output capacitance differs by 37% between output low and output high.
      - high
      - Only the rise and fall pair is checked against C·V², with C the load plus the mean of the output-low and output-high AC capacitance, and each edge is reported within its pair.
-     - Not built yet: the switching bench (pending row ``project:bench:switching``).
+     - The switching bench reports each edge within its pair and judges only the pair. sable_inv_x2's falling edge returns 2.6 fJ to VPWR at 10 fF at tt, and its output reads 2.73 fF low and 1.86 fF high (Idle and switching energy, section "Switching energy").
    * - 22
      - One strategy gives different device plans at different heights, and LVS merges parallel devices but not parallel chains, so one CDL for each strategy fails LVS at some heights.
      - high

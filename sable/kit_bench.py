@@ -148,17 +148,8 @@ def arc_name(pin, side):
 
 
 def timing(pair, load):
-    """Edge times, time step and end of a pulse's transient, in s, for the larger load in F.
-
-    Each half of the pulse has the characteriser's window: the ramp, the inner time and ten
-    time constants of the load through the pull resistance.
-    """
-    ramp = NOMINAL_SLEW * 1e-9 / (deck.SLEW_HIGH - deck.SLEW_LOW)
-    tau = pair.pull_kohm * 1e3 * (load + 2e-15)
-    half = ramp + pair.inner_ns * 1e-9 + 10 * tau
-    stop = deck.EDGE_START + 2 * half
-    step = max(min(ramp / 20, tau / 10), 0.2e-12, stop / deck.STEPS_PER_WINDOW)
-    return {'ramp': ramp, 'first': deck.EDGE_START, 'second': deck.EDGE_START + half, 'stop': stop, 'step': step}
+    """Edge times, time step and end of a pulse's transient, in s, for the larger load in F."""
+    return deck.pulse_times(pair.pull_kohm, pair.inner_ns, load, NOMINAL_SLEW)
 
 
 def columns(cell, prefix, pin):

@@ -1,7 +1,6 @@
 # Spare macro DC bench
 
 import argparse
-import os
 import re
 import sys
 import time
@@ -9,7 +8,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from sable import macro as macro_file, rules as rule_file
+from sable import macro as macro_file, rules as rule_file, spice
 from sable.characterize import run as characterize_run
 from sable.characterize.cells import CELLS, CellError, evaluate
 
@@ -177,14 +176,11 @@ def main(argv=None):
     parser.add_argument('description', help='the macro\'s array description (macros/NAME.toml)')
     args = parser.parse_args(argv)
     try:
-        environment = {key: os.environ.get(f'SIGNOFF_{key}') for key in ('NETLIST', 'HEADER', 'DIR', 'VDD')}
-        missing = [key for key, value in environment.items() if not value]
-        if missing:
-            raise BenchError(f'SIGNOFF_{missing[0]} is not set; the sign-off runs this bench')
         try:
-            vdd = float(environment['VDD'])
-        except ValueError:
-            raise BenchError(f'SIGNOFF_VDD {environment["VDD"]!r} is not a number') from None
+            environment = spice.bench_environment()
+        except spice.SpiceError as error:
+            raise BenchError(str(error)) from None
+        vdd = environment['VDD']
         started = time.time()
         description = macro_file.load(args.description)
         figures, count = run(description, environment['NETLIST'], environment['HEADER'], environment['DIR'], vdd)

@@ -36,6 +36,19 @@ def gmin(config=CONFIG):
     return float(match.group(1))
 
 
+def bench_environment(environment=os.environ):
+    """What the sign-off gives a command bench: its netlist, header, folder and corner, and VDD as a number."""
+    found = {key: environment.get(f'SIGNOFF_{key}') for key in ('NETLIST', 'HEADER', 'DIR', 'VDD', 'CORNER')}
+    missing = [key for key, value in found.items() if not value]
+    if missing:
+        raise SpiceError(f'SIGNOFF_{missing[0]} is not set; the sign-off runs this bench')
+    try:
+        found['VDD'] = float(found['VDD'])
+    except ValueError:
+        raise SpiceError(f'SIGNOFF_VDD {found["VDD"]!r} is not a number') from None
+    return found
+
+
 LIBRARY = Path('sky130A') / 'libs.tech' / 'combined' / 'sky130.lib.spice'
 SPINIT = Path('sky130A') / 'libs.tech' / 'combined' / 'spinit'
 

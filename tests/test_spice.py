@@ -45,3 +45,13 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv('PDK_ROOT', str(tmp_path / 'nokit'))
     with pytest.raises(spice.SpiceError, match='not found'):
         spice.prepare(tmp_path / 'run', 'tt')
+
+
+def test_bench_environment_of_the_sign_off():
+    given = {'SIGNOFF_NETLIST': 'n.spice', 'SIGNOFF_HEADER': 'h.spice', 'SIGNOFF_DIR': '/tmp', 'SIGNOFF_VDD': '1.6',
+             'SIGNOFF_CORNER': 'ss_100C_1v60'}
+    assert spice.bench_environment(given)['VDD'] == 1.6
+    with pytest.raises(spice.SpiceError, match='SIGNOFF_HEADER is not set'):
+        spice.bench_environment({key: value for key, value in given.items() if key != 'SIGNOFF_HEADER'})
+    with pytest.raises(spice.SpiceError, match="SIGNOFF_VDD 'low' is not a number"):
+        spice.bench_environment({**given, 'SIGNOFF_VDD': 'low'})

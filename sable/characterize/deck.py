@@ -82,6 +82,20 @@ def check_states(cell, table, states):
                                 f'which is not among the leakage states')
 
 
+def pulse_times(pull_kohm, inner_ns, load, slew_ns):
+    """Edge times, time step and end of a pulse's transient, in s, for a load in F.
+
+    Each half of the pulse has the characteriser's window: the ramp, the inner time and ten
+    time constants of the load through the pull resistance.
+    """
+    ramp = slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    tau = pull_kohm * 1e3 * (load + 2e-15)
+    half = ramp + inner_ns * 1e-9 + 10 * tau
+    stop = EDGE_START + 2 * half
+    step = max(min(ramp / 20, tau / 10), 0.2e-12, stop / STEPS_PER_WINDOW)
+    return {'ramp': ramp, 'first': EDGE_START, 'second': EDGE_START + half, 'stop': stop, 'step': step}
+
+
 def constant(value):
     return f'[ 0 {value:.6g} 1 {value:.6g} ]'
 

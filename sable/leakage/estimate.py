@@ -337,19 +337,9 @@ def propagate(leaf, devices, nets, levels, known, vdd):
                        if min(abs(value), abs(value - vdd)) <= RAIL_SNAP}
         added = False
         for kind, level in (('n', 0), ('p', 1)):
-            parent = {net: net for net in nets}
-
-            def root(net):
-                while parent[net] != net:
-                    net = parent[net]
-                return net
-            for device in devices:
-                if device.kind == kind and gate_levels.get(device.gate) == 1 - level:
-                    parent[root(device.drain)] = root(device.source)
-            groups = {}
-            for net in nets:
-                groups.setdefault(root(net), set()).add(net)
-            for group in groups.values():
+            links = [(device.drain, device.source) for device in devices
+                     if device.kind == kind and gate_levels.get(device.gate) == 1 - level]
+            for group in groups_of(nets, links):
                 if not any(levels.get(net) == level for net in group if net in RAILS):
                     continue
                 for net in group:
@@ -378,6 +368,22 @@ def into(device, sweep, net, voltages):
     return total
 
 
+def groups_of(nets, links):
+    """The nets in the groups that the links join, each a set."""
+    parent = {net: net for net in nets}
+
+    def root(net):
+        while parent[net] != net:
+            net = parent[net]
+        return net
+    for a, b in links:
+        parent[root(a)] = root(b)
+    groups = {}
+    for net in nets:
+        groups.setdefault(root(net), set()).add(net)
+    return list(groups.values())
+
+
 def conducting(device, gate_levels):
     level = gate_levels.get(device.gate)
     return level is not None and level == (1 if device.kind == 'n' else 0)
@@ -385,20 +391,10 @@ def conducting(device, gate_levels):
 
 def joined(devices, nets, gate_levels, excluded=()):
     """The nets in groups that conducting devices join, each group to be solved as one node."""
-    parent = {net: net for net in nets}
-
-    def root(net):
-        while parent[net] != net:
-            net = parent[net]
-        return net
-    for device in devices:
-        if conducting(device, gate_levels) and device.name not in excluded \
-                and device.drain in parent and device.source in parent:
-            parent[root(device.drain)] = root(device.source)
-    groups = {}
-    for net in nets:
-        groups.setdefault(root(net), []).append(net)
-    return [tuple(sorted(group)) for _, group in sorted(groups.items())]
+    links = [(device.drain, device.source) for device in devices
+             if conducting(device, gate_levels) and device.name not in excluded
+             and device.drain in nets and device.source in nets]
+    return sorted(tuple(sorted(group)) for group in groups_of(nets, links))
 
 
 def overdrive(device, known, values, vdd):

@@ -138,6 +138,8 @@ The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, 
 | The default instance ties each spare input in its gate's state of least leakage, read from the typical Liberty. | `sable.instance.default_levels` | pytest (`tests/test_instance.py`) |
 | The assembled macro Liberty takes each gate's tables from the instance of the same leaf and orientation in its characterisation array, and its leakage is the sum of its leaves' figures from the leakage bench in its default tie state. Its flat operating point agrees with the sum of the leaves' Liberty leakage at ss, while tt is a listed miss. | `python3 -m sable.macro_models` | `make`, and pytest (`tests/test_macro_models.py`, `tests/test_leakage.py`) |
 | Each leaf's tie-held leakage lies within 10% of an estimate from single-device sweeps at the CDL widths, the drawn junctions and the n-well diode, at tt and ss, and a run with gmin and abstol ten times smaller moves no figure by more than 1% (Idle and switching energy). | `python3 -m sable.leakage run`, and the bench's post step `python3 -m sable.leakage post` | `signoff run` as the bench `leakage`, `make leakage` into build/leakage, and pytest (`tests/test_leakage.py`) |
+| Each rise and fall pair of every logic leaf's supply energy lies within 10% of C·V² from AC runs on the same netlist, at 10 fF and at a fanout of four, at tt and ss (Idle and switching energy, section "Switching energy"). | `python3 -m sable.switching LEAF` | `signoff run` as the benches `switching_LEAF`, `make energy` into build/switching, and pytest (`tests/test_switching.py`) |
+| sable_decap_x4's capacitance from a small supply step about VDD lies within 10% of an AC run at VDD and above its stated minimum per um², with its leakage per um² beside it, and the kit's decap_4 and decap_8 are measured on the same bench (Idle and switching energy, section "Decap"). | `python3 -m sable.decap_bench sable_decap_x4` | `signoff run` as the bench `decap` with the fault `decap_half`, `make energy` into build/decap, and pytest (`tests/test_decap_bench.py`) |
 | Each spare gate is measured beside its nearest sky130_fd_sc_hd cell, both in one deck at tt and ss (Characterisation, section "Beside the kit"). The inverters' delays agree with each library's own Liberty and their energy with the C·V² of the load and the output's AC capacitance, and a missing netlist or a garbled line of the ngspice log stops the bench. | `python3 -m sable.kit_bench` | `make kit` into build/kit, and pytest (`tests/test_kit_bench.py`) |
 | The sizing study finds the P/N ratio and the stack factors in ngspice (Sizing study). | `python3 -m sable.sizing` | `make` into build/sizing, and pytest compares that run with the committed figures |
 
