@@ -3,9 +3,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/sable.toml
-CELLS = sable_tap sable_inv_x2 sable_nand3_x1 sable_nand3_x2 sable_nand3_x4 sable_nor2_x1 sable_aoi21_x1 sable_tiehi sable_tielo sable_decap_x4
-MACROS = sable_spare sable_char sable_char_x2 sable_char_x4 sable_char_nor
-CHAR = sable_char sable_char_x2 sable_char_x4 sable_char_nor
+CELLS = sable_tap sable_inv_x2 sable_nand3_x1 sable_nand3_x2 sable_nand3_x4 sable_nor2_x1 sable_aoi21_x1 sable_tiehi sable_tielo sable_decap_x4 \
+        sable_antdiode
+MACROS = sable_spare sable_char sable_char_x2 sable_char_x4 sable_char_nor sable_char_diode
+CHAR = sable_char sable_char_x2 sable_char_x4 sable_char_nor sable_char_diode
 # the nearest sky130_fd_sc_hd cell of each spare gate, which the kit bench measures beside it
 KIT = sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nand3_2 sky130_fd_sc_hd__nand3_4 \
       sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__a21oi_1
@@ -53,11 +54,12 @@ characterize: extract
 leakage: extract
 	$(call timed,$(PYTHON) -m sable.leakage run --out build/leakage --extracted build/extracted)
 
-# measure the switching energy of every logic leaf into build/switching, and sable_decap_x4 with the
-# kit's decap_4 and decap_8 into build/decap, at both corners
+# measure the switching energy of every logic leaf into build/switching, sable_decap_x4 with the
+# kit's decap_4 and decap_8 into build/decap, and sable_antdiode into build/antdiode, at both corners
 energy: extract
 	$(call timed,$(PYTHON) -m sable.switching --out build/switching --extracted build/extracted \
-	    && $(PYTHON) -m sable.decap_bench --out build/decap --extracted build/extracted)
+	    && $(PYTHON) -m sable.decap_bench --out build/decap --extracted build/extracted \
+	    && $(PYTHON) -m sable.antdiode_bench --out build/antdiode --extracted build/extracted)
 
 # assemble each macro's Liberty from the characterisation array's and its leakage from the leakage
 # bench's leaves, and write the macros' Verilog into build/macro

@@ -37,6 +37,9 @@ module sable_demo (
     (* keep *) sable_decap_x4 u_decap0 ();
     (* keep *) sable_decap_x4 u_decap1 ();
 
+    // antenna diode on an input of the logic
+    (* keep *) sable_antdiode u_antdiode (.DIODE(din[2]));
+
     // default spare macro with one inverter driven by the logic
     // r01_c007_Y is !lfsr[6], and r01_c000_Y reads 1 because the inputs of its nand3 are tied low.
     (* keep *) sable_demo_spare u_spare (.r01_c007_A(lfsr[6]), .r01_c007_Y(spare_y), .r01_c000_Y(spare_hi));

@@ -113,7 +113,7 @@ Verilog models
 Macros
 ------
 
-The pin stubs of a macro add wire and capacitance to every arc, so a macro's timing is characterised with its stubs and never taken from the leaves' Liberty. The default macro's flat extraction is too large for a transient of every arc, so the characteriser runs four characterisation arrays instead. Each array holds its gates in an upright bottom row and again in a mirrored second row, with the taps and pin stubs of the default macro. An array has no tie, because a tie has no input and no arc, and a tie's output is its constant function in every macro's Liberty.
+The pin stubs of a macro add wire and capacitance to every arc, so a macro's timing is characterised with its stubs and never taken from the leaves' Liberty. The default macro's flat extraction is too large for a transient of every arc, so the characteriser runs five characterisation arrays instead, four of spare gates and one of antenna diodes. Each array holds its gates in an upright bottom row and again in a mirrored second row, with the taps and pin stubs of the default macro. An array has no tie, because a tie has no input and no arc, and a tie's output is its constant function in every macro's Liberty.
 
 .. list-table:: Characterisation arrays, with the outlines of their LEF
    :header-rows: 1
@@ -138,12 +138,18 @@ The pin stubs of a macro add wire and capacitance to every arc, so a macro's tim
      - sable_nor2_x1 and sable_aoi21_x1
      - 9.20 x 6.12 um
      - 14
+   * - ``macros/sable_char_diode.toml``
+     - four sable_antdiode
+     - 5.06 x 6.12 um
+     - 8
 
 Each array holds one or two gate types because, before the partition below, every table point simulated the whole flat array, and each gate slowed every point of every other gate. In the characterisation step of ``make all`` on 2026-12-21, stopped after 837 of its 1960 table points at tt, one array of all four spare gates upright and mirrored took 0.6 to 1.2 s a table point, which comes to about 28 minutes a corner. NAND3_X2 and NAND3_X4 therefore each have an array of their own, and NOR2_X1 and AOI21_X1 share a fourth. ``make characterize`` runs the four arrays with the leaves, and the arrays' part of its command is::
 
     python3 -m sable.characterize --out build/lib --extracted build/extracted --lef build/lef \
         --macro-dir build/macro --macro sable_char --macro sable_char_x2 --macro sable_char_x4 \
-        --macro sable_char_nor
+        --macro sable_char_nor --macro sable_char_diode
+
+The antenna diode has no arc, so its array has no part. The whole array's leakage deck also runs a charge run of each DIODE pin, an ideal ramp of the nominal slew from 0 to VDD and back with the charge that its source gives on each edge over VDD, as the charge run of the sable_antdiode leaf does, and the assembly takes the pin's capacitance from it (0.772 fF with the stub at tt against 0.629 fF for the leaf alone, ``make views`` on 2026-12-21).
 
 Each output of an array takes its leaf's function with the macro's pin names, and its leaf's loads, pull resistance and time for inner stages. The array rests in its default tie state, in which each input is at the level of its gate's state of least leakage in the committed typical Liberty of the leaves, as in the default instance (Macro, section "Default instance"). Every input of the four arrays is low at rest. The result is ``build/macro/NAME_CORNER.lib`` for each array, committed as ``macros/NAME_CORNER.lib``, and the sign-off's ``logic``, ``liberty`` and ``arcs`` checks judge each array like a leaf. The sign-off's ``arcs`` check simulates the whole array, never a part.
 

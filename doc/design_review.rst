@@ -29,7 +29,7 @@ Findings of the design review
      - The diode leaf extracts with no device, and a CDL with DIODE as the anode swaps the forward and reverse tests.
      - high
      - A diode object with ``ndiode`` and 81/23, and a CDL that reads ``VNB DIODE``.
-     - Not built yet: sable_antdiode and its bench (pending rows ``project:cell:sable_antdiode`` and ``project:bench:antdiode``).
+     - The layer table has ``ndiode`` and ``ndiodec`` with areaid.diode, the XOR of sable_antdiode is empty, and Magic extracts its one diode, which ``signoff run`` holds to the CDL's ``VNB DIODE`` in its ``lvs`` check. ``tests/test_antdiode.py`` runs the bench on a netlist whose diode is reversed and refuses it by the sign of its forward current, and checks the reverse estimate by hand from the card.
    * - 4
      - The stock sky130hd grid reaches a macro only where a met5 stripe crosses a met4 strap, so a short macro can get no supply.
      - medium
@@ -44,7 +44,7 @@ Findings of the design review
      - ngspice's default gmin of 1e-12 S passes 1.8 pA through every junction, a hundred times the leakage of a stacked NAND3.
      - high
      - gmin of 1e-15 S in the ``[spice]`` options of the sign-off configuration, which the characteriser and benches read. The leakage estimate counts each off path once.
-     - ``signoff/sable.toml`` sets ``gmin=1e-15``, and the characteriser reads it with every other ``[spice]`` option (``tests/test_spice.py``). The sign-off's ``arcs`` check simulates each Liberty leakage state again at the configured gmin and at 1e-15, and passes for sable_inv_x2 and sable_nand3_x1 at both corners. The leakage bench runs at gmin 1e-20 S and counts each off path once by solving each stack's inner nodes from single-device sweeps, and its estimate agrees with every figure within 2.8% at both corners (Idle and switching energy, section "Figures"; ``leakage_LEAF`` rows of ``signoff run``). The test in which the diode's reverse figure fails with the default gmin comes with the diode bench (pending row ``project:bench:antdiode``).
+     - ``signoff/sable.toml`` sets ``gmin=1e-15``, and the characteriser reads it with every other ``[spice]`` option (``tests/test_spice.py``). The sign-off's ``arcs`` check simulates each Liberty leakage state again at the configured gmin and at 1e-15, and passes for sable_inv_x2 and sable_nand3_x1 at both corners. The leakage bench runs at gmin 1e-20 S and counts each off path once by solving each stack's inner nodes from single-device sweeps, and its estimate agrees with every figure within 2.8% at both corners (Idle and switching energy, section "Figures"; ``leakage_LEAF`` rows of ``signoff run``). ``tests/test_antdiode.py`` runs the diode bench at gmin 1e-12 S, where the reverse current at tt reads 1.80 pA against its estimate of 1.45 fA, far outside the 10% band that it holds at 1e-19 S.
    * - 7
      - C·V² from the extracted netlist misses the device capacitance, and the falling edge draws almost nothing from VPWR.
      - high
@@ -145,7 +145,7 @@ Findings of the review of the bench, fill and study plan
      - At gmin 1e-15 S a junction reverse-biased at 1.8 V passes 1.8 fA, about 90 times a tie leaf's n-well junction current and 2.2 times the diode's estimated reverse current, and a 1.8 V source's current is resolved only to about 3e-17 A.
      - high
      - The leakage and diode benches run at gmin 1e-19 S, take each figure as VDD times the current returned at the 0 V pins, judge the Kirchhoff imbalance, vary gmin and abstol in a sensitivity run, and reach the n-well diode model through the ``[spice]`` include list.
-     - The leakage bench takes each figure at the 0 V pins, reaches the n-well diode through the ``[spice]`` include list and runs at gmin 1e-20 S, because at 1e-19 S the sensitivity run moved the tap's figure by 1.71%. The imbalance row fails at four points at tt (pending row ``sable:spec:leakage_imbalance``), because the 1.8 V sources' currents carry the rounding of the models' 50 ohm body resistors (Idle and switching energy, section "Kirchhoff imbalance"). Not built yet: the diode bench (pending row ``project:bench:antdiode``).
+     - The leakage bench takes each figure at the 0 V pins, reaches the n-well diode through the ``[spice]`` include list and runs at gmin 1e-20 S, because at 1e-19 S the sensitivity run moved the tap's figure by 1.71%. The imbalance row fails at four points at tt (pending row ``sable:spec:leakage_imbalance``), because the 1.8 V sources' currents carry the rounding of the models' 50 ohm body resistors (Idle and switching energy, section "Kirchhoff imbalance"). The diode bench runs at gmin 1e-19 S and reaches its reverse figure within 0.02% of the estimate at both corners (``antdiode_*`` rows of ``signoff run``; Idle and switching energy, section "Antenna diode").
    * - 21
      - VPWR supplies the input's gate-to-supply charge on the rising output edge and takes it back on the falling edge, so a single edge of sable_inv_x2 lies 10 to 20% from C·V², and the output capacitance differs by 37% between output low and output high.
      - high
@@ -208,7 +208,7 @@ Findings of the review of the characterisation partition, diode, fill and order-
      - The DIODE pin gets no capacitance, because pin capacitance is measured only at arc points and the arrays hold no cell without an arc, while the sign-off's liberty check requires one on every input.
      - low
      - The characteriser measures the pin capacitance of a cell with no arc from a charge run, and sable_antdiode stands in a characterisation array so that its macro pin is measured with its stub.
-     - Not built yet: sable_antdiode, its charge run and its place in a characterisation array (pending row ``project:cell:sable_antdiode``).
+     - The characteriser takes the capacitance of an input that no arc reads from a charge run, in the leaf's deck and in the whole array's leakage deck of ``macros/sable_char_diode.toml``, which holds four sable_antdiode upright and mirrored, and the default macro's Liberty takes each DIODE pin's from there (``signoff run``, check ``liberty`` of sable_antdiode, sable_char_diode and sable_spare).
 
 Cases of the second review
 --------------------------

@@ -29,7 +29,7 @@ Each signal pin is a 0.17 um li1 box on a column centre, in a column of its own.
    * - sable_tielo
      - LO 0.69 by 0.51
 
-The tap and the decap have no signal pin.
+The tap and the decap have no signal pin. The antenna diode's one pin, DIODE, is an input that reaches diffusion instead of a gate, so its LEF gives it ANTENNADIFFAREA.
 
 The leaves use the general sky130 rules, not the relaxed rules that the kit's cells take inside their ``areaid.sc`` marker. You will therefore see a contact-to-gate space of 0.055 um (licon.11) where the kit's cells have 0.05 um, and diffusion kept 0.135 um from each slice edge, half of the 0.27 um diffusion space (difftap.3), so that any two leaves abut.
 
@@ -499,3 +499,13 @@ The decap has no logic, so the sign-off judges it with the bench ``benches/decap
      - at least 0.999
      - 1
      - 1
+
+sable_antdiode
+--------------
+
+The antenna diode is one ``sky130_fd_pr__diode_pw2nd_05v5``, an N+ diffusion in the substrate, with its anode on VNB and its cathode on DIODE. It is two columns wide, the width of the kit's diode_2. The diode fills the pull-down row of the template from 0.135 um inside each slice edge, 0.65 x 0.655 um at 8 pitches (0.42575 um², against the 0.4347 um² that diode_2's LEF gives), and taller at 9 and 10 pitches, where the row is. A column of licons between the two column centres keeps licon.5 from the diode's edges, and an li1 strap carries it to the DIODE pin on the first column's centre.
+
+The geometry core draws the diode as the Magic types ``ndiode`` and ``ndiodec``, which Magic streams out as diffusion under ``areaid.diode`` (81/23) with the N+ implant. The package writes the same layers to its GDS, and the XOR of the ``.mag`` against the GDS is empty. The hand-written schematic ``cells/sable_antdiode.cdl`` reads ``XD0 VNB DIODE sky130_fd_pr__diode_pw2nd_05v5`` with the drawn area and perimeter, which Magic's extraction gives as well. The LEF abstract is ``CLASS CORE ANTENNACELL``, with the drawn diffusion as DIODE's ANTENNADIFFAREA.
+
+The cell has no arc, so the characteriser takes DIODE's capacitance from a charge run: an ideal ramp of 0.1 ns slew on DIODE from 0 to VDD and back, with the charge that its source gives on each edge over VDD (0.629 fF at tt against the 0.878 fF of diode_2). The sign-off's logic check is replaced by the diode bench (Idle and switching energy, section "Antenna diode").
+

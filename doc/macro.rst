@@ -130,7 +130,7 @@ The default macro's flat extraction is too large for a transient of every arc, s
 Default macro
 -------------
 
-``macros/sable_spare.toml`` holds every leaf that exists, so it is also the tiled array of the specification, section 2.3, and it grows as leaves are added. Each gate row holds sable_nand3_x1, sable_inv_x2, sable_tiehi, sable_nor2_x1, sable_nand3_x2, sable_inv_x2, sable_tielo, sable_nand3_x4, sable_nand3_x1 and sable_aoi21_x1, and each decap row ten sable_decap_x4. NOR2_X1 and AOI21_X1 took the place of a NAND3_X1 and of a NAND3_X1 and an inverter, so the rows kept their length. The figures below are from the macro that ``python3 -m sable.cli build`` wrote in the run of ``make all NUM_CORES=6`` on 2026-12-21, whose abstract and default instance are committed as ``macros/sable_spare.lef`` and ``macros/sable_spare_inst.v``, and the area is from ``signoff run signoff/sable.toml`` on 2026-12-21.
+``macros/sable_spare.toml`` holds every leaf that exists, so it is also the tiled array of the specification, section 2.3, and it grows as leaves are added. Each gate row holds sable_nand3_x1, sable_inv_x2, sable_tiehi, sable_nor2_x1, sable_nand3_x2, sable_inv_x2, sable_tielo, sable_nand3_x4, sable_nand3_x1, sable_aoi21_x1 and sable_antdiode, and each decap row ten sable_decap_x4 and a sable_antdiode. NOR2_X1 and AOI21_X1 took the place of a NAND3_X1 and of a NAND3_X1 and an inverter, so the rows kept their length. The antenna diode at the end of every row added two columns to each. The figures below are from the macro that ``python3 -m sable.cli build`` wrote in the run of ``make views`` on 2026-12-21, whose abstract and default instance are committed as ``macros/sable_spare.lef`` and ``macros/sable_spare_inst.v``.
 
 .. list-table:: The default macro
    :header-rows: 1
@@ -140,21 +140,28 @@ Default macro
    * - Rows
      - 11, bottom row decap, then gate and decap rows in turn
    * - Row length
-     - 72 columns with 2 taps in each row (33.12 um)
+     - 74 columns with 2 taps in each row (34.04 um)
    * - Outline
-     - 34.04 x 30.60 um (1041.6 um²)
+     - 34.96 x 30.60 um (1069.8 um²)
    * - Leaves
-     - 10 sable_nand3_x1, 5 sable_nand3_x2, 5 sable_nand3_x4, 5 sable_nor2_x1, 5 sable_aoi21_x1, 10 sable_inv_x2, 5 sable_tiehi, 5 sable_tielo, 60 sable_decap_x4, 22 sable_tap
+     - 10 sable_nand3_x1, 5 sable_nand3_x2, 5 sable_nand3_x4, 5 sable_nor2_x1, 5 sable_aoi21_x1, 10 sable_inv_x2, 5 sable_tiehi, 5 sable_tielo, 60 sable_decap_x4, 11 sable_antdiode, 22 sable_tap
    * - Pins
-     - 145 signal pins (95 spare inputs, 40 gate outputs and 10 tie outputs), and VPWR and VGND
+     - 156 signal pins (95 spare inputs, 40 gate outputs, 10 tie outputs and 11 antenna diodes), and VPWR and VGND
    * - Straps
      - one VPWR and one VGND strap
 
-The kit's sky130_fd_sc_hd__macro_sparecell is a row cell of 13.34 x 2.72 um (36.28 um²). Its netlist holds two nand2_2, two nor2_2, two inv_2 and a conb_1, with every input tied inside and LO as its only pin. The default SABLE macro is about 29 times its area. It gives 40 spare gates whose every input and output is a pin, 10 tie cells whose outputs are pins, and 60 decaps.
+The kit's sky130_fd_sc_hd__macro_sparecell is a row cell of 13.34 x 2.72 um (36.28 um²). Its netlist holds two nand2_2, two nor2_2, two inv_2 and a conb_1, with every input tied inside and LO as its only pin. The default SABLE macro is about 29 times its area. It gives 40 spare gates whose every input and output is a pin, 10 tie cells whose outputs are pins, 11 antenna diodes whose cathodes are pins, and 60 decaps.
+
+Antenna diodes
+--------------
+
+Diffusion is a base layer, so a metal-only fix cannot add a diode. A fix that routes a long new net to a spare input may break the antenna rules, and the macro therefore ends every row in a sable_antdiode whose DIODE pin, ``rRR_cCCC_DIODE``, is a met2 stub like every other pin. The default instance leaves each of these pins open.
+
+To protect a net of a fix, route it to the DIODE pin of the row nearest the gate input that the net drives, as a branch of the net, in the same metal edit that makes the fix. The diode's cathode then holds the net within a forward diode drop of ground while the upper metal is etched, and it blocks at every level that the logic drives (its reverse current is 1.45 fA at tt and 5.0 pA at ss at 1.8 V; Idle and switching energy, section "Antenna diode"). Each DIODE pin adds 0.77 fF to the net with its stub at tt, which the macro's Liberty gives as the pin's capacitance, measured with the stub in the characterisation array ``macros/sable_char_diode.toml``.
 
 Planted fault
 -------------
 
 The fault of the specification, section 2.4, is ``tests/faults/tap_removed.patch``. It makes the generator drop the first tap of the bottom row and close the row up, and the sign-off's ``faults`` check regenerates the macro with it and requires ``drc`` of sable_spare to fail. Only the bottom row can show this fault. A tap removed from an inner row is covered by the taps of the rows that share its wells (Tap spacing, section "Spacing between two taps").
 
-In a short bottom row the latch-up reach of the taps in the rows above passes around the end of the shared n-well. ``tests/test_tap_fault.py`` generates macros of three rows of decaps with the patch applied and runs Magic's full rule set on them. With four decaps and one tap in a row (29 columns, 13.34 um, and 28 columns once the fault closes the bottom row up), LU.2 fails. With three decaps (22 columns) the macro stays clean, and the four-decap macro without the patch is clean. The default macro's bottom row of 72 columns is more than twice that shortest failing row.
+In a short bottom row the latch-up reach of the taps in the rows above passes around the end of the shared n-well. ``tests/test_tap_fault.py`` generates macros of three rows of decaps with the patch applied and runs Magic's full rule set on them. With four decaps and one tap in a row (29 columns, 13.34 um, and 28 columns once the fault closes the bottom row up), LU.2 fails. With three decaps (22 columns) the macro stays clean, and the four-decap macro without the patch is clean. The default macro's bottom row of 74 columns is more than twice that shortest failing row.

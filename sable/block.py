@@ -462,7 +462,9 @@ def spare_figures(def_text, macro_lef, technology, master=SPARE):
     _, _, directions = lef_macro(macro_lef, master)
     nets = def_nets(def_text)
     ties = sorted(pin for pin in directions if pin.endswith(('_HI', '_LO')))
-    inputs = sorted(pin for pin, direction in directions.items() if direction == 'INPUT')
+    # An antenna diode's pin is an input that the default instance leaves open for a fix.
+    diodes = sorted(pin for pin in directions if pin.endswith('_DIODE'))
+    inputs = sorted(pin for pin, direction in directions.items() if direction == 'INPUT' and pin not in diodes)
     outputs = sorted(pin for pin, direction in directions.items() if direction == 'OUTPUT' and pin not in ties)
     result = {}
     for name, location, orient in def_instances(def_text, master):
@@ -482,6 +484,8 @@ def spare_figures(def_text, macro_lef, technology, master=SPARE):
             'inputs': len(inputs),
             'tie_pins_routed': sum(pin in routed for pin in ties),
             'outputs_routed': sum(pin in routed for pin in outputs),
+            'diode_pins': len(diodes),
+            'diode_pins_routed': sum(pin in routed for pin in diodes),
             'unrouted_inputs': [pin for pin in inputs if pin not in routed],
             'tie_net_strangers': strangers,
             'via4_cuts': {strap.split(' ', 1)[1]: count for strap, count in counts.items()
@@ -514,6 +518,10 @@ def read(folder, platform):
     result['worst_slack_ns'] = worst_slack(text[f'{REPORTS}/6_finish.rpt'])
     before, after, routed = antenna_counts(text[f'{LOGS}/5_1_grt.log'], text[f'{LOGS}/5_2_route.log'])
     result['antenna_violations'] = {'before_repair': before, 'after_repair': after, 'routed': routed}
+    # the kit's diodes that the flow's antenna repair inserted, by master
+    result['repair_diodes'] = {master: count for master, count in
+                               sorted(def_components(text[f'{RESULTS}/6_final.def']).items())
+                               if master.startswith('sky130_fd_sc_hd__diode')}
     area, utilisation = flow_design_area(text[f'{LOGS}/6_report.log'])
     result['flow_design_area'] = {'area_um2': area, 'utilisation_pct': utilisation}
     result['spare'] = spare_figures(text[f'{RESULTS}/6_final.def'], macro_lef, technology)
@@ -542,11 +550,14 @@ def main(argv=None):
     antenna = result['antenna_violations']
     print(f'block: antenna violations {antenna["before_repair"]} before repair, {antenna["after_repair"]} after, '
           f'{antenna["routed"]} on the routed block')
+    inserted = ', '.join(f'{count} {master}' for master, count in result['repair_diodes'].items()) or 'none'
+    print(f'block: diodes of the flow\'s antenna repair: {inserted}')
     for name, spare in result['spare'].items():
         print(f'block: {name} at ({spare["location_um"][0]:g}, {spare["location_um"][1]:g}) um, '
               f'{spare["orientation"]}, {spare["pins_routed"]} of {spare["signal_pins"]} pins routed '
               f'({spare["inputs_routed"]} of {spare["inputs"]} inputs, {spare["tie_pins_routed"]} tie pins, '
-              f'{spare["outputs_routed"]} gate outputs)')
+              f'{spare["outputs_routed"]} gate outputs, {spare["diode_pins_routed"]} of {spare["diode_pins"]} '
+              f'diode pins)')
         for strap, count in spare['via4_cuts'].items():
             print(f'block: {name} strap {strap} {count} via4 cuts')
     path = Path(args[0]) / 'figures.json'

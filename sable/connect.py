@@ -9,10 +9,10 @@ from sable.geometry import Box, GeometryError, Rect, _where, subtract_all, union
 CONDUCTS = {
     'nwell': (), 'pwell': (), 'nsdm': (), 'psdm': (), 'hvtp': (), 'npc': (),
     'ndiff': ('diffusion',), 'pdiff': ('diffusion',),
-    'psubdiff': ('tap',), 'nsubdiff': ('tap',),
+    'psubdiff': ('tap',), 'nsubdiff': ('tap',), 'ndiode': ('diffusion',),
     'poly': ('poly',), 'nmos': ('poly',), 'pmoshvt': ('poly',),
     'ndiffc': ('diffusion', 'li1'), 'pdiffc': ('diffusion', 'li1'),
-    'psubdiffcont': ('tap', 'li1'), 'nsubdiffcont': ('tap', 'li1'),
+    'psubdiffcont': ('tap', 'li1'), 'nsubdiffcont': ('tap', 'li1'), 'ndiodec': ('diffusion', 'li1'),
     'polycont': ('poly', 'li1'),
     'li1': ('li1',), 'mcon': ('li1', 'met1'),
     'met1': ('met1',), 'via': ('met1', 'met2'),
@@ -151,7 +151,9 @@ def antenna_areas(cell):
             raise GeometryError(f'{cell.name}: pin {name} has the unknown direction {direction!r}')
 
         # Refuse a pin that reaches no device of its kind, because the flow's antenna check would see none behind it.
-        if direction == 'input' and not gates:
+        # An antenna cell's input reaches its diode's diffusion instead of a gate.
+        antenna_cell = cell.lef_class.endswith('ANTENNACELL')
+        if direction == 'input' and not gates and not (antenna_cell and diffusion):
             raise GeometryError(f'{cell.name}: input pin {name} reaches no gate')
         if direction == 'output' and not diffusion:
             raise GeometryError(f'{cell.name}: output pin {name} reaches no diffusion')

@@ -37,6 +37,7 @@ MET2 = (69, 20)
 MET3 = (70, 20)
 MET4 = (71, 20)
 BOUNDARY = (235, 4)
+AREAID_DIODE = (81, 23)
 
 
 def _table(*layers):
@@ -52,6 +53,8 @@ LAYERS = _table(
     Layer('pdiff', (DIFF,), 'pdiff', 'active'),
     Layer('psubdiff', (TAP,), 'psubdiff', 'active'),
     Layer('nsubdiff', (TAP,), 'nsubdiff', 'active'),
+    # an n+ to p-substrate diode: Magic streams ndiode out as diff under areaid.diode
+    Layer('ndiode', (DIFF, AREAID_DIODE), 'ndiode', 'active'),
     Layer('poly', (POLY,), 'poly', 'active'),
     Layer('nmos', (DIFF, POLY), 'nmos', 'active'),
     Layer('pmoshvt', (DIFF, POLY), 'pmoshvt', 'active'),
@@ -60,6 +63,7 @@ LAYERS = _table(
     Layer('psubdiffcont', (TAP, LI1), 'psubdiffcont', 'active', cuts=LICON, upper_plane='locali'),
     Layer('nsubdiffcont', (TAP, LI1), 'nsubdiffcont', 'active', cuts=LICON, upper_plane='locali'),
     Layer('polycont', (POLY, LI1), 'polycont', 'active', cuts=LICON, upper_plane='locali'),
+    Layer('ndiodec', (DIFF, AREAID_DIODE, LI1), 'ndiodec', 'active', cuts=LICON, upper_plane='locali'),
     Layer('li1', (LI1,), 'locali', 'locali'),
     Layer('mcon', (LI1, MET1), 'viali', 'locali', cuts=MCON, upper_plane='metal1'),
     Layer('met1', (MET1,), 'metal1', 'metal1'),
@@ -89,9 +93,9 @@ LABEL_LAYERS = {
 
 # Paint order within a plane: a type listed earlier wins where two overlap.
 PLANE_PRIORITY = {
-    'active': ['ndiffc', 'pdiffc', 'psubdiffcont', 'nsubdiffcont', 'polycont',
-               'nmos', 'pmoshvt', 'ndiff', 'pdiff', 'psubdiff', 'nsubdiff', 'poly'],
-    'locali': ['viali', 'ndiffc', 'pdiffc', 'psubdiffcont', 'nsubdiffcont', 'polycont', 'locali'],
+    'active': ['ndiffc', 'pdiffc', 'psubdiffcont', 'nsubdiffcont', 'polycont', 'ndiodec',
+               'nmos', 'pmoshvt', 'ndiff', 'pdiff', 'psubdiff', 'nsubdiff', 'ndiode', 'poly'],
+    'locali': ['viali', 'ndiffc', 'pdiffc', 'psubdiffcont', 'nsubdiffcont', 'polycont', 'ndiodec', 'locali'],
     'metal1': ['via1', 'viali', 'metal1'],
     'metal2': ['via2', 'via1', 'metal2'],
     'metal3': ['via3', 'via2', 'metal3'],
@@ -100,8 +104,8 @@ PLANE_PRIORITY = {
 }
 
 # Magic's order of types in a .mag file
-MAGIC_ORDER = ['nwell', 'pwell', 'nmos', 'pmoshvt', 'ndiff', 'pdiff', 'psubdiff', 'nsubdiff',
-               'ndiffc', 'pdiffc', 'psubdiffcont', 'nsubdiffcont', 'poly', 'polycont',
+MAGIC_ORDER = ['nwell', 'pwell', 'nmos', 'pmoshvt', 'ndiff', 'pdiff', 'psubdiff', 'nsubdiff', 'ndiode',
+               'ndiffc', 'pdiffc', 'psubdiffcont', 'nsubdiffcont', 'ndiodec', 'poly', 'polycont',
                'locali', 'viali', 'metal1', 'via1', 'metal2', 'via2', 'metal3', 'via3', 'metal4']
 
 

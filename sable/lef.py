@@ -8,7 +8,7 @@ ROUTING = ['li1', 'met1', 'met2', 'met3', 'met4']
 CARRIES = {'mcon': ['li1', 'met1'], 'via': ['met1', 'met2'], 'via2': ['met2', 'met3'],
            'via3': ['met3', 'met4'],
            'ndiffc': ['li1'], 'pdiffc': ['li1'], 'psubdiffcont': ['li1'],
-           'nsubdiffcont': ['li1'], 'polycont': ['li1']}
+           'nsubdiffcont': ['li1'], 'polycont': ['li1'], 'ndiodec': ['li1']}
 DIRECTION = {'input': 'INPUT', 'output': 'OUTPUT', 'inout': 'INOUT'}
 USE = {'signal': 'SIGNAL', 'power': 'POWER', 'ground': 'GROUND'}
 

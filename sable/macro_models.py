@@ -15,7 +15,7 @@ from .leakage.drawn import drawn as drawn_leaf, nwell
 from .leakage.run import RunError, diode_model
 
 # The characterisation arrays, each one gate type or a few in both orientations
-CHARS = ('sable_char', 'sable_char_x2', 'sable_char_x4', 'sable_char_nor')
+CHARS = ('sable_char', 'sable_char_x2', 'sable_char_x4', 'sable_char_nor', 'sable_char_diode')
 GENERATOR = 'sable.macro_models'
 ASSEMBLED = ('sable.macro_models from the characterisation arrays\' Liberty and the leakage bench\'s figures '
              '(python3 -m sable.leakage run)')
@@ -118,9 +118,14 @@ def char_models(path, drawn):
     models = {}
     for prefix, leaf in instances(drawn).items():
         key = (leaf, macros.orientation(prefix))
+        model = instance_model(cell_group, prefix, leaf, path)
         if key in models:
-            raise ModelError(f'{drawn.cell.name} holds more than one {leaf} in orientation {key[1]}')
-        models[key] = instance_model(cell_group, prefix, leaf, path)
+            # An antenna diode has no arc, and its model is the largest capacitance of its instances.
+            if CELLS[leaf].arcs():
+                raise ModelError(f'{drawn.cell.name} holds more than one {leaf} in orientation {key[1]}')
+            model['pins'] = {pin: max(model['pins'][pin], models[key]['pins'][pin], key=lambda c: c['capacitance'])
+                             for pin in model['pins']}
+        models[key] = model
     return models
 
 

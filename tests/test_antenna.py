@@ -81,8 +81,10 @@ def test_every_signal_pin_reaches_its_device(rules, name):
         print(f'{name} at {height} pitches: {areas}')
         signals = {label.text: label.direction for label in cell.labels if label.use == 'signal'}
         assert set(areas) == set(signals)
+        # an antenna cell's input reaches its diode's diffusion, any other input a gate
         for pin, direction in signals.items():
-            assert (areas[pin].gate_area if direction == 'input' else areas[pin].diffusion_area) > 0
+            reaches_gate = direction == 'input' and not cell.lef_class.endswith('ANTENNACELL')
+            assert (areas[pin].gate_area if reaches_gate else areas[pin].diffusion_area) > 0
         drawn.append(height)
     assert rules.default_height_pitches in drawn
 

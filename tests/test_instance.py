@@ -137,14 +137,17 @@ def test_links_need_a_tie_of_the_level():
         instance.links(case, {'g_A': 0})
 
 
-def test_default_instance_ties_every_input(spare):
+def test_default_instance_ties_every_spare_input_and_leaves_the_diodes_open(spare):
     levels = rest.default_levels(spare, TYPICAL)
     text = instance.verilog(spare, levels, 'sable_spare_inst')
     connections = dict(re.findall(r'^\s+\.(\w+)\((\w*)\)', text, re.M))
     assert len(connections) == len(spare.pins)
     ties = {pin.name: pin.leaf for pin in spare.pins}
+    diodes = [pin for pin in spare.pins if pin.leaf in instance.ANTENNA_LEAVES]
+    print(f'default instance: {len(diodes)} antenna diode pins left open')
+    assert diodes and all(connections[pin.name] == '' for pin in diodes)
     for pin in spare.pins:
-        if pin.direction == 'input':
+        if pin.direction == 'input' and pin.leaf not in instance.ANTENNA_LEAVES:
             tie = connections[pin.name].removeprefix('tie_')
             expected = 'sable_tiehi' if levels[pin.name] else 'sable_tielo'
             assert ties[tie] == expected, f'{pin.name} is on {tie}'

@@ -49,7 +49,7 @@ def test_chain_pieces_are_named_by_the_gates_beside_them():
 
 # schematic
 def test_cdl_of_a_tie_reads():
-    name, ports, devices = estimate.read_cdl(ROOT / 'cells' / 'sable_tiehi.cdl')
+    name, ports, devices, diodes = estimate.read_cdl(ROOT / 'cells' / 'sable_tiehi.cdl')
     assert name == 'sable_tiehi' and ports == ['HI', 'VGND', 'VNB', 'VPB', 'VPWR']
     assert [(d.name, d.kind, d.w, d.l) for d in devices] == [('XMP0', 'p', 0.42, 0.15), ('XMN0', 'n', 0.42, 0.15)]
 
@@ -75,7 +75,7 @@ def test_missing_cdl_fails(tmp_path):
 
 
 def test_terminal_geometry_shares_a_net_among_its_terminals():
-    _, ports, devices = estimate.read_cdl(ROOT / 'cells' / 'sable_nand3_x1.cdl')
+    _, ports, devices, _ = estimate.read_cdl(ROOT / 'cells' / 'sable_nand3_x1.cdl')
     found = drawn('sable_nand3_x1')
     geometry = estimate.terminal_geometry(devices, ports, found)
     y = found.junctions[('p', 'Y')]
@@ -87,7 +87,7 @@ def test_terminal_geometry_shares_a_net_among_its_terminals():
 
 
 def test_drawing_with_a_net_the_schematic_lacks_fails():
-    _, ports, devices = estimate.read_cdl(ROOT / 'cells' / 'sable_tiehi.cdl')
+    _, ports, devices, _ = estimate.read_cdl(ROOT / 'cells' / 'sable_tiehi.cdl')
     found = drawn('sable_tiehi')
     extra = Drawn(found.name, {**found.junctions, ('n', 'X9'): Junction(0.1, 1.0, 0.42)},
                   found.nwell_area, found.nwell_perimeter)
@@ -96,7 +96,7 @@ def test_drawing_with_a_net_the_schematic_lacks_fails():
 
 
 def test_drawn_gate_edge_unlike_the_schematic_fails():
-    _, ports, devices = estimate.read_cdl(ROOT / 'cells' / 'sable_tiehi.cdl')
+    _, ports, devices, _ = estimate.read_cdl(ROOT / 'cells' / 'sable_tiehi.cdl')
     found = drawn('sable_tiehi')
     wrong = dict(found.junctions)
     wrong[('p', 'HI')] = Junction(wrong[('p', 'HI')].area, wrong[('p', 'HI')].field, 0.84)
@@ -191,7 +191,7 @@ def test_rails_joined_by_conducting_devices_fail():
 
 def test_an_output_off_its_function_fails():
     # sable_inv_x2's devices with their kinds swapped pass neither rail to Y, which settles midway
-    _, ports, devices = estimate.read_cdl(ROOT / 'cells' / 'sable_inv_x2.cdl')
+    _, ports, devices, _ = estimate.read_cdl(ROOT / 'cells' / 'sable_inv_x2.cdl')
     swapped = [estimate.Device(d.name, 'p' if d.kind == 'n' else 'n', d.drain, d.gate, d.source,
                                'VPB' if d.kind == 'n' else 'VNB', d.w, d.l) for d in devices]
     geometry = {(d.name, side): (0.1, 1.0) for d in swapped for side in 'ds'}
@@ -308,12 +308,12 @@ def test_deck_holds_every_point_with_its_ties():
     text = bench.deck()
     chosen = bench.points()
     print(f'{len(chosen)} points')
-    assert len(chosen) == 42
+    assert len(chosen) == 44
     for point in chosen:
         assert f'echo "leak_{point.tag} = $&fig"' in text
     instances = [line.split()[-1] for line in text.splitlines() if line.startswith('x')]
-    # 38 points with inputs take a tie of each kind, and the ties are measured once on their own
-    assert instances.count('sable_tiehi') == instances.count('sable_tielo') == 38 + 1
+    # 40 points with inputs take a tie of each kind, and the ties are measured once on their own
+    assert instances.count('sable_tiehi') == instances.count('sable_tielo') == 40 + 1
 
 
 def test_post_without_the_sign_off_fails(tmp_path):

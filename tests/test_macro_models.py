@@ -444,7 +444,7 @@ def test_macro_option_writes_one_library_per_corner(tmp_path, monkeypatch, capsy
         for job in jobs:
             fake = fake_char_result(job.cell, {'R0': 1.0, 'MX': 2.0})
             if job.kind == 'leakage':
-                results[job] = [({pin: 0 for pin in job.cell.inputs}, 5.0)]
+                results[job] = {'leakage': [({pin: 0 for pin in job.cell.inputs}, 5.0)], 'pins': {}}
             else:
                 results[job] = {kind: fake[kind] for kind in ('pins', 'arcs', 'max_capacitance')}
             print(f'characterize {job.label}: 0.0 s')
@@ -525,6 +525,9 @@ def test_char_library_lacking_an_instance_fails(tmp_path, char_drawn, char_cell)
 def test_char_array_lacking_an_instance_leaf_fails(tmp_path, char_drawn, char_cell, spare_drawn):
     path = write_char_library(tmp_path, char_cell, {'R0': 1.0, 'MX': 2.0})
     models = macro_models.char_models(path, char_drawn)
+    # the antenna diodes, which end the decap rows before the first gate row, come from another array
+    diode = {'pins': {'DIODE': {'capacitance': 0.001, 'rise': 0.001, 'fall': 0.001}}, 'arcs': {}, 'max_capacitance': {}}
+    models.update({('sable_antdiode', orientation): diode for orientation in ('R0', 'MX')})
     del models[('sable_inv_x2', 'MX')]
     with pytest.raises(macro_models.ModelError, match=r'sable_char has no sable_inv_x2 in orientation MX, '
                                                       r'which r01_c007 needs'):

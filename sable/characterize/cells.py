@@ -112,6 +112,9 @@ class Cell:
                 claimed[output] = prefix
                 outputs[output] = function
             if not outputs:
+                # An antenna diode's input has no arc; the whole array's charge run takes its capacitance.
+                if not any(read & set(gate) for read in (set(tokenize(function)) for function in self.outputs.values())):
+                    continue
                 raise CellError(f'{self.name}: the gate {prefix} drives no output')
             drives = {output: self.drives[output] for output in outputs if output in self.drives}
             found.append(Cell(f'{self.name}__{prefix}', tuple(gate), outputs, supplies=self.supplies,
@@ -298,4 +301,5 @@ CELLS = {
     'sable_tiehi': Cell('sable_tiehi', (), {'HI': '1'}),
     'sable_tielo': Cell('sable_tielo', (), {'LO': '0'}),
     'sable_decap_x4': Cell('sable_decap_x4'),
+    'sable_antdiode': Cell('sable_antdiode', ('DIODE',)),
 }

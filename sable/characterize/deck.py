@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from . import measure
-from .cells import SLEWS, CellError
+from .cells import NOMINAL_SLEW, SLEWS, CellError
 from .liberty import when
 
 # Start of every input edge in s, after the operating point at time 0.
@@ -96,6 +96,26 @@ def pulse_times(pull_kohm, inner_ns, load, slew_ns):
     return {'ramp': ramp, 'first': EDGE_START, 'second': EDGE_START + half, 'stop': stop, 'step': step}
 
 
+# A charge run's input ramps at the nominal slew, and its window lets the charge settle for this long after.
+CHARGE_SETTLE_NS = 1.0
+
+
+def arcless_inputs(cell):
+    """The inputs that no arc reads, whose capacitance comes from a charge run (an antenna diode's)."""
+    read = {pin for pin, _, _, _ in cell.arcs()}
+    return [pin for pin in cell.inputs if pin not in read]
+
+
+def charge_times():
+    ramp = NOMINAL_SLEW * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    stop = EDGE_START + ramp + CHARGE_SETTLE_NS * 1e-9
+    return {'ramp': ramp, 'stop': stop, 'step': ramp / 20}
+
+
+def charge_file(pin, rising):
+    return f'charge_{pin.lower()}_{"rise" if rising else "fall"}.txt'
+
+
 def constant(value):
     return f'[ 0 {value:.6g} 1 {value:.6g} ]'
 
@@ -135,6 +155,17 @@ def write(cell, corner, netlist, folder, select=None):
         for pin, bit in vector.items():
             lines.append(f'alter @vin_{pin.lower()}[pwl] = {constant(bit * vdd)}')
         lines += ['op', f'echo "sable leakage {k} {currents}"']
+
+    # charge runs of each input that no arc reads
+    for pin in arcless_inputs(cell):
+        for rising in (True, False):
+            start, end = (0.0, vdd) if rising else (vdd, 0.0)
+            times = charge_times()
+            lines.append(f'alter @vin_{pin.lower()}[pwl] = '
+                         f'[ 0 {start:.6g} {EDGE_START:.6g} {start:.6g} {EDGE_START + times["ramp"]:.6g} {end:.6g} ]')
+            lines.append(f'tran {times["step"]:.4g} {times["stop"]:.6g} 0 {times["step"]:.4g}')
+            lines.append(f'wrdata {charge_file(pin, rising)} v({pin.lower()}) i(vin_{pin.lower()})')
+            lines.append('destroy all')
 
     # table points
     for point in table:

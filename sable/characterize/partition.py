@@ -5,6 +5,9 @@ from pathlib import Path
 
 from .cells import CellError
 
+# the kit's two-terminal diode, as an antenna diode in an array holds it
+DIODES = ('sky130_fd_pr__diode_pw2nd_05v5',)
+
 
 class PartitionError(CellError):
     pass
@@ -18,8 +21,15 @@ class Device:
 
     @property
     def channel(self):
-        """The drain and source nets."""
+        """The drain and source nets, or a diode's two nets."""
+        if len(self.terminals) == 2:
+            return self.terminals
         return (self.terminals[0], self.terminals[2])
+
+    @property
+    def gate(self):
+        """The gate net; a diode has none."""
+        return self.terminals[1] if len(self.terminals) == 4 else None
 
 
 @dataclass(frozen=True)
@@ -49,8 +59,9 @@ class Part:
 def read(path, name):
     """The devices and capacitors of one subcircuit of an extracted netlist.
 
-    Magic writes four-terminal X lines and two-terminal C lines; any other line of the
-    subcircuit fails, because a part cut from a netlist that it cannot read would leave it out.
+    Magic writes four-terminal X lines, two-terminal X lines for the kit's diode and
+    two-terminal C lines; any other line of the subcircuit fails, because a part cut from a
+    netlist that it cannot read would leave it out.
     """
     path = Path(path)
     if not path.is_file():
@@ -74,6 +85,10 @@ def read(path, name):
             raise PartitionError(f'{where} lies outside the subcircuit {name}: {line.strip()!r}')
         if head == '.ends':
             ended = True
+        elif head.startswith('x') and len(words) >= 4 and words[3] in DIODES:
+            if '=' in ''.join(words[1:4]):
+                raise PartitionError(f'{where}: a diode needs two nets and a model: {line.strip()!r}')
+            devices.append(Device(words[0], tuple(words[1:3]), ' '.join(words[3:])))
         elif head.startswith('x'):
             if len(words) < 6 or '=' in ''.join(words[1:6]):
                 raise PartitionError(f'{where}: a device needs four nets and a model: {line.strip()!r}')
@@ -144,9 +159,9 @@ def check(part, netlist, supplies):
         if on:
             raise PartitionError(f'the part {part.name} leaves out {device.name}, whose source or drain is on '
                                  f'its net {on[0]}')
-        if device.terminals[1] in part.nets:
+        if device.gate in part.nets:
             raise PartitionError(f'the part {part.name} leaves out {device.name}, whose gate is on its net '
-                                 f'{device.terminals[1]}')
+                                 f'{device.gate}')
     for device in part.devices:
         outside = [net for net in device.terminals if net not in part.nets and net not in supplies]
         if outside:

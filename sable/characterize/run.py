@@ -219,6 +219,8 @@ def tables(cell, corner, measured):
 
     # pin capacitance at the nominal point, the larger over side states
     for pin in cell.inputs:
+        if pin in deck.arcless_inputs(cell):
+            continue
         nominal = [(point['rising_input'], figures['capacitance']) for point, figures in measured
                    if point['pin'] == pin and point['slew'] == NOMINAL_SLEW and point['load'] == NOMINAL_LOAD]
         rise = [capacitance for rising, capacitance in nominal if rising]
@@ -232,11 +234,36 @@ def tables(cell, corner, measured):
     return result
 
 
+def charge_capacitance(cell, folder, vdd):
+    """Capacitance in pF of each input that no arc reads, from the charge its source gives on each edge."""
+    found = {}
+    for pin in deck.arcless_inputs(cell):
+        figures = {}
+        for rising in (True, False):
+            path = folder / deck.charge_file(pin, rising)
+            try:
+                data = measure.read_data(path, [f'v({pin.lower()})', f'i(vin_{pin.lower()})'])
+                charge = measure.integral(data['time'], data[f'i(vin_{pin.lower()})'])
+            except measure.MeasureError as error:
+                raise CharacterizeError(f'{cell.name} pin {pin}: {error}') from None
+            path.unlink()
+            # The source gives the charge on a rising edge and takes it back on a falling one.
+            given = -charge if rising else charge
+            if given <= 0:
+                raise CharacterizeError(f'{cell.name} pin {pin}: the {"rising" if rising else "falling"} charge run '
+                                        f'moves {given:.3g} C the wrong way')
+            figures['rise' if rising else 'fall'] = given / vdd * 1e12
+        figures['capacitance'] = (figures['rise'] + figures['fall']) / 2
+        found[pin] = figures
+    return found
+
+
 def characterize(cell, corner, netlist, folder, area_um2, config=spice.CONFIG):
     """Every figure of one leaf at one corner, in Liberty units."""
     table, log = simulate(cell, corner, netlist, folder, config)
     leakages = leakages_of(cell, corner, log)
     result = tables(cell, corner, measure_table(cell, table, folder, leakages))
+    result['pins'].update(charge_capacitance(cell, Path(folder), corner['vdd']))
     result.update({'cell': cell, 'area': area_um2, 'leakage': leakage_table(cell, corner, leakages)})
     return result
 
@@ -252,9 +279,11 @@ def characterize_part(cell, corner, netlist, folder, config=spice.CONFIG):
 
 
 def array_leakage(cell, corner, netlist, folder, config=spice.CONFIG):
-    """The listed leakage states of a whole array, from its operating points alone."""
+    """The listed leakage states of a whole array, from its operating points alone, and the
+    capacitance of each input that no arc reads (an antenna diode's), from its charge runs."""
     _, log = simulate(cell, corner, netlist, folder, config, select=lambda point: False)
-    return leakage_table(cell, corner, leakages_of(cell, corner, log))
+    return {'leakage': leakage_table(cell, corner, leakages_of(cell, corner, log)),
+            'pins': charge_capacitance(cell, Path(folder), corner['vdd'])}
 
 
 def assemble(cell, area_um2, leakage, parts):
@@ -462,9 +491,10 @@ def main(argv=None):
                 for job, result in results.items():
                     if job.corner is corner and job.kind == 'part' and job.array == cell.name:
                         parts += [result, *(renamed(result, job.cell, twin) for twin in job.twins)]
-                leakage = [result for job, result in results.items()
-                           if job.corner is corner and job.kind == 'leakage' and job.array == cell.name]
-                whole = assemble(cell, areas[cell.name], leakage[0], parts)
+                whole = [result for job, result in results.items()
+                         if job.corner is corner and job.kind == 'leakage' and job.array == cell.name][0]
+                parts.append({'pins': whole['pins'], 'arcs': [], 'max_capacitance': {}})
+                whole = assemble(cell, areas[cell.name], whole['leakage'], parts)
                 libraries.append((Path(args.macro_dir), cell.name, [whole]))
             for folder, prefix, members in libraries:
                 folder.mkdir(parents=True, exist_ok=True)

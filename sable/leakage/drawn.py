@@ -8,7 +8,7 @@ from sable.connect import CHANNELS, Connectivity
 from sable.geometry import Box, GeometryError, subtract_all, union_area
 
 # Diffusion layers and the polarity of their junction with the well or substrate below.
-DIFFUSIONS = {'ndiff': 'n', 'pdiff': 'p'}
+DIFFUSIONS = {'ndiff': 'n', 'pdiff': 'p', 'ndiode': 'n'}
 CHANNEL_KIND = {'nmos': 'n', 'pmoshvt': 'p'}
 
 

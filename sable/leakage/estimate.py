@@ -1,6 +1,9 @@
 # Independent leakage estimate of a leaf
 
+import ast
 import math
+import operator
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +12,8 @@ from sable.characterize.cells import CELLS, evaluate
 from sable.leakage.drawn import Drawn
 
 MODELS = {'sky130_fd_pr__nfet_01v8': 'n', 'sky130_fd_pr__pfet_01v8_hvt': 'p'}
+# the kit's n+ to p-substrate diode, as the antenna diode uses it
+DIODES = ('sky130_fd_pr__diode_pw2nd_05v5',)
 MODEL_OF = {kind: model for model, kind in MODELS.items()}
 RAILS = {'VPWR': 1, 'VPB': 1, 'VGND': 0, 'VNB': 0}
 # The tap's wells are joined to the rails by its taps.
@@ -55,7 +60,7 @@ class Device:
 
 
 def read_cdl(path):
-    """Name, ports and devices of a hand-written CDL subcircuit."""
+    """Name, ports, transistors and diodes of a hand-written CDL subcircuit."""
     path = Path(path)
     if not path.is_file():
         raise EstimateError(f'{path} is missing')
@@ -65,7 +70,7 @@ def read_cdl(path):
             lines[-1] += ' ' + line[1:]
         elif line.strip() and not line.startswith('*'):
             lines.append(line)
-    name, ports, devices = None, None, []
+    name, ports, devices, diodes = None, None, [], []
     for line in lines:
         words = line.split()
         head = words[0].lower()
@@ -75,6 +80,17 @@ def read_cdl(path):
             name, ports = words[1], words[2:]
         elif head == '.ends':
             continue
+        elif head.startswith('x') and name is not None and len(words) >= 4 and words[3] in DIODES:
+            values = {}
+            for word in words[4:]:
+                key, _, value = word.partition('=')
+                try:
+                    values[key.lower()] = float(value)
+                except ValueError:
+                    raise EstimateError(f'{path}: cannot read {word!r} of {words[0]}') from None
+            if set(values) != {'area', 'perim'}:
+                raise EstimateError(f'{path}: cannot read the diode line {line.strip()!r}')
+            diodes.append(Diode(words[0], words[1], words[2], values['area'], values['perim']))
         elif head.startswith('x') and name is not None:
             values = {}
             for word in words[6:]:
@@ -90,7 +106,16 @@ def read_cdl(path):
             raise EstimateError(f'{path}: cannot read the line {line.strip()!r}')
     if name is None:
         raise EstimateError(f'{path} holds no subcircuit')
-    return name, ports, devices
+    return name, ports, devices, diodes
+
+
+@dataclass(frozen=True)
+class Diode:
+    name: str
+    anode: str
+    cathode: str
+    area: float
+    perimeter: float
 
 
 def chain_key(devices, net, kind):
@@ -568,10 +593,12 @@ def diode_card(path, name):
 
 
 def diode_current(card, area, perimeter, volts, temp_c):
-    """Forward current in A of a level-3 diode of the given area (um2) and perimeter (um) at volts.
+    """Forward current in A of a level-3 diode of the given area (um2) and perimeter (um) at volts
+    across its junction.
 
-    ngspice's saturation currents at temperature: Is(T) = Is exp((T/Tnom - 1) Eg/(N Vt) + XTI/N ln(T/Tnom)),
-    with the sidewall's emission coefficient NS in place of N.
+    ngspice's saturation currents at temperature are Is(T) = Is exp((T/Tnom - 1) Eg/(N Vt) +
+    XTI/N ln(T/Tnom)), the sidewall's with its own coefficient NS (1 by default) in place of N,
+    and both follow exp(V/(N Vt)), as runs of the kit's diodes at 25, 30 and 100 C show.
     """
     t = temp_c + KELVIN
     tnom = card.get('tref', card.get('tnom', 27.0)) + KELVIN
@@ -581,8 +608,78 @@ def diode_current(card, area, perimeter, volts, temp_c):
 
     def saturation(value, emission):
         return value * math.exp((t / tnom - 1) * eg / (emission * vt) + xti / emission * math.log(t / tnom))
-    return (saturation(card['js'], n) * area * math.expm1(volts / (n * vt))
-            + saturation(card['jsw'], ns) * perimeter * math.expm1(volts / (ns * vt)))
+    return (saturation(card['js'], n) * area + saturation(card['jsw'], ns) * perimeter) * math.expm1(volts / (n * vt))
+
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.USub: operator.neg, ast.UAdd: operator.pos}
+KIT_DIODES = Path('sky130A') / 'libs.tech' / 'combined' / 'continuous' / 'models_diodes.spice'
+
+
+def arithmetic(text, names):
+    """The value of a card's plain arithmetic expression, in numbers and the names given."""
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return node.value
+        if isinstance(node, ast.Name) and node.id in names:
+            return names[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.operand))
+        raise ValueError(f'cannot evaluate {text!r}')
+    return value(ast.parse(text.strip().strip('{}\'"'), mode='eval').body)
+
+
+def subcircuit_diode_card(path, device):
+    """Numeric parameters of the diode model inside a kit subcircuit of the device."""
+    path = Path(path)
+    if not path.is_file():
+        raise EstimateError(f'{path} is missing')
+    lines = path.read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if line.split()[:2] == ['.subckt', device]]
+    if len(starts) != 1:
+        raise EstimateError(f'{path} holds {len(starts)} subcircuits {device}, not one')
+    end = next((k for k in range(starts[0], len(lines)) if lines[k].split()[:1] == ['.ends']), None)
+    if end is None:
+        raise EstimateError(f'{path}: the subcircuit {device} has no end')
+
+    # read the subcircuit's own parameters, then the card's lines
+    names, entries, inside = {}, [], False
+    for line in lines[starts[0]:end]:
+        words = line.split()
+        if words[:1] == ['.param']:
+            key, _, value = line.split(None, 1)[1].partition('=')
+            try:
+                names[key.strip()] = arithmetic(value, names)
+            except (ValueError, SyntaxError):
+                continue
+        elif words[:1] == ['.model']:
+            inside = True
+        elif inside and line.startswith('+'):
+            entries.append(line[1:].split(';')[0])
+        elif inside and not line.startswith('*') and line.strip():
+            inside = False
+    found = {}
+    for entry in entries:
+        key, equals, value = entry.partition('=')
+        if not equals:
+            continue
+        try:
+            found[key.strip().lower()] = arithmetic(value, names)
+        except (ValueError, SyntaxError):
+            continue
+    for key in ('js', 'jsw', 'n', 'rs'):
+        if key not in found:
+            raise EstimateError(f'{path}: the diode of {device} has no number for {key}')
+    return found
+
+
+def kit_diode_card(device=DIODES[0]):
+    root = os.environ.get('PDK_ROOT')
+    if not root:
+        raise EstimateError('PDK_ROOT is not set')
+    return subcircuit_diode_card(Path(root) / KIT_DIODES, device)
 
 
 def nwell_figure(card, drawn, vdd, temp_c):
@@ -627,13 +724,27 @@ class Leaf:
     devices: list
     geometry: dict
     drawn: Drawn
+    diodes: tuple = ()
 
 
 def leaf_of(name, cdl, drawn):
-    cdl_name, ports, devices = read_cdl(cdl)
+    """A leaf's schematic with its drawn junctions; a diode takes the drawn diffusion of its cathode."""
+    cdl_name, ports, devices, diodes = read_cdl(cdl)
     if cdl_name != name:
         raise EstimateError(f'{cdl} describes {cdl_name}, not {name}')
-    return Leaf(name, ports, devices, terminal_geometry(devices, ports, drawn) if devices else {}, drawn)
+    junctions = dict(drawn.junctions)
+    placed = []
+    for diode in diodes:
+        junction = junctions.pop(('n', diode.cathode), None)
+        if junction is None:
+            raise EstimateError(f'{name}: the drawing has no n diffusion for the diode {diode.name} on {diode.cathode}')
+        if abs(junction.area - diode.area) > 1e-4 or abs(junction.field + junction.gate_edge - diode.perimeter) > 1e-3:
+            raise EstimateError(f'{name}: the diode {diode.name} reads {diode.area} um2 and {diode.perimeter} um, '
+                                f'where it is drawn {junction.area:.5f} um2 and {junction.field:.4f} um')
+        placed.append(Diode(diode.name, diode.anode, diode.cathode, junction.area, junction.field + junction.gate_edge))
+    drawn = Drawn(drawn.name, junctions, drawn.nwell_area, drawn.nwell_perimeter)
+    return Leaf(name, ports, devices, terminal_geometry(devices, ports, drawn) if devices else {}, drawn,
+                tuple(placed))
 
 
 def sweep_keys(leaves):
@@ -652,6 +763,9 @@ def figure(leaf, state, vdd, temp_c, tables, card):
     with every net's voltage; an output that settles off its function's level fails."""
     levels = levels_of(leaf.name, leaf.ports, state)
     power = nwell_figure(card, leaf.drawn, vdd, temp_c)
+    for diode in leaf.diodes:
+        across = (levels[diode.anode] - levels[diode.cathode]) * vdd
+        power += across * diode_current(kit_diode_card(), diode.area, diode.perimeter, across, temp_c)
     if not leaf.devices:
         return power, {}
 

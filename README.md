@@ -53,14 +53,15 @@ The gate length is not a key. Every generator draws L = 0.15 um, the least lengt
 | sable_tiehi | HI = 1 | 3 | conb_1 (HI) |
 | sable_tielo | LO = 0 | 3 | conb_1 (LO) |
 | sable_decap_x4 | gate capacitors held by a tie-high and a tie-low circuit of its own | 7 | decap_4 |
+| sable_antdiode | an N+ diode from VNB to DIODE, for a net that the antenna rules need protected | 2 | diode_2 |
 
 Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilog model (`cells/NAME.v`) and a generated LEF abstract (`lef/NAME.lef`). Every leaf has the kit's supply pins. VPWR and VGND are the met1 rails, and VPB and VNB are the n-well and the substrate. Only the tap slice ties the wells, so you must place sable_tap in every row, at most 65 columns (29.9 um) apart and with the first and last tap within 14.95 um of the row's ends. The document Tap spacing derives that spacing from the kit's latch-up rules, and `python3 -m sable.cli tap-spacing --row N` prints the tap columns of a row of N columns. In a placed block, the flow's own tap placement serves as well. It is a checkerboard of taps 14 um apart, in which an inner row is also reached by the taps of the rows that share its wells, and the demonstration block passes Magic's latch-up rules that way.
 
 ## Macro
 
-The macro is what you place in a block: leaves in mirrored rows with sable_tap slices inserted at the tap spacing, a met2 pin on every input and output of every spare gate and on every tie output, and met4 straps for VPWR and VGND. It ties nothing inside. `macros/sable_spare.toml` describes the default macro, and `python3 -m sable.cli build --out build sable_spare` (part of `make`) writes `build/macro/sable_spare.{gds,mag,lef,cdl}`. The LEF is `CLASS BLOCK` and is committed as `macros/sable_spare.lef`.
+The macro is what you place in a block: leaves in mirrored rows with sable_tap slices inserted at the tap spacing, a met2 pin on every input and output of every spare gate, on every tie output and on the antenna diode at the end of every row, and met4 straps for VPWR and VGND. It ties nothing inside. `macros/sable_spare.toml` describes the default macro, and `python3 -m sable.cli build --out build sable_spare` (part of `make`) writes `build/macro/sable_spare.{gds,mag,lef,cdl}`. The LEF is `CLASS BLOCK` and is committed as `macros/sable_spare.lef`.
 
-A pin is named `rRR_cCCC_PIN`: the row from the bottom (00), the column where its leaf starts, counted from the left (000) with the taps, and the leaf's pin. For example `r03_c013_A` is input A of the leaf that starts in column 13 of the fourth row. The default macro is 11 rows of 72 columns, 34.04 x 30.60 um with its margins, with 145 signal pins. It is 11 rows tall so that the stock sky130hd power grid reaches its straps wherever you place it, as the next section explains. The document Macro describes the array description, the tap placement, the pins, the supplies, the abstract, the default instance, the DC bench and the planted tap fault.
+A pin is named `rRR_cCCC_PIN`: the row from the bottom (00), the column where its leaf starts, counted from the left (000) with the taps, and the leaf's pin. For example `r03_c013_A` is input A of the leaf that starts in column 13 of the fourth row. The default macro is 11 rows of 74 columns, 34.96 x 30.60 um with its margins, with 156 signal pins. It is 11 rows tall so that the stock sky130hd power grid reaches its straps wherever you place it, as the next section explains. The document Macro describes the array description, the tap placement, the pins, the supplies, the abstract, the default instance, the DC bench and the planted tap fault.
 
 The macro's Verilog model and its Liberty at both corners (`macros/sable_spare.v`, `macros/sable_spare_tt_025C_1v80.lib`, `macros/sable_spare_ss_100C_1v60.lib`) give every spare gate's real function on its own pins and every tie output as a constant. The pin stubs add wire to every arc, so the timing comes from four characterisation arrays, small macros with the same stubs that between them hold each spare gate upright and mirrored: `macros/sable_char.toml` (sable_nand3_x1 and sable_inv_x2), `macros/sable_char_x2.toml` (sable_nand3_x2), `macros/sable_char_x4.toml` (sable_nand3_x4) and `macros/sable_char_nor.toml` (sable_nor2_x1 and sable_aoi21_x1). `make` characterises the four arrays on their extracted netlists, each gate on its own part of its array's netlist and the array's leakage on the whole netlist, and `make macro-models` (part of `make`) then assembles the default macro's Liberty from their tables, instance by instance, and takes its leakage from the leakage bench's figures of its leaves in its default tie state. The sign-off judges each array by its `logic`, `liberty` and `arcs` checks, and the default macro by `liberty` and by a DC bench (`python3 -m sable.spare_bench`) that sets every spare input at once and checks every output, one operating point for each input vector. Characterisation, section "Macros", and Macro, section "DC bench", describe both.
 
@@ -140,6 +141,7 @@ The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, 
 | Each leaf's tie-held leakage lies within 10% of an estimate from single-device sweeps at the CDL widths, the drawn junctions and the n-well diode, at tt and ss, and a run with gmin and abstol ten times smaller moves no figure by more than 1% (Idle and switching energy). | `python3 -m sable.leakage run`, and the bench's post step `python3 -m sable.leakage post` | `signoff run` as the bench `leakage`, `make leakage` into build/leakage, and pytest (`tests/test_leakage.py`) |
 | Each rise and fall pair of every logic leaf's supply energy lies within 10% of C·V² from AC runs on the same netlist, at 10 fF and at a fanout of four, at tt and ss (Idle and switching energy, section "Switching energy"). | `python3 -m sable.switching LEAF` | `signoff run` as the benches `switching_LEAF`, `make energy` into build/switching, and pytest (`tests/test_switching.py`) |
 | sable_decap_x4's capacitance from a small supply step about VDD lies within 10% of an AC run at VDD and above its stated minimum per um², with its leakage per um² beside it, and the kit's decap_4 and decap_8 are measured on the same bench (Idle and switching energy, section "Decap"). | `python3 -m sable.decap_bench sable_decap_x4` | `signoff run` as the bench `decap` with the fault `decap_half`, `make energy` into build/decap, and pytest (`tests/test_decap_bench.py`) |
+| sable_antdiode's forward current with DIODE 0.6 V and 0.7 V below VNB and its reverse current 1.8 V above lie within 10% of the model card's estimate at tt and ss, a netlist whose diode is reversed is refused, and the reverse figure leaves the band at ngspice's default gmin (Idle and switching energy, section "Antenna diode"). | `python3 -m sable.antdiode_bench` | `signoff run` as the bench `antdiode`, `make energy` into build/antdiode, and pytest (`tests/test_antdiode.py`) |
 | Each spare gate is measured beside its nearest sky130_fd_sc_hd cell, both in one deck at tt and ss (Characterisation, section "Beside the kit"). The inverters' delays agree with each library's own Liberty and their energy with the C·V² of the load and the output's AC capacitance, and a missing netlist or a garbled line of the ngspice log stops the bench. | `python3 -m sable.kit_bench` | `make kit` into build/kit, and pytest (`tests/test_kit_bench.py`) |
 | The sizing study finds the P/N ratio and the stack factors in ngspice (Sizing study). | `python3 -m sable.sizing` | `make` into build/sizing, and pytest compares that run with the committed figures |
 

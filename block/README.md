@@ -17,6 +17,7 @@ The logic is an 8-bit LFSR, an 8-bit accumulator that adds the input to the LFSR
 | u_tiehi | sable_tiehi | HI enables the LFSR step together with `din[0]` |
 | u_tielo | sable_tielo | LO is the accumulator's carry-in |
 | u_decap0, u_decap1 | sable_decap_x4 | supply pins only, placed among the logic |
+| u_antdiode | sable_antdiode | DIODE on the input `din[2]`, which also feeds the accumulator |
 | TAP_* | sable_tap | the block's tap cell, placed by the flow |
 | u_spare.u_sable_spare | sable_spare | the default instance, wrapped in `sable_demo_spare`; r01_c007_A from `lfsr[6]`, r01_c007_Y into the flag register's XOR, r01_c000_Y into the LFSR step's enable; every other spare input on a sable_tielo LO pin of its own row by a link of its own |
 
@@ -28,7 +29,7 @@ The wrapper `sable_demo_spare` is the macro's default instance with one input ma
 python3 -m sable.cli instance sable_spare --module sable_demo_spare --driven r01_c007_A --out build/block/spare
 ```
 
-In that instance every spare input is tied in its gate's state of least leakage, which is low for every gate of the default macro, so the 104 inputs other than r01_c007_A sit on the five sable_tielo LO pins, one net for each row of gates. The nand3 that drives r01_c000_Y has all three inputs low, so the enable reads 1. The wrapper's other 43 outputs are left open in `sable_demo`.
+In that instance every spare input is tied in its gate's state of least leakage, which is low for every gate of the default macro, so the 94 inputs other than r01_c007_A sit on the five sable_tielo LO pins, one net for each row of gates, and the 11 antenna diode pins are left open. The nand3 that drives r01_c000_Y has all three inputs low, so the enable reads 1. The wrapper's other 38 outputs are left open in `sable_demo`.
 
 ## Running the flow
 
@@ -58,11 +59,11 @@ The platform's power grid reaches the macro only through its met5 stripes, which
 
 ## Antennas
 
-SABLE's LEF files give ANTENNAGATEAREA on every input and ANTENNADIFFAREA on every output, and the flow's antenna repair after global routing and its check after detailed routing read them. In the two-core `.ci/run` at commit "Keep the small DEF case as text, because the ignore list hides .def files", `check_antennas -verbose` on the final database listed u_nand3/A with a partial ratio of 0.10 on mcon, which is one mcon cut (0.0289 um²) over the pin's 0.279 um² of gate.
+SABLE's LEF files give ANTENNAGATEAREA on every input and ANTENNADIFFAREA on every output and on the antenna diode's DIODE, and the flow's antenna repair after global routing and its check after detailed routing read them. The repair found no violation, so it inserted no diode: `python3 -m sable.block` counts the kit's diode cells in the routed DEF, and finds none, so the flow's own choice of cell (the platform's sky130_fd_sc_hd__diode_2) was never used. The block's one antenna diode is u_antdiode, on `din[2]`. In the two-core `.ci/run` at commit "Keep the small DEF case as text, because the ignore list hides .def files", `check_antennas -verbose` on the final database listed u_nand3/A with a partial ratio of 0.10 on mcon, which is one mcon cut (0.0289 um²) over the pin's 0.279 um² of gate.
 
 ## Figures
 
-The figures of this section and the next are from the run of `make block NUM_CORES=3` on 2026-12-21. They come from `python3 -m sable.block build/block`, which reads the routed DEF and netlist, the flow's logs and its final reports, and writes `build/block/figures.json`. `tests/test_block.py` compares the cell area and utilisation with the flow's own area report and the worst slack with a second OpenSTA run on the routed netlist and its parasitics, with the Liberty files that the flow's final report read. The core area is the bounding box of the rows, which the flow cuts around the macro, so it equals the flow's core.
+The figures of this section and the next are from the run of `make block` within `make test` on 2026-12-21, on eight cores. They come from `python3 -m sable.block build/block`, which reads the routed DEF and netlist, the flow's logs and its final reports, and writes `build/block/figures.json`. `tests/test_block.py` compares the cell area and utilisation with the flow's own area report and the worst slack with a second OpenSTA run on the routed netlist and its parasitics, with the Liberty files that the flow's final report read. The core area is the bounding box of the rows, which the flow cuts around the macro, so it equals the flow's core.
 
 | Figure | Value |
 |---|---|
@@ -76,14 +77,16 @@ The figures of this section and the next are from the run of `make block NUM_COR
 | sable_tiehi | 1 |
 | sable_tielo | 1 |
 | sable_decap_x4 | 2 |
+| sable_antdiode | 1 |
 | sable_spare | 1 |
-| kit cells in the netlist | 82 |
-| kit fill cells | 379 |
-| core area | 4817.12 um² |
-| cell area, fill excluded, macro included | 2302.83 um² |
-| utilisation | 47.81% |
-| worst setup slack at tt (1.8 V, 25 C), 10 ns clock | 4.79 ns |
+| kit cells in the netlist | 81 |
+| kit fill cells | 372 |
+| core area | 4879.68 um² |
+| cell area, fill excluded, macro included | 2322.23 um² |
+| utilisation | 47.59% |
+| worst setup slack at tt (1.8 V, 25 C), 10 ns clock | 4.82 ns |
 | antenna violations before repair, after repair, on the routed block | 0, 0, 0 |
+| diodes that the flow's antenna repair inserted | none |
 
 ## Macro figures
 
@@ -92,9 +95,10 @@ The macro's figures come from the routed DEF (`6_final.def`), which is the text 
 | Figure | Value |
 |---|---|
 | placement of u_spare.u_sable_spare | (1.38, 2.72) um, R0 (DEF N), FIXED, lower-left corner on the core's |
-| pins routed | 102 of 145 |
+| pins routed | 102 of 156 |
 | spare inputs routed | 95 of 95 (94 tie links and r01_c007_A) |
 | tie pins routed | 5 LO pins, no HI pin |
+| antenna diode pins routed | 0 of 11, which the default instance leaves open |
 | spare gate outputs routed | 2 (r01_c007_Y, r01_c000_Y) |
 | pins outside the macro on a tie net | none |
 | via4 cuts on the VPWR strap (x 9.32 to 10.92 um) | 1, from the VDD stripe at y 29.92 um |
