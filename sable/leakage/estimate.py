@@ -59,6 +59,18 @@ class Device:
     l: float
 
 
+def parameters(words, where):
+    """The numbers of a device line's key=value words, by lower-case key."""
+    values = {}
+    for word in words:
+        key, _, value = word.partition('=')
+        try:
+            values[key.lower()] = float(value)
+        except ValueError:
+            raise EstimateError(f'{where}: cannot read {word!r}') from None
+    return values
+
+
 def read_cdl(path):
     """Name, ports, transistors and diodes of a hand-written CDL subcircuit."""
     path = Path(path)
@@ -81,24 +93,12 @@ def read_cdl(path):
         elif head == '.ends':
             continue
         elif head.startswith('x') and name is not None and len(words) >= 4 and words[3] in DIODES:
-            values = {}
-            for word in words[4:]:
-                key, _, value = word.partition('=')
-                try:
-                    values[key.lower()] = float(value)
-                except ValueError:
-                    raise EstimateError(f'{path}: cannot read {word!r} of {words[0]}') from None
+            values = parameters(words[4:], f'{path}: {words[0]}')
             if set(values) != {'area', 'perim'}:
                 raise EstimateError(f'{path}: cannot read the diode line {line.strip()!r}')
             diodes.append(Diode(words[0], words[1], words[2], values['area'], values['perim']))
         elif head.startswith('x') and name is not None:
-            values = {}
-            for word in words[6:]:
-                key, _, value = word.partition('=')
-                try:
-                    values[key.lower()] = float(value)
-                except ValueError:
-                    raise EstimateError(f'{path}: cannot read {word!r} of {words[0]}') from None
+            values = parameters(words[6:], f'{path}: {words[0]}')
             if len(words) < 6 or words[5] not in MODELS or set(values) != {'w', 'l'}:
                 raise EstimateError(f'{path}: cannot read the device line {line.strip()!r}')
             devices.append(Device(words[0], MODELS[words[5]], *words[1:5], values['w'], values['l']))
