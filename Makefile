@@ -4,8 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/sable.toml
 CELLS = sable_tap sable_inv_x2 sable_nand3_x1 sable_nand3_x2 sable_nand3_x4 sable_nor2_x1 sable_aoi21_x1 sable_tiehi sable_tielo sable_decap_x4 \
-        sable_antdiode
-MACROS = sable_spare sable_char sable_char_x2 sable_char_x4 sable_char_nor sable_char_diode
+        sable_antdiode sable_fill1 sable_fill2 sable_fill4
+MACROS = sable_spare sable_char sable_char_x2 sable_char_x4 sable_char_nor sable_char_diode sable_fill_abut
 CHAR = sable_char sable_char_x2 sable_char_x4 sable_char_nor sable_char_diode
 # the nearest sky130_fd_sc_hd cell of each spare gate, which the kit bench measures beside it
 KIT = sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nand3_2 sky130_fd_sc_hd__nand3_4 \

@@ -16,6 +16,9 @@ export ADDITIONAL_GDS = $(wildcard $(SABLE_ROOT)/build/gds/sable_*.gds) $(SABLE_
 export DONT_USE_CELLS += sky130_fd_sc_hd__and2_0 sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__a2111o_1 \
     sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s18_1
 
+# Fill every gap of the rows with SABLE's own fills, which the platform's FILL_CELLS ?= leaves to the design
+export FILL_CELLS = sable_fill1 sable_fill2 sable_fill4
+
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 export OR_SEED = 1

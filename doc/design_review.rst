@@ -23,8 +23,8 @@ Findings of the design review
    * - 2
      - A fill or tap slice drawn as bare rails and wells equals the kit's fill or tap in diffusion, poly and met1.
      - high
-     - sable_tap has its own tap strips, 0.19 um wide and spanning the implant bands differently from tapvpwrvgnd_1. Fill slices will carry dummy poly.
-     - ``signoff run``, check ``original``, for cells with devices. The sign-off leaves out cells with no device, so ``tests/test_kitcompare.py`` compares sable_tap with every kit cell in diffusion, tap, poly and met1, in every orientation. Fills are not built yet (pending row ``project:cell:sable_fill*``).
+     - sable_tap has its own tap strips, 0.19 um wide and spanning the implant bands differently from tapvpwrvgnd_1. Fill slices carry dummy poly.
+     - ``signoff run``, check ``original``, for cells with devices. The sign-off leaves out cells with no device, so ``tests/test_kitcompare.py`` compares sable_tap with every kit cell in diffusion, tap, poly and met1, in every orientation. The fills carry a floating poly line on each column, and the same test compares sable_fill1, sable_fill2 and sable_fill4 with every kit cell and finds a copy of the kit's fill_2 (pending row ``project:original:no_device``).
    * - 3
      - The diode leaf extracts with no device, and a CDL with DIODE as the anode swaps the forward and reverse tests.
      - high
@@ -145,7 +145,7 @@ Findings of the review of the bench, fill and study plan
      - At gmin 1e-15 S a junction reverse-biased at 1.8 V passes 1.8 fA, about 90 times a tie leaf's n-well junction current and 2.2 times the diode's estimated reverse current, and a 1.8 V source's current is resolved only to about 3e-17 A.
      - high
      - The leakage and diode benches run at gmin 1e-19 S, take each figure as VDD times the current returned at the 0 V pins, judge the Kirchhoff imbalance, vary gmin and abstol in a sensitivity run, and reach the n-well diode model through the ``[spice]`` include list.
-     - The leakage bench takes each figure at the 0 V pins, reaches the n-well diode through the ``[spice]`` include list and runs at gmin 1e-20 S, because at 1e-19 S the sensitivity run moved the tap's figure by 1.71%. The imbalance row fails at four points at tt (pending row ``sable:spec:leakage_imbalance``), because the 1.8 V sources' currents carry the rounding of the models' 50 ohm body resistors (Idle and switching energy, section "Kirchhoff imbalance"). The diode bench runs at gmin 1e-19 S and reaches its reverse figure within 0.02% of the estimate at both corners (``antdiode_*`` rows of ``signoff run``; Idle and switching energy, section "Antenna diode").
+     - The leakage bench takes each figure at the 0 V pins, reaches the n-well diode through the ``[spice]`` include list and runs at gmin 1e-20 S, because at 1e-19 S the sensitivity run moved the tap's figure by 1.71%. The imbalance row fails at three points at tt (pending row ``sable:spec:leakage_imbalance``), because the 1.8 V sources' currents carry the rounding of the models' 50 ohm body resistors (Idle and switching energy, section "Kirchhoff imbalance"). The diode bench runs at gmin 1e-19 S and reaches its reverse figure within 0.02% of the estimate at both corners (``antdiode_*`` rows of ``signoff run``; Idle and switching energy, section "Antenna diode").
    * - 21
      - VPWR supplies the input's gate-to-supply charge on the rising output edge and takes it back on the falling edge, so a single edge of sable_inv_x2 lies 10 to 20% from C·V², and the output capacitance differs by 37% between output low and output high.
      - high
@@ -165,7 +165,7 @@ Findings of the review of the bench, fill and study plan
      - The sign-off's abutment check lays at most 500 junctions outside a release, and with the three fills the row cells make 574, so some fill junctions go unchecked on every landing.
      - medium
      - An abutment array of each fill beside every other leaf and three kit neighbours in every flip, listed as a cell with ``row = false`` and judged by drc.
-     - Not built yet: the fill slices and their abutment array (pending rows ``project:cell:sable_fill1``, ``project:cell:sable_fill2`` and ``project:cell:sable_fill4``).
+     - ``macros/sable_fill_abut.toml`` lays each fill beside every other SABLE leaf, left and right, upright and mirrored, and ``signoff run`` judges it by ``drc`` on every landing; ``tests/test_fill_abut.py`` checks that it holds every such pair and fails a description that leaves one out. The kit neighbours of the planned fix are not in it, because the macro generator lays only SABLE leaves.
    * - 25
      - The characteriser takes leakage in every input state, so the characterisation array would hold 2^14 states with NAND3_X2 and NAND3_X4 and 2^30 with every spare gate.
      - high

@@ -509,3 +509,10 @@ The geometry core draws the diode as the Magic types ``ndiode`` and ``ndiodec``,
 
 The cell has no arc, so the characteriser takes DIODE's capacitance from a charge run: an ideal ramp of 0.1 ns slew on DIODE from 0 to VDD and back, with the charge that its source gives on each edge over VDD (0.629 fF at tt against the 0.878 fF of diode_2). The sign-off's logic check is replaced by the diode bench (Idle and switching energy, section "Antenna diode").
 
+Fill slices
+-----------
+
+sable_fill1, sable_fill2 and sable_fill4 are one, two and four columns wide. Each is the slice template with nothing added but a floating poly line 0.15 um wide on each column's centre, over the span of the diffusion rows and their end caps: the met1 and li1 rails with their mcons, the n-well and the hvtp band, the N+ and P+ bands, the npc band, and the VPB and VNB ports. The kit's fills hold no poly, so no fill equals a kit cell in diffusion, poly or met1, which ``tests/test_kitcompare.py`` checks against every kit cell in every orientation, because the sign-off's ``original`` check leaves out cells with no device. Each has a schematic with no device (``cells/sable_fillN.cdl``), a Verilog model with only its supply ports, and a LEF abstract of ``CLASS CORE SPACER``, and the XOR of each ``.mag`` against its GDS is empty. The fills draw at every height of the template, and their bench (``benches/fill_isolation.sp``) shows that none joins VPWR to VGND.
+
+The macro generator pads a row that ends short of the others with fills (Macro, section "Array description"), and the demonstration block takes the three fills as its filler cells.
+

@@ -10,7 +10,7 @@ A name that is not a leaf is taken from ``macros/NAME.toml``, and a path ending 
 Array description
 -----------------
 
-A description names sequences of leaves and lists the rows, bottom row first, by sequence name. Tap slices are never listed, because the generator inserts them.
+A description names sequences of leaves and lists the rows, bottom row first, by sequence name. Tap slices are never listed, because the generator inserts them. Rows may differ in length: the generator pads each row that ends short of the longest at its right end with fills, widest first (sable_fill4, sable_fill2, sable_fill1), places its taps again over the padded row, and pads again where a tap that the padding needed made the row longer, until every row ends at the same column. ``tests/test_macro.py`` builds rows of unequal length and runs Magic's full rule set on the result.
 
 .. code-block:: toml
 
@@ -151,6 +151,11 @@ Default macro
      - one VPWR and one VGND strap
 
 The kit's sky130_fd_sc_hd__macro_sparecell is a row cell of 13.34 x 2.72 um (36.28 um²). Its netlist holds two nand2_2, two nor2_2, two inv_2 and a conb_1, with every input tied inside and LO as its only pin. The default SABLE macro is about 29 times its area. It gives 40 spare gates whose every input and output is a pin, 10 tie cells whose outputs are pins, 11 antenna diodes whose cathodes are pins, and 60 decaps.
+
+Fill abutment array
+-------------------
+
+The sign-off's ``abutment`` check lays at most 500 junctions outside a release, so it cannot show every junction of a fill with every other leaf. ``macros/sable_fill_abut.toml`` lays them all: each fill runs between every other leaf, the antenna diode and the other fills included, and again with the leaves in the other order, so that each fill stands left and right of every leaf twice in its row, and each such row is laid upright and mirrored. ``signoff/sable.toml`` lists the array as a cell with ``row = false``, so the sign-off's ``drc`` judges it on every landing, with ``lvs``, ``lef`` and the default macro's DC bench. ``tests/test_fill_abut.py`` checks with ``sable.macro.missing_fill_pairs`` that the planned rows, taps inserted, hold every pair of a fill and another leaf in both orientations, and that a description which leaves the diode out of the fill4 rows fails. Where the generator's taps took both places of a pair, the sequence ends in that pair once more. The array is 122.82 x 17.00 um, six rows of 265 columns with 306 signal pins (``make views`` on 2026-12-21).
 
 Antenna diodes
 --------------

@@ -16,7 +16,7 @@ SPARE = 'sable_spare'
 STRAP_LAYER = 'met4'
 CUT_LAYER = 'via4'
 ORIENTS = ('N', 'S', 'E', 'W', 'FN', 'FS', 'FE', 'FW')
-FILL = ('sky130_fd_sc_hd__fill_',)
+FILL = ('sky130_fd_sc_hd__fill_', 'sable_fill')
 VERILOG_WORDS = {'module', 'endmodule', 'input', 'output', 'inout', 'wire', 'reg', 'assign'}
 
 
@@ -148,6 +148,8 @@ def figures(components, netlist, rows, units, row_height, sizes):
         'sable_cells': {master: count for master, count in sorted(components.items()) if master.startswith('sable_')},
         'kit_cells_in_netlist': sum(count for master, count in netlist.items() if master.startswith(KIT)),
         'kit_fill_cells': sum(count for master, count in kit.items() if master.startswith(FILL)),
+        'sable_fill_cells': {master: count for master, count in sorted(components.items())
+                             if master.startswith('sable_fill')},
         'core_area_um2': round(core, 2),
         'cell_area_um2': round(placed, 2),
         'utilisation_pct': round(100 * placed / core, 2),
@@ -543,7 +545,8 @@ def main(argv=None):
     # print and keep the figures
     for master, count in result['sable_cells'].items():
         print(f'block: {master} {count}')
-    print(f'block: kit cells in the netlist {result["kit_cells_in_netlist"]}, kit fill cells {result["kit_fill_cells"]}')
+    print(f'block: kit cells in the netlist {result["kit_cells_in_netlist"]}, kit fill cells {result["kit_fill_cells"]}, '
+          f'SABLE fill cells {sum(result["sable_fill_cells"].values())}')
     print(f'block: core {result["core_area_um2"]} um2, cells {result["cell_area_um2"]} um2, '
           f'utilisation {result["utilisation_pct"]} %')
     print(f'block: worst slack {result["worst_slack_ns"]} ns at a {result["clock_period_ns"]} ns clock (tt)')

@@ -15,6 +15,9 @@ from sable.leaves import LEAVES
 from sable.lef import DIRECTION, area_um2, library, rect_line, um
 
 TAP = 'sable_tap'
+# the fills that pad a short row, widest first, with their columns
+FILLS = ('sable_fill4', 'sable_fill2', 'sable_fill1')
+FILL_COLUMNS = {'sable_fill4': 4, 'sable_fill2': 2, 'sable_fill1': 1}
 DESCRIPTION_KEYS = ('name', 'height_pitches', 'sequence', 'rows')
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
@@ -183,17 +186,38 @@ def draw_leaves(names, rules, template):
     return cells
 
 
+def padding(columns):
+    """Fills that make up a number of columns, widest first."""
+    found = []
+    for fill in FILLS:
+        count, columns = divmod(columns, FILL_COLUMNS[fill])
+        found += [fill] * count
+    return found
+
+
 def plan(description, rules, leaves):
-    """Every row as its leaves with taps inserted, bottom row first."""
+    """Every row as its leaves with taps inserted, bottom row first.
+
+    A row that ends short of the longest is padded at its right end with fills, and its taps
+    are placed again over the padded row. A tap that the padding adds lengthens the row by a
+    column, so the rows are padded again until all end together.
+    """
     column = rules.column_nm
     spacing = rules.tap_spacing_columns
-    rows = []
-    for index, names in enumerate(description.rows):
-        widths = [leaves[name].width // column for name in names]
-        try:
-            rows.append(with_taps(names, place_row(widths, spacing, index)))
-        except MacroError as error:
-            raise MacroError(f'{description.path}: {error}') from None
+    names = [list(row) for row in description.rows]
+    for _ in range(2 * len(names) + 2):
+        rows = []
+        for index, row in enumerate(names):
+            widths = [leaves[name].width // column for name in row]
+            try:
+                rows.append(with_taps(row, place_row(widths, spacing, index)))
+            except MacroError as error:
+                raise MacroError(f'{description.path}: {error}') from None
+        lengths = [sum(leaves[name].width // column for name in row) for row in rows]
+        if len(set(lengths)) == 1:
+            break
+        for index, length in enumerate(lengths):
+            names[index] += padding(max(lengths) - length)
 
     # refuse a junction whose .mag and GDS differ
     for index, row in enumerate(rows):
@@ -204,13 +228,31 @@ def plan(description, rules, leaves):
                 raise MacroError(f'{description.path}: row {index}, column {at}: {right} right of {left} '
                                  f'is streamed out by Magic with P+ that the GDS does not hold')
 
-    # refuse rows of unequal length
+    # refuse rows that padding could not bring to one length
     lengths = [sum(leaves[name].width // column for name in row) for row in rows]
     for index, length in enumerate(lengths):
         if length != lengths[0]:
             raise MacroError(f'{description.path}: row {index} is {length} columns long with its taps, '
-                             f'row 0 is {lengths[0]}')
+                             f'row 0 is {lengths[0]}, and fills do not bring them to one length')
     return rows
+
+
+def missing_fill_pairs(rows, leaves=None):
+    """Each (left, right, orientation) of a fill and another leaf that no row of a plan holds.
+
+    Rows alternate upright (R0) and mirrored (MX) from the bottom, as the generator lays them.
+    Every fill must stand left and right of every other leaf in both orientations; taps are
+    the generator's and count as no leaf.
+    """
+    leaves = [leaf for leaf in (leaves or LEAVES) if leaf != TAP]
+    held = set()
+    for index, row in enumerate(rows):
+        orientation = 'MX' if index % 2 else 'R0'
+        held |= {(left, right, orientation) for left, right in zip(row, row[1:])}
+    wanted = {(fill, other, orientation) for fill in FILLS for other in leaves if other != fill
+              for orientation in ('R0', 'MX')}
+    wanted |= {(other, fill, orientation) for fill, other, orientation in wanted}
+    return sorted(wanted - held)
 
 
 def strap_centres(width):
@@ -261,7 +303,7 @@ def draw(description, rules, leaves=None):
     """Place the rows, mirror every second one, and add pin stubs and supplies."""
     height_pitches = description.height_pitches or rules.default_height_pitches
     template = rules.template(height_pitches)
-    leaves = leaves or draw_leaves(description.leaves, rules, template)
+    leaves = leaves or draw_leaves(sorted(set(description.leaves) | set(FILLS)), rules, template)
     rows = plan(description, rules, leaves)
     column = rules.column_nm
     height = template.height_nm

@@ -14,7 +14,8 @@ CASES = ROOT / 'tests' / 'cases' / 'block'
 BUILD = ROOT / 'build' / 'block'
 PLATFORM = Path(os.environ.get('FLOW_HOME', '')) / 'platforms' / 'sky130hd'
 ROW_CELLS = ['sable_tap', 'sable_inv_x2', 'sable_nand3_x1', 'sable_nand3_x2', 'sable_nand3_x4', 'sable_nor2_x1',
-             'sable_aoi21_x1', 'sable_tiehi', 'sable_tielo', 'sable_decap_x4']
+             'sable_aoi21_x1', 'sable_tiehi', 'sable_tielo', 'sable_decap_x4', 'sable_antdiode',
+             'sable_fill1', 'sable_fill2', 'sable_fill4']
 
 
 def case(name):
@@ -314,6 +315,12 @@ def test_routed_block_holds_every_row_cell(routed):
     print(f'block: {routed["sable_cells"]}')
     for name in ROW_CELLS:
         assert routed['sable_cells'].get(name, 0) >= 1, name
+
+
+def test_routed_block_is_filled_with_sable_fills_alone(routed):
+    print(f'block: SABLE fills {routed["sable_fill_cells"]}, kit fills {routed["kit_fill_cells"]}')
+    assert routed['kit_fill_cells'] == 0
+    assert sorted(routed['sable_fill_cells']) == ['sable_fill1', 'sable_fill2', 'sable_fill4']
 
 
 def test_routed_block_holds_the_spare_macro(routed):

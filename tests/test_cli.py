@@ -33,7 +33,6 @@ def test_build_writes_every_leaf_and_the_default_macro(capsys, tmp_path):
 @pytest.mark.parametrize('name, fault', [
     ('garbled.toml', 'cannot be read: Unclosed array'),
     ('narrow.toml', 'too narrow for a VPWR and a VGND strap'),
-    ('unequal.toml', 'row 1 is 11 columns long with its taps, row 0 is 15'),
     ('tall.toml', 'no slice template at 12 pitches'),
 ])
 def test_bad_macro_description_gives_one_line(capsys, tmp_path, name, fault):

@@ -1,4 +1,6 @@
-# Kit-cell likeness of the tap
+# Kit-cell likeness of the tap and the fills
+
+import importlib
 
 import klayout.db as db
 import pytest
@@ -58,3 +60,19 @@ def test_missing_and_garbled_files_fail(kit, tmp_path):
     (tmp_path / 'bad.gds').write_bytes(b'not a layout')
     with pytest.raises(CompareError, match='cannot be read'):
         kit_matches(tmp_path / 'bad.gds', 'bad', kit)
+
+
+@pytest.mark.parametrize('name', ['sable_fill1', 'sable_fill2', 'sable_fill4'])
+def test_sable_fills_differ_from_every_kit_cell(kit, tmp_path, name):
+    rules = rule_file.load()
+    module = importlib.import_module(f'sable.leaves.{name}')
+    cell = module.draw(rules, rules.template(rules.default_height_pitches))
+    gds.write(cell, tmp_path / f'{name}.gds')
+    matches = kit_matches(tmp_path / f'{name}.gds', name, kit)
+    print(f'{name}: equals {matches or "no kit cell"}')
+    assert matches == []
+
+
+def test_kit_fill_is_found(kit, tmp_path):
+    path = copy_of_kit_cell(kit, 'sky130_fd_sc_hd__fill_2', tmp_path / 'copy.gds', db.Trans(2, False, 0, 0))
+    assert 'sky130_fd_sc_hd__fill_2' in kit_matches(path, 'copy', kit)

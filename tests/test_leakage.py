@@ -308,7 +308,7 @@ def test_deck_holds_every_point_with_its_ties():
     text = bench.deck()
     chosen = bench.points()
     print(f'{len(chosen)} points')
-    assert len(chosen) == 44
+    assert len(chosen) == 47
     for point in chosen:
         assert f'echo "leak_{point.tag} = $&fig"' in text
     instances = [line.split()[-1] for line in text.splitlines() if line.startswith('x')]

@@ -30,7 +30,6 @@ def small(rules, tmp_path_factory):
 
 # Descriptions that the loader or the generator must refuse, with what the message names
 BAD = [
-    ('unequal.toml', r'row 1 is 11 columns long with its taps, row 0 is 15'),
     ('narrow.toml', r'the array is 3\.680 um wide, too narrow for a VPWR and a VGND strap'),
     ('unknown_key.toml', r'unknown key columns'),
     ('unknown_leaf.toml', r"sequence one names 'sable_nor2_x7', which is no leaf"),
@@ -302,6 +301,20 @@ def test_view_tab_macro_mag_matches_its_gds(rules, tmp_path, case):
     problems = xor.xor_cell(description.name, tmp_path, tmp_path, tmp_path / 'runs')
     print(f'xor {description.name}: {problems or "clean"}')
     assert problems == []
+
+
+def test_rows_of_unequal_length_are_padded_with_fills_and_pass_magic_drc(rules, tmp_path):
+    description = macro.load(CASES / 'unequal.toml')
+    result = macro.draw(description, rules)
+    lengths = [sum(result.leaves[name].width for name in row) for row in result.rows]
+    print(f'sable_unequal: rows {result.rows}')
+    assert len(set(lengths)) == 1
+    assert result.rows[1][:3] == ['sable_decap_x4', 'sable_tap', 'sable_inv_x2']
+    assert set(result.rows[1][3:]) <= set(macro.FILLS)
+    macro.write(result, description, tmp_path)
+    found = magic_drc(tmp_path, ['sable_unequal'])
+    print(f'sable_unequal: {found["sable_unequal"] or "no DRC error"}')
+    assert found['sable_unequal'] == {}
 
 
 def test_small_macro_passes_magic_drc(small):

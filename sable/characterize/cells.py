@@ -302,4 +302,7 @@ CELLS = {
     'sable_tielo': Cell('sable_tielo', (), {'LO': '0'}),
     'sable_decap_x4': Cell('sable_decap_x4'),
     'sable_antdiode': Cell('sable_antdiode', ('DIODE',)),
+    'sable_fill1': Cell('sable_fill1'),
+    'sable_fill2': Cell('sable_fill2'),
+    'sable_fill4': Cell('sable_fill4'),
 }

@@ -1,4 +1,4 @@
-# Rows of unequal length, which the generator refuses
+# Rows of unequal length, which the generator pads with fills
 name = "sable_unequal"
 rows = ["long", "short"]
 

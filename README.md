@@ -54,6 +54,7 @@ The gate length is not a key. Every generator draws L = 0.15 um, the least lengt
 | sable_tielo | LO = 0 | 3 | conb_1 (LO) |
 | sable_decap_x4 | gate capacitors held by a tie-high and a tie-low circuit of its own | 7 | decap_4 |
 | sable_antdiode | an N+ diode from VNB to DIODE, for a net that the antenna rules need protected | 2 | diode_2 |
+| sable_fill1, sable_fill2, sable_fill4 | fill slices with a floating poly line on each column | 1, 2, 4 | fill_1, fill_2, fill_4 |
 
 Each leaf has a schematic written by hand (`cells/NAME.cdl`), a generated Verilog model (`cells/NAME.v`) and a generated LEF abstract (`lef/NAME.lef`). Every leaf has the kit's supply pins. VPWR and VGND are the met1 rails, and VPB and VNB are the n-well and the substrate. Only the tap slice ties the wells, so you must place sable_tap in every row, at most 65 columns (29.9 um) apart and with the first and last tap within 14.95 um of the row's ends. The document Tap spacing derives that spacing from the kit's latch-up rules, and `python3 -m sable.cli tap-spacing --row N` prints the tap columns of a row of N columns. In a placed block, the flow's own tap placement serves as well. It is a checkerboard of taps 14 um apart, in which an inner row is also reached by the taps of the rows that share its wells, and the demonstration block passes Magic's latch-up rules that way.
 
@@ -130,7 +131,8 @@ The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, 
 | Every logic gate is drawn by the placer at every height from 6 to 10 pitches with its strategy's fingers, each input reaching exactly its own fingers' gates, and Magic's full rule set finds no error in any drawing; a gate that the strategy rule refuses ends in "does not fit", and the pairs that the placer cannot draw yet are listed misses. | `sable.placer.draw` | pytest (`tests/test_placer.py`, `tests/test_placer_units.py`) |
 | The leaf pairs whose `.mag` and GDS differ when they abut, streamed through Magic pair by pair, are exactly the junctions that the macro generator refuses. | `sable.macro.VIEW_CONFLICTS` | pytest (`tests/test_macro.py`) |
 | The macro's taps keep both conditions of the spacing, and removing a bottom-row tap fails LU.2 in the shortest bottom row that can show it. | `sable.macro.place_row` | pytest (`tests/test_macro.py`, `tests/test_tap_fault.py`) |
-| Cells with no device, which the sign-off's `original` check leaves out, differ from every kit cell in diffusion, tap, poly and met1. | `python3 -m sable.kitcompare build/gds sable_tap` | pytest |
+| Cells with no device, which the sign-off's `original` check leaves out, differ from every kit cell in diffusion, tap, poly and met1. | `python3 -m sable.kitcompare build/gds sable_tap sable_fill1 sable_fill2 sable_fill4` | pytest (`tests/test_kitcompare.py`) |
+| The fill abutment array holds every pair of a fill and another leaf, left and right, upright and mirrored, and a description that leaves one out fails. | `sable.macro.missing_fill_pairs` | pytest (`tests/test_fill_abut.py`), and `signoff run`, check `drc` of sable_fill_abut |
 | The tap spacing follows from Magic's latch-up rules LU.2 and LU.3 and the drawn tap contacts (Tap spacing), and a Magic run of the full rule set on small arrays confirms it. | `python3 -m sable.cli tap-spacing` | pytest (`tests/test_tap_spacing.py`) |
 | The characteriser's measurements give the known answers of synthetic waveforms, and a separate `.meas` deck (`tests/cases/characterize/inv_x2_meas.sp`) gives sable_inv_x2's delays and input capacitance within 2% of the typical Liberty. | `python3 -m pytest tests/test_characterize.py tests/test_characterize_check.py` | pytest |
 | Each gate's part of a characterisation array holds every device and capacitance on its nets and no net of another gate, and the parts agree with the whole array within 0.5% in delay, slew and input capacitance, and in energy on the rise and fall pair or within 0.1 fJ on each edge, at one table point of every arc at tt. | `python3 -m sable.characterize.compare ARRAY` | pytest (`tests/test_partition.py`) |

@@ -1,6 +1,6 @@
 # SABLE demonstration block
 
-`sable_demo` is a small sky130_fd_sc_hd design with a clock, in which every SABLE row cell and the default macro sable_spare are placed and routed beside the kit's cells on the stock sky130hd platform of OpenROAD-flow-scripts. The sign-off's `routed` check reads its routed database and GDS, so the block shows that SABLE's leaves abut kit cells, get their taps and supplies from the flow, that the macro gets its supply from the platform's power grid and its tie links from the router, and that all of it passes DRC and LVS in a real block.
+`sable_demo` is a small sky130_fd_sc_hd design with a clock, in which every SABLE row cell and the default macro sable_spare are placed and routed beside the kit's cells, and SABLE's fills fill every gap of its rows, on the stock sky130hd platform of OpenROAD-flow-scripts. The sign-off's `routed` check reads its routed database and GDS, so the block shows that SABLE's leaves abut kit cells, get their taps and supplies from the flow, that the macro gets its supply from the platform's power grid and its tie links from the router, and that all of it passes DRC and LVS in a real block.
 
 ## Design
 
@@ -43,6 +43,7 @@ The flow reads SABLE only through the design's `config.mk`:
 | ADDITIONAL_LEFS | `lef/sable_*.lef`, `macros/sable_spare.lef` | the committed abstracts, with antenna areas |
 | ADDITIONAL_LIBS | `lib/sable_tt_025C_1v80.lib`, `macros/sable_spare_tt_025C_1v80.lib` | the committed typical Liberty files of the leaves and of the macro |
 | ADDITIONAL_GDS | `build/gds/sable_*.gds`, `build/macro/sable_spare.gds` | the layouts that `make layouts` has just drawn |
+| FILL_CELLS | sable_fill1, sable_fill2, sable_fill4 | The flow's filler step fills every gap of the rows with SABLE's fills. The platform sets its own only where the design sets none. |
 | TAP_CELL_NAME | sable_tap, on the flow's make command line | The platform's config.mk assigns the kit's tap after the design's config.mk is read, so only the command line takes precedence. |
 | DONT_USE_CELLS | and2_0, a2111oi_0, a2111o_1, buf_16, clkdlybuf4s15_1, clkdlybuf4s18_1 | The platform's GDS of these six cells differs from the kit's, and a buf_16 placed by the resizer failed Magic's licon.8a in the routed check (SABLE architecture, section Demonstration block). They are kept out of the netlist, and the platform's GDS is streamed as it is. |
 | PRE_FLOORPLAN_TCL, POST_PDN_TCL | `keep_sable.tcl` | The floorplan step removes dead logic, which takes the decap because it drives no net. Every SABLE instance is marked dont_touch, which also keeps the spare gates' masters through resizing. |
@@ -80,7 +81,8 @@ The figures of this section and the next are from the run of `make block` within
 | sable_antdiode | 1 |
 | sable_spare | 1 |
 | kit cells in the netlist | 81 |
-| kit fill cells | 372 |
+| kit fill cells | 0 |
+| sable_fill1, sable_fill2, sable_fill4 placed by the flow's filler step | 61, 57, 438 |
 | core area | 4879.68 um² |
 | cell area, fill excluded, macro included | 2322.23 um² |
 | utilisation | 47.59% |
