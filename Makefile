@@ -55,11 +55,13 @@ leakage: extract
 	$(call timed,$(PYTHON) -m sable.leakage run --out build/leakage --extracted build/extracted)
 
 # measure the switching energy of every logic leaf into build/switching, sable_decap_x4 with the
-# kit's decap_4 and decap_8 into build/decap, and sable_antdiode into build/antdiode, at both corners
+# kit's decap_4 and decap_8 into build/decap, sable_antdiode into build/antdiode, and the ties and the
+# decap under a supply ramp into build/powerup_bench, at both corners
 energy: extract
 	$(call timed,$(PYTHON) -m sable.switching --out build/switching --extracted build/extracted \
 	    && $(PYTHON) -m sable.decap_bench --out build/decap --extracted build/extracted \
-	    && $(PYTHON) -m sable.antdiode_bench --out build/antdiode --extracted build/extracted)
+	    && $(PYTHON) -m sable.antdiode_bench --out build/antdiode --extracted build/extracted \
+	    && $(PYTHON) -m sable.powerup run --out build/powerup_bench --extracted build/extracted)
 
 # assemble each macro's Liberty from the characterisation array's and its leakage from the leakage
 # bench's leaves, and write the macros' Verilog into build/macro

@@ -230,7 +230,7 @@ Each case below was read against the plan, and case 6.2 was also simulated. The 
    * - 6.2
      - The decap's tie pair can power up with both control devices off, leaving the capacitors' gates at their own rails, and no bench ramps the supply.
      - Yes, for the decap's two-device tie pair (a pfet driving HI gated by LO, an nfet driving LO gated by HI). In the schematic-level runs of the study "Tie and decap power-up" (``bash benches/powerup/run.sh``, 2026-12-20), that pair stays stuck about 10 us after VPWR reaches 90% at tt and 6 us at ss, with 0.44 fF between the rails against 12.8 fF when biased. The planned sable_tiehi and sable_tielo, each with its own internal node, settle within 130 ns at both corners.
-     - The decap's gates are driven by one whole tie-high and one whole tie-low circuit, each with its own internal node, never by a cross-coupled pair. The study recommends a diode-connected control device in each (tie-high: the nfet that holds the pfet's gate low has its gate on its own drain; tie-low likewise with the pfet). A power-up bench starts every node at 0 V, ramps VPWR in 100 ns and in 10 us, and requires HI above 90% and LO below 10% of VDD no later than 1 us after VPWR reaches 90%, and the decap capacitance within 10% of its biased value 1 us after that, at both corners. sable_tiehi, sable_tielo and sable_decap_x4 are built with these circuits (Leaves, sections sable_tiehi, sable_tielo and sable_decap_x4), and their schematics are held to the drawing by lvs and by ``tests/test_tie_decap.py``. The power-up bench is not built yet (pending row ``project:bench:powerup``).
+     - The decap's gates are driven by one whole tie-high and one whole tie-low circuit, each with its own internal node, never by a cross-coupled pair. The study recommends a diode-connected control device in each (tie-high: the nfet that holds the pfet's gate low has its gate on its own drain; tie-low likewise with the pfet). A power-up bench starts every node at 0 V, ramps VPWR in 100 ns and in 10 us, and requires HI above 90% and LO below 10% of VDD no later than 1 us after VPWR reaches 90%, and the decap capacitance within 10% of its biased value 1 us after that, at both corners. sable_tiehi, sable_tielo and sable_decap_x4 are built with these circuits (Leaves, sections sable_tiehi, sable_tielo and sable_decap_x4), and their schematics are held to the drawing by lvs and by ``tests/test_tie_decap.py``. The power-up bench (``benches/powerup/powerup.sp``, ``python3 -m sable.powerup``) does this on the extracted cells, with each tie loaded by the 19 spare inputs of one tie pin of the default instance: HI and LO settle within 10 ns and the decap's capacitance within 0.6% of its settled value at both ramps and corners, while the diode-connected inner nodes stay up to 20.6% of VDD from the settled operating point (pending row ``sable:spec:powerup_settled_inner``). ``tests/test_powerup.py`` runs the cross-coupled pair of the study as a decap, whose capacitance the bench finds 95% low at both ramps.
    * - 6.3
      - The leakage estimate sums the rail-end device currents of the same operating point, which by Kirchhoff's current law is the measured supply current, so it can never disagree.
      - Yes, by reasoning about the planned estimate.

@@ -144,6 +144,7 @@ The sign-off judges DRC, LVS, extraction, LEF, abutment, likeness to kit cells, 
 | Each rise and fall pair of every logic leaf's supply energy lies within 10% of C·V² from AC runs on the same netlist, at 10 fF and at a fanout of four, at tt and ss (Idle and switching energy, section "Switching energy"). | `python3 -m sable.switching LEAF` | `signoff run` as the benches `switching_LEAF`, `make energy` into build/switching, and pytest (`tests/test_switching.py`) |
 | sable_decap_x4's capacitance from a small supply step about VDD lies within 10% of an AC run at VDD and above its stated minimum per um², with its leakage per um² beside it, and the kit's decap_4 and decap_8 are measured on the same bench (Idle and switching energy, section "Decap"). | `python3 -m sable.decap_bench sable_decap_x4` | `signoff run` as the bench `decap` with the fault `decap_half`, `make energy` into build/decap, and pytest (`tests/test_decap_bench.py`) |
 | sable_antdiode's forward current with DIODE 0.6 V and 0.7 V below VNB and its reverse current 1.8 V above lie within 10% of the model card's estimate at tt and ss, a netlist whose diode is reversed is refused, and the reverse figure leaves the band at ngspice's default gmin (Idle and switching energy, section "Antenna diode"). | `python3 -m sable.antdiode_bench` | `signoff run` as the bench `antdiode`, `make energy` into build/antdiode, and pytest (`tests/test_antdiode.py`) |
+| From every node at 0 V and VPWR ramped in 100 ns and in 10 us, HI and LO settle no later than 1 us after VPWR reaches 90%, each tie loaded by the spare inputs of one tie pin, and the decap's capacitance lies within 10% of its settled value, while the study's cross-coupled pair fails (Idle and switching energy, section "Power-up"). | `python3 -m sable.powerup run`, and the bench's post step `python3 -m sable.powerup post` | `signoff run` as the bench `powerup`, `make energy` into build/powerup_bench, and pytest (`tests/test_powerup.py`) |
 | Each spare gate is measured beside its nearest sky130_fd_sc_hd cell, both in one deck at tt and ss (Characterisation, section "Beside the kit"). The inverters' delays agree with each library's own Liberty and their energy with the C·V² of the load and the output's AC capacitance, and a missing netlist or a garbled line of the ngspice log stops the bench. | `python3 -m sable.kit_bench` | `make kit` into build/kit, and pytest (`tests/test_kit_bench.py`) |
 | The sizing study finds the P/N ratio and the stack factors in ngspice (Sizing study). | `python3 -m sable.sizing` | `make` into build/sizing, and pytest compares that run with the committed figures |
 

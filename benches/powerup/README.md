@@ -1,6 +1,6 @@
 # Tie and decap power-up
 
-This study checks whether SABLE's tie outputs settle when the supply ramps up from 0 V with every node discharged. The case under study is the decap's tie pair. When VPWR ramps, the pfet gate capacitor couples LO up with VPWR and the nfet gate capacitor holds HI near VGND. If the pull-up of HI is gated by LO and the pull-down of LO is gated by HI, both are then off, and only leakage can release them. While they are held, each capacitor's gate sits at its own rail, so the decap gives almost no capacitance between VPWR and VGND.
+This study checks whether SABLE's tie outputs settle when the supply ramps up from 0 V with every node discharged. It chose the tie circuits of the leaves, and the power-up bench of the sign-off (`powerup.sp` beside it, Idle and switching energy, section "Power-up") now checks the drawn cells on their extracted netlists. The case under study is the decap's tie pair. When VPWR ramps, the pfet gate capacitor couples LO up with VPWR and the nfet gate capacitor holds HI near VGND. If the pull-up of HI is gated by LO and the pull-down of LO is gated by HI, both are then off, and only leakage can release them. While they are held, each capacitor's gate sits at its own rail, so the decap gives almost no capacitance between VPWR and VGND.
 
 The circuits are schematic-level ngspice netlists with hand-written transistors. They follow the leaf table of the SABLE architecture (section Leaves), and a diode-connected variant of each tie is added for comparison.
 
