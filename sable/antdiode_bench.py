@@ -183,9 +183,7 @@ def main(argv=None):
         for corner in run.corners():
             folder = Path(args.out) / corner['name']
             folder.mkdir(parents=True, exist_ok=True)
-            spice.prepare(folder, corner['process'])
-            header = ['.include models.spice', '.include options.spice', f'.temp {corner["temp"]}',
-                      f'.param vdd={corner["vdd"]}']
+            header = spice.header(folder, corner)
             report[corner['name']] = measure_leaf(Path(args.extracted) / f'{LEAF}.spice', header, folder,
                                                   corner['temp'])
             print(f'antdiode: {corner["name"]}: ' + ', '.join(

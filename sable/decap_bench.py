@@ -230,10 +230,7 @@ def main(argv=None):
             for name in names:
                 folder = Path(args.out) / corner['name'] / name
                 folder.mkdir(parents=True, exist_ok=True)
-                spice.prepare(folder, corner['process'])
-                header = ['.include models.spice', '.include options.spice', f'.temp {corner["temp"]}',
-                          f'.param vdd={corner["vdd"]}']
-                header += [f'.include {path}' for path in leakage_includes()]
+                header = spice.header(folder, corner) + [f'.include {path}' for path in leakage_includes()]
                 result = measure_cell(name, Path(args.extracted) / f'{name}.spice', header, folder, corner['vdd'])
                 report.setdefault(corner['name'], {})[name] = result
                 print(f'decap: {name} at {corner["name"]}: ' +

@@ -271,9 +271,7 @@ def own_run(corner, netlists, folder, deck_path=DECK):
             raise PowerupError(f'{path} is missing')
     if not Path(deck_path).is_file():
         raise PowerupError(f'{deck_path} is missing')
-    spice.prepare(folder, corner['process'])
-    lines = [f'* power-up bench at {corner["name"]}', '.include models.spice', '.include options.spice',
-             f'.temp {corner["temp"]}', f'.param vdd={corner["vdd"]}']
+    lines = [f'* power-up bench at {corner["name"]}'] + spice.header(folder, corner)
     lines += [f'.include {Path(path).resolve()}' for path in netlists]
     body = Path(deck_path).read_text().splitlines()[1:]
     (folder / 'deck.sp').write_text('\n'.join(lines + body) + '\n')

@@ -99,6 +99,13 @@ def prepare(folder, corner, model_file='models.spice', config=CONFIG):
     (folder / '.spiceinit').write_text(spinit.rstrip('\n') + '\nset num_threads=1\n')
 
 
+def header(folder, corner, config=CONFIG):
+    """Fill a run folder for a corner and return the project's own header lines for a deck in it:
+    the corner's models, the [spice] options, the temperature and vdd."""
+    prepare(folder, corner['process'], config=config)
+    return ['.include models.spice', '.include options.spice', f'.temp {corner["temp"]}', f'.param vdd={corner["vdd"]}']
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     if len(args) != 2:

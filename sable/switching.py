@@ -251,9 +251,7 @@ def figure_lines(results):
 
 
 def own_header(folder, corner, config=spice.CONFIG):
-    """The project's own header for a run folder: the corner's models, the [spice] options, temperature and vdd."""
-    spice.prepare(folder, corner['process'], config=config)
-    return ['.include models.spice', '.include options.spice', f'.temp {corner["temp"]}', f'.param vdd={corner["vdd"]}']
+    return spice.header(folder, corner, config)
 
 
 def fo4_of(leaf, corner_name):

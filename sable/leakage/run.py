@@ -110,9 +110,7 @@ def own_deck(folder, corner, netlists, gmin=None, tolerance=None, config=spice.C
         raise RunError(f'{deck} sets no {option}')
     if gmin is not None:
         body = [f'.option gmin={gmin:g} abstol={tolerance:g}' if line == option else line for line in body]
-    spice.prepare(folder, corner['process'], config=config)
-    lines = [f'* leakage bench at {corner["name"]}', '.include models.spice', '.include options.spice',
-             f'.temp {corner["temp"]}', f'.param vdd={corner["vdd"]}']
+    lines = [f'* leakage bench at {corner["name"]}'] + spice.header(folder, corner, config)
     lines += [f'.include {path}' for path in includes(config)]
     for path in netlists:
         if not Path(path).is_file():
