@@ -49,7 +49,7 @@ def kit_card():
 def forward_current(parameters, area, perimeter, volts, temp_c):
     """Current in A through the diode with volts across it and its series resistance, solved by bisection.
 
-    ngspice divides the card's rs by the instance's area in um2.
+    The series resistance is the card's rs over the area in um2, as the card's area scaling reads.
     """
     resistance = parameters['rs'] / area if area > 0 else 0.0
 

@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
@@ -275,12 +274,10 @@ def own_run(corner, netlists, folder, deck_path=DECK):
     lines += [f'.include {Path(path).resolve()}' for path in netlists]
     body = Path(deck_path).read_text().splitlines()[1:]
     (folder / 'deck.sp').write_text('\n'.join(lines + body) + '\n')
-    result = subprocess.run(['ngspice', '-b', 'deck.sp'], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / 'run.log').write_text(log)
-    bad = [line for line in log.splitlines() if line.lower().startswith(('error', 'fatal'))]
-    if result.returncode != 0 or bad:
-        raise PowerupError(f'ngspice failed at {corner["name"]}: {bad[0] if bad else result.returncode}')
+    try:
+        log = spice.run_deck(folder, 'deck.sp', f'the power-up bench at {corner["name"]}', 'powerup done')
+    except spice.SpiceError as error:
+        raise PowerupError(str(error)) from None
     return figures(folder, log, corner['vdd'])
 
 

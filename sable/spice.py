@@ -2,6 +2,7 @@
 
 import os
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -104,6 +105,30 @@ def header(folder, corner, config=CONFIG):
     the corner's models, the [spice] options, the temperature and vdd."""
     prepare(folder, corner['process'], config=config)
     return ['.include models.spice', '.include options.spice', f'.temp {corner["temp"]}', f'.param vdd={corner["vdd"]}']
+
+
+def run_deck(folder, deck_name, where, done):
+    """Run one deck in its folder and return its log, also kept beside it as STEM.log.
+
+    A missing ngspice, a non-zero exit, an error line, an aborted run, a failed stepping or a
+    fallback to a transient operating point, or a log that does not reach its last echo fails.
+    """
+    try:
+        result = subprocess.run(['ngspice', '-b', deck_name], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError('ngspice is not on the path') from None
+    log = result.stdout + result.stderr
+    (Path(folder) / f'{Path(deck_name).stem}.log').write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f'{where}: ngspice exited with {result.returncode}')
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(('error', 'fatal')) or 'aborted' in line.lower()
+           or 'transient op' in line.lower() or 'stepping failed' in line.lower()]
+    if bad:
+        raise SpiceError(f'{where}: ngspice says {bad[0].strip()!r}')
+    if done not in log:
+        raise SpiceError(f'{where}: the deck did not run to its end')
+    return log
 
 
 def main(argv=None):

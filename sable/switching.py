@@ -250,10 +250,6 @@ def figure_lines(results):
     return lines
 
 
-def own_header(folder, corner, config=spice.CONFIG):
-    return spice.header(folder, corner, config)
-
-
 def fo4_of(leaf, corner_name):
     path = PROJECT_ROOT / 'lib' / f'sable_{corner_name}.lib'
     return {pin: input_capacitance(path, leaf, pin) for pin in CELLS[leaf].inputs}
@@ -290,7 +286,7 @@ def main(argv=None):
             folder = out / corner['name'] / leaf
             folder.mkdir(parents=True, exist_ok=True)
             begun = time.time()
-            results = measure_leaf(leaf, Path(args.extracted) / f'{leaf}.spice', own_header(folder, corner), folder,
+            results = measure_leaf(leaf, Path(args.extracted) / f'{leaf}.spice', spice.header(folder, corner), folder,
                                    corner['vdd'], fo4_of(leaf, corner['name']))
             print(f'switching: {leaf} at {corner["name"]}: {len(results)} pulses in {time.time() - begun:.0f} s',
                   flush=True)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sable import antdiode_bench, switching
+from sable import antdiode_bench, spice
 from sable.leakage.drawn import drawn
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,7 +63,7 @@ def test_reverse_estimate_at_tt_by_hand_from_the_card():
 
 
 def test_reversed_diode_is_refused_by_the_sign_of_its_forward_current(tmp_path):
-    header = switching.own_header(tmp_path, TT)
+    header = spice.header(tmp_path, TT)
     with pytest.raises(antdiode_bench.DiodeError, match='does not conduct from VNB to DIODE'):
         antdiode_bench.measure_leaf(CASES / 'reversed.spice', header, tmp_path, 25)
 
@@ -71,9 +71,9 @@ def test_reversed_diode_is_refused_by_the_sign_of_its_forward_current(tmp_path):
 def test_bench_at_the_default_gmin_leaves_the_band(tmp_path, monkeypatch):
     netlist = EXTRACTED / 'sable_antdiode.spice'
     assert netlist.is_file(), f'{netlist} is missing: run make extract first'
-    result = antdiode_bench.measure_leaf(netlist, switching.own_header(tmp_path / 'bench', TT), tmp_path / 'bench', 25)
+    result = antdiode_bench.measure_leaf(netlist, spice.header(tmp_path / 'bench', TT), tmp_path / 'bench', 25)
     monkeypatch.setattr(antdiode_bench, 'GMIN', 1e-12)
-    default = antdiode_bench.measure_leaf(netlist, switching.own_header(tmp_path / 'default', TT),
+    default = antdiode_bench.measure_leaf(netlist, spice.header(tmp_path / 'default', TT),
                                           tmp_path / 'default', 25)
     print(f'reverse current at tt: {result["figures"]["reverse_180"]:.4g} A at gmin 1e-19, '
           f'{default["figures"]["reverse_180"]:.4g} A at 1e-12, estimate {result["estimates"]["reverse_180"]:.4g} A')

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sable import decap_bench, switching
+from sable import decap_bench, spice
 from sable.leaves import sable_decap_x4
 from sable import rules as rule_file
 
@@ -67,7 +67,7 @@ def test_missing_netlist_fails(tmp_path):
 def test_decap_capacitance_by_hand_from_its_step_and_its_gate_area(tmp_path):
     netlist = EXTRACTED / 'sable_decap_x4.spice'
     assert netlist.is_file(), f'{netlist} is missing: run make extract first'
-    header = switching.own_header(tmp_path, TT) + [f'.include {path}' for path in decap_bench.leakage_includes()]
+    header = spice.header(tmp_path, TT) + [f'.include {path}' for path in decap_bench.leakage_includes()]
     result = decap_bench.measure_cell('sable_decap_x4', netlist, header, tmp_path, 1.8)
 
     # the step's charge by hand, a plain trapezoid sum from the step on

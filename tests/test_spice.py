@@ -55,3 +55,16 @@ def test_bench_environment_of_the_sign_off():
         spice.bench_environment({key: value for key, value in given.items() if key != 'SIGNOFF_HEADER'})
     with pytest.raises(spice.SpiceError, match="SIGNOFF_VDD 'low' is not a number"):
         spice.bench_environment({**given, 'SIGNOFF_VDD': 'low'})
+
+
+def test_run_deck_fails_on_an_error_or_a_deck_that_stops_short(tmp_path):
+    (tmp_path / 'short.sp').write_text('* stops short\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n')
+    with pytest.raises(spice.SpiceError, match='did not run to its end'):
+        spice.run_deck(tmp_path, 'short.sp', 'case', 'sable done')
+    (tmp_path / 'broken.sp').write_text('* broken\nv1 a 0 1\nx1 a 0 nosuch\n.control\nop\n'
+                                        'echo "sable done"\n.endc\n.end\n')
+    with pytest.raises(spice.SpiceError, match='ngspice (says|exited)'):
+        spice.run_deck(tmp_path, 'broken.sp', 'case', 'sable done')
+    (tmp_path / 'good.sp').write_text('* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho "sable done"\n.endc\n.end\n')
+    assert 'sable done' in spice.run_deck(tmp_path, 'good.sp', 'case', 'sable done')
+    assert (tmp_path / 'good.log').is_file()

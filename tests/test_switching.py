@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sable import switching
+from sable import spice, switching
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / 'tests' / 'cases' / 'switching'
@@ -89,7 +89,7 @@ def test_edges_of_a_pulse_are_taken_in_their_own_halves():
 def test_inverter_pair_by_hand_from_its_ac_figures(tmp_path):
     netlist = EXTRACTED / 'sable_inv_x2.spice'
     assert netlist.is_file(), f'{netlist} is missing: run make extract first'
-    header = switching.own_header(tmp_path, TT)
+    header = spice.header(tmp_path, TT)
     results = switching.measure_leaf('sable_inv_x2', netlist, header, tmp_path, 1.8, {'A': 3.4e-15})
     log = (tmp_path / 'ngspice.log').read_text()
     susceptances = [float(line.split()[4]) for line in log.splitlines() if line.startswith('switching ac')]

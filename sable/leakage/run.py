@@ -4,7 +4,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -60,23 +59,10 @@ def abstol(config=spice.CONFIG):
 
 
 def ngspice(folder, deck_name, where, done):
-    """Run one deck in its folder; any error, or a log that does not reach its end, fails."""
     try:
-        result = subprocess.run(['ngspice', '-b', deck_name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise RunError('ngspice is not on the path') from None
-    log = result.stdout + result.stderr
-    (Path(folder) / f'{Path(deck_name).stem}.log').write_text(log)
-    if result.returncode != 0:
-        raise RunError(f'{where}: ngspice exited with {result.returncode}')
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith(('error', 'fatal')) or 'aborted' in line.lower()
-           or 'transient op' in line.lower() or 'stepping failed' in line.lower()]
-    if bad:
-        raise RunError(f'{where}: ngspice says {bad[0].strip()!r}')
-    if done not in log:
-        raise RunError(f'{where}: the deck did not run to its end')
-    return log
+        return spice.run_deck(folder, deck_name, where, done)
+    except spice.SpiceError as error:
+        raise RunError(str(error)) from None
 
 
 def estimates(chosen, corner, folder, gmin, config=spice.CONFIG):
