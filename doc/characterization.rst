@@ -63,7 +63,7 @@ The Liberty header states the thresholds and the driver. Delays are measured bet
    * - ``max_capacitance``
      - The least load at which any arc, at any input slew of the tables, drives an output slew of 1.5 ns, found by linear interpolation between loads.
 
-Leakage below 1e-16 W (1e-7 nW) is written as 0. In sable_tap, sable_tiehi, sable_tielo and sable_decap_x4 no channel and no junction of the extracted netlist has a voltage across it, so their supply current is floating-point rounding of about 1e-17 A, of either sign. A state that returns more than 1e-16 W to the supplies stops the run. Each ``leakage_power`` is an operating point at the sign-off's gmin of 1e-15 S, so it holds the gmin current across the junctions as well as the leakage. At ss that share is negligible, but at tt it is as large as the leakage of the lowest states, so the typical Liberty reads up to twice the leakage bench there: sable_nand3_x1 with every input low reads 1.8e-14 W in the Liberty against 1.10e-14 W in the bench (Idle and switching energy, section "Figures"). That bench figure, the least of any logic state, is about 110 times the resolution of 1e-16 W. The extracted netlists hold no n-well to substrate junction, so the Liberty leakage leaves it out. The leakage bench, which adds the n-well junction, gives the leakage for a standby estimate.
+Leakage below 1e-16 W (1e-7 nW) is written as 0. In sable_tap, sable_tiehi, sable_tielo and sable_decap_x4 no channel and no junction of the extracted netlist has a voltage across it, so their supply current is floating-point rounding of about 1e-17 A, of either sign. A state that returns more than 1e-16 W to the supplies stops the run. Each ``leakage_power`` is an operating point at the sign-off's gmin of 1e-15 S, so it holds the gmin current across the junctions as well as the leakage. At ss that share is negligible, but at tt it is as large as the leakage of the lowest states, so the typical Liberty reads up to twice the leakage bench there: sable_nand3_x1 with every input low reads 1.8e-14 W in the Liberty against 1.10e-14 W in the bench (Idle and switching energy, section "Figures"). That bench figure, the least of any logic state, is about 110 times that resolution. The extracted netlists hold no n-well to substrate junction, so the Liberty leakage leaves it out. The leakage bench, which adds the n-well junction, gives the leakage for a standby estimate.
 
 Tables
 ------
